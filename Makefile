@@ -1,0 +1,46 @@
+# eismixer build and checks
+
+CELLS := lo_balun mixer_core if_buffer bias trim_dac
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
+PYTHON ?= python3
+MODE ?= hg
+SEED ?= 7
+
+.PHONY: all netlist typ stab trim check test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem writes the top of a leaf as a commented subcircuit; uncomment it and drop .end
+$(BUILD)/spice/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/spice $(BUILD)/xschem/home/.xschem
+	cd $(BUILD)/xschem && HOME=$(abspath $(BUILD)/xschem/home) xschem -n -s -q -x \
+	  --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(abspath $(BUILD)/xschem) -N $*.raw.spice $(abspath $<)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  $(BUILD)/xschem/$*.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+typ: netlist
+	signoff sim signoff/eismixer.toml conv --corner tt | grep -E '^conv tt'
+
+stab: netlist
+	$(PYTHON) benches/stab.py --mode $(MODE) --sweep
+
+trim: netlist
+	$(PYTHON) benches/trim.py --seed $(SEED)
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: netlist
+	signoff run signoff/eismixer.toml
+
+check: netlist test signoff
+
+clean:
+	rm -rf $(BUILD)

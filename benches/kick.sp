@@ -1,0 +1,58 @@
+* kick: the pumped core settles after a current kick on its emitter nodes
+.include spice/eismixer.spice
+
+.param rangebit=0 plo=0 kick=0
+.param vlo={sqrt(800*1e-3*pwr(10,plo/10))/2}
+
+vcc vcc 0 {vdd}
+
+vref ref 0 1.2
+vsense ref refr 0
+xrref refr 0 0 rsil w=0.5e-6 l=855.57e-6 m=1 b=0
+fcopy 0 iref vsense 1
+rcopy iref 0 1meg
+
+vrange rangesrc 0 {vddd*rangebit}
+rrange rangesrc range 1k
+vtrim4 t4src 0 {vddd}
+rtrim4 t4src t4 1k
+rtrim0 t0 0 1k
+rtrim1 t1 0 1k
+rtrim2 t2 0 1k
+rtrim3 t3 0 1k
+
+rrfp rfp 0 50
+rrfn rfn 0 50
+vlop losp 0 dc 0 sin(0 {vlo} 10.5G)
+vlon losn 0 dc 0 sin(0 {-vlo} 10.5G)
+rlop losp lop 50
+rlon losn lon 50
+
+xdut rfp rfn lop lon ifp ifn iref range t0 t1 t2 t3 t4 vcc 0 eismixer
+
+rload ifp ifn 100
+cpadp ifp 0 80f
+cpadn ifn 0 80f
+
+* 2 mA for 20 ps into one emitter node at 10 ns, 40 ps edges
+ikick 0 xdut.xcore.tail1 pulse(0 {kick} 10n 40p 40p 20p 1)
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(xdut.xcore.tail1) v(xdut.xcore.tail2)
+
+foreach rbit 0 1
+  alterparam rangebit=$rbit
+  alterparam kick=0
+  reset
+  tran 0.25p 15n 8n 0.25p
+  write kick_r{$rbit}_quiet.raw
+  alterparam kick=2m
+  reset
+  tran 0.25p 15n 8n 0.25p
+  write kick_r{$rbit}_kicked.raw
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+* noise: SSB noise figure of the high-gain range, estimated from .noise at frozen LO phases
+.include spice/eismixer.spice
+
+.param prf=-30 plo=0 frozen=0 phase=0
+.param vrf={sqrt(800*1e-3*pwr(10,prf/10))/2} vlo={sqrt(800*1e-3*pwr(10,plo/10))/2}
+.param vlodc={frozen*vlo*sin(6.283185*phase/8)}
+
+vcc vcc 0 {vdd}
+
+vref ref 0 1.2
+vsense ref refr 0
+xrref refr 0 0 rsil w=0.5e-6 l=855.57e-6 m=1 b=0
+fcopy 0 iref vsense 1
+rcopy iref 0 1meg
+
+rrange range 0 1k
+vtrim4 t4src 0 {vddd}
+rtrim4 t4src t4 1k
+rtrim0 t0 0 1k
+rtrim1 t1 0 1k
+rtrim2 t2 0 1k
+rtrim3 t3 0 1k
+
+* the source resistors are the reference noise; the RF source also drives .noise
+vrfp rfsp 0 dc 0 ac 1 sin(0 {(1-frozen)*vrf} 12G)
+vrfn rfsn 0 dc 0 sin(0 {-(1-frozen)*vrf} 12G)
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+vlop losp 0 dc {vlodc} sin({vlodc} {(1-frozen)*vlo} 10.5G)
+vlon losn 0 dc {-vlodc} sin({-vlodc} {-(1-frozen)*vlo} 10.5G)
+rlop losp lop 50
+rlon losn lon 50
+
+xdut rfp rfn lop lon ifp ifn iref range t0 t1 t2 t3 t4 vcc 0 eismixer
+
+rload ifp ifn 100
+cpadp ifp 0 80f
+cpadn ifn 0 80f
+
+.options method=gear reltol=1e-4
+
+* The pumped gain comes from a transient; each frozen phase gives the output noise
+* density at the IF through the LO-biased operating point of that instant.
+.control
+set num_threads=1
+save v(ifp) v(ifn)
+tran 0.5p 12.7n 10n 0.5p
+write noise_gain.raw
+
+alterparam frozen=1
+foreach k 0 1 2 3 4 5 6 7
+  alterparam phase=$k
+  reset
+  noise v(ifp,ifn) vrfp lin 1 1.5G 1.5G
+  wrdata noise_phase{$k}.txt onoise_spectrum
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from eismixer import mixer, ngspice, supply  # noqa: E402
+
+run_dir = Path(os.environ["SIGNOFF_DIR"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+
+for range_bit, name in ((0, "p_hg_mw"), (1, "p_lin_mw")):
+    record = ngspice.read_raw(run_dir / f"power_r{range_bit}.raw")
+    current = supply.mean_current(record["time"], -record["i(vcc)"], 1.0 / mixer.LO_FREQUENCY)
+    print(f"{name} = {1e3 * vdd * current:.3f}")
+
+ramp = ngspice.read_raw(run_dir / "power_ramp.raw")
+settle = supply.settling_time(ramp["time"], -ramp["i(vcc)"], ramp_end=100e-9, tolerance=0.02)
+print(f"settle_ns = {1e9 * settle:.2f}")

@@ -1,0 +1,521 @@
+"""Stability of an LO-pumped circuit from its conversion matrices (the math, pure numpy).
+
+Method of the thesis "Contribution to the design of frequency converters" (Dubuc,
+Toulouse 2001), chapter 2, section II (conversion matrices) and section III
+(nonlinear stability). The circuit is linearised around its LO-pumped periodic
+steady state. A small signal at w + k*wLO, k = -K..K (the sidebands), sees
+
+    Y(w) = blockdiag(Y_emb(w + k*wLO)) + sum over pumped devices of [G] + diag(j(w + k*wLO)) [C]
+
+where [G] and [C] are the conversion (Toeplitz) matrices of the devices' periodic
+conductance G(t) and capacitance C(t). Y0(w) is the same with every transconductance
+switched off: each device's small-signal matrices are made reciprocal (the c<-b
+transfer term is replaced by the b<-c one, conductance and capacitance alike). Y0 is
+a stable open loop, so the circuit is stable if and only if the Nyquist locus of
+
+    FTE(w) = det(Y(w)) / det(Y0(w)),   w from -inf to +inf,
+
+does not encircle the origin. FTE(-w) = conj(FTE(w)) and FTE -> 1 at high frequency.
+The figure is the least distance of the locus to the origin, negative when the locus
+encircles it.
+
+Ordering. Sideband index s = k + K runs 0..2K. A matrix over P ports and S = 2K+1
+sidebands is indexed s*P + p (sideband-major). Fourier coefficient X_n of a waveform
+x(t) = sum_n X_n exp(j n wLO t); the conversion matrix entry [k, l] is X_{k-l}: the
+response at sideband k to an excitation at sideband l.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class StabilityInputError(ValueError):
+    """Inputs that cannot give a meaningful stability figure."""
+
+
+# ---------------------------------------------------------------- waveforms
+
+def one_period(times, period, rtol=1e-6):
+    """Check that TIMES sample exactly one PERIOD uniformly; return the N sample times used.
+
+    Accepted: N points spaced period/N covering [t0, t0 + period) (the end point left
+    out), or N+1 points covering [t0, t0 + period] (the last point, a repeat of the
+    first, is dropped). Anything else raises StabilityInputError."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 3:
+        raise StabilityInputError(f"need a 1-D time vector of several samples, got shape {times.shape}")
+    if not np.all(np.isfinite(times)):
+        raise StabilityInputError("time vector holds NaN or inf")
+    period = float(period)
+    if not period > 0:
+        raise StabilityInputError(f"period must be positive, got {period}")
+    steps = np.diff(times)
+    step = steps.mean()
+    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise StabilityInputError("samples are not uniformly spaced in time")
+    span = times[-1] - times[0]
+    n = times.size
+    if abs(span - period) <= rtol * period + 1e-3 * step:
+        return times[:-1]                       # N+1 points, end point repeats the start
+    if abs(span + step - period) <= rtol * period + 1e-3 * step:
+        return times                            # N points, end point left out
+    raise StabilityInputError(
+        f"{n} samples span {span:.6g} s (step {step:.6g} s), not one period of {period:.6g} s")
+
+
+def fourier_coefficients(samples, times, period, order):
+    """Complex Fourier coefficients X_n, n = -order..order, of a real periodic waveform.
+
+    SAMPLES has shape (len(times), ...) (scalars or small matrices at each instant);
+    the result has shape (2*order+1, ...). Raises if the samples do not cover one
+    period, are too few for ORDER harmonics without aliasing, or hold NaN."""
+    samples = np.asarray(samples)
+    if np.iscomplexobj(samples):
+        raise StabilityInputError("waveform samples must be real")
+    samples = samples.astype(float)
+    times = np.asarray(times, dtype=float)
+    if samples.shape[0] != times.size:
+        raise StabilityInputError(f"{samples.shape[0]} samples for {times.size} times")
+    used = one_period(times, period)
+    samples = samples[:used.size]
+    if not np.all(np.isfinite(samples)):
+        raise StabilityInputError("waveform holds NaN or inf")
+    order = int(order)
+    if order < 0:
+        raise StabilityInputError("negative harmonic order")
+    n_samples = used.size
+    if n_samples < 2 * order + 1:
+        raise StabilityInputError(
+            f"{n_samples} samples a period cannot resolve harmonic {order} (need {2 * order + 1})")
+    n = np.arange(-order, order + 1)
+    phase = np.exp(-2j * np.pi * np.outer(n, used) / period)        # (2*order+1, N)
+    flat = samples.reshape(n_samples, -1)
+    coeffs = phase @ flat / n_samples
+    return coeffs.reshape((2 * order + 1,) + samples.shape[1:])
+
+
+def conversion_matrix(samples, times, period, harmonics):
+    """Conversion (Toeplitz) matrix of a periodic real waveform over K = HARMONICS sidebands.
+
+    Scalar waveform (shape (N,)): a (2K+1, 2K+1) matrix with entry [k, l] = X_{k-l}.
+    Matrix waveform (shape (N, m, m)): a ((2K+1) m, (2K+1) m) matrix, index s*m + i,
+    block [k, l] = X_{k-l} (an m x m matrix). Needs harmonics up to 2K, so at least
+    4K+1 samples a period."""
+    samples = np.asarray(samples)
+    harmonics = int(harmonics)
+    if harmonics < 0:
+        raise StabilityInputError("negative number of sidebands")
+    coeffs = fourier_coefficients(samples, times, period, 2 * harmonics)
+    size = 2 * harmonics + 1
+    k = np.arange(size)
+    index = (k[:, None] - k[None, :]) + 2 * harmonics                  # n = k - l, offset
+    blocks = coeffs[index]                                             # (S, S, ...)
+    if samples.ndim == 1:
+        return blocks
+    if samples.ndim != 3 or samples.shape[1] != samples.shape[2]:
+        raise StabilityInputError(f"matrix waveform must have shape (N, m, m), got {samples.shape}")
+    m = samples.shape[1]
+    return blocks.transpose(0, 2, 1, 3).reshape(size * m, size * m)
+
+
+def sideband_omegas(omega, omega_lo, harmonics):
+    """Angular frequencies w + k*wLO of the sidebands k = -K..K."""
+    return omega + omega_lo * np.arange(-harmonics, harmonics + 1)
+
+
+def capacitance_conversion_matrix(samples, times, period, harmonics, omega):
+    """Conversion matrix of i = d(C(t) v)/dt at angular frequency OMEGA.
+
+    [C] is the Toeplitz matrix of C(t); the derivative puts j(w + k*wLO) on the row
+    (output) sideband k: result = diag(j w_k) [C]."""
+    omega_lo = 2 * np.pi / float(period)
+    conv = conversion_matrix(samples, times, period, harmonics)
+    m = conv.shape[0] // (2 * harmonics + 1)
+    jw = 1j * np.repeat(sideband_omegas(omega, omega_lo, harmonics), m)
+    return jw[:, None] * conv
+
+
+# ---------------------------------------------------------------- devices
+
+def reciprocal(matrices, out, inp, reference=None):
+    """Switch the transconductance off: make the transfer OUT<-INP equal to INP<-OUT.
+
+    MATRICES has shape (..., m, m), rows the terminal currents, columns the terminal
+    voltages. With REFERENCE None the matrix is taken as it is (already referred to a
+    common terminal). With REFERENCE an index, the matrix is indefinite (all terminals,
+    rows and columns sum to zero): it is referred to that terminal, the transfer term
+    is replaced there, and the indefinite matrix is rebuilt."""
+    mats = np.array(matrices, dtype=float, copy=True)
+    m = mats.shape[-1]
+    if reference is None:
+        mats[..., out, inp] = mats[..., inp, out]
+        return mats
+    keep = [i for i in range(m) if i != reference]
+    if out == reference or inp == reference:
+        raise StabilityInputError("transfer terminals cannot be the reference")
+    reduced = mats[..., keep, :][..., :, keep]
+    o, i = keep.index(out), keep.index(inp)
+    reduced[..., o, i] = reduced[..., i, o]
+    full = np.zeros_like(mats)
+    grid = np.ix_(keep, keep)
+    full[(...,) + grid] = reduced
+    full[..., reference, keep] = -reduced.sum(axis=-2)
+    full[..., keep, reference] = -reduced.sum(axis=-1)
+    full[..., reference, reference] = reduced.sum(axis=(-2, -1))
+    return full
+
+
+@dataclass
+class PumpedDevice:
+    """A pumped device: its terminals' ports and its G(t), C(t) sampled over one period.
+
+    NODES: a port index for each terminal, None for a grounded terminal. G, C: shape
+    (N, m, m) (rows: current into the terminal; columns: terminal voltage). OUT, INP:
+    the terminals of the transfer term that the gm-off matrix makes reciprocal;
+    REFERENCE: the terminal to refer to first when G, C are indefinite (None if not)."""
+    name: str
+    nodes: list
+    g: np.ndarray
+    c: np.ndarray
+    times: np.ndarray
+    period: float
+    out: int = 0
+    inp: int = 1
+    reference: int | None = None
+    _cache: dict = field(default_factory=dict, repr=False)
+
+    def matrices(self, harmonics, gm=True):
+        """Conversion matrices ([G], [C]) over the sidebands, with or without transconductance."""
+        key = (harmonics, gm)
+        if key not in self._cache:
+            g, c = np.asarray(self.g, dtype=float), np.asarray(self.c, dtype=float)
+            m = len(self.nodes)
+            if g.shape != c.shape or g.ndim != 3 or g.shape[1:] != (m, m):
+                raise StabilityInputError(
+                    f"{self.name}: G {g.shape} and C {c.shape} must be (N, {m}, {m})")
+            if not gm:
+                g = reciprocal(g, self.out, self.inp, self.reference)
+                c = reciprocal(c, self.out, self.inp, self.reference)
+            self._cache[key] = (conversion_matrix(g, self.times, self.period, harmonics),
+                                conversion_matrix(c, self.times, self.period, harmonics))
+        return self._cache[key]
+
+    def blocks(self, f, harmonics, gm=True):
+        """The device's conversion matrix [G] + diag(j w_k) [C] at frequency F (Hz)."""
+        gconv, cconv = self.matrices(harmonics, gm)
+        m = len(self.nodes)
+        jw = 2j * np.pi * np.repeat(f + np.arange(-harmonics, harmonics + 1) / self.period, m)
+        return gconv + jw[:, None] * cconv
+
+
+@dataclass
+class DispersiveDevice:
+    """A pumped device whose frozen admittance Y(t, f) is known over a frequency grid.
+
+    Y: shape (N, F, m, m), complex, the small-signal admittance of the device frozen at
+    each instant t, at the positive FREQUENCIES (Hz, increasing). Row sideband k of the
+    conversion matrix uses Y(t, f + k fLO), so that Y = G + j w C gives exactly the
+    quasi-static [G] + diag(j w_k) [C]; negative frequencies are conjugates, and below the
+    first grid point Y is interpolated across zero. Linear interpolation in f."""
+    name: str
+    nodes: list
+    frequencies: np.ndarray
+    y: np.ndarray
+    times: np.ndarray
+    period: float
+    out: int = 0
+    inp: int = 1
+    reference: int | None = None
+    _cache: dict = field(default_factory=dict, repr=False)
+
+    def _coefficients(self, harmonics, gm):
+        key = (harmonics, gm)
+        if key not in self._cache:
+            freqs = np.asarray(self.frequencies, dtype=float)
+            y = np.asarray(self.y, dtype=complex)
+            m = len(self.nodes)
+            if y.ndim != 4 or y.shape[1] != freqs.size or y.shape[2:] != (m, m):
+                raise StabilityInputError(f"{self.name}: Y {y.shape} must be (N, {freqs.size}, {m}, {m})")
+            if freqs.size < 2 or freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
+                raise StabilityInputError(f"{self.name}: frequencies must be positive and increasing")
+            if not gm:
+                y = (reciprocal(y.real, self.out, self.inp, self.reference)
+                     + 1j * reciprocal(y.imag, self.out, self.inp, self.reference))
+            order = 2 * harmonics
+            re = fourier_coefficients(y.real, self.times, self.period, order)
+            im = fourier_coefficients(y.imag, self.times, self.period, order)
+            coef = re + 1j * im                                   # (2 order + 1, F, m, m)
+            # X_n(-f) = conj(X_-n(f)): the grid over both signs
+            mirror = np.conj(coef[::-1, ::-1])
+            self._cache[key] = (np.concatenate([-freqs[::-1], freqs]),
+                                np.concatenate([mirror, coef], axis=1))
+        return self._cache[key]
+
+    def blocks(self, f, harmonics, gm=True):
+        grid, coef = self._coefficients(harmonics, gm)
+        size, m = 2 * harmonics + 1, len(self.nodes)
+        out = np.zeros((size, m, size, m), dtype=complex)
+        for s, k in enumerate(range(-harmonics, harmonics + 1)):
+            fk = f + k / self.period
+            if abs(fk) > grid[-1] * (1 + 1e-9):
+                raise StabilityInputError(
+                    f"{self.name}: admittance needed at {abs(fk):.4g} Hz, known to {grid[-1]:.4g} Hz")
+            i = int(np.clip(np.searchsorted(grid, fk), 1, grid.size - 1))
+            w = (fk - grid[i - 1]) / (grid[i] - grid[i - 1])
+            value = (1 - w) * coef[:, i - 1] + w * coef[:, i]      # (2 order + 1, m, m)
+            for t, l in enumerate(range(-harmonics, harmonics + 1)):
+                out[s, :, t, :] = value[k - l + 2 * harmonics]
+        return out.reshape(size * m, size * m)
+
+
+# ---------------------------------------------------------------- embedding
+
+class EmbeddingTable:
+    """Node admittance matrix Y_emb(f) of the linear embedding, tabulated at positive frequencies.
+
+    Interpolated linearly (real and imaginary parts) at any real frequency; negative
+    frequencies use Y(-f) = conj(Y(f)), and |f| below the first point is interpolated
+    across zero between conj(Y(f1)) and Y(f1)."""
+
+    def __init__(self, frequencies, admittances):
+        freqs = np.asarray(frequencies, dtype=float)
+        adm = np.asarray(admittances, dtype=complex)
+        if freqs.ndim != 1 or adm.ndim != 3 or adm.shape[0] != freqs.size or adm.shape[1] != adm.shape[2]:
+            raise StabilityInputError(f"embedding table shapes {freqs.shape}, {adm.shape}")
+        if freqs.size < 2 or freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
+            raise StabilityInputError("embedding frequencies must be positive and increasing")
+        if not np.all(np.isfinite(adm)):
+            raise StabilityInputError("embedding admittance holds NaN or inf")
+        self.frequencies = freqs
+        self.admittances = adm
+        self.ports = adm.shape[1]
+        self._f = np.concatenate([-freqs[::-1], freqs])
+        self._y = np.concatenate([np.conj(adm[::-1]), adm]).reshape(2 * freqs.size, -1)
+
+    def __call__(self, f):
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        if np.any(np.abs(f) > self.frequencies[-1] * (1 + 1e-9)):
+            raise StabilityInputError(
+                f"embedding needed at {np.max(np.abs(f)):.4g} Hz, tabulated only to {self.frequencies[-1]:.4g} Hz")
+        out = np.empty((f.size, self._y.shape[1]), dtype=complex)
+        for col in range(self._y.shape[1]):
+            out[:, col] = (np.interp(f, self._f, self._y[:, col].real)
+                           + 1j * np.interp(f, self._f, self._y[:, col].imag))
+        return out.reshape(f.size, self.ports, self.ports)
+
+
+class PumpedNetwork:
+    """Linear periodically time-varying network: an embedding plus pumped devices.
+
+    EMBEDDING: a callable f (array of Hz, any sign) -> (len(f), P, P) node admittance
+    (an EmbeddingTable, or any function with Y(-f) = conj(Y(f))). DEVICES: PumpedDevice
+    or DispersiveDevice list, their NODES index the P ports. F_LO in Hz, HARMONICS = K."""
+
+    def __init__(self, embedding, ports, devices, f_lo, harmonics):
+        self.embedding = embedding
+        self.ports = int(ports)
+        self.devices = list(devices)
+        self.f_lo = float(f_lo)
+        self.harmonics = int(harmonics)
+        for dev in self.devices:
+            if abs(dev.period * self.f_lo - 1) > 1e-6:
+                raise StabilityInputError(f"{dev.name}: period {dev.period} is not 1/f_lo")
+            for node in dev.nodes:
+                if node is not None and not 0 <= node < self.ports:
+                    raise StabilityInputError(f"{dev.name}: port {node} out of range")
+
+    def admittance(self, f, gm=True):
+        """Y(f) (gm on) or Y0(f) (gm off), ((2K+1) P)-square, at one frequency f in Hz."""
+        size, ports = 2 * self.harmonics + 1, self.ports
+        f_side = f + self.f_lo * np.arange(-self.harmonics, self.harmonics + 1)
+        emb = np.asarray(self.embedding(f_side), dtype=complex)
+        if emb.shape != (size, ports, ports):
+            raise StabilityInputError(f"embedding gave shape {emb.shape}, expected {(size, ports, ports)}")
+        y = np.zeros((size, ports, size, ports), dtype=complex)
+        for s in range(size):
+            y[s, :, s, :] = emb[s]
+        for dev in self.devices:
+            m = len(dev.nodes)
+            blocks = dev.blocks(f, self.harmonics, gm).reshape(size, m, size, m)
+            for i, ni in enumerate(dev.nodes):
+                if ni is None:
+                    continue
+                for j, nj in enumerate(dev.nodes):
+                    if nj is None:
+                        continue
+                    y[:, ni, :, nj] += blocks[:, i, :, j]
+        return y.reshape(size * ports, size * ports)
+
+    def fte(self, f):
+        """FTE = det(Y)/det(Y0) at the frequencies F (Hz, any sign)."""
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        out = np.empty(f.size, dtype=complex)
+        for i, fi in enumerate(f):
+            out[i] = determinant_ratio(self.admittance(fi, True), self.admittance(fi, False))
+        return out
+
+
+def determinant_ratio(y, y0):
+    """det(Y)/det(Y0) without overflow."""
+    s1, l1 = np.linalg.slogdet(y)
+    s0, l0 = np.linalg.slogdet(y0)
+    if s0 == 0:
+        raise StabilityInputError("the gm-off matrix Y0 is singular")
+    if not (np.isfinite(l1) or s1 == 0) or not np.isfinite(l0):
+        raise StabilityInputError("determinant is not finite")
+    return 0.0 if s1 == 0 else s1 / s0 * np.exp(l1 - l0)
+
+
+# ---------------------------------------------------------------- Nyquist locus
+
+def winding_number(points):
+    """Counter-clockwise turns of the closed polygon POINTS (complex) about the origin."""
+    pts = np.asarray(points, dtype=complex)
+    if np.any(pts == 0):
+        raise StabilityInputError("the locus passes through the origin")
+    closed = np.append(pts, pts[0])
+    turns = np.angle(closed[1:] / closed[:-1]).sum() / (2 * np.pi)
+    return int(np.rint(turns))
+
+
+def segment_distance(a, b):
+    """Least distance from the origin to the segments a[i]-b[i]."""
+    a, b = np.asarray(a, dtype=complex), np.asarray(b, dtype=complex)
+    d = b - a
+    denom = np.abs(d) ** 2
+    t = np.where(denom > 0, -(np.conj(d) * a).real / np.where(denom > 0, denom, 1), 0.0)
+    t = np.clip(t, 0.0, 1.0)
+    return np.abs(a + t * d)
+
+
+@dataclass
+class NyquistResult:
+    """Locus over w from -inf to +inf (FREQUENCIES in Hz, both signs, ascending)."""
+    frequencies: np.ndarray
+    fte: np.ndarray
+    distance: float          # least distance of the locus to the origin (>= 0)
+    encirclements: int       # clockwise turns about the origin (unstable poles when Y0 is stable)
+    name: str = ""
+
+    @property
+    def signed(self):
+        """The reported figure: the least distance, negative when the locus encircles the origin."""
+        return -self.distance if self.encirclements != 0 else self.distance
+
+    @property
+    def stable(self):
+        return self.encirclements == 0
+
+    @property
+    def f_least(self):
+        """Frequency (Hz, >= 0) of the sampled point nearest the origin."""
+        return float(abs(self.frequencies[np.argmin(np.abs(self.fte))]))
+
+    def band_distance(self, f_max):
+        """Least distance of the sampled locus to the origin over |f| <= F_MAX (Hz)."""
+        inside = np.abs(self.frequencies) <= f_max
+        if not inside.any():
+            raise StabilityInputError(f"no locus point below {f_max:.4g} Hz")
+        return float(np.abs(self.fte[inside]).min())
+
+    def write_csv(self, path):
+        data = np.column_stack([self.frequencies, self.fte.real, self.fte.imag, np.abs(self.fte)])
+        header = (f"least distance {self.distance:.6g}, encirclements {self.encirclements}, "
+                  f"signed {self.signed:.6g}\nfrequency_hz,re_fte,im_fte,abs_fte")
+        np.savetxt(path, data, delimiter=",", header=header, comments="# ")
+
+
+def nyquist(fte_function, f_start=50e6, f_stop=200e9, points_per_decade=40,
+            max_angle=np.pi / 8, max_points=4000, end_tolerance=0.25, name=""):
+    """Sweep FTE on a log grid from F_START to F_STOP, refine, mirror, close and judge.
+
+    Between neighbours whose FTE turns by more than MAX_ANGLE about the origin, or moves by
+    more than half their distance to it, the interval is bisected (log midpoint) until it
+    is fine or MAX_POINTS frequencies are used (then it raises: limits go by count).
+    The negative half is the conjugate; the gap (-f_start, f_start) and the ends at
+    +-f_stop are closed by straight segments. Raises when |FTE(f_stop) - 1| exceeds
+    END_TOLERANCE: the sweep did not reach far enough to close the locus."""
+    if not 0 < f_start < f_stop:
+        raise StabilityInputError("need 0 < f_start < f_stop")
+    decades = np.log10(f_stop / f_start)
+    freqs = np.geomspace(f_start, f_stop, max(int(np.ceil(decades * points_per_decade)) + 1, 3))
+    values = np.asarray(fte_function(freqs), dtype=complex)
+    check_locus(values)
+    for _ in range(60):
+        ratio = values[1:] / values[:-1]
+        jump = np.abs(values[1:] - values[:-1])
+        near = np.minimum(np.abs(values[1:]), np.abs(values[:-1]))
+        coarse = (np.abs(np.angle(ratio)) > max_angle) | (jump > 0.5 * near)
+        coarse &= freqs[1:] / freqs[:-1] > 1 + 1e-9
+        if not coarse.any():
+            break
+        if freqs.size + coarse.sum() > max_points:
+            raise StabilityInputError(
+                f"locus still coarse with {freqs.size} points (limit {max_points}): sharp resonance?")
+        mids = np.sqrt(freqs[:-1][coarse] * freqs[1:][coarse])
+        mid_values = np.asarray(fte_function(mids), dtype=complex)
+        check_locus(mid_values)
+        freqs = np.concatenate([freqs, mids])
+        values = np.concatenate([values, mid_values])
+        order = np.argsort(freqs)
+        freqs, values = freqs[order], values[order]
+    else:
+        raise StabilityInputError("locus refinement did not settle")
+    # refine about the point nearest the origin until the least distance settles
+    for _ in range(40):
+        best = int(np.argmin(np.abs(values)))
+        lo, hi = max(best - 1, 0), min(best + 1, freqs.size - 1)
+        mids = [np.sqrt(freqs[a] * freqs[a + 1]) for a in range(lo, hi)
+                if freqs[a + 1] / freqs[a] > 1 + 1e-7]
+        if not mids:
+            break
+        before = np.abs(values[best])
+        mid_values = np.asarray(fte_function(np.array(mids)), dtype=complex)
+        check_locus(mid_values)
+        freqs = np.concatenate([freqs, mids])
+        values = np.concatenate([values, mid_values])
+        order = np.argsort(freqs)
+        freqs, values = freqs[order], values[order]
+        if before - np.abs(values).min() < 1e-6 * max(before, 1e-12):
+            break
+    if abs(values[-1] - 1) > end_tolerance:
+        raise StabilityInputError(
+            f"FTE({f_stop:.3g} Hz) = {values[-1]:.4g} is not near 1 (tolerance {end_tolerance}): "
+            "the sweep does not reach far enough")
+    return locus_result(freqs, values, name)
+
+
+def check_locus(values):
+    if not np.all(np.isfinite(values)):
+        raise StabilityInputError("FTE holds NaN or inf")
+
+
+def locus_result(freqs, values, name=""):
+    """Mirror the positive-frequency locus, close it, and measure distance and encirclements."""
+    freqs = np.asarray(freqs, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    check_locus(values)
+    if freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
+        raise StabilityInputError("locus frequencies must be positive and increasing")
+    all_f = np.concatenate([-freqs[::-1], freqs])
+    all_v = np.concatenate([np.conj(values[::-1]), values])
+    turns = winding_number(all_v)
+    closed = np.append(all_v, all_v[0])
+    distance = float(segment_distance(closed[:-1], closed[1:]).min())
+    return NyquistResult(all_f, all_v, distance, -turns, name)
+
+
+def worst(results):
+    """The result (NyquistResult or plain signed number) with the smallest signed distance."""
+    results = list(results)
+    if not results:
+        raise StabilityInputError("no results to choose from")
+
+    def key(item):
+        value = item.signed if isinstance(item, NyquistResult) else float(item)
+        if not np.isfinite(value):
+            raise StabilityInputError(f"non-finite stability figure in {item!r}")
+        return value
+
+    return min(results, key=key)

@@ -1,0 +1,52 @@
+"""Tone phasors and powers from transient waveforms, taken over whole periods."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def tone_phasor(time, values, frequency, start, length, points_per_period=64):
+    """Complex peak amplitude of the tone at FREQUENCY in a window of LENGTH from START.
+
+    The window must hold a whole number of periods of the tone and lie inside the
+    record. The waveform is resampled uniformly (the simulator's steps are not) and
+    projected on exp(j w t), so a cosine of amplitude A at phase 0 gives A."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 4:
+        raise MeasurementError("time and values must be equal 1-D records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("record holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not increasing")
+    if frequency <= 0 or length <= 0:
+        raise MeasurementError("frequency and window length must be positive")
+    periods = frequency * length
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasurementError(f"window holds {periods:.6f} periods of {frequency:g} Hz, not a whole number")
+    stop = start + length
+    slack = 1e-6 * length
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasurementError(f"window {start:g}..{stop:g} s lies outside the record {time[0]:g}..{time[-1]:g} s")
+
+    count = int(round(periods)) * points_per_period
+    grid = start + length * np.arange(count) / count
+    samples = np.interp(grid, time, values)
+    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * (grid - start)))
+
+
+def power_dbm(amplitude, resistance):
+    """Power of a sine of peak AMPLITUDE (volts) across RESISTANCE, in dBm."""
+    power = abs(amplitude) ** 2 / (2.0 * resistance)
+    if power <= 0:
+        return -math.inf
+    return 10.0 * math.log10(power / 1e-3)
+
+
+def available_amplitude(power_dbm_value, resistance):
+    """Open-circuit peak voltage of a source of RESISTANCE that makes POWER_DBM available."""
+    return math.sqrt(8.0 * resistance * 1e-3 * 10.0 ** (power_dbm_value / 10.0))

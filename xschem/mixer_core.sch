@@ -1,0 +1,185 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {MIXER CORE} -40 -980 0 0 0.5 0.5 {}
+T {LO pair drives the joined emitters of each RF pair (emitter injection)} -40 -940 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -900 0 0 {name=p1 lab=RFP sim_pinnumber=1}
+C {iopin.sym} -300 -870 0 0 {name=p2 lab=RFN sim_pinnumber=2}
+C {iopin.sym} -300 -840 0 0 {name=p3 lab=LOP sim_pinnumber=3}
+C {iopin.sym} -300 -810 0 0 {name=p4 lab=LON sim_pinnumber=4}
+C {iopin.sym} -300 -780 0 0 {name=p5 lab=IFP sim_pinnumber=5}
+C {iopin.sym} -300 -750 0 0 {name=p6 lab=IFN sim_pinnumber=6}
+C {iopin.sym} -300 -720 0 0 {name=p7 lab=LS1 sim_pinnumber=7}
+C {iopin.sym} -300 -690 0 0 {name=p8 lab=LS2 sim_pinnumber=8}
+C {iopin.sym} -300 -660 0 0 {name=p9 lab=VB_LO sim_pinnumber=9}
+C {iopin.sym} -300 -630 0 0 {name=p10 lab=VB_RF sim_pinnumber=10}
+C {iopin.sym} -300 -600 0 0 {name=p11 lab=VB_CAS sim_pinnumber=11}
+C {iopin.sym} -300 -570 0 0 {name=p12 lab=VB_DUMP sim_pinnumber=12}
+C {iopin.sym} -300 -540 0 0 {name=p13 lab=TRIMP sim_pinnumber=13}
+C {iopin.sym} -300 -510 0 0 {name=p14 lab=TRIMN sim_pinnumber=14}
+C {iopin.sym} -300 -480 0 0 {name=p15 lab=VCC sim_pinnumber=15}
+C {iopin.sym} -300 -450 0 0 {name=p16 lab=GND sim_pinnumber=16}
+
+T {IF LOADS} 0 -880 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 0 -800 0 0 {name=RL1 w=2e-6 l=84.4e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -830 0 0 {name=l1 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 0 -770 0 0 {name=l2 sig_type=std_logic lab=IFP}
+T {300 ohm: 0.8 V at 2.7 mA, kept in both ranges} 20 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 -800 0 0 {name=RL2 w=2e-6 l=84.4e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -830 0 0 {name=l3 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 300 -770 0 0 {name=l4 sig_type=std_logic lab=IFN}
+C {sg13g2_pr/cap_cmim.sym} 600 -800 0 0 {name=CL1 model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 600 -830 0 0 {name=l5 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 600 -770 0 0 {name=l6 sig_type=std_logic lab=IFP}
+T {100 fF: cuts the 21 GHz ripple at the followers, pole near 3 GHz} 620 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -800 0 0 {name=CL2 model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 900 -830 0 0 {name=l7 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 900 -770 0 0 {name=l8 sig_type=std_logic lab=IFN}
+
+T {CASCODE ROW (load Q7-Q10, dump Q11-Q14)} 0 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 -620 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 20 -650 0 0 {name=l9 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} -20 -620 0 0 {name=l10 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 20 -590 0 0 {name=l11 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 20 -620 0 0 {name=l12 sig_type=std_logic lab=GND}
+T {Nx=3 load, Nx=9 dump: 1:3 split, 10 dB step with the linearity range pumping} 40 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -620 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 220 -650 0 0 {name=l13 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 180 -620 0 0 {name=l14 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 220 -590 0 0 {name=l15 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 220 -620 0 0 {name=l16 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 400 -620 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 420 -650 0 0 {name=l17 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 380 -620 0 0 {name=l18 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 420 -590 0 0 {name=l19 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 420 -620 0 0 {name=l20 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 600 -620 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 620 -650 0 0 {name=l21 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 580 -620 0 0 {name=l22 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 620 -590 0 0 {name=l23 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 620 -620 0 0 {name=l24 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 800 -620 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=9}
+C {lab_pin.sym} 820 -650 0 0 {name=l25 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 780 -620 0 0 {name=l26 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 820 -590 0 0 {name=l27 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 820 -620 0 0 {name=l28 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1000 -620 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=9}
+C {lab_pin.sym} 1020 -650 0 0 {name=l29 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 980 -620 0 0 {name=l30 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 1020 -590 0 0 {name=l31 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 1020 -620 0 0 {name=l32 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1200 -620 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=9}
+C {lab_pin.sym} 1220 -650 0 0 {name=l33 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1180 -620 0 0 {name=l34 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 1220 -590 0 0 {name=l35 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 1220 -620 0 0 {name=l36 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1400 -620 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=9}
+C {lab_pin.sym} 1420 -650 0 0 {name=l37 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1380 -620 0 0 {name=l38 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 1420 -590 0 0 {name=l39 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 1420 -620 0 0 {name=l40 sig_type=std_logic lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 1600 -620 0 0 {name=CCAS model=cap_cmim w=30e-6 l=30e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1600 -650 0 0 {name=l41 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 1600 -590 0 0 {name=l42 sig_type=std_logic lab=GND}
+T {1.4 pF: cascode bases at RF ground} 1620 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -620 0 0 {name=CDUMP model=cap_cmim w=30e-6 l=30e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1800 -650 0 0 {name=l43 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 1800 -590 0 0 {name=l44 sig_type=std_logic lab=GND}
+
+T {RF QUAD (Q3-Q6)} 0 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 -420 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 20 -450 0 0 {name=l45 sig_type=std_logic lab=col3}
+C {lab_pin.sym} -20 -420 0 0 {name=l46 sig_type=std_logic lab=TRIMP}
+C {lab_pin.sym} 20 -390 0 0 {name=l47 sig_type=std_logic lab=em3}
+C {lab_pin.sym} 20 -420 0 0 {name=l48 sig_type=std_logic lab=GND}
+T {Nx=8: low rb for noise, area for the offset draw} 40 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -420 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 220 -450 0 0 {name=l49 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 180 -420 0 0 {name=l50 sig_type=std_logic lab=TRIMN}
+C {lab_pin.sym} 220 -390 0 0 {name=l51 sig_type=std_logic lab=em4}
+C {lab_pin.sym} 220 -420 0 0 {name=l52 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 400 -420 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 420 -450 0 0 {name=l53 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 380 -420 0 0 {name=l54 sig_type=std_logic lab=TRIMP}
+C {lab_pin.sym} 420 -390 0 0 {name=l55 sig_type=std_logic lab=em5}
+C {lab_pin.sym} 420 -420 0 0 {name=l56 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 600 -420 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 620 -450 0 0 {name=l57 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 580 -420 0 0 {name=l58 sig_type=std_logic lab=TRIMN}
+C {lab_pin.sym} 620 -390 0 0 {name=l59 sig_type=std_logic lab=em6}
+C {lab_pin.sym} 620 -420 0 0 {name=l60 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rsil.sym} 800 -420 0 0 {name=RE3 w=4e-6 l=4.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -450 0 0 {name=l61 sig_type=std_logic lab=em3}
+C {lab_pin.sym} 800 -390 0 0 {name=l62 sig_type=std_logic lab=tail1}
+T {R_E 10 ohm: linearity at fast_cold against noise} 820 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1000 -420 0 0 {name=RE4 w=4e-6 l=4.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -450 0 0 {name=l63 sig_type=std_logic lab=em4}
+C {lab_pin.sym} 1000 -390 0 0 {name=l64 sig_type=std_logic lab=tail1}
+C {sg13g2_pr/rsil.sym} 1200 -420 0 0 {name=RE5 w=4e-6 l=4.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -450 0 0 {name=l65 sig_type=std_logic lab=em5}
+C {lab_pin.sym} 1200 -390 0 0 {name=l66 sig_type=std_logic lab=tail2}
+C {sg13g2_pr/rsil.sym} 1400 -420 0 0 {name=RE6 w=4e-6 l=4.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -450 0 0 {name=l67 sig_type=std_logic lab=em6}
+C {lab_pin.sym} 1400 -390 0 0 {name=l68 sig_type=std_logic lab=tail2}
+
+T {RF INPUT} 0 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -220 0 0 {name=CRF1 model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 0 -250 0 0 {name=l69 sig_type=std_logic lab=RFP}
+C {lab_pin.sym} 0 -190 0 0 {name=l70 sig_type=std_logic lab=TRIMP}
+T {1 pF: 13 ohm at 12 GHz} 20 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -220 0 0 {name=CRF2 model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 200 -250 0 0 {name=l71 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} 200 -190 0 0 {name=l72 sig_type=std_logic lab=TRIMN}
+C {sg13g2_pr/rsil.sym} 400 -220 0 0 {name=RB1 w=0.5e-6 l=70.1e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -250 0 0 {name=l73 sig_type=std_logic lab=VB_RF}
+C {lab_pin.sym} 400 -190 0 0 {name=l74 sig_type=std_logic lab=TRIMP}
+T {R_B 1 kohm: no shunt on the 50 ohm halves, 0.9 mV per DAC LSB} 420 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 -220 0 0 {name=RB2 w=0.5e-6 l=70.1e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -250 0 0 {name=l75 sig_type=std_logic lab=VB_RF}
+C {lab_pin.sym} 600 -190 0 0 {name=l76 sig_type=std_logic lab=TRIMN}
+
+T {LO PAIR (Q1, Q2), class AB} 0 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -20 0 0 {name=CLO1 model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 0 -50 0 0 {name=l77 sig_type=std_logic lab=LOP}
+C {lab_pin.sym} 0 10 0 0 {name=l78 sig_type=std_logic lab=lobase1}
+T {0.6 pF: LO AC coupling} 20 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -20 0 0 {name=CLO2 model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 200 -50 0 0 {name=l79 sig_type=std_logic lab=LON}
+C {lab_pin.sym} 200 10 0 0 {name=l80 sig_type=std_logic lab=lobase2}
+C {sg13g2_pr/rsil.sym} 400 -20 0 0 {name=RBL1 w=0.5e-6 l=141.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -50 0 0 {name=l81 sig_type=std_logic lab=VB_LO}
+C {lab_pin.sym} 400 10 0 0 {name=l82 sig_type=std_logic lab=lobase1}
+T {2 kohm: isolates the LO from the bias} 420 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 -20 0 0 {name=RBL2 w=0.5e-6 l=141.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -50 0 0 {name=l83 sig_type=std_logic lab=VB_LO}
+C {lab_pin.sym} 600 10 0 0 {name=l84 sig_type=std_logic lab=lobase2}
+C {sg13g2_pr/npn13G2.sym} 800 -20 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 820 -50 0 0 {name=l85 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 780 -20 0 0 {name=l86 sig_type=std_logic lab=lobase1}
+C {lab_pin.sym} 820 10 0 0 {name=l87 sig_type=std_logic lab=emlo1}
+C {lab_pin.sym} 820 -20 0 0 {name=l88 sig_type=std_logic lab=GND}
+T {Nx=4: 8 mA LO peaks in the linearity range} 840 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1000 -20 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1020 -50 0 0 {name=l89 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 980 -20 0 0 {name=l90 sig_type=std_logic lab=lobase2}
+C {lab_pin.sym} 1020 10 0 0 {name=l91 sig_type=std_logic lab=emlo2}
+C {lab_pin.sym} 1020 -20 0 0 {name=l92 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rsil.sym} 1200 -20 0 0 {name=REL1 w=2e-6 l=13e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -50 0 0 {name=l93 sig_type=std_logic lab=emlo1}
+C {lab_pin.sym} 1200 10 0 0 {name=l94 sig_type=std_logic lab=GND}
+T {R_EL 50 ohm: 0.1 V standing in high gain} 1220 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 -20 0 0 {name=REL2 w=2e-6 l=13e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -50 0 0 {name=l95 sig_type=std_logic lab=emlo2}
+C {lab_pin.sym} 1400 10 0 0 {name=l96 sig_type=std_logic lab=GND}
+
+T {STABILISING TANK, series C here, L at the top level} 0 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CS1 model=cap_cmim w=37e-6 l=37e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 0 150 0 0 {name=l97 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 0 210 0 0 {name=l98 sig_type=std_logic lab=LS1}
+T {2.06 pF with 0.75 nH: 4 GHz, between IF and RF (thesis ch. 2 III.4.2)} 20 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 180 0 0 {name=CS2 model=cap_cmim w=37e-6 l=37e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 200 150 0 0 {name=l99 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 200 210 0 0 {name=l100 sig_type=std_logic lab=LS2}
