@@ -47,11 +47,11 @@ foreach rbit 0 1
   alterparam rangebit=$rbit
   alterparam kick=0
   reset
-  tran 0.25p 15n 8n 0.25p
+  tran 0.5p 15n 9n 0.5p
   write kick_r{$rbit}_quiet.raw
   alterparam kick=2m
   reset
-  tran 0.25p 15n 8n 0.25p
+  tran 0.5p 15n 9n 0.5p
   write kick_r{$rbit}_kicked.raw
 end
 .endc

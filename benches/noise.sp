@@ -1,9 +1,8 @@
 * noise: SSB noise figure of the high-gain range, estimated from .noise at frozen LO phases
 .include spice/eismixer.spice
 
-.param prf=-30 plo=0 frozen=0 phase=0
+.param prf=-30 plo=0 frozen=0 vbase1=0 vbase2=0
 .param vrf={sqrt(800*1e-3*pwr(10,prf/10))/2} vlo={sqrt(800*1e-3*pwr(10,plo/10))/2}
-.param vlodc={frozen*vlo*sin(6.283185*phase/8)}
 
 vcc vcc 0 {vdd}
 
@@ -26,12 +25,21 @@ vrfp rfsp 0 dc 0 ac 1 sin(0 {(1-frozen)*vrf} 12G)
 vrfn rfsn 0 dc 0 sin(0 {-(1-frozen)*vrf} 12G)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
-vlop losp 0 dc {vlodc} sin({vlodc} {(1-frozen)*vlo} 10.5G)
-vlon losn 0 dc {-vlodc} sin({-vlodc} {-(1-frozen)*vlo} 10.5G)
+vlop losp 0 dc 0 sin(0 {(1-frozen)*vlo} 10.5G)
+vlon losn 0 dc 0 sin(0 {-(1-frozen)*vlo} 10.5G)
 rlop losp lop 50
 rlon losn lon 50
 
 xdut rfp rfn lop lon ifp ifn iref range t0 t1 t2 t3 t4 vcc 0 eismixer
+
+* frozen runs hold the LO pair's bases at one instant of the pumped run: a DC
+* source behind 1 H, open at the IF, and 1e12 ohm away while the LO runs
+rfreeze1 xdut.xcore.lobase1 freeze1 {1e12*(1-frozen)+1m}
+lfreeze1 freeze1 hold1 1
+vfreeze1 hold1 0 {vbase1}
+rfreeze2 xdut.xcore.lobase2 freeze2 {1e12*(1-frozen)+1m}
+lfreeze2 freeze2 hold2 1
+vfreeze2 hold2 0 {vbase2}
 
 rload ifp ifn 100
 cpadp ifp 0 80f
@@ -43,17 +51,22 @@ cpadn ifn 0 80f
 * density at the IF through the LO-biased operating point of that instant.
 .control
 set num_threads=1
-save v(ifp) v(ifn)
+save v(ifp) v(ifn) v(xdut.xcore.lobase1) v(xdut.xcore.lobase2)
 tran 0.5p 12.7n 10n 0.5p
-write noise_gain.raw
+write noise_gain.raw v(ifp) v(ifn) v(xdut.xcore.lobase1) v(xdut.xcore.lobase2)
+set pumped = $curplot
 
 alterparam frozen=1
 foreach k 0 1 2 3 4 5 6 7
-  alterparam phase=$k
+  setplot $pumped
+  let instant = 12n + $k * 95.238095p / 8
+  meas tran base1 find v(xdut.xcore.lobase1) at=$&instant
+  meas tran base2 find v(xdut.xcore.lobase2) at=$&instant
+  alterparam vbase1=$&base1
+  alterparam vbase2=$&base2
   reset
   noise v(ifp,ifn) vrfp lin 1 1.5G 1.5G
   wrdata noise_phase{$k}.txt onoise_spectrum
-  destroy all
 end
 .endc
 .end

@@ -31,4 +31,6 @@ for phase in range(8):
         sys.exit(f"noise: {path.name} holds {values.shape}, not one frequency point")
     densities.append(values[0, 1])
     print(f"phase {phase}/8: {values[0, 1] * 1e9:.3f} nV/rtHz at the output")
+if max(densities) < 1.0001 * min(densities):
+    sys.exit("noise: every frozen phase gave the same output noise, so the LO state was not applied")
 print(f"nf_ssb_db = {noise.ssb_noise_figure_db(densities, gain, SOURCE_RESISTANCE, temperature):.3f}")

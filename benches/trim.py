@@ -11,10 +11,8 @@ sys.path.insert(0, str(ROOT))
 from eismixer import mixer, ngspice, tones, trim  # noqa: E402
 
 CELLS = ("lo_balun", "mixer_core", "if_buffer", "bias", "trim_dac")
-SETTLE = 8e-9          # first window: thermal settling from the operating point
-STEP = 4e-9            # later windows: the DAC and the RF bias nodes
+SETTLE = 8e-9          # LO start and self-heating, from the operating point
 WINDOW = 4 / 3 * 1e-9  # two 1.5 GHz periods
-EDGE = 50e-12
 
 DECK = """* eismixer LO leakage at fixed trim codes
 {header}
@@ -52,39 +50,31 @@ write {raw}
 """
 
 
-def schedule(codes):
-    """Window start times and the PWL source of each TRIM bit for CODES applied in turn."""
-    starts = [SETTLE - WINDOW]
-    for _ in codes[1:]:
-        starts.append(starts[-1] + WINDOW + STEP)
-    sources = []
-    for bit in range(5):
-        points = [(0.0, (codes[0] >> bit) & 1)]
-        for index, code in enumerate(codes[1:], start=1):
-            switch = starts[index] - STEP
-            points.append((switch, points[-1][1]))
-            points.append((switch + EDGE, (code >> bit) & 1))
-        pwl = " ".join(f"{time:.8g} {{vddd*{level}}}" for time, level in points)
-        sources.append(f"vtrim{bit} t{bit}src 0 pwl({pwl})\nrtrim{bit} t{bit}src t{bit} 1k")
-    return starts, "\n".join(sources)
+def trim_sources(code):
+    return "\n".join(f"vtrim{bit} t{bit}src 0 {{vddd*{(code >> bit) & 1}}}\nrtrim{bit} t{bit}src t{bit} 1k"
+                     for bit in range(5))
 
 
-def leakage(header, netlist, rangebit, codes, workdir, name):
-    starts, sources = schedule(codes)
+def leakage(header, netlist, rangebit, code, workdir):
+    """LO phasor at the IF output with CODE applied from the operating point on."""
+    name = f"range{rangebit}_code{code}"
     raw = f"{name}.raw"
+    start = SETTLE - WINDOW
     deck = DECK.format(header=header, netlist=netlist, top=ROOT / "spice" / "eismixer.spice",
-                       rangebit=rangebit, trim_sources=sources, raw=raw,
-                       start=f"{starts[0]:.8g}", stop=f"{starts[-1] + WINDOW:.8g}")
+                       rangebit=rangebit, trim_sources=trim_sources(code), raw=raw,
+                       start=f"{start - 20e-12:.8g}", stop=f"{SETTLE:.8g}")
     ngspice.run(deck, workdir, name)
     record = ngspice.read_raw(Path(workdir) / raw)
     signal = mixer.differential(record, "ifp", "ifn")
-    return [tones.tone_phasor(record["time"], signal, mixer.LO_FREQUENCY, start, WINDOW) for start in starts]
+    return tones.tone_phasor(record["time"], signal, mixer.LO_FREQUENCY, start, WINDOW)
 
 
 def trim_range(header, netlist, rangebit, workdir):
-    untrimmed, low, high = leakage(header, netlist, rangebit, (16, 0, 31), workdir, f"range{rangebit}_ends")
+    # Each code starts from its own operating point: the DAC's translators take
+    # about 10 ns to settle after a code step, longer than a window in one run.
+    untrimmed, low, high = (leakage(header, netlist, rangebit, code, workdir) for code in (16, 0, 31))
     code, exact = trim.solve(low, high)
-    (checked,) = leakage(header, netlist, rangebit, (code,), workdir, f"range{rangebit}_check")
+    checked = leakage(header, netlist, rangebit, code, workdir)
     return code, exact, untrimmed, checked
 
 
@@ -114,7 +104,7 @@ def main():
               f"untrimmed, {tones.power_dbm(checked, 100):.1f} dBm at the code")
 
     hg_code = results["hg"][0]
-    (cross,) = leakage(header, str(netlist), 1, (hg_code,), workdir, "range1_at_hg_code")
+    cross = leakage(header, str(netlist), 1, hg_code, workdir)
     print(f"linearity range at the high-gain code {hg_code}: {tones.power_dbm(cross, 100):.1f} dBm")
 
     trimmed = max(tones.power_dbm(results[label][3], 100) for label in results)

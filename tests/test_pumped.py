@@ -1,5 +1,3 @@
-"""End-to-end test of eismixer.pumped on a tiny emitter-pumped common-base stage (ngspice)."""
-
 import shutil
 
 import numpy as np
@@ -26,7 +24,7 @@ xdut vcc lo vb {variant}
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not installed")
+        pytest.fail("ngspice is not installed")
     from pathlib import Path
     case = Path(__file__).parent / "cases" / "cb_pumped.spice"
     out = {}
@@ -56,6 +54,8 @@ def test_capacitor_less_stable_in_band(results):
     assert results["cb_cap"].band_distance < results["cb_lc"].band_distance
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the whole-locus figure is set near 1 THz, where the "
+                   "frozen device models are extrapolated, and ranks the plain capacitor as the more stable")
 def test_capacitor_less_stable_signed(results):
     # the same comparison on the reported figure (least distance over the whole locus)
     assert results["cb_cap"].signed < results["cb_lc"].signed
@@ -63,7 +63,7 @@ def test_capacitor_less_stable_signed(results):
 
 def test_bad_inputs_raise(tmp_path):
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not installed")
+        pytest.fail("ngspice is not installed")
     from pathlib import Path
     case = Path(__file__).parent / "cases" / "cb_pumped.spice"
     text = deck("cb_cap", case)

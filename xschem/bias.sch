@@ -28,10 +28,10 @@ C {sg13g2_pr/rsil.sym} 200 -880 0 0 {name=RR w=0.5e-6 l=113e-6 model=rsil body=G
 C {lab_pin.sym} 200 -910 0 0 {name=l5 sig_type=std_logic lab=eref}
 C {lab_pin.sym} 200 -850 0 0 {name=l6 sig_type=std_logic lab=GND}
 T {1.6 kohm: copies I*R_EL of the LO pair} 220 -910 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 -880 0 0 {name=RINJ w=0.5e-6 l=427.29e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 -880 0 0 {name=RINJ w=0.5e-6 l=355.86e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -910 0 0 {name=l7 sig_type=std_logic lab=RANGE}
 C {lab_pin.sym} 400 -850 0 0 {name=l8 sig_type=std_logic lab=eref}
-T {6 kohm: RANGE high lifts the LO standing current about threefold} 420 -910 0 0 0.2 0.2 {}
+T {5 kohm: RANGE high lifts the LO standing current about threefold} 420 -910 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 -880 0 0 {name=RLO w=0.5e-6 l=34.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -910 0 0 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 600 -850 0 0 {name=l10 sig_type=std_logic lab=VB_LO}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l76 sig_type=std_logic lab=select}
 C {lab_pin.sym} 220 30 0 0 {name=l77 sig_type=std_logic lab=seltail}
 C {lab_pin.sym} 220 0 0 0 {name=l78 sig_type=std_logic lab=GND}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QSC model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 -30 0 0 {name=l79 sig_type=std_logic lab=seltail}
+C {lab_pin.sym} 420 -30 0 0 {name=l79 sig_type=std_logic lab=tailres}
 C {lab_pin.sym} 380 0 0 0 {name=l80 sig_type=std_logic lab=taplower}
 C {lab_pin.sym} 420 30 0 0 {name=l81 sig_type=std_logic lab=sinktop}
 C {lab_pin.sym} 420 0 0 0 {name=l82 sig_type=std_logic lab=GND}
@@ -193,3 +193,7 @@ C {sg13g2_pr/rsil.sym} 2000 -700 0 0 {name=RDAE w=0.5e-6 l=57.01e-6 model=rsil b
 C {lab_pin.sym} 2000 -730 0 0 {name=l103 sig_type=std_logic lab=edac}
 C {lab_pin.sym} 2000 -670 0 0 {name=l104 sig_type=std_logic lab=GND}
 T {807 ohm: 0.45 uA units over the DAC's 14.7 kohm tail} 2020 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1000 0 0 0 {name=RSC w=0.5e-6 l=213e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l105 sig_type=std_logic lab=seltail}
+C {lab_pin.sym} 1000 30 0 0 {name=l106 sig_type=std_logic lab=tailres}
+T {3 kohm: 0.3 V off the tail cascode at 3.6 V} 1020 -30 0 0 0.2 0.2 {}

@@ -1,0 +1,83 @@
+Design notes
+============
+
+Each entry is a failure met while building the design, with its cause and the fix
+that was made. Figures are from schematic runs at the corner named.
+
+Range translator dead at slow_cold
+----------------------------------
+
+The first translator was a degenerated common-emitter stage driven from the RANGE
+pin. At slow_cold (vddd 1.08 V, -40 C) the pin also fed the 3 kohm LO injection
+resistor, so the 1 kohm source dropped it to 0.88 V, under one VBE of the input
+device. The dump cascodes stayed off in the linearity range, all the core current
+went through R_L (IF common mode 0.96 V) and the gain step fell to 5.4 dB
+(``conv``, slow_cold).
+
+Fix: the input is now common-base, its base on VB_BUF, so its emitter sits near
+0.8 V and the pin only has to be below or above that level. The selector pair was
+swapped to suit the new polarity and the injection resistor was raised to 5 kohm.
+The step is 10.1 dB at slow_cold after the change.
+
+IF follower V_CE over 1.5 V
+---------------------------
+
+With a 75 ohm collector resistor the followers reached 1.60 V at tt and 1.72 V at
+fast_cold (``conv``, TRIM 11111). The IF swing and a 0.11 V ripple at 21 GHz (twice
+the LO, common mode at the core outputs) add to the static 1.4 V.
+
+Fix: 175 ohm collector resistors with 1 pF bypass, and 100 fF instead of 55 fF
+across each R_L to take down the ripple. The cost is about 0.5 dB of IF gain.
+
+Dump selector tail cascode at 1.59 V
+------------------------------------
+
+In the linearity range at fast_cold the selector's emitters sit near VCC - 0.9 V
+while the tail cascode's emitter follows the lower ladder tap, which left 1.59 V
+across it (``conv``, fast_cold). Fix: a 3 kohm resistor in series with the tail
+takes 0.3 V off the device.
+
+Frozen-device runs wrote nothing
+--------------------------------
+
+The pumped-stability check wrote 4,800 branch currents in one ``write`` line.
+ngspice refused it with "write: too many args" and carried on, so the missing raw
+file showed up only as a read error later. Fix: the whole plot is written, and the
+runner in ``eismixer/ngspice.py`` now fails on that message.
+
+Embedding sweep rejected as truncated
+-------------------------------------
+
+The check that the embedding's AC sweep reached its top frequency compared the last
+point with the unrounded value, while the deck states it to six digits. Fix: the
+comparison uses the value as written in the deck.
+
+Quasi-static devices cannot close the Nyquist locus
+---------------------------------------------------
+
+A frozen HBT fitted as G + jwC has a transfer capacitance near -210 fF (gm times the
+internal delays). Its jw term grows without bound, so det(Y)/det(Y0) never returns
+to 1 and the locus cannot be closed. Fix: each frozen device keeps its admittance
+over frequency (dispersive model), taken at each sideband's own frequency.
+
+This is not the end of it. On the full core the determinant ratio is 1e38 to 1e44
+below 20 GHz and passes within 0.012 of the origin near 600 GHz, far above the
+devices' fmax, where the models are extrapolated. Below 200 GHz the locus stays
+70 away from the origin. The figure is printed as computed and the two Nyquist rows
+stay open (see ``signoff/pending``).
+
+Balun drive halved by a tapped termination
+------------------------------------------
+
+A first balun took its input from a tap on the termination, halving the drive. At
+-6 dBm the core bases then saw 0.17 to 0.20 V and the pair did not limit. Fix: the
+pair's bases are fed from the full termination through 1 pF blocks.
+
+Gain margin at slow_hot
+-----------------------
+
+At slow_hot the LO pair's current fundamental is 2.1 mA against 4.0 mA at tt,
+because the class-AB pair follows the balun's swing (0.36 V against 0.45 V at the
+LO bases) and its standing current. High-gain gain is 6.9 dB there against the 6 dB
+row, and the gain step is 7.6 dB against 8 dB. Not fixed yet: a limited pumping
+depth (a tail under the LO pair) or a larger balun swing are the candidates.
