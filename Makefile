@@ -8,8 +8,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 PYTHON ?= python3
 MODE ?= hg
 SEED ?= 7
+CORNER ?= fast_cold
 
-.PHONY: all netlist typ stab trim check test signoff clean
+.PHONY: all netlist typ stab trim iip3 check test signoff clean
 
 all: netlist
 
@@ -33,6 +34,9 @@ stab: netlist
 
 trim: netlist
 	$(PYTHON) benches/trim.py --seed $(SEED)
+
+iip3: netlist
+	$(PYTHON) benches/iip3.py --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eismixer import mixer, ngspice  # noqa: E402
+from eismixer import mixer, ngspice, ports, tones  # noqa: E402
 
 run_dir = Path(os.environ["SIGNOFF_DIR"])
 deck = (run_dir / "run.sp").read_text()
@@ -23,6 +23,11 @@ for path in cases:
     case = path.stem
     if case.endswith("_c16"):
         gains[case] = mixer.output_power_dbm(record, mixer.IF_FREQUENCY) - rf_power
+        if case == "conv_r0_c16":
+            start, length = mixer.whole_window(record["time"])
+            voltage = tones.tone_phasor(record["time"], mixer.differential(record, "rfp", "rfn"), 12e9, start, length)
+            current = tones.tone_phasor(record["time"], (record["i(vrfn)"] - record["i(vrfp)"]) / 2, 12e9, start, length)
+            rf_return_loss = ports.return_loss_db(voltage, current, 100.0)
         common = (record["v(ifp)"] + record["v(ifn)"]).mean() / 2
         print(f"{case}: IF common mode {common:.3f} V")
     high, high_device, low, low_device = mixer.vce_extremes(record, devices)
@@ -37,3 +42,4 @@ print(f"gain_hg_db = {gains['conv_r0_c16']:.3f}")
 print(f"gain_lin_db = {gains['conv_r1_c16']:.3f}")
 print(f"gain_step_db = {gains['conv_r0_c16'] - gains['conv_r1_c16']:.3f}")
 print(f"vce_max_v = {worst[0]:.4f}")
+print(f"rl_rf_db = {rf_return_loss:.2f}")

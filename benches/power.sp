@@ -30,7 +30,10 @@ rlon losn lon 50
 
 xdut rfp rfn lop lon ifp ifn iref range t0 t1 t2 t3 t4 vcc 0 eismixer
 
-rload ifp ifn 100
+* 100 ohm load, split so that it can also drive the port for its return loss
+rloadp ifp portp 50
+rloadn ifn portn 50
+vport portp portn dc 0 ac 1
 cpadp ifp 0 80f
 cpadn ifn 0 80f
 
@@ -38,6 +41,7 @@ cpadn ifn 0 80f
 
 * Power with the LO on: 8 ns, averaged over the last 2 ns (21 LO periods).
 * Start-up: LO off, coarse steps, 100 ns ramp then 900 ns.
+* IF return loss: small signal at 1.5 GHz with the LO off.
 .control
 set num_threads=1
 save i(vcc)
@@ -56,5 +60,11 @@ alterparam ramp=1
 reset
 tran 50p 1000n 0 50p
 write power_ramp.raw
+
+alterparam ramp=0
+reset
+save v(ifp) v(ifn) v(portp) v(portn)
+ac lin 1 1.5G 1.5G
+write power_port.raw
 .endc
 .end

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eismixer import mixer, ngspice, supply  # noqa: E402
+from eismixer import mixer, ngspice, ports, supply  # noqa: E402
 
 run_dir = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -17,3 +17,8 @@ for range_bit, name in ((0, "p_hg_mw"), (1, "p_lin_mw")):
 ramp = ngspice.read_raw(run_dir / "power_ramp.raw")
 settle = supply.settling_time(ramp["time"], -ramp["i(vcc)"], ramp_end=100e-9, tolerance=0.02)
 print(f"settle_ns = {1e9 * settle:.2f}")
+
+port = ngspice.read_raw(run_dir / "power_port.raw")
+voltage = port["v(ifp)"][0] - port["v(ifn)"][0]
+current = ((port["v(portp)"][0] - port["v(ifp)"][0]) - (port["v(portn)"][0] - port["v(ifn)"][0])) / 2 / 50.0
+print(f"rl_if_db = {ports.return_loss_db(voltage, current, 100.0):.2f}")

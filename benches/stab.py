@@ -13,6 +13,7 @@ from eismixer import ngspice, pumped, stability  # noqa: E402
 F_LO = 10.5e9
 HARMONICS = 4
 SETTLE = 15e-9
+F_STOP = 10e12          # the locus must come back near 1; the devices stop mattering only past 3 THz
 
 DECK = """* eismixer LO-only deck for the pumped-stability check
 {header}
@@ -52,7 +53,7 @@ def analyse(header, netlist, rangebit, plo, workdir):
     deck = DECK.format(header=header, netlist=netlist, top=ROOT / "spice" / "eismixer.spice",
                        rangebit=rangebit, plo=plo)
     return pumped.analyse(deck, netlist, "xdut.xcore", "mixer_core", F_LO, workdir,
-                          settle=SETTLE, harmonics=HARMONICS, deck_dir=str(ROOT),
+                          settle=SETTLE, harmonics=HARMONICS, deck_dir=str(ROOT), f_stop=F_STOP,
                           name=f"range{rangebit}_lo{plo:+.0f}dbm")
 
 

@@ -1,29 +1,4 @@
-"""Pumped stability of a real circuit with ngspice: the inputs of eismixer.stability.
-
-analyse() runs four steps on a deck of the whole circuit (LO on, no RF):
-
-1. LO-only transient: settle, then one LO period at a fixed step; the terminal voltages,
-   temperature rise and currents of every HBT of the core cell.
-2. Frozen devices: for each HBT and each time sample, a copy of npn13G2 (same Nx,
-   selft=0, dtemp = its mean temperature rise) biased by DC sources at the sampled
-   terminal voltages; AC runs give its terminal admittance Y(t) (c, b, e, s).
-   model="quasistatic" (the method as first specified): one fit frequency f_fit, and
-   G(t) = Re Y, C(t) = Im Y / (2 pi f_fit) -- a quasi-static device, good well under fT.
-   Its transfer capacitance (gm times the internal delays) grows as j w without bound, so
-   FTE does not return to 1 and the locus cannot be closed. model="dispersive" (default):
-   the frozen Y(t, f) over a frequency grid, used at each row's sideband frequency; it
-   equals the quasi-static form for Y = G + j w C and returns to 1 beyond fmax.
-3. Embedding: the same deck with the LO off, every core HBT replaced by DC current sources
-   at its mean collector and base currents, each port node held at its mean voltage
-   through a hold (series R_hold + L_hold to a DC source: exact at DC, negligible and
-   removed exactly in AC) and given an AC current injector: Z(f) over a log sweep, then
-   Y_emb = inv(Z) - Y_hold.
-4. Conversion matrices over K sidebands, FTE = det(Y)/det(Y0) over the sweep and its
-   mirror, least distance to the origin and encirclements (eismixer.stability).
-
-Every step raises on an ngspice error, a missing vector, a truncated waveform or a locus
-that does not come back near 1: nothing returns a default number.
-"""
+"""Pumped stability of a real circuit: ngspice runs that feed eismixer.stability."""
 
 import re
 import time
@@ -49,7 +24,7 @@ class PumpedError(SimulationError):
     """A pumped-stability step could not give a trustworthy answer."""
 
 
-# ---------------------------------------------------------------- netlist text
+# NETLIST TEXT
 
 def _logical_lines(text):
     """Join '+' continuation lines; drop blank and '*' comment lines and inline ';' / '$ ' comments."""
@@ -267,7 +242,7 @@ def _check_core_in_netlist(netlist, core_cell):
         raise PumpedError(f"no .subckt {core_cell} in {netlist} or its includes")
 
 
-# ---------------------------------------------------------------- running
+# RUNNING
 
 def _raw_vector(data, name, path):
     for key in (name, f"i({name})", f"v({name})"):
@@ -290,7 +265,7 @@ def _save_lines(names, width=8):
     return [f"save {' '.join(names[i:i + width])}" for i in range(0, len(names), width)]
 
 
-# ---------------------------------------------------------------- step 1
+# LO-ONLY TRANSIENT
 
 @dataclass
 class Waveforms:
@@ -354,7 +329,7 @@ def _finite(values, label):
     return values
 
 
-# ---------------------------------------------------------------- step 2
+# FROZEN DEVICES
 
 def _volt(wave, node):
     return np.zeros_like(wave.times) if node == "0" else wave.volts[node]
@@ -369,7 +344,7 @@ def frozen_devices(model_lines, hbts, wave, ac, workdir, chunk=1200, jobs=2):
     copies = [(h_i, s_i, d) for h_i in range(len(hbts)) for s_i in range(n) for d in DRIVEN]
     decks = []
     for start in range(0, len(copies), chunk):
-        body, branches = [], []
+        body = []
         for idx, (h_i, s_i, d) in enumerate(copies[start:start + chunk], start):
             h = hbts[h_i]
             params = {k: v for k, v in h.params.items() if k not in ("selft", "dtemp")}
@@ -380,7 +355,6 @@ def frozen_devices(model_lines, hbts, wave, ac, workdir, chunk=1200, jobs=2):
                 volts = _volt(wave, h.flat[t])[s_i]
                 drive = " AC 1" if t == d else ""
                 body.append(f"v{t}{idx} {t}{idx} 0 DC {volts:.9g}{drive}")
-                branches.append(f"i(v{t}{idx})")
         name = f"frozen{start // chunk}"
         deck = "\n".join(["* frozen npn13G2 copies"] + model_lines + body) + "\n" + _control(
             [f"ac {ac}", f"write {name}.raw"])
@@ -413,7 +387,7 @@ def frozen_devices(model_lines, hbts, wave, ac, workdir, chunk=1200, jobs=2):
     return freqs, y
 
 
-# ---------------------------------------------------------------- step 3
+# EMBEDDING
 
 def _retarget(line, sub_name, new_name):
     toks = _tokens(line)
@@ -511,7 +485,7 @@ def embedding_network(lines, chain, subckts, hbts, wave, ports, f_lo, f_start, f
     return freqs, z
 
 
-# ---------------------------------------------------------------- step 4
+# NYQUIST
 
 @dataclass
 class PumpedResult:
@@ -537,7 +511,11 @@ def analyse(top_deck, netlist, core_path, core_cell, f_lo, workdir, settle, harm
             emb_start=10e6, emb_points_per_decade=50, r_hold=1.0, l_hold=1.0,
             ground_ohms=1e-3, end_tolerance=0.5, method="gear", deck_dir=".", name="pumped",
             model="dispersive", device_points_per_decade=10, periodic_tolerance=0.02):
-    """Pumped stability of the core cell at CORE_PATH of TOP_DECK (see the module docstring).
+    """Pumped stability of the core cell at CORE_PATH of TOP_DECK.
+
+    Steps: an LO-only transient; every core HBT frozen at each time sample (dispersive
+    admittance over frequency); the embedding with those HBTs replaced by their mean
+    currents; conversion matrices and the Nyquist locus of det(Y)/det(Y0).
 
     TOP_DECK: deck text (models, .include of the cells, sources, '.param lo_on=1'; no
     .control, no .end); relative includes are taken from DECK_DIR. NETLIST: the file that

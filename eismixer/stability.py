@@ -1,29 +1,8 @@
-"""Stability of an LO-pumped circuit from its conversion matrices (the math, pure numpy).
+"""Conversion matrices and the determinant-ratio Nyquist check of an LO-pumped circuit."""
 
-Method of the thesis "Contribution to the design of frequency converters" (Dubuc,
-Toulouse 2001), chapter 2, section II (conversion matrices) and section III
-(nonlinear stability). The circuit is linearised around its LO-pumped periodic
-steady state. A small signal at w + k*wLO, k = -K..K (the sidebands), sees
-
-    Y(w) = blockdiag(Y_emb(w + k*wLO)) + sum over pumped devices of [G] + diag(j(w + k*wLO)) [C]
-
-where [G] and [C] are the conversion (Toeplitz) matrices of the devices' periodic
-conductance G(t) and capacitance C(t). Y0(w) is the same with every transconductance
-switched off: each device's small-signal matrices are made reciprocal (the c<-b
-transfer term is replaced by the b<-c one, conductance and capacitance alike). Y0 is
-a stable open loop, so the circuit is stable if and only if the Nyquist locus of
-
-    FTE(w) = det(Y(w)) / det(Y0(w)),   w from -inf to +inf,
-
-does not encircle the origin. FTE(-w) = conj(FTE(w)) and FTE -> 1 at high frequency.
-The figure is the least distance of the locus to the origin, negative when the locus
-encircles it.
-
-Ordering. Sideband index s = k + K runs 0..2K. A matrix over P ports and S = 2K+1
-sidebands is indexed s*P + p (sideband-major). Fourier coefficient X_n of a waveform
-x(t) = sum_n X_n exp(j n wLO t); the conversion matrix entry [k, l] is X_{k-l}: the
-response at sideband k to an excitation at sideband l.
-"""
+# Sideband s = k + K runs 0..2K and matrices over P ports are indexed s*P + p. Entry [k, l]
+# of a conversion matrix is the Fourier coefficient X_{k-l}: the response at sideband k to
+# an excitation at sideband l.
 
 from dataclasses import dataclass, field
 
@@ -34,7 +13,7 @@ class StabilityInputError(ValueError):
     """Inputs that cannot give a meaningful stability figure."""
 
 
-# ---------------------------------------------------------------- waveforms
+# WAVEFORMS
 
 def one_period(times, period, rtol=1e-6):
     """Check that TIMES sample exactly one PERIOD uniformly; return the N sample times used.
@@ -136,7 +115,7 @@ def capacitance_conversion_matrix(samples, times, period, harmonics, omega):
     return jw[:, None] * conv
 
 
-# ---------------------------------------------------------------- devices
+# DEVICES
 
 def reciprocal(matrices, out, inp, reference=None):
     """Switch the transconductance off: make the transfer OUT<-INP equal to INP<-OUT.
@@ -269,7 +248,7 @@ class DispersiveDevice:
         return out.reshape(size * m, size * m)
 
 
-# ---------------------------------------------------------------- embedding
+# EMBEDDING
 
 class EmbeddingTable:
     """Node admittance matrix Y_emb(f) of the linear embedding, tabulated at positive frequencies.
@@ -367,7 +346,7 @@ def determinant_ratio(y, y0):
     return 0.0 if s1 == 0 else s1 / s0 * np.exp(l1 - l0)
 
 
-# ---------------------------------------------------------------- Nyquist locus
+# NYQUIST LOCUS
 
 def winding_number(points):
     """Counter-clockwise turns of the closed polygon POINTS (complex) about the origin."""

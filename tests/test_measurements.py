@@ -127,3 +127,21 @@ def test_noise_inputs_that_are_wrong_fail():
         noise.ssb_noise_figure_db([1e-9, -1e-9], 1.0, 100.0, 27.0)
     with pytest.raises(MeasurementError):
         noise.ssb_noise_figure_db([1e-9, 1e-9], 0.0, 100.0, 27.0)
+
+
+# PORTS
+
+def test_return_loss_of_known_loads():
+    from eismixer import ports
+    assert ports.return_loss_db(100.0 + 0j, 1.0 + 0j, 100.0) == math.inf
+    # 50 ohm on a 100 ohm reference: |gamma| = 1/3, 9.54 dB
+    assert ports.return_loss_db(50.0 + 0j, 1.0 + 0j, 100.0) == pytest.approx(9.542, abs=1e-3)
+    assert ports.return_loss_db(200.0 + 0j, 1.0 + 0j, 100.0) == pytest.approx(9.542, abs=1e-3)
+    # a current flowing out of the port is an active load, |gamma| > 1
+    assert ports.return_loss_db(50.0 + 0j, -1.0 + 0j, 100.0) < 0
+
+
+def test_port_without_current_fails():
+    from eismixer import ports
+    with pytest.raises(MeasurementError):
+        ports.return_loss_db(1.0 + 0j, 0j, 100.0)

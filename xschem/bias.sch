@@ -88,10 +88,10 @@ C {lab_pin.sym} 1400 -550 0 0 {name=l37 sig_type=std_logic lab=VB_RF}
 C {lab_pin.sym} 1400 -490 0 0 {name=l38 sig_type=std_logic lab=GND}
 
 T {CASCODE AND DUMP BASES} 0 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 -340 0 0 {name=RCC w=0.5e-6 l=427.29e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -340 0 0 {name=RCC w=0.5e-6 l=474.93e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -370 0 0 {name=l39 sig_type=std_logic lab=tapcas}
 C {lab_pin.sym} 0 -310 0 0 {name=l40 sig_type=std_logic lab=VB_CAS}
-T {three times RDD: the load row draws a third of the dump row's base current} 20 -370 0 0 0.2 0.2 {}
+T {10/3 of RDD: the load row draws 3/10 of the dump row's base current} 20 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -340 0 0 {name=RDD w=0.5e-6 l=141.57e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -370 0 0 {name=l41 sig_type=std_logic lab=tapcas}
 C {lab_pin.sym} 200 -310 0 0 {name=l42 sig_type=std_logic lab=VB_DUMP}

@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 -650 0 0 {name=l9 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} -20 -620 0 0 {name=l10 sig_type=std_logic lab=VB_CAS}
 C {lab_pin.sym} 20 -590 0 0 {name=l11 sig_type=std_logic lab=col3}
 C {lab_pin.sym} 20 -620 0 0 {name=l12 sig_type=std_logic lab=GND}
-T {Nx=3 load, Nx=9 dump: 1:3 split, 10 dB step with the linearity range pumping} 40 -680 0 0 0.2 0.2 {}
+T {Nx=3 load, Nx=10 dump: 1:3.3 split, 10 dB step with the linearity range pumping} 40 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -620 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 220 -650 0 0 {name=l13 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 180 -620 0 0 {name=l14 sig_type=std_logic lab=VB_CAS}
@@ -61,22 +61,22 @@ C {lab_pin.sym} 620 -650 0 0 {name=l21 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 580 -620 0 0 {name=l22 sig_type=std_logic lab=VB_CAS}
 C {lab_pin.sym} 620 -590 0 0 {name=l23 sig_type=std_logic lab=col6}
 C {lab_pin.sym} 620 -620 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 800 -620 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=9}
+C {sg13g2_pr/npn13G2.sym} 800 -620 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 820 -650 0 0 {name=l25 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 780 -620 0 0 {name=l26 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 820 -590 0 0 {name=l27 sig_type=std_logic lab=col3}
 C {lab_pin.sym} 820 -620 0 0 {name=l28 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 1000 -620 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=9}
+C {sg13g2_pr/npn13G2.sym} 1000 -620 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1020 -650 0 0 {name=l29 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 980 -620 0 0 {name=l30 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 1020 -590 0 0 {name=l31 sig_type=std_logic lab=col4}
 C {lab_pin.sym} 1020 -620 0 0 {name=l32 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 1200 -620 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=9}
+C {sg13g2_pr/npn13G2.sym} 1200 -620 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1220 -650 0 0 {name=l33 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1180 -620 0 0 {name=l34 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 1220 -590 0 0 {name=l35 sig_type=std_logic lab=col5}
 C {lab_pin.sym} 1220 -620 0 0 {name=l36 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 1400 -620 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=9}
+C {sg13g2_pr/npn13G2.sym} 1400 -620 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1420 -650 0 0 {name=l37 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1380 -620 0 0 {name=l38 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 1420 -590 0 0 {name=l39 sig_type=std_logic lab=col6}
@@ -133,11 +133,11 @@ T {1 pF: 13 ohm at 12 GHz} 20 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -220 0 0 {name=CRF2 model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 200 -250 0 0 {name=l71 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 200 -190 0 0 {name=l72 sig_type=std_logic lab=TRIMN}
-C {sg13g2_pr/rsil.sym} 400 -220 0 0 {name=RB1 w=0.5e-6 l=70.1e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 -220 0 0 {name=RB1 w=0.5e-6 l=141.57e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -250 0 0 {name=l73 sig_type=std_logic lab=VB_RF}
 C {lab_pin.sym} 400 -190 0 0 {name=l74 sig_type=std_logic lab=TRIMP}
-T {R_B 1 kohm: no shunt on the 50 ohm halves, 0.9 mV per DAC LSB} 420 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 -220 0 0 {name=RB2 w=0.5e-6 l=70.1e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {R_B 2 kohm: no shunt on the 50 ohm halves, 1.8 mV per DAC LSB for the linearity range null} 420 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 -220 0 0 {name=RB2 w=0.5e-6 l=141.57e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -250 0 0 {name=l75 sig_type=std_logic lab=VB_RF}
 C {lab_pin.sym} 600 -190 0 0 {name=l76 sig_type=std_logic lab=TRIMN}
 
