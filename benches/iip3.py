@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eismixer import ngspice, tones  # noqa: E402
+from eismixer import ngspice, testbench, tones  # noqa: E402
 
 CORNERS = {
     "tt": dict(process="tt", temp=27, vdd=3.3, vddd=1.2),
@@ -15,62 +15,31 @@ CORNERS = {
     "slow_hot": dict(process="ss", temp=85, vdd=3.0, vddd=1.08, res="wcs", cap="wcs", hbt="wcs"),
     "fast_cold": dict(process="ff", temp=-40, vdd=3.6, vddd=1.32, res="bcs", cap="bcs", hbt="bcs"),
 }
-CELLS = ("lo_balun", "mixer_core", "if_buffer", "bias", "trim_dac")
 SPACING = 0.25e9             # tones at 12.0 and 12.25 GHz, every product on a 250 MHz grid
 WINDOW = 1 / SPACING
 SETTLE = 8e-9
 
-DECK = """* eismixer two-tone test, linearity range
-{header}
-.include {netlist}
-.include {top}
-.param vtone={amplitude}
-vcc vcc 0 {{vdd}}
-vref ref 0 1.2
-vsense ref refr 0
-xrref refr 0 0 rsil w=0.5e-6 l=855.57e-6 m=1 b=0
-fcopy 0 iref vsense 1
-rcopy iref 0 1meg
-vrange rangesrc 0 {{vddd}}
-rrange rangesrc range 1k
-vtrim4 t4src 0 {{vddd}}
-rtrim4 t4src t4 1k
-rtrim0 t0 0 1k
-rtrim1 t1 0 1k
-rtrim2 t2 0 1k
-rtrim3 t3 0 1k
-vrfp1 rfsp rfsp2 dc 0 sin(0 {{vtone}} 12G)
-vrfp2 rfsp2 0 dc 0 sin(0 {{vtone}} 12.25G)
-vrfn1 rfsn rfsn2 dc 0 sin(0 {{-vtone}} 12G)
-vrfn2 rfsn2 0 dc 0 sin(0 {{-vtone}} 12.25G)
+
+
+def run(corner, power, workdir):
+    netlist = testbench.cells_file(workdir)
+    amplitude = tones.available_amplitude(power, 100.0) / 2
+    rf = f"""vrfp1 rfsp rfsp2 dc 0 sin(0 {amplitude:.6g} 12G)
+vrfp2 rfsp2 0 dc 0 sin(0 {amplitude:.6g} 12.25G)
+vrfn1 rfsn rfsn2 dc 0 sin(0 {-amplitude:.6g} 12G)
+vrfn2 rfsn2 0 dc 0 sin(0 {-amplitude:.6g} 12.25G)
 rrfp rfsp rfp 50
-rrfn rfsn rfn 50
-vlop losp 0 dc 0 sin(0 0.4472 10.5G)
-vlon losn 0 dc 0 sin(0 -0.4472 10.5G)
-rlop losp lop 50
-rlon losn lon 50
-xdut rfp rfn lop lon ifp ifn iref range t0 t1 t2 t3 t4 vcc 0 eismixer
-rload ifp ifn 100
-cpadp ifp 0 80f
-cpadn ifn 0 80f
-.options method=gear reltol=1e-4
-.control
+rrfn rfsn rfn 50"""
+    deck = testbench.deck(ngspice.corner_header(**CORNERS[corner]), netlist, 1, rf=rf,
+                          title="eismixer two-tone test, linearity range")
+    deck += f""".control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 0.5p {stop} {start} 0.5p
+tran 0.5p {SETTLE + WINDOW:.8g} {SETTLE - 20e-12:.8g} 0.5p
 write tone.raw
 .endc
 .end
 """
-
-
-def run(corner, power, workdir):
-    netlist = workdir / "cells.spice"
-    netlist.write_text("".join(f'.include "{ROOT / "build" / "spice" / cell}.spice"\n' for cell in CELLS))
-    amplitude = tones.available_amplitude(power, 100.0) / 2
-    deck = DECK.format(header=ngspice.corner_header(**CORNERS[corner]), netlist=netlist,
-                       top=ROOT / "spice" / "eismixer.spice", amplitude=f"{amplitude:.6g}",
-                       start=f"{SETTLE - 20e-12:.8g}", stop=f"{SETTLE + WINDOW:.8g}")
     ngspice.run(deck, workdir, "tone")
     record = ngspice.read_raw(workdir / "tone.raw")
     signal = record["v(ifp)"] - record["v(ifn)"]

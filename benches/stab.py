@@ -8,50 +8,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eismixer import ngspice, pumped, stability  # noqa: E402
+from eismixer import ngspice, pumped, stability, testbench  # noqa: E402
 
 F_LO = 10.5e9
 HARMONICS = 4
 SETTLE = 15e-9
 F_STOP = 10e12          # the locus must come back near 1; the devices stop mattering only past 3 THz
 
-DECK = """* eismixer LO-only deck for the pumped-stability check
-{header}
-.include {netlist}
-.include {top}
-.param lo_on=1
-.param rangebit={rangebit} plo={plo}
-.param vlo={{lo_on*sqrt(800*1e-3*pwr(10,plo/10))/2}}
-vcc vcc 0 {{vdd}}
-vref ref 0 1.2
-vsense ref refr 0
-xrref refr 0 0 rsil w=0.5e-6 l=855.57e-6 m=1 b=0
-fcopy 0 iref vsense 1
-rcopy iref 0 1meg
-vrange rangesrc 0 {{vddd*rangebit}}
-rrange rangesrc range 1k
-vtrim4 t4src 0 {{vddd}}
-rtrim4 t4src t4 1k
-rtrim0 t0 0 1k
-rtrim1 t1 0 1k
-rtrim2 t2 0 1k
-rtrim3 t3 0 1k
-rrfp rfp 0 50
-rrfn rfn 0 50
-vlop losp 0 dc 0 sin(0 {{vlo}} 10.5G)
-vlon losn 0 dc 0 sin(0 {{-vlo}} 10.5G)
-rlop losp lop 50
-rlon losn lon 50
-xdut rfp rfn lop lon ifp ifn iref range t0 t1 t2 t3 t4 vcc 0 eismixer
-rload ifp ifn 100
-cpadp ifp 0 80f
-cpadn ifn 0 80f
-"""
 
 
 def analyse(header, netlist, rangebit, plo, workdir):
-    deck = DECK.format(header=header, netlist=netlist, top=ROOT / "spice" / "eismixer.spice",
-                       rangebit=rangebit, plo=plo)
+    # pumped.analyse switches the LO off through lo_on for the embedding
+    deck = testbench.deck(header, netlist, rangebit, lo_scale=f"lo_on*{10 ** (plo / 20):.6g}", params=".param lo_on=1",
+                          title="eismixer LO-only deck for the pumped-stability check")
     return pumped.analyse(deck, netlist, "xdut.xcore", "mixer_core", F_LO, workdir,
                           settle=SETTLE, harmonics=HARMONICS, deck_dir=str(ROOT), f_stop=F_STOP,
                           name=f"range{rangebit}_lo{plo:+.0f}dbm")
@@ -69,11 +38,8 @@ def main():
         workdir = Path(os.environ["SIGNOFF_DIR"])
     else:
         header = ngspice.corner_header()
-        netlist = ROOT / "build" / "stab" / "cells.spice"
-        netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text("".join(f'.include "{ROOT / "build" / "spice" / cell}.spice"\n'
-                                   for cell in ("lo_balun", "mixer_core", "if_buffer", "bias", "trim_dac")))
         workdir = ROOT / "build" / "stab"
+        netlist = testbench.cells_file(workdir)
 
     modes = {"hg": 0, "lin": 1}
     selected = [args.mode] if args.mode else ["hg", "lin"]

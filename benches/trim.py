@@ -8,51 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eismixer import mixer, ngspice, tones, trim  # noqa: E402
+from eismixer import mixer, ngspice, testbench, tones, trim  # noqa: E402
 
-CELLS = ("lo_balun", "mixer_core", "if_buffer", "bias", "trim_dac")
 SETTLE = 8e-9          # LO start and self-heating, from the operating point
 WINDOW = 4 / 3 * 1e-9  # two 1.5 GHz periods
 
-DECK = """* eismixer LO leakage at fixed trim codes
-{header}
-.include {netlist}
-.include {top}
-.param rangebit={rangebit} plo=0
-.param vlo={{sqrt(800*1e-3*pwr(10,plo/10))/2}}
-vcc vcc 0 {{vdd}}
-vref ref 0 1.2
-vsense ref refr 0
-xrref refr 0 0 rsil w=0.5e-6 l=855.57e-6 m=1 b=0
-fcopy 0 iref vsense 1
-rcopy iref 0 1meg
-vrange rangesrc 0 {{vddd*rangebit}}
-rrange rangesrc range 1k
-{trim_sources}
-rrfp rfp 0 50
-rrfn rfn 0 50
-vlop losp 0 dc 0 sin(0 {{vlo}} 10.5G)
-vlon losn 0 dc 0 sin(0 {{-vlo}} 10.5G)
-rlop losp lop 50
-rlon losn lon 50
-xdut rfp rfn lop lon ifp ifn iref range t0 t1 t2 t3 t4 vcc 0 eismixer
-rload ifp ifn 100
-cpadp ifp 0 80f
-cpadn ifn 0 80f
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-save v(ifp) v(ifn)
-tran 0.5p {stop} {start} 0.5p
-write {raw}
-.endc
-.end
-"""
-
-
-def trim_sources(code):
-    return "\n".join(f"vtrim{bit} t{bit}src 0 {{vddd*{(code >> bit) & 1}}}\nrtrim{bit} t{bit}src t{bit} 1k"
-                     for bit in range(5))
 
 
 def leakage(header, netlist, rangebit, code, workdir):
@@ -60,9 +20,15 @@ def leakage(header, netlist, rangebit, code, workdir):
     name = f"range{rangebit}_code{code}"
     raw = f"{name}.raw"
     start = SETTLE - WINDOW
-    deck = DECK.format(header=header, netlist=netlist, top=ROOT / "spice" / "eismixer.spice",
-                       rangebit=rangebit, trim_sources=trim_sources(code), raw=raw,
-                       start=f"{start - 20e-12:.8g}", stop=f"{SETTLE:.8g}")
+    deck = testbench.deck(header, netlist, rangebit, trim_code=code, title="eismixer LO leakage at one trim code")
+    deck += f""".control
+set num_threads=1
+save v(ifp) v(ifn)
+tran 0.5p {SETTLE:.8g} {start - 20e-12:.8g} 0.5p
+write {raw}
+.endc
+.end
+"""
     ngspice.run(deck, workdir, name)
     record = ngspice.read_raw(Path(workdir) / raw)
     signal = mixer.differential(record, "ifp", "ifn")
@@ -91,9 +57,7 @@ def main():
         seed = 7 if args.seed is None else args.seed
         header = ngspice.corner_header(res="typ_mismatch", cap="typ_mismatch", hbt="typ_mismatch", seed=seed)
         workdir = ROOT / "build" / "trim" / f"seed{seed}"
-        workdir.mkdir(parents=True, exist_ok=True)
-        netlist = workdir / "cells.spice"
-        netlist.write_text("".join(f'.include "{ROOT / "build" / "spice" / cell}.spice"\n' for cell in CELLS))
+        netlist = testbench.cells_file(workdir)
 
     results = {}
     for rangebit, label in ((0, "hg"), (1, "lin")):

@@ -81,3 +81,32 @@ because the class-AB pair follows the balun's swing (0.36 V against 0.45 V at th
 LO bases) and its standing current. High-gain gain is 6.9 dB there against the 6 dB
 row, and the gain step is 7.6 dB against 8 dB. Not fixed yet: a limited pumping
 depth (a tail under the LO pair) or a larger balun swing are the candidates.
+
+Trim windows taken before the DAC had settled
+---------------------------------------------
+
+The first trim bench stepped the code 16, 0, 31 inside one transient with 4 ns
+between windows. The DAC's translators take about 10 ns to settle after a step (the
+common-base inputs and their 26 to 29 kohm loads), so the end-code phasors were
+taken half way and the solved code was wrong: seed 7 trimmed to -31.7 dBm from
+-50.6 dBm untrimmed. Fix: each code is run from its own operating point. Seed 7 now
+trims to -57.8 dBm in high gain.
+
+Linearity-range null outside the DAC range
+------------------------------------------
+
+With R_B of 1 kohm (14 mV full scale) five of the 20 seeds needed an offset beyond
+the DAC's range in the linearity range, and one stayed at -33.4 dBm. The linearity
+range leaks more (-28 to -32 dBm untrimmed against -40 to -50 dBm in high gain)
+because each quad collector current is split 1:3.3 between two cascodes whose own
+area draws make the load share differ between branches, and the degenerated pairs
+at three times the current need more offset for the same correction. Fix: R_B of
+2 kohm doubles the full scale to 28 mV. All 20 seeds now trim to -42 dBm or less.
+
+Planted fault crashed instead of failing
+----------------------------------------
+
+The first planted fault cut the IF buffer's sink resistors by ten. The followers then
+ran about 40 mA each and ngspice stopped with "timestep too small", which the fault
+check rightly counts as no catch. The planted slip is now a resistor width of 5 um
+for 2 um, which runs the followers near 10 mA and fails the linearity-range power.

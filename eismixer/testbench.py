@@ -1,0 +1,54 @@
+"""The whole mixer in its test fixture, as deck text for the command benches."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("lo_balun", "mixer_core", "if_buffer", "bias", "trim_dac")
+
+TERMINATED_RF = "rrfp rfp 0 50\nrrfn rfn 0 50"
+
+
+def cells_file(folder):
+    """An include file for the netlisted leaf cells, for runs made outside the sign-off tool."""
+    path = Path(folder) / "cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f'.include "{ROOT / "build" / "spice" / cell}.spice"\n' for cell in CELLS))
+    return path
+
+
+def trim_sources(code):
+    return "\n".join(f"vtrim{bit} t{bit}src 0 {{vddd*{(code >> bit) & 1}}}\nrtrim{bit} t{bit}src t{bit} 1k"
+                     for bit in range(5))
+
+
+def deck(header, netlist, rangebit, trim_code=16, rf=TERMINATED_RF, lo_scale="1", params="",
+         title="eismixer test fixture"):
+    """Deck text without analysis: the IREF reference, pins at vddd levels through 1 kohm,
+    the RF lines given, the LO at 0 dBm available (times LO_SCALE) from 100 ohm, and the
+    IF into 100 ohm with the pads."""
+    return f"""* {title}
+{header}
+.include {netlist}
+.include {ROOT / "spice" / "eismixer.spice"}
+{params}
+.param vlo={{{lo_scale}*sqrt(800*1e-3)/2}}
+vcc vcc 0 {{vdd}}
+vref ref 0 1.2
+vsense ref refr 0
+xrref refr 0 0 rsil w=0.5e-6 l=855.57e-6 m=1 b=0
+fcopy 0 iref vsense 1
+rcopy iref 0 1meg
+vrange rangesrc 0 {{vddd*{rangebit}}}
+rrange rangesrc range 1k
+{trim_sources(trim_code)}
+{rf}
+vlop losp 0 dc 0 sin(0 {{vlo}} 10.5G)
+vlon losn 0 dc 0 sin(0 {{-vlo}} 10.5G)
+rlop losp lop 50
+rlon losn lon 50
+xdut rfp rfn lop lon ifp ifn iref range t0 t1 t2 t3 t4 vcc 0 eismixer
+rload ifp ifn 100
+cpadp ifp 0 80f
+cpadn ifn 0 80f
+.options method=gear reltol=1e-4
+"""

@@ -45,7 +45,36 @@ run named, at the corner given. The sign-off corners are tt (3.3 V, 27 C), slow_
 The noise figure is an estimate from `.noise` at eight frozen LO phases, because
 ngspice has no periodic noise analysis.
 
-RESULTS_TABLE
+Run: `signoff run signoff/eismixer.toml` on the schematic netlists; the IIP3 line is
+`make iip3 CORNER=fast_cold`. Figures are per corner in the order tt, slow_cold, slow_hot,
+fast_cold where four are given.
+
+| figure | limit | result (schematic) | met |
+|---|---|---|---|
+| conversion gain, high-gain range (conv) | >= 6 dB | 13.0, 12.7, 6.6, 16.3 dB | yes, on the schematic |
+| gain step between ranges (conv) | 8 to 12 dB | 10.5, 10.6, 7.9, 11.5 dB | no, slow_hot |
+| conversion gain, linearity range (conv) | >= -6 dB | 2.5, 2.1, -1.3, 4.9 dB | yes |
+| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.43, 1.42, 1.33, 1.56 V | no, fast_cold |
+| RF input return loss, 12 GHz, LO on (conv) | >= 10 dB (own row) | 0.8 to 1.0 dB | no |
+| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | 23.9, 21.1, 18.8, 11.7 dB | yes |
+| supply power, high gain / linearity, tt (power) | <= 100 mW | 66.0 / 77.9 mW | yes |
+| start-up after a 100 ns supply ramp (power) | <= 1000 ns | 34, 34, 52, 18 ns | yes |
+| kicked transient residual, high gain (kick) | <= 0.1 | 0.003, 0.002, 0.011, 0.010 | yes |
+| kicked transient residual, linearity (kick) | <= 0.1 | 0.004, 0.003, 0.014, 0.076 | yes |
+| SSB noise figure, high gain, tt, estimate from `.noise` (noise) | <= 12 dB | 10.0 dB | yes |
+| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | -58.2 to -42.2 dBm | yes |
+| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | -51.8 to -28.5 dBm | |
+| Nyquist distance, high gain (stab) | >= 0.2 | -0.011, -0.007, -0.020, -0.008 | no (see below) |
+| Nyquist distance, linearity (stab) | >= 0.2 | 0.002, 0.001, -0.004, -0.001 | no (see below) |
+| IIP3, linearity range, fast_cold, two tones on the transistors (make iip3) | >= -5 dBm (the row is on the model) | -2.7 dBm at -25 dBm a tone, -4.9 at -20 | not judged |
+
+The Nyquist figures are set near 570 GHz, above the HBTs' fmax, where the frozen device
+models are extrapolated. Below 200 GHz the locus stays 70 or more from the origin, and the
+kicked transients decay at every corner. `signoff/pending` keeps the open rows with their
+reasons, and `doc/design_notes.rst` the failures met on the way.
+
+The gain row of the specification is on the extracted core. No layout exists yet, so
+the figures above are the schematic's.
 
 ## Setting up and running
 
