@@ -10,7 +10,7 @@ MODE ?= hg
 SEED ?= 7
 CORNER ?= fast_cold
 
-.PHONY: all netlist typ stab trim iip3 check test signoff clean
+.PHONY: all deps netlist typ stab trim iip3 check test signoff clean
 
 all: netlist
 
@@ -38,13 +38,16 @@ trim: netlist
 iip3: netlist
 	$(PYTHON) benches/iip3.py --corner $(CORNER)
 
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+
 test:
 	$(PYTHON) -m pytest -q
 
 signoff: netlist
 	signoff run signoff/eismixer.toml
 
-check: netlist test signoff
+check: deps netlist test signoff
 
 clean:
 	rm -rf $(BUILD)

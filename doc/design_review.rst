@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They
-worked concrete cases by hand from the kit's model files; nothing was simulated.
-The table keeps each fault that held for the plan, the fix taken into the plan or
-the design, and the test or run that covers it in this project. A second reading of
-the plan added cases 9 to 11.
+The faults below were found in the plan before design work, by working concrete
+cases by hand from the kit's model files; nothing was simulated then. The table
+keeps each fault that held for the plan, the fix taken into the plan or the design,
+and the test or run that covers it in this project. A second reading of the plan
+added cases 9 to 11.
 
 .. list-table::
    :header-rows: 1
@@ -41,15 +41,18 @@ the plan added cases 9 to 11.
      - An LO swing of four VT gives a pumping depth of 0.43 and about 2 dB of gain.
      - blocker
      - Limiting balun, at least 0.3 V a side at the LO bases from -6 to +6 dBm.
-     - ``make stab`` sweeps LO drive from -6 to +6 dBm. The balun swing is
-       0.34 V or more at every corner at -6 dBm in the balun's own bench.
+     - The balun's swing was measured at -6, 0 and +6 dBm at the four corners in a
+       bench of the balun alone that the project does not keep (0.34 V or more).
+       ``make stab`` sweeps the stability check over the same drive. Gain against
+       LO drive is not printed yet (``signoff/pending``).
    * - 5
      - A 2 x 50 ohm shunt and the image noise give an SSB noise figure of 12.8 to
        14.9 dB.
      - blocker
      - No shunt at the RF input (R_B of 1 kohm only), R_E of 10 ohm, quad Nx = 8.
      - ``noise`` prints the figure from the phase-averaged output noise and the
-       signal-band conversion gain.
+       signal-band conversion gain. Each source's share is not printed yet, and
+       the sweep over R_E and Nx was not run (``signoff/pending``).
    * - 6
      - Off devices see the whole supply: the range and trim translators and the off
        DAC halves reach 3.6 V collector to emitter.
@@ -80,7 +83,9 @@ the plan added cases 9 to 11.
      - The IF followers drive the port through 25 ohm, about 65 ohm differential.
        The RF input stays voltage-driven, because the blocks have no inductor for a
        reactive match.
-     - Open: the return loss of both ports is not printed yet (``signoff/pending``).
+     - ``conv`` prints the RF input return loss with the LO on and ``power`` the IF
+       output return loss, as rows of the project's own configuration. The IF
+       meets 10 dB; the RF row is open (``signoff/pending``).
    * - 10
      - A bench IREF fed from 1.2 V through rsil follows 1.2 V minus VBE, so I*R is
        20 % low cold and 18 % high hot, flattering gain at slow_hot.
@@ -94,4 +99,5 @@ the plan added cases 9 to 11.
      - major
      - The LO standing current triples in the linearity range while the LO swing
        still drives each pair to cut-off at the trough.
-     - Open: no compression run yet (``signoff/pending``).
+     - ``make iip3 CORNER=fast_cold`` runs two tones on the transistors. The IIP3
+       row itself waits for the model (``signoff/pending``).

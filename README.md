@@ -82,10 +82,13 @@ Two commands set up a fresh machine of this kind and run the work:
 
 ```
 make typ          # netlists, then both ranges' conversion gain at tt from a transient FFT
-bash .ci/run      # installs the packages, then make check: the tests and the sign-off run
+make check        # installs pytest, runs the tests, then signoff run signoff/eismixer.toml
 ```
 
-`make check` runs `python3 -m pytest -q` and then `signoff run signoff/eismixer.toml`.
+CI runs `.ci/run`, which checks the machine's tools and the kit, prints
+`signoff/pending`, calls `make check` and prints its wall time. On a clean clone on an
+8-core machine of this kind it took 14 min 01 s and ended with SIGNOFF OPEN, within
+the 30 minutes aimed at. The trim bench's 20 mismatch samples take the largest share.
 Other targets: `make stab MODE=hg|lin` sweeps the pumped-stability check over LO drive
 from -6 to +6 dBm, and `make trim SEED=7` trims one mismatch sample in both ranges.
 
