@@ -1,7 +1,6 @@
 """Pumped stability of the core in both ranges (command bench), or over LO drive (make stab)."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -32,14 +31,7 @@ def main():
     parser.add_argument("--sweep", action="store_true", help="LO drive from -6 to +6 dBm")
     args = parser.parse_args()
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        header = ngspice.corner_header()
-        workdir = ROOT / "build" / "stab"
-        netlist = testbench.cells_file(workdir)
+    header, netlist, workdir = testbench.setting(ngspice.corner_header(), ROOT / "build" / "stab")
 
     modes = {"hg": 0, "lin": 1}
     selected = [args.mode] if args.mode else ["hg", "lin"]
@@ -47,7 +39,7 @@ def main():
     for mode in selected:
         results = []
         for plo in drives:
-            result = analyse(header, str(netlist), modes[mode], plo, workdir / f"{mode}_{plo:+d}")
+            result = analyse(header, netlist, modes[mode], plo, workdir / f"{mode}_{plo:+d}")
             results.append(result)
             print(f"{mode} LO {plo:+d} dBm: distance {result.distance:.3f}, "
                   f"encirclements {result.encirclements}, least at {result.f_least / 1e9:.1f} GHz, "

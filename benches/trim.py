@@ -1,7 +1,6 @@
 """LO leakage trim of one mismatch sample in both ranges (command bench), or make trim SEED=n."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ from eismixer import mixer, ngspice, testbench, tones, trim  # noqa: E402
 
 SETTLE = 8e-9          # LO start and self-heating, from the operating point
 WINDOW = 4 / 3 * 1e-9  # two 1.5 GHz periods
-
 
 
 def leakage(header, netlist, rangebit, code, workdir):
@@ -49,15 +47,10 @@ def main():
     parser.add_argument("--seed", type=int, help="mismatch seed, outside the sign-off tool")
     args = parser.parse_args()
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        seed = 7 if args.seed is None else args.seed
-        header = ngspice.corner_header(res="typ_mismatch", cap="typ_mismatch", hbt="typ_mismatch", seed=seed)
-        workdir = ROOT / "build" / "trim" / f"seed{seed}"
-        netlist = testbench.cells_file(workdir)
+    seed = 7 if args.seed is None else args.seed
+    header, netlist, workdir = testbench.setting(
+        ngspice.corner_header(res="typ_mismatch", cap="typ_mismatch", hbt="typ_mismatch", seed=seed),
+        ROOT / "build" / "trim" / f"seed{seed}")
 
     results = {}
     for rangebit, label in ((0, "hg"), (1, "lin")):

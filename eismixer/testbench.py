@@ -1,5 +1,6 @@
 """The whole mixer in its test fixture, as deck text for the command benches."""
 
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +15,15 @@ def cells_file(folder):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(f'.include "{ROOT / "build" / "spice" / cell}.spice"\n' for cell in CELLS))
     return path
+
+
+def setting(header, folder):
+    """Model header, cells file and run folder: the sign-off tool's when it runs the bench,
+    else HEADER and a cells file in FOLDER."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]))
+    return header, str(cells_file(folder)), Path(folder)
 
 
 def trim_sources(code):

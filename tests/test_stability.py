@@ -1,11 +1,9 @@
-"""Tests of the conversion-matrix stability math (eismixer.stability). Fast: no simulator."""
-
 import numpy as np
 import pytest
 
 from eismixer.stability import (EmbeddingTable, NyquistResult, PumpedDevice, PumpedNetwork,
                                 StabilityInputError, capacitance_conversion_matrix,
-                                conversion_matrix, fourier_coefficients, locus_result,
+                                conversion_matrix, locus_result,
                                 nyquist, reciprocal, worst)
 
 F_LO = 10.5e9
