@@ -91,7 +91,7 @@ added cases 9 to 11.
        20 % low cold and 18 % high hot, flattering gain at slow_hot.
      - major
      - Every bench puts the full 1.2 V across the kit rsil and copies that current
-       into IREF through 1 Mohm. The pin sits at about 0.9 V.
+       into IREF through 1 Mohm. The pin sits at 0.8 to 1.3 V.
      - Every deck and command bench of the project.
    * - 11
      - The linearity range's flatter pumping misses -5 dBm IIP3 at fast_cold, and

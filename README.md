@@ -30,8 +30,8 @@ current between a load device and a dump device, which is the range switch.
 |---|---|---|---|
 | RFP, RFN | in | AC-coupled | RF input, 12 GHz, 100 ohm differential source |
 | LOP, LON | in | AC-coupled, 100 ohm terminated | LO input, 10.5 GHz, 0 dBm |
-| IFP, IFN | out | DC about VCC - 1.7 V | IF output, 1.5 GHz, into 100 ohm differential |
-| IREF | in | pin near 0.9 V | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm |
+| IFP, IFN | out | DC 1.2 to 2.3 V by range and corner | IF output, 1.5 GHz, into 100 ohm differential |
+| IREF | in | pin at 0.8 to 1.3 V | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm |
 | RANGE | in | 1.2 V CMOS (vddd 1.08 to 1.32 V) | 0: high gain, 1: linearity range |
 | TRIM0..TRIM4 | in | 1.2 V CMOS | LO-leakage trim code, TRIM4 the MSB, 10000b balanced |
 | VCC | supply | 3.0 to 3.6 V | |
@@ -87,8 +87,8 @@ make check        # installs pytest, runs the tests, then signoff run signoff/ei
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
 `signoff/pending`, calls `make check` and prints its wall time. On a clean clone on an
-8-core machine of this kind it took 14 min 01 s and ended with SIGNOFF OPEN, within
-the 30 minutes aimed at. The trim bench's 20 mismatch samples take the largest share.
+8-core machine of this kind two runs took 14 min 01 s and 17 min 03 s and ended with
+SIGNOFF OPEN, within the 30 minutes aimed at. The trim bench's 20 mismatch samples take the largest share.
 Other targets: `make stab MODE=hg|lin` sweeps the pumped-stability check over LO drive
 from -6 to +6 dBm, and `make trim SEED=7` trims one mismatch sample in both ranges.
 
