@@ -20,7 +20,6 @@ WINDOW = 1 / SPACING
 SETTLE = 8e-9
 
 
-
 def run(corner, power, workdir):
     netlist = testbench.cells_file(workdir)
     amplitude = tones.available_amplitude(power, 100.0) / 2

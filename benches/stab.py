@@ -15,7 +15,6 @@ SETTLE = 15e-9
 F_STOP = 10e12          # the locus must come back near 1; the devices stop mattering only past 3 THz
 
 
-
 def analyse(header, netlist, rangebit, plo, workdir):
     # pumped.analyse switches the LO off through lo_on for the embedding
     deck = testbench.deck(header, netlist, rangebit, lo_scale=f"lo_on*{10 ** (plo / 20):.6g}", params=".param lo_on=1",

@@ -33,13 +33,12 @@ write {raw}
     return tones.tone_phasor(record["time"], signal, mixer.LO_FREQUENCY, start, WINDOW)
 
 
-def trim_range(header, netlist, rangebit, workdir):
+def trim_range(measure, rangebit):
     # Each code starts from its own operating point: the DAC's translators take
     # about 10 ns to settle after a code step, longer than a window in one run.
-    untrimmed, low, high = (leakage(header, netlist, rangebit, code, workdir) for code in (16, 0, 31))
+    untrimmed, low, high = (measure(rangebit, code) for code in (16, 0, 31))
     code, exact = trim.solve(low, high)
-    checked = leakage(header, netlist, rangebit, code, workdir)
-    return code, exact, untrimmed, checked
+    return code, exact, untrimmed, measure(rangebit, code)
 
 
 def main():
@@ -52,16 +51,25 @@ def main():
         ngspice.corner_header(res="typ_mismatch", cap="typ_mismatch", hbt="typ_mismatch", seed=seed),
         ROOT / "build" / "trim" / f"seed{seed}")
 
+    # a solved code can repeat one already run (an end code, or the high-gain code in the
+    # linearity range), so each range and code is simulated once
+    phasors = {}
+
+    def measure(rangebit, code):
+        if (rangebit, code) not in phasors:
+            phasors[rangebit, code] = leakage(header, netlist, rangebit, code, workdir)
+        return phasors[rangebit, code]
+
     results = {}
     for rangebit, label in ((0, "hg"), (1, "lin")):
-        code, exact, untrimmed, checked = trim_range(header, str(netlist), rangebit, workdir)
+        code, exact, untrimmed, checked = trim_range(measure, rangebit)
         results[label] = (code, exact, untrimmed, checked)
         flag = "" if 0 <= exact <= trim.LAST_CODE else " (null outside the DAC range)"
         print(f"{label}: code {code} (solved {exact:.2f}){flag}, leakage {tones.power_dbm(untrimmed, 100):.1f} dBm "
               f"untrimmed, {tones.power_dbm(checked, 100):.1f} dBm at the code")
 
     hg_code = results["hg"][0]
-    cross = leakage(header, str(netlist), 1, hg_code, workdir)
+    cross = measure(1, hg_code)
     print(f"linearity range at the high-gain code {hg_code}: {tones.power_dbm(cross, 100):.1f} dBm")
 
     trimmed = max(tones.power_dbm(results[label][3], 100) for label in results)
