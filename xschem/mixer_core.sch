@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {MIXER CORE} -40 -980 0 0 0.5 0.5 {}
-T {LO pair drives the joined emitters of each RF pair (emitter injection)} -40 -940 0 0 0.3 0.3 {}
+T {LO pair drives the joined emitters of each RF pair (emitter injection); a mirrored tail sets its pumping depth} -40 -940 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -900 0 0 {name=p1 lab=RFP sim_pinnumber=1}
 C {iopin.sym} -300 -870 0 0 {name=p2 lab=RFN sim_pinnumber=2}
 C {iopin.sym} -300 -840 0 0 {name=p3 lab=LOP sim_pinnumber=3}
@@ -18,17 +18,19 @@ C {iopin.sym} -300 -660 0 0 {name=p9 lab=VB_LO sim_pinnumber=9}
 C {iopin.sym} -300 -630 0 0 {name=p10 lab=VB_RF sim_pinnumber=10}
 C {iopin.sym} -300 -600 0 0 {name=p11 lab=VB_CAS sim_pinnumber=11}
 C {iopin.sym} -300 -570 0 0 {name=p12 lab=VB_DUMP sim_pinnumber=12}
-C {iopin.sym} -300 -540 0 0 {name=p13 lab=TRIMP sim_pinnumber=13}
-C {iopin.sym} -300 -510 0 0 {name=p14 lab=TRIMN sim_pinnumber=14}
-C {iopin.sym} -300 -480 0 0 {name=p15 lab=VCC sim_pinnumber=15}
-C {iopin.sym} -300 -450 0 0 {name=p16 lab=GND sim_pinnumber=16}
+C {iopin.sym} -300 -540 0 0 {name=p13 lab=VB_TAIL sim_pinnumber=13}
+C {iopin.sym} -300 -510 0 0 {name=p14 lab=VB_TAILX sim_pinnumber=14}
+C {iopin.sym} -300 -480 0 0 {name=p15 lab=TRIMP sim_pinnumber=15}
+C {iopin.sym} -300 -450 0 0 {name=p16 lab=TRIMN sim_pinnumber=16}
+C {iopin.sym} -300 -420 0 0 {name=p17 lab=VCC sim_pinnumber=17}
+C {iopin.sym} -300 -390 0 0 {name=p18 lab=GND sim_pinnumber=18}
 
 T {IF LOADS} 0 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 -800 0 0 {name=RL1 w=2e-6 l=84.4e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -800 0 0 {name=RL1 w=2e-6 l=78.71e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 0 {name=l1 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 -770 0 0 {name=l2 sig_type=std_logic lab=IFP}
-T {300 ohm: 0.8 V at 2.7 mA, kept in both ranges} 20 -830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 -800 0 0 {name=RL2 w=2e-6 l=84.4e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {280 ohm: 0.7 V at half the tail current, the headroom left at slow_cold} 20 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 -800 0 0 {name=RL2 w=2e-6 l=78.71e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -830 0 0 {name=l3 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 300 -770 0 0 {name=l4 sig_type=std_logic lab=IFN}
 C {sg13g2_pr/cap_cmim.sym} 600 -800 0 0 {name=CL1 model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
@@ -45,7 +47,7 @@ C {lab_pin.sym} 20 -650 0 0 {name=l9 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} -20 -620 0 0 {name=l10 sig_type=std_logic lab=VB_CAS}
 C {lab_pin.sym} 20 -590 0 0 {name=l11 sig_type=std_logic lab=col3}
 C {lab_pin.sym} 20 -620 0 0 {name=l12 sig_type=std_logic lab=GND}
-T {Nx=3 load, Nx=10 dump: 1:3.3 split, 10 dB step with the linearity range pumping} 40 -680 0 0 0.2 0.2 {}
+T {Nx=3 load, Nx=10 dump: 0.23 load share, 9 to 10.7 dB step with the 2.5 times tail} 40 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -620 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 220 -650 0 0 {name=l13 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 180 -620 0 0 {name=l14 sig_type=std_logic lab=VB_CAS}
@@ -111,17 +113,17 @@ C {lab_pin.sym} 620 -450 0 0 {name=l57 sig_type=std_logic lab=col6}
 C {lab_pin.sym} 580 -420 0 0 {name=l58 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 620 -390 0 0 {name=l59 sig_type=std_logic lab=em6}
 C {lab_pin.sym} 620 -420 0 0 {name=l60 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rsil.sym} 800 -420 0 0 {name=RE3 w=4e-6 l=4.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 -420 0 0 {name=RE3 w=4e-6 l=3.286e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -450 0 0 {name=l61 sig_type=std_logic lab=em3}
 C {lab_pin.sym} 800 -390 0 0 {name=l62 sig_type=std_logic lab=tail1}
-T {R_E 10 ohm: linearity at fast_cold against noise} 820 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1000 -420 0 0 {name=RE4 w=4e-6 l=4.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {R_E 8 ohm: gain at slow_hot against linearity} 820 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1000 -420 0 0 {name=RE4 w=4e-6 l=3.286e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -450 0 0 {name=l63 sig_type=std_logic lab=em4}
 C {lab_pin.sym} 1000 -390 0 0 {name=l64 sig_type=std_logic lab=tail1}
-C {sg13g2_pr/rsil.sym} 1200 -420 0 0 {name=RE5 w=4e-6 l=4.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 -420 0 0 {name=RE5 w=4e-6 l=3.286e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -450 0 0 {name=l65 sig_type=std_logic lab=em5}
 C {lab_pin.sym} 1200 -390 0 0 {name=l66 sig_type=std_logic lab=tail2}
-C {sg13g2_pr/rsil.sym} 1400 -420 0 0 {name=RE6 w=4e-6 l=4.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1400 -420 0 0 {name=RE6 w=4e-6 l=3.286e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -450 0 0 {name=l67 sig_type=std_logic lab=em6}
 C {lab_pin.sym} 1400 -390 0 0 {name=l68 sig_type=std_logic lab=tail2}
 
@@ -141,7 +143,7 @@ C {sg13g2_pr/rsil.sym} 600 -220 0 0 {name=RB2 w=0.5e-6 l=141.57e-6 model=rsil bo
 C {lab_pin.sym} 600 -250 0 0 {name=l75 sig_type=std_logic lab=VB_RF}
 C {lab_pin.sym} 600 -190 0 0 {name=l76 sig_type=std_logic lab=TRIMN}
 
-T {LO PAIR (Q1, Q2), class AB} 0 -100 0 0 0.3 0.3 {}
+T {LO PAIR (Q1, Q2) AND TAIL} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -20 0 0 {name=CLO1 model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 0 -50 0 0 {name=l77 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 0 10 0 0 {name=l78 sig_type=std_logic lab=lobase1}
@@ -161,19 +163,38 @@ C {lab_pin.sym} 820 -50 0 0 {name=l85 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 780 -20 0 0 {name=l86 sig_type=std_logic lab=lobase1}
 C {lab_pin.sym} 820 10 0 0 {name=l87 sig_type=std_logic lab=emlo1}
 C {lab_pin.sym} 820 -20 0 0 {name=l88 sig_type=std_logic lab=GND}
-T {Nx=4: 8 mA LO peaks in the linearity range} 840 -50 0 0 0.2 0.2 {}
+T {Nx=4: limits at 0.3 V a side and carries the 13 mA linearity-range tail} 840 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -20 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1020 -50 0 0 {name=l89 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 980 -20 0 0 {name=l90 sig_type=std_logic lab=lobase2}
 C {lab_pin.sym} 1020 10 0 0 {name=l91 sig_type=std_logic lab=emlo2}
 C {lab_pin.sym} 1020 -20 0 0 {name=l92 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rsil.sym} 1200 -20 0 0 {name=REL1 w=2e-6 l=13e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 -20 0 0 {name=REL1 w=2e-6 l=1.571e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -50 0 0 {name=l93 sig_type=std_logic lab=emlo1}
-C {lab_pin.sym} 1200 10 0 0 {name=l94 sig_type=std_logic lab=GND}
-T {R_EL 50 ohm: 0.1 V standing in high gain} 1220 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1400 -20 0 0 {name=REL2 w=2e-6 l=13e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 10 0 0 {name=l94 sig_type=std_logic lab=lotail}
+T {R_EL 10 ohm: balances the pair, 50 mV at full switch in high gain} 1220 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 -20 0 0 {name=REL2 w=2e-6 l=1.571e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -50 0 0 {name=l95 sig_type=std_logic lab=emlo2}
-C {lab_pin.sym} 1400 10 0 0 {name=l96 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1400 10 0 0 {name=l96 sig_type=std_logic lab=lotail}
+C {sg13g2_pr/npn13G2.sym} 1600 -20 0 0 {name=QT1 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 1620 -50 0 0 {name=l101 sig_type=std_logic lab=lotail}
+C {lab_pin.sym} 1580 -20 0 0 {name=l102 sig_type=std_logic lab=VB_TAIL}
+C {lab_pin.sym} 1620 10 0 0 {name=l103 sig_type=std_logic lab=et1}
+C {lab_pin.sym} 1620 -20 0 0 {name=l104 sig_type=std_logic lab=GND}
+T {QT1: 5.4 mA tail in both ranges, 0.54 mA per Nx against the master's 0.1} 1640 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1800 -20 0 0 {name=RT1 w=4e-6 l=20.51e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -50 0 0 {name=l105 sig_type=std_logic lab=et1}
+C {lab_pin.sym} 1800 10 0 0 {name=l106 sig_type=std_logic lab=GND}
+T {38 ohm: 0.21 V, the master's 0.25 V less the density step} 1820 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 -20 0 0 {name=QT2 model=npn13G2 spiceprefix=X Nx=15}
+C {lab_pin.sym} 2020 -50 0 0 {name=l107 sig_type=std_logic lab=lotail}
+C {lab_pin.sym} 1980 -20 0 0 {name=l108 sig_type=std_logic lab=VB_TAILX}
+C {lab_pin.sym} 2020 10 0 0 {name=l109 sig_type=std_logic lab=et2}
+C {lab_pin.sym} 2020 -20 0 0 {name=l110 sig_type=std_logic lab=GND}
+T {QT2: 8.1 mA more in the linearity range only, same density as QT1} 2040 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2200 -20 0 0 {name=RT2 w=4e-6 l=13.25e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -50 0 0 {name=l111 sig_type=std_logic lab=et2}
+C {lab_pin.sym} 2200 10 0 0 {name=l112 sig_type=std_logic lab=GND}
 
 T {STABILISING TANK, series C here, L at the top level} 0 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CS1 model=cap_cmim w=37e-6 l=37e-6 spiceprefix=X m=1}

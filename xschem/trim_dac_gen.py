@@ -9,8 +9,8 @@ def rsil_len(ohms, w=W):
 
 
 P = dict(
-    r_top=27e3, r_mid=33e3,          # reference string
-    r_ref=9.7e3, r_mid2=8.3e3, r_th=18e3,   # bleed chain under VHI
+    r_top=12e3, r_mid=36e3,          # reference string
+    r_ref=9.7e3, r_mid2=28e3, r_th=18e3,   # bleed chain under VHI
     r_in=26e3, r_load=29.2e3,      # translator
     r_tail=14.7e3,                   # shared emitter of the unit sinks
     r_iso=5e3,
@@ -58,14 +58,13 @@ for index, port in enumerate(ports):
 
 # REFERENCE STRING AND FOLLOWER
 x0, y0 = -100, -1200
-res("RTOP", x0, y0, "VCC", "HREF", P["r_top"], "RTOP, RMID: 30 uA, VHI near VBE + 0.55 (VCC - 2 VBE), tracks VCC like the RF bias")
+res("RTOP", x0, y0, "VCC", "HREF", P["r_top"], "RTOP, RMID: 35 uA, HREF 0.4 V under VCC, VHI tracks VCC like the RF bias")
 res("RMID", x0, y0 + 120, "HREF", "DTOP", P["r_mid"])
 npn("QD1", x0 - 20, y0 + 240, "DTOP", "DTOP", "DMID", 1, "QD1, QD2: two VBE under the string")
 npn("QD2", x0 - 20, y0 + 360, "DMID", "DMID", "GND", 1)
-npn("QF", x0 + 400, y0 + 120, "FC", "HREF", "VHI", int(P["nx_follow"]), "QF: VHI follower, 27 uA bleed plus up to 5 x 20 uA of translator load")
-npn("QFD", x0 + 400, y0, "VCC", "VCC", "FC", int(P["nx_follow"]), "QFD: diode takes one VBE off QF collector to keep VCE below 1.5 V")
+npn("QF", x0 + 400, y0 + 120, "VCC", "HREF", "VHI", int(P["nx_follow"]), "QF: VHI follower, VCE near 1.2 V at any VCC")
 res("RREF", x0 + 800, y0, "VHI", "VREF", P["r_ref"], "RREF: VREF 0.2 to 0.28 V below VHI, at least 7 VT of steering margin")
-res("RMID2", x0 + 800, y0 + 120, "VREF", "VTH", P["r_mid2"])
+res("RMID2", x0 + 800, y0 + 120, "VREF", "VTH", P["r_mid2"], "RMID2: the S nodes sit near VB_RF - 1 V, unit sinks under 1.4 V")
 res("RTH", x0 + 800, y0 + 240, "VTH", "DTH", P["r_th"], "RTH: 0.45 to 0.6 V over QDT is the pin threshold, well inside 0 to 1.08 V")
 npn("QDT", x0 + 780, y0 + 360, "DTH", "DTH", "GND", 1, "QDT: VBE under the translator bases")
 
