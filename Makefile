@@ -8,9 +8,10 @@ NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 PYTHON ?= python3
 MODE ?= hg
 SEED ?= 7
+SEEDS ?= 101-120
 CORNER ?= fast_cold
 
-.PHONY: all deps netlist typ stab trim iip3 check test signoff clean
+.PHONY: all deps netlist typ stab trim iip3 lodrive crossings trim-spread check test signoff clean
 
 all: netlist
 
@@ -35,8 +36,17 @@ stab: netlist
 trim: netlist
 	$(PYTHON) benches/trim.py --seed $(SEED)
 
+trim-spread: netlist
+	$(PYTHON) benches/trim.py --seeds $(SEEDS)
+
 iip3: netlist
 	$(PYTHON) benches/iip3.py --corner $(CORNER)
+
+lodrive: netlist
+	$(PYTHON) benches/lodrive.py
+
+crossings: netlist
+	$(PYTHON) benches/crossings.py
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest

@@ -2,7 +2,10 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -41,16 +44,9 @@ def trim_range(measure, rangebit):
     return code, exact, untrimmed, measure(rangebit, code)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--seed", type=int, help="mismatch seed, outside the sign-off tool")
-    args = parser.parse_args()
-
-    seed = 7 if args.seed is None else args.seed
-    header, netlist, workdir = testbench.setting(
-        ngspice.corner_header(res="typ_mismatch", cap="typ_mismatch", hbt="typ_mismatch", seed=seed),
-        ROOT / "build" / "trim" / f"seed{seed}")
-
+def sample(header, netlist, workdir):
+    """Both ranges of one mismatch sample: {range: (code, solved, untrimmed, checked)}, and the
+    linearity range's leakage at the high-gain code."""
     # a solved code can repeat one already run (an end code, or the high-gain code in the
     # linearity range), so each range and code is simulated once
     phasors = {}
@@ -60,17 +56,60 @@ def main():
             phasors[rangebit, code] = leakage(header, netlist, rangebit, code, workdir)
         return phasors[rangebit, code]
 
-    results = {}
-    for rangebit, label in ((0, "hg"), (1, "lin")):
-        code, exact, untrimmed, checked = trim_range(measure, rangebit)
-        results[label] = (code, exact, untrimmed, checked)
+    results = {label: trim_range(measure, rangebit) for rangebit, label in ((0, "hg"), (1, "lin"))}
+    return results, measure(1, results["hg"][0])
+
+
+def report(results, cross):
+    for label, (code, exact, untrimmed, checked) in results.items():
         flag = "" if 0 <= exact <= trim.LAST_CODE else " (null outside the DAC range)"
         print(f"{label}: code {code} (solved {exact:.2f}){flag}, leakage {tones.power_dbm(untrimmed, 100):.1f} dBm "
               f"untrimmed, {tones.power_dbm(checked, 100):.1f} dBm at the code")
+    print(f"linearity range at the high-gain code {results['hg'][0]}: {tones.power_dbm(cross, 100):.1f} dBm")
 
-    hg_code = results["hg"][0]
-    cross = measure(1, hg_code)
-    print(f"linearity range at the high-gain code {hg_code}: {tones.power_dbm(cross, 100):.1f} dBm")
+
+def mismatch_header(seed):
+    return ngspice.corner_header(res="typ_mismatch", cap="typ_mismatch", hbt="typ_mismatch", seed=seed)
+
+
+def spread(first, last, jobs):
+    """Solved codes of each range over seeds FIRST..LAST, outside the sign-off tool."""
+    seeds = range(first, last + 1)
+
+    def one(seed):
+        folder = ROOT / "build" / "trim" / f"seed{seed}"
+        return sample(mismatch_header(seed), str(testbench.cells_file(folder)), folder)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = list(pool.map(one, seeds))
+    for seed, (results, cross) in zip(seeds, outcomes):
+        print(f"== seed {seed}")
+        report(results, cross)
+    for label in ("hg", "lin"):
+        solved = np.array([results[label][1] for results, _ in outcomes])
+        worst = max(tones.power_dbm(results[label][3], 100) for results, _ in outcomes)
+        outside = int(np.sum((solved < 0) | (solved > trim.LAST_CODE)))
+        print(f"{label}: solved code mean {solved.mean():.2f}, standard deviation {solved.std(ddof=1):.2f} codes, "
+              f"range {solved.min():.2f} to {solved.max():.2f}, {outside} outside 0 to {trim.LAST_CODE}, "
+              f"worst trimmed {worst:.1f} dBm")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seed", type=int, help="mismatch seed, outside the sign-off tool")
+    parser.add_argument("--seeds", help="FIRST-LAST: each range's solved-code spread over these seeds")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+
+    if args.seeds:
+        first, last = (int(part) for part in args.seeds.split("-"))
+        spread(first, last, args.jobs)
+        return
+
+    seed = 7 if args.seed is None else args.seed
+    header, netlist, workdir = testbench.setting(mismatch_header(seed), ROOT / "build" / "trim" / f"seed{seed}")
+    results, cross = sample(header, netlist, workdir)
+    report(results, cross)
 
     trimmed = max(tones.power_dbm(results[label][3], 100) for label in results)
     untrimmed = max(tones.power_dbm(results[label][2], 100) for label in results)

@@ -110,3 +110,62 @@ The first planted fault cut the IF buffer's sink resistors by ten. The followers
 ran about 40 mA each and ngspice stopped with "timestep too small", which the fault
 check rightly counts as no catch. The planted slip is now a resistor width of 5 um
 for 2 um, which runs the followers near 10 mA and fails the linearity-range power.
+
+Tail alone did not restore the gain at slow_hot
+-----------------------------------------------
+
+The first cut of the tail-fed LO pair (R_L 200 ohm, R_E 10 ohm, load Nx = 2 and dump
+Nx = 7) gave 8.3 dB high-gain gain at tt and 2.8 dB at slow_hot (prototype runs of
+the conv fixture). Two causes were found by saving each HBT's collector current.
+The dump cascodes conducted in high gain at slow_hot: the load row's base current
+(beta near 250 there) dropped 0.13 V across the 7 kohm base resistor, leaving only
+70 mV between VB_CAS and VB_DUMP. And the quad's transconductance falls with IREF,
+which follows 1/rsil, so gm is 40 % lower at slow_hot while R_L rises only 30 %.
+Fix: RDD 1 kohm and RCC 3.33 kohm with a 0.3 mA selector (0.3 V between the rows),
+R_L 280 ohm, R_E 8 ohm, load Nx = 3 and dump Nx = 10. High gain is now 9.8 dB at
+slow_hot and 13.4 dB at tt (``conv``).
+
+Bias devices over 1.5 V
+-----------------------
+
+The first bias block of the new plan put a beta helper with its collector on VCC
+(2.2 V collector to emitter at tt) and an uncascoded master (2 VBE, 1.6 to 1.7 V)
+into the stack, and its cascode-offset sink saw 2.4 V. The helper's base current
+turned negative from avalanche, and the operating point needed gmin stepping.
+Fix: the master is cascoded from VB_LO, the helper and the linearity-range follower
+take their collectors from a rail of two diodes fed by 2 kohm, and VB_CAS comes
+from the resistive ladder again, its top resistor carrying the selector current in
+both ranges.
+
+Transient stopped at its first step
+-----------------------------------
+
+With the switch that pulls the linearity-range tail line down driven into deep
+saturation (17 mV collector to emitter), every transient stopped with "timestep too
+small" at the initial time point, on a device next to it. Fix: a diode from a ladder
+tap clamps that node near 1 V, so the switch keeps 0.5 V across it.
+
+Ladder collapsed under the selector current
+-------------------------------------------
+
+Taking the dump selector's linearity-range current from the ladder's top tap (so
+that VB_CAS does not move between ranges) pulled 0.6 mA through the 1.75 kohm top
+resistor: VB_CAS fell to 2.1 V and the dump cascodes conducted in high gain. Fix:
+the top resistor is 600 ohm and sized with that current included.
+
+IF buffer sink saturated at slow_cold
+-------------------------------------
+
+A diode in series with each buffer sink, added to hold its V_CE at fast_cold with
+the linearity range's higher IF common mode, left the sink 0.15 V at slow_cold in
+high gain. Fix: a 200 ohm resistor in place of the diode. Its drop is I*R of rsil,
+0.68 V at every corner, and the sink keeps 0.45 to 1.41 V.
+
+Trim DAC over 1.5 V after the RF bias moved
+-------------------------------------------
+
+The new stack raises VB_RF from 1.8 V to 2.4 V at tt, so the DAC's steering pairs
+(collectors on the RF bias nodes) reached 1.62 V and its unit sinks 1.53 V at
+fast_cold. Fix: the DAC's reference string sits higher (RTOP 12 kohm, RMID
+36 kohm, RMID2 28 kohm), and the VHI follower's collector goes to VCC without its
+diode, where it keeps about 1.2 V.

@@ -62,3 +62,37 @@ cpadp ifp 0 80f
 cpadn ifn 0 80f
 .options method=gear reltol=1e-4
 """
+
+
+def inline_fixture(text):
+    """A bench deck with the fixture and the top level written in, so that it runs from any folder."""
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    fixture = fixture.replace(".include spice/eismixer.spice", f".include {ROOT / 'spice' / 'eismixer.spice'}")
+    return text.replace(".include benches/fixture.spice", fixture)
+
+
+def run_bench(deck_file, header, folder, post=None, changes=()):
+    """Run a plain bench deck outside the sign-off tool, with HEADER for its corner, in FOLDER.
+
+    CHANGES are (old, new) text pairs applied to the deck first. Returns the post script's
+    output, or the ngspice log when there is none."""
+    import subprocess
+    import sys
+
+    from . import ngspice
+
+    folder = Path(folder)
+    deck = inline_fixture(Path(deck_file).read_text())
+    for old, new in changes:
+        if old not in deck:
+            raise ngspice.SimulationError(f"{deck_file} holds no '{old}' to change")
+        deck = deck.replace(old, new)
+    title, body = deck.split("\n", 1)
+    log = ngspice.run(f"{title}\n{header}.include {cells_file(folder)}\n{body}", folder, "run")
+    if post is None:
+        return log
+    done = subprocess.run([sys.executable, str(ROOT / post)], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    if done.returncode != 0:
+        raise ngspice.SimulationError(f"{post} in {folder}: {done.stderr.strip()}")
+    return done.stdout

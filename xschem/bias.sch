@@ -54,12 +54,12 @@ C {sg13g2_pr/rsil.sym} 0 -580 0 0 {name=RHC w=5e-07 l=141.6e-6 model=rsil body=G
 C {lab_pin.sym} 0 -610 0 0 {name=l19 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 -550 0 0 {name=l20 sig_type=std_logic lab=hc}
 T {2 kohm: 0.6 mA, hc sits at 2 VBE at any VCC} 20 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -580 0 0 {name=QHD1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 200 -580 0 0 {name=QHD1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 220 -610 0 0 {name=l21 sig_type=std_logic lab=hc}
 C {lab_pin.sym} 180 -580 0 0 {name=l22 sig_type=std_logic lab=hc}
 C {lab_pin.sym} 220 -550 0 0 {name=l23 sig_type=std_logic lab=hd}
 C {lab_pin.sym} 220 -580 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 400 -580 0 0 {name=QHD2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 400 -580 0 0 {name=QHD2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 420 -610 0 0 {name=l25 sig_type=std_logic lab=hd}
 C {lab_pin.sym} 380 -580 0 0 {name=l26 sig_type=std_logic lab=hd}
 C {lab_pin.sym} 420 -550 0 0 {name=l27 sig_type=std_logic lab=GND}
@@ -129,8 +129,8 @@ C {lab_pin.sym} 620 -260 0 0 {name=l64 sig_type=std_logic lab=GND}
 T {follower: VB_TAILX copies VB_MIRROR} 640 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 -260 0 0 {name=RF3 w=5e-07 l=570.1e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -290 0 0 {name=l65 sig_type=std_logic lab=VB_TAILX}
-C {lab_pin.sym} 800 -230 0 0 {name=l66 sig_type=std_logic lab=dl1}
-T {80 uA into RD lifts VB_LO 0.2 V for the larger tail VBE; in high gain holds QT2's base near 0.5 V} 820 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -230 0 0 {name=l66 sig_type=std_logic lab=GND}
+T {pulls QT2 and the DAC scale switch off in high gain} 820 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=CX model=cap_cmim w=14e-6 l=14e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1000 -290 0 0 {name=l67 sig_type=std_logic lab=VB_TAILX}
 C {lab_pin.sym} 1000 -230 0 0 {name=l68 sig_type=std_logic lab=GND}

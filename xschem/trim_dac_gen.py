@@ -13,6 +13,7 @@ P = dict(
     r_ref=9.7e3, r_mid2=28e3, r_th=18e3,   # bleed chain under VHI
     r_in=26e3, r_load=29.2e3,      # translator
     r_tail=14.7e3,                   # shared emitter of the unit sinks
+    r_tail2=5.5e3, r_switch=200e3,    # linearity-range full scale
     r_iso=5e3,
     nx_follow=2,
 )
@@ -51,9 +52,9 @@ def res(name, x, y, p, m, ohms, note=None):
 
 
 # PORTS
-ports = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "OUTP", "OUTN", "VB", "VCC", "GND"]
+ports = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "OUTP", "OUTN", "VB", "VBX", "VCC", "GND"]
 for index, port in enumerate(ports):
-    kind = "ipin" if port.startswith("TRIM") or port == "VB" else ("opin" if port.startswith("OUT") else "iopin")
+    kind = "ipin" if port.startswith("TRIM") or port in ("VB", "VBX") else ("opin" if port.startswith("OUT") else "iopin")
     items.append(f"C {{{kind}.sym}} -400 {-1200 + 40 * index} 0 0 {{name=p{index + 1} lab={port} sim_pinnumber={index + 1}}}")
 
 # REFERENCE STRING AND FOLLOWER
@@ -92,6 +93,11 @@ for bit in range(5):
 npn("QUF", -100, y, "SF", "VB", "VE", 1, "fixed unit, always on OUTN", -700)
 npn("QCF", 60, y - 60, "ONI", "VREF", "SF", 1, "QCF: cascode holds the fixed unit VCE")
 res("RTAIL", 300, y, "VE", "GND", P["r_tail"], "RTAIL: 0.21 V at 14.4 uA, all 32 units always on, pairs with the VB replica")
+
+# LINEARITY-RANGE FULL SCALE
+res("RTAIL2", 300, y + 160, "VE", "VY", P["r_tail2"], "RTAIL2: a second tail in the linearity range, about 2.5 times the full scale")
+npn("QSW", 480, y + 160, "VY", "SB", "GND", 1, "QSW: saturated while VBX is up; its 40 mV only trims the scale", -700)
+res("RSB", 700, y + 160, "VBX", "SB", P["r_switch"])
 
 # OUTPUT ISOLATION
 res("RISOP", 700, y, "OPI", "OUTP", P["r_iso"], "RISO: 5k keeps the DAC off the RF bases, 72 mV drop at full scale")

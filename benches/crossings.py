@@ -1,0 +1,72 @@
+"""The conv bench at the crossings that the supply and temperature ranges allow (make crossings)."""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from eismixer import ngspice, testbench  # noqa: E402
+
+# name: process, temperature, VCC, vddd, res, cap, hbt
+CROSSINGS = {
+    "slow_cold": ("ss", -40, 3.0, 1.08, "wcs", "wcs", "wcs"),
+    "fast_hot_low": ("ff", 85, 3.0, 1.08, "bcs", "bcs", "bcs"),
+    "passives_slow_hbt_fast": ("ff", 27, 3.3, 1.2, "wcs", "wcs", "bcs"),
+    "passives_fast_hbt_slow": ("ss", 27, 3.3, 1.2, "bcs", "bcs", "wcs"),
+}
+TAIL = ("xqt1", "xqt2")
+
+
+def header(name):
+    process, temp, vdd, vddd, res, cap, hbt = CROSSINGS[name]
+    return ngspice.corner_header(process=process, temp=temp, vdd=vdd, vddd=vddd, res=res, cap=cap, hbt=hbt)
+
+
+def conv(name, folder):
+    return testbench.run_bench(ROOT / "benches" / "conv.sp", header(name), Path(folder) / name,
+                               post="benches/conv_post.py")
+
+
+def tail_current(vddd, folder):
+    """Linearity-range tail current at tt with the LO off, from a transient."""
+    corner = ngspice.corner_header(vddd=vddd)
+    run = Path(folder) / f"tail_vddd{vddd:.2f}"
+    deck = testbench.deck(corner, str(testbench.cells_file(run)), 1, lo_scale="0",
+                          title="eismixer linearity-range tail current")
+    probes = " ".join(f"@q.xdut.xcore.{device}.qnpn13g2[ic]" for device in TAIL)
+    deck += f""".control
+set num_threads=1
+save {probes}
+tran 10p 20n 15n
+write tail.raw
+.endc
+.end
+"""
+    ngspice.run(deck, run, "tail")
+    record = ngspice.read_raw(run / "tail.raw")
+    return sum(record[f"i(@q.xdut.xcore.{device}.qnpn13g2[ic])"].mean() for device in TAIL)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+    folder = ROOT / "build" / "crossings"
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        reports = dict(zip(CROSSINGS, pool.map(lambda name: conv(name, folder), CROSSINGS)))
+        currents = list(pool.map(lambda vddd: tail_current(vddd, folder), (1.08, 1.32)))
+
+    for name, report in reports.items():
+        process, temp, vdd, vddd, res, cap, hbt = CROSSINGS[name]
+        print(f"== {name}: {process}, {temp} C, {vdd} V, vddd {vddd} V, res {res}, cap {cap}, hbt {hbt}")
+        print(report.rstrip())
+    print(f"linearity-range tail current at tt: {currents[0] * 1e3:.3f} mA at vddd 1.08 V, "
+          f"{currents[1] * 1e3:.3f} mA at vddd 1.32 V")
+
+
+if __name__ == "__main__":
+    main()

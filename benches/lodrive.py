@@ -1,0 +1,36 @@
+"""High-gain conversion gain against LO drive at tt and slow_hot (make lodrive)."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from eismixer import ngspice, testbench  # noqa: E402
+
+CORNERS = {
+    "tt": dict(),
+    "slow_hot": dict(process="ss", temp=85, vdd=3.0, vddd=1.08, res="wcs", cap="wcs", hbt="wcs"),
+}
+DRIVES = (-6, 0, 6)
+
+
+def gain(corner, drive):
+    folder = ROOT / "build" / "lodrive" / f"{corner}_{drive:+d}dbm"
+    report = testbench.run_bench(ROOT / "benches" / "core.sp", ngspice.corner_header(**CORNERS[corner]), folder,
+                                 post="benches/core_post.py", changes=[("plo=0", f"plo={drive}")])
+    return float(report.split("=")[1])
+
+
+def main():
+    cases = [(corner, drive) for corner in CORNERS for drive in DRIVES]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        gains = list(pool.map(lambda case: gain(*case), cases))
+    for corner in CORNERS:
+        row = ", ".join(f"{gains[cases.index((corner, drive))]:.2f} dB at {drive:+d} dBm" for drive in DRIVES)
+        print(f"{corner}: high-gain conversion gain {row}")
+
+
+if __name__ == "__main__":
+    main()
