@@ -10,7 +10,7 @@ MODE ?= hg
 SEED ?= 7
 CORNER ?= fast_cold
 
-.PHONY: all deps netlist typ stab trim iip3 check test signoff clean
+.PHONY: all deps netlist layout typ stab trim iip3 check test signoff clean
 
 all: netlist
 
@@ -25,6 +25,14 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  $(BUILD)/xschem/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# the core's GDS, drawn by a KLayout script from the core's netlist
+layout: $(BUILD)/layout/mixer_core.gds
+
+$(BUILD)/layout/mixer_core.gds: layout/mixer_core.py $(BUILD)/spice/mixer_core.spice
+	@mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t \
+	  -rd netlist=$(BUILD)/spice/mixer_core.spice -rd gds=$@ -r layout/mixer_core.py
 
 typ: netlist
 	signoff sim signoff/eismixer.toml conv --corner tt | grep -E '^conv tt'
