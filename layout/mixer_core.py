@@ -1,5 +1,4 @@
 import math
-import re
 
 import pya
 
@@ -204,11 +203,10 @@ trunks = {}
 spread = {}
 for (index, side, net), y in tracks.items():
     spread.setdefault(net, []).append(y)
-for net in sorted((net for net in spread if len(spread[net]) > 1),
-                  key=lambda net: (abs(sum(s[2] for s in stubs if s[0] == net)), net)):
-    xs = [s[2] for s in stubs if s[0] == net]
+centre = {net: sum(s[2] for s in stubs if s[0] == net) / sum(1 for s in stubs if s[0] == net) for net in spread}
+for net in sorted((net for net in spread if len(spread[net]) > 1), key=lambda net: (abs(centre[net]), net)):
     low, high = min(spread[net]), max(spread[net])
-    start = round(sum(xs) / len(xs) / 0.05) * 0.05
+    start = round(centre[net] / 0.05) * 0.05
     direction = 1 if start >= 0 else -1
     for step in range(400):
         x = start + (step + 1) // 2 * (1 if step % 2 else -1) * direction * TRUNK_PITCH
