@@ -227,14 +227,16 @@ for key, y in tracks.items():
         xs.append(trunks[key[2]][0])
     box("M3", min(xs) - 0.5, y - TRACK / 2, max(xs) + 0.5, y + TRACK / 2)
 
-# PORTS
-for port in ports:
-    key = min(key for key in tracks if key[2] == port)
+# LABELS
+# Inner nets get a plain label too, so that benches can probe them (tail1, lobase1) under a layout fault.
+for net in sorted({key[2] for key in tracks}):
+    key = min(key for key in tracks if key[2] == net)
     x = min(s[2] for s in stubs if s[4] == key)
     y = tracks[key]
-    top.shapes(layout.layer(30, 2)).insert(pya.DBox(x - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2))
-    for datatype in (2, 25):
-        top.shapes(layout.layer(30, datatype)).insert(pya.DText(port, x, y))
+    top.shapes(layout.layer(30, 25)).insert(pya.DText(net, x, y))
+    if net in ports:
+        top.shapes(layout.layer(30, 2)).insert(pya.DBox(x - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2))
+        top.shapes(layout.layer(30, 2)).insert(pya.DText(net, x, y))
 
 # OUTPUT
 layout.write(gds)
