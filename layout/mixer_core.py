@@ -2,8 +2,6 @@ import math
 
 import pya
 
-# Run as klayout -zz -t -rd netlist=... -rd gds=... [-rd png=...] -r layout/mixer_core.py
-
 # PLACEMENT
 # Rows from top to bottom, each listed left to right and symmetric about x = 0.
 # A device right of the axis is drawn mirrored. TAP is a substrate tie to the HBTs' bulk net.
@@ -11,7 +9,7 @@ ROWS = [
     ["XCCAS", "XCL1", "XRL1", "XRL2", "XCL2", "XCDUMP"],
     ["XQ7", "XQ10", "XQ8", "XQ9"],
     ["XQ11", "XQ14", "XQ12", "XQ13"],
-    ["XQ3", "XQ5"],
+    ["XQ3", "XQ5"],                 # cross-quad: pairs Q3 Q4 and Q5 Q6 on the diagonals
     ["XQ6", "TAP", "XQ4"],
     ["XRE3", "XRE6", "XRE4", "XRE5"],
     ["XREL1", "XQ1", "TAP", "XQ2", "XREL2"],
@@ -56,7 +54,7 @@ def read_netlist(path):
     return ports, devices
 
 
-ports, devices = read_netlist(netlist)
+ports, devices = read_netlist(netlist)         # netlist, gds and png are given with klayout -rd
 bulk = next(device["nets"][3] for device in devices.values() if device["model"] == "npn13G2")
 placed = [name for row in ROWS for name in row if name != "TAP"]
 missing = set(devices) - set(placed)
