@@ -13,6 +13,9 @@ ROWS = [
     ["XQ6", "TAP", "XQ4"],
     ["XRE3", "XRE6", "XRE4", "XRE5"],
     ["XREL1", "XQ1", "TAP", "XQ2", "XREL2"],
+    ["XQT1"],                       # LO tails on the axis, each under the common node
+    ["XQT2"],
+    ["XRT1", "XRT2"],
     ["XCRF1", "XCS1", "XCS2", "XCRF2"],
     ["XCLO1", "XRBL1", "XRB1", "XRB2", "XRBL2", "XCLO2"],
 ]
@@ -60,13 +63,17 @@ placed = [name for row in ROWS for name in row if name != "TAP"]
 missing = set(devices) - set(placed)
 unknown = set(placed) - set(devices)
 if missing or unknown:
-    raise SystemExit(f"rows and netlist differ: not placed {sorted(missing)}, not in netlist {sorted(unknown)}")
+    raise RuntimeError(f"rows and netlist differ: not placed {sorted(missing)}, not in netlist {sorted(unknown)}")
 
 layout = pya.Layout()
 layout.dbu = DBU
 layout.technology_name = "sg13g2"
 top = layout.create_cell("mixer_core")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(number):
+    return round(number / 0.005) * 0.005
 
 
 def microns(number):
@@ -115,7 +122,7 @@ def make_device(name):
         return cell, [(nets[0], "TM1", pin_boxes(cell, (126, 0))[0], "up", "center"),
                       (nets[1], "M5", pin_boxes(cell, (67, 0))[0], "down", "center")]
 
-    raise SystemExit(f"{name}: no layout for model {model}")
+    raise RuntimeError(f"{name}: no layout for model {model}")
 
 
 # DRAWING
@@ -153,16 +160,14 @@ for index, (row, row_made) in enumerate(zip(ROWS, made)):
     for number, net in enumerate(nets_on[index]["up"]):
         tracks[(index, "up", net)] = cursor + EDGE + PITCH * (len(nets_on[index]["up"]) - 1 - number)
     widths = [cell.dbbox().width() for cell, _ in row_made]
-    height = max(cell.dbbox().height() for cell, _ in row_made)
+    height = snap(max(cell.dbbox().height() for cell, _ in row_made))
     middle = cursor - height / 2
-    x = -(sum(widths) + GAP * (len(row) - 1)) / 2
+    x = snap(-(sum(widths) + GAP * (len(row) - 1)) / 2)
     for (cell, terminals), width in zip(row_made, widths):
         frame = cell.dbbox()
         mirrored = x + width / 2 > 1e-6
-        if mirrored:
-            shift = pya.DCplxTrans(1, 180, True, x + frame.right, middle - frame.center().y)
-        else:
-            shift = pya.DCplxTrans(1, 0, False, x - frame.left, middle - frame.center().y)
+        dx = snap(x + frame.right if mirrored else x - frame.left)
+        shift = pya.DCplxTrans(1, 180 if mirrored else 0, mirrored, dx, snap(middle - frame.center().y))
         top.insert(pya.DCellInstArray(cell.cell_index(), shift))
         for net, metal, pin, side, where in terminals:
             pin = shift * pin
@@ -171,7 +176,7 @@ for index, (row, row_made) in enumerate(zip(ROWS, made)):
                 stub_x = pin.right - 0.3 if mirrored else pin.left + 0.3
             stub_y = {"M1": pin.top - 0.105 if side == "up" else pin.bottom + 0.105,
                       "M2": pin.center().y}.get(metal, pin.top if side == "up" else pin.bottom)
-            stubs.append((net, metal, round(stub_x / 0.005) * 0.005, stub_y, (index, side, net)))
+            stubs.append((net, metal, snap(stub_x), stub_y, (index, side, net)))
         x += width + GAP
     cursor -= height
     for number, net in enumerate(nets_on[index]["down"]):
@@ -204,7 +209,7 @@ for (index, side, net), y in tracks.items():
 centre = {net: sum(s[2] for s in stubs if s[0] == net) / sum(1 for s in stubs if s[0] == net) for net in spread}
 for net in sorted((net for net in spread if len(spread[net]) > 1), key=lambda net: (abs(centre[net]), net)):
     low, high = min(spread[net]), max(spread[net])
-    start = round(centre[net] / 0.05) * 0.05
+    start = snap(centre[net])
     direction = 1 if start >= 0 else -1
     for step in range(400):
         x = start + (step + 1) // 2 * (1 if step % 2 else -1) * direction * TRUNK_PITCH
