@@ -13,17 +13,16 @@ ROWS = [
     ["XQ6", "TAP", "XQ4"],
     ["XRE3", "XRE6", "XRE4", "XRE5"],
     ["XREL1", "XQ1", "TAP", "XQ2", "XREL2"],
-    ["XQT1"],                       # LO tails on the axis, each under the common node
-    ["XQT2"],
-    ["XRT1", "XRT2"],
+    ["XQT1"],                       # LO tails on the axis, under the common node
+    ["XRT1", "XQT2", "XRT2"],
     ["XCRF1", "XCS1", "XCS2", "XCRF2"],
     ["XCLO1", "XRBL1", "XRB1", "XRB2", "XRBL2", "XCLO2"],
 ]
 
 DBU = 0.001
 GAP = 1.5              # between devices in a row
-EDGE = 2.0             # row edge to its first track
-SPLIT = 3.0            # between the two rows' tracks in one channel
+EDGE = (1.0, 2.0)      # row edge to its first track, without and with capacitors in the row
+SPLIT = (1.6, 3.0)     # between the two rows' tracks in one channel
 PITCH = 1.2            # Metal3 tracks
 TRACK = 0.6
 TRUNK_PITCH = 1.4      # Metal4 trunks
@@ -148,6 +147,8 @@ def stack(x, y, low, high, size):
 
 # ROWS
 made = [[make_device(name) for name in row] for row in ROWS]
+# capacitor stubs end in 2 um TopMetal1 and Metal5 pads, which need the wider channel
+wide = [any(name != "TAP" and devices[name]["model"] == "cap_cmim" for name in row) for row in ROWS]
 nets_on = [{side: sorted({t[0] for _, terminals in row for t in terminals if t[3] == side})
             for side in ("up", "down")} for row in made]
 
@@ -155,10 +156,11 @@ tracks = {}       # (row, side, net) -> y
 stubs = []        # (net, metal, x, y at the pin, y at the track)
 cursor = 0.0
 for index, (row, row_made) in enumerate(zip(ROWS, made)):
+    edge = EDGE[wide[index]]
     if index:
-        cursor -= SPLIT + PITCH * max(len(nets_on[index]["up"]) - 1, 0) + EDGE
+        cursor -= SPLIT[wide[index] or wide[index - 1]] + PITCH * max(len(nets_on[index]["up"]) - 1, 0) + edge
     for number, net in enumerate(nets_on[index]["up"]):
-        tracks[(index, "up", net)] = cursor + EDGE + PITCH * (len(nets_on[index]["up"]) - 1 - number)
+        tracks[(index, "up", net)] = cursor + edge + PITCH * (len(nets_on[index]["up"]) - 1 - number)
     widths = [cell.dbbox().width() for cell, _ in row_made]
     height = snap(max(cell.dbbox().height() for cell, _ in row_made))
     middle = cursor - height / 2
@@ -180,8 +182,8 @@ for index, (row, row_made) in enumerate(zip(ROWS, made)):
         x += width + GAP
     cursor -= height
     for number, net in enumerate(nets_on[index]["down"]):
-        tracks[(index, "down", net)] = cursor - EDGE - PITCH * number
-    cursor -= EDGE + PITCH * max(len(nets_on[index]["down"]) - 1, 0)
+        tracks[(index, "down", net)] = cursor - edge - PITCH * number
+    cursor -= edge + PITCH * max(len(nets_on[index]["down"]) - 1, 0)
 
 
 # STUBS
