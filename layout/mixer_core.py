@@ -27,7 +27,7 @@ PITCH = 1.2            # Metal3 tracks
 TRACK = 0.6
 TRUNK_PITCH = 1.4      # Metal4 trunks
 STUB = 0.4
-SEGMENT_MAX = 48.0     # longest straight rsil segment
+SEGMENT_MAX = 48.0     # longest straight rsil segment; every further segment adds two heads to its simulated R
 
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0),
@@ -153,7 +153,7 @@ nets_on = [{side: sorted({t[0] for _, terminals in row for t in terminals if t[3
             for side in ("up", "down")} for row in made]
 
 tracks = {}       # (row, side, net) -> y
-stubs = []        # (net, metal, x, y at the pin, y at the track)
+stubs = []        # (net, metal, x, y at the pin, track)
 cursor = 0.0
 for index, (row, row_made) in enumerate(zip(ROWS, made)):
     edge = EDGE[wide[index]]
