@@ -63,6 +63,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 signoff: netlist layout
+	signoff run signoff/mixer_core.toml
 	signoff run signoff/eismixer.toml
 
 check: deps netlist test signoff

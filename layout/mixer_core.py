@@ -7,8 +7,9 @@ import pya
 # A device right of the axis is drawn mirrored. TAP is a substrate tie to the HBTs' bulk net.
 ROWS = [
     ["XCCAS", "XCL1", "XRL1", "XRL2", "XCL2", "XCDUMP"],
-    ["XQ7", "XQ10", "XQ8", "XQ9"],
-    ["XQ11", "XQ14", "XQ12", "XQ13"],
+    ["XQ7A", "XQ10A", "XQ7B", "XQ10B", "XQ7C", "XQ10C", "XQ9C", "XQ8C", "XQ9B", "XQ8B", "XQ9A", "XQ8A"],
+    ["XQ11A", "XQ14A", "XQ11B", "XQ14B", "XQ11C", "XQ12C", "XQ13B", "XQ12B", "XQ13A", "XQ12A"],
+    ["XQ14C", "XQ11D", "XQ14D", "XQ11E", "XQ14E", "XQ13E", "XQ12E", "XQ13D", "XQ12D", "XQ13C"],
     ["XQ3", "XQ5"],                 # cross-quad: pairs Q3 Q4 and Q5 Q6 on the diagonals
     ["XQ6", "TAP", "XQ4"],
     ["XRE3", "XRE6", "XRE4", "XRE5"],

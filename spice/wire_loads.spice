@@ -1,4 +1,4 @@
-* estimated wire loads between the blocks, replaced by extraction once a block is drawn
+* estimated wire loads of the runs between the blocks; wiring inside the drawn core comes from its extraction
 * LO and IF runs: about 150 um of Metal5 each at 0.12 fF/um plus vias
 * RF runs are short, pad-side only; tank runs carry the inductor's pad
 .subckt wire_loads rfp rfn lo_p lo_n if_p if_n out_p out_n ls1 ls2 trim_p trim_n gnd

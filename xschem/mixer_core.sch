@@ -42,47 +42,167 @@ C {lab_pin.sym} 900 -830 0 0 {name=l7 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 900 -770 0 0 {name=l8 sig_type=std_logic lab=IFN}
 
 T {CASCODE ROW (load Q7-Q10, dump Q11-Q14)} 0 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 -620 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 20 -650 0 0 {name=l9 sig_type=std_logic lab=IFP}
-C {lab_pin.sym} -20 -620 0 0 {name=l10 sig_type=std_logic lab=VB_CAS}
-C {lab_pin.sym} 20 -590 0 0 {name=l11 sig_type=std_logic lab=col3}
-C {lab_pin.sym} 20 -620 0 0 {name=l12 sig_type=std_logic lab=GND}
-T {Nx=3 load, Nx=10 dump: 0.23 load share, 9 to 10.7 dB step with the 2.5 times tail} 40 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -620 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 220 -650 0 0 {name=l13 sig_type=std_logic lab=IFN}
-C {lab_pin.sym} 180 -620 0 0 {name=l14 sig_type=std_logic lab=VB_CAS}
-C {lab_pin.sym} 220 -590 0 0 {name=l15 sig_type=std_logic lab=col4}
-C {lab_pin.sym} 220 -620 0 0 {name=l16 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 400 -620 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 420 -650 0 0 {name=l17 sig_type=std_logic lab=IFN}
-C {lab_pin.sym} 380 -620 0 0 {name=l18 sig_type=std_logic lab=VB_CAS}
-C {lab_pin.sym} 420 -590 0 0 {name=l19 sig_type=std_logic lab=col5}
-C {lab_pin.sym} 420 -620 0 0 {name=l20 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 600 -620 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 620 -650 0 0 {name=l21 sig_type=std_logic lab=IFP}
-C {lab_pin.sym} 580 -620 0 0 {name=l22 sig_type=std_logic lab=VB_CAS}
-C {lab_pin.sym} 620 -590 0 0 {name=l23 sig_type=std_logic lab=col6}
-C {lab_pin.sym} 620 -620 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 800 -620 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 820 -650 0 0 {name=l25 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 780 -620 0 0 {name=l26 sig_type=std_logic lab=VB_DUMP}
-C {lab_pin.sym} 820 -590 0 0 {name=l27 sig_type=std_logic lab=col3}
-C {lab_pin.sym} 820 -620 0 0 {name=l28 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 1000 -620 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 1020 -650 0 0 {name=l29 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 980 -620 0 0 {name=l30 sig_type=std_logic lab=VB_DUMP}
-C {lab_pin.sym} 1020 -590 0 0 {name=l31 sig_type=std_logic lab=col4}
-C {lab_pin.sym} 1020 -620 0 0 {name=l32 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 1200 -620 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 1220 -650 0 0 {name=l33 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1180 -620 0 0 {name=l34 sig_type=std_logic lab=VB_DUMP}
-C {lab_pin.sym} 1220 -590 0 0 {name=l35 sig_type=std_logic lab=col5}
-C {lab_pin.sym} 1220 -620 0 0 {name=l36 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 1400 -620 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 1420 -650 0 0 {name=l37 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1380 -620 0 0 {name=l38 sig_type=std_logic lab=VB_DUMP}
-C {lab_pin.sym} 1420 -590 0 0 {name=l39 sig_type=std_logic lab=col6}
-C {lab_pin.sym} 1420 -620 0 0 {name=l40 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3000 -1220 0 0 {name=Q7A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3020 -1250 0 0 {name=l201 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 2980 -1220 0 0 {name=l202 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 3020 -1190 0 0 {name=l203 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 3020 -1220 0 0 {name=l204 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3160 -1220 0 0 {name=Q7B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3180 -1250 0 0 {name=l205 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 3140 -1220 0 0 {name=l206 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 3180 -1190 0 0 {name=l207 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 3180 -1220 0 0 {name=l208 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3320 -1220 0 0 {name=Q7C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3340 -1250 0 0 {name=l209 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 3300 -1220 0 0 {name=l210 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 3340 -1190 0 0 {name=l211 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 3340 -1220 0 0 {name=l212 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3480 -1220 0 0 {name=Q8A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3500 -1250 0 0 {name=l213 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 3460 -1220 0 0 {name=l214 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 3500 -1190 0 0 {name=l215 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 3500 -1220 0 0 {name=l216 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3640 -1220 0 0 {name=Q8B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3660 -1250 0 0 {name=l217 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 3620 -1220 0 0 {name=l218 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 3660 -1190 0 0 {name=l219 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 3660 -1220 0 0 {name=l220 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3800 -1220 0 0 {name=Q8C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3820 -1250 0 0 {name=l221 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 3780 -1220 0 0 {name=l222 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 3820 -1190 0 0 {name=l223 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 3820 -1220 0 0 {name=l224 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3960 -1220 0 0 {name=Q9A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3980 -1250 0 0 {name=l225 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 3940 -1220 0 0 {name=l226 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 3980 -1190 0 0 {name=l227 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 3980 -1220 0 0 {name=l228 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4120 -1220 0 0 {name=Q9B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4140 -1250 0 0 {name=l229 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 4100 -1220 0 0 {name=l230 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 4140 -1190 0 0 {name=l231 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 4140 -1220 0 0 {name=l232 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4280 -1220 0 0 {name=Q9C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4300 -1250 0 0 {name=l233 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 4260 -1220 0 0 {name=l234 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 4300 -1190 0 0 {name=l235 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 4300 -1220 0 0 {name=l236 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4440 -1220 0 0 {name=Q10A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4460 -1250 0 0 {name=l237 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 4420 -1220 0 0 {name=l238 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 4460 -1190 0 0 {name=l239 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 4460 -1220 0 0 {name=l240 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4600 -1220 0 0 {name=Q10B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4620 -1250 0 0 {name=l241 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 4580 -1220 0 0 {name=l242 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 4620 -1190 0 0 {name=l243 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 4620 -1220 0 0 {name=l244 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4760 -1220 0 0 {name=Q10C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4780 -1250 0 0 {name=l245 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 4740 -1220 0 0 {name=l246 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 4780 -1190 0 0 {name=l247 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 4780 -1220 0 0 {name=l248 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3000 -1080 0 0 {name=Q11A model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3020 -1110 0 0 {name=l249 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2980 -1080 0 0 {name=l250 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 3020 -1050 0 0 {name=l251 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 3020 -1080 0 0 {name=l252 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3160 -1080 0 0 {name=Q11B model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3180 -1110 0 0 {name=l253 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3140 -1080 0 0 {name=l254 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 3180 -1050 0 0 {name=l255 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 3180 -1080 0 0 {name=l256 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3320 -1080 0 0 {name=Q11C model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3340 -1110 0 0 {name=l257 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3300 -1080 0 0 {name=l258 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 3340 -1050 0 0 {name=l259 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 3340 -1080 0 0 {name=l260 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3480 -1080 0 0 {name=Q11D model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3500 -1110 0 0 {name=l261 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3460 -1080 0 0 {name=l262 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 3500 -1050 0 0 {name=l263 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 3500 -1080 0 0 {name=l264 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3640 -1080 0 0 {name=Q11E model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3660 -1110 0 0 {name=l265 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3620 -1080 0 0 {name=l266 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 3660 -1050 0 0 {name=l267 sig_type=std_logic lab=col3}
+C {lab_pin.sym} 3660 -1080 0 0 {name=l268 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3800 -1080 0 0 {name=Q12A model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3820 -1110 0 0 {name=l269 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3780 -1080 0 0 {name=l270 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 3820 -1050 0 0 {name=l271 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 3820 -1080 0 0 {name=l272 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 3960 -1080 0 0 {name=Q12B model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3980 -1110 0 0 {name=l273 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3940 -1080 0 0 {name=l274 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 3980 -1050 0 0 {name=l275 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 3980 -1080 0 0 {name=l276 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4120 -1080 0 0 {name=Q12C model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 4140 -1110 0 0 {name=l277 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4100 -1080 0 0 {name=l278 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 4140 -1050 0 0 {name=l279 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 4140 -1080 0 0 {name=l280 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4280 -1080 0 0 {name=Q12D model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 4300 -1110 0 0 {name=l281 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4260 -1080 0 0 {name=l282 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 4300 -1050 0 0 {name=l283 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 4300 -1080 0 0 {name=l284 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4440 -1080 0 0 {name=Q12E model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 4460 -1110 0 0 {name=l285 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4420 -1080 0 0 {name=l286 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 4460 -1050 0 0 {name=l287 sig_type=std_logic lab=col4}
+C {lab_pin.sym} 4460 -1080 0 0 {name=l288 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4600 -1080 0 0 {name=Q13A model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 4620 -1110 0 0 {name=l289 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4580 -1080 0 0 {name=l290 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 4620 -1050 0 0 {name=l291 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 4620 -1080 0 0 {name=l292 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4760 -1080 0 0 {name=Q13B model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 4780 -1110 0 0 {name=l293 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4740 -1080 0 0 {name=l294 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 4780 -1050 0 0 {name=l295 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 4780 -1080 0 0 {name=l296 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 4920 -1080 0 0 {name=Q13C model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 4940 -1110 0 0 {name=l297 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4900 -1080 0 0 {name=l298 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 4940 -1050 0 0 {name=l299 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 4940 -1080 0 0 {name=l300 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 5080 -1080 0 0 {name=Q13D model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 5100 -1110 0 0 {name=l301 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5060 -1080 0 0 {name=l302 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 5100 -1050 0 0 {name=l303 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 5100 -1080 0 0 {name=l304 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 5240 -1080 0 0 {name=Q13E model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 5260 -1110 0 0 {name=l305 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5220 -1080 0 0 {name=l306 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 5260 -1050 0 0 {name=l307 sig_type=std_logic lab=col5}
+C {lab_pin.sym} 5260 -1080 0 0 {name=l308 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 5400 -1080 0 0 {name=Q14A model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 5420 -1110 0 0 {name=l309 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5380 -1080 0 0 {name=l310 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 5420 -1050 0 0 {name=l311 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 5420 -1080 0 0 {name=l312 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 5560 -1080 0 0 {name=Q14B model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 5580 -1110 0 0 {name=l313 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5540 -1080 0 0 {name=l314 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 5580 -1050 0 0 {name=l315 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 5580 -1080 0 0 {name=l316 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 5720 -1080 0 0 {name=Q14C model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 5740 -1110 0 0 {name=l317 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5700 -1080 0 0 {name=l318 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 5740 -1050 0 0 {name=l319 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 5740 -1080 0 0 {name=l320 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 5880 -1080 0 0 {name=Q14D model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 5900 -1110 0 0 {name=l321 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5860 -1080 0 0 {name=l322 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 5900 -1050 0 0 {name=l323 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 5900 -1080 0 0 {name=l324 sig_type=std_logic lab=GND}
+C {sg13g2_pr/npn13G2.sym} 6040 -1080 0 0 {name=Q14E model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 6060 -1110 0 0 {name=l325 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 6020 -1080 0 0 {name=l326 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} 6060 -1050 0 0 {name=l327 sig_type=std_logic lab=col6}
+C {lab_pin.sym} 6060 -1080 0 0 {name=l328 sig_type=std_logic lab=GND}
+T {load 3 x Nx=1, dump 5 x Nx=2 a branch: 0.23 load share, 9 to 10.7 dB step with the 2.5 times tail. Each branch is split into instances, so the area draws average and the linearity range's split matches better} 40 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -620 0 0 {name=CCAS model=cap_cmim w=30e-6 l=30e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1600 -650 0 0 {name=l41 sig_type=std_logic lab=VB_CAS}
 C {lab_pin.sym} 1600 -590 0 0 {name=l42 sig_type=std_logic lab=GND}

@@ -12,8 +12,7 @@ P = dict(
     r_top=12e3, r_mid=36e3,          # reference string
     r_ref=9.7e3, r_mid2=28e3, r_th=18e3,   # bleed chain under VHI
     r_in=26e3, r_load=29.2e3,      # translator
-    r_tail=14.7e3,                   # shared emitter of the unit sinks
-    r_tail2=5.5e3, r_switch=200e3,    # linearity-range full scale
+    r_tail=9.8e3,                    # shared emitter of the unit sinks
     r_iso=5e3,
     nx_follow=2,
 )
@@ -52,9 +51,9 @@ def res(name, x, y, p, m, ohms, note=None):
 
 
 # PORTS
-ports = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "OUTP", "OUTN", "VB", "VBX", "VCC", "GND"]
+ports = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "OUTP", "OUTN", "VB", "VCC", "GND"]
 for index, port in enumerate(ports):
-    kind = "ipin" if port.startswith("TRIM") or port in ("VB", "VBX") else ("opin" if port.startswith("OUT") else "iopin")
+    kind = "ipin" if port.startswith("TRIM") or port == "VB" else ("opin" if port.startswith("OUT") else "iopin")
     items.append(f"C {{{kind}.sym}} -400 {-1200 + 40 * index} 0 0 {{name=p{index + 1} lab={port} sim_pinnumber={index + 1}}}")
 
 # REFERENCE STRING AND FOLLOWER
@@ -80,7 +79,7 @@ for bit in range(5):
     res(f"RIN{bit}", x, y + 240, f"TE{bit}", f"TRIM{bit}", P["r_in"],
         "RIN: sets about 20 uA into the pin when low, none when high" if bit == 0 else None)
     npn(f"QP{bit}", x + 200, y + 360, "OPI", f"X{bit}", f"S{bit}", 1,
-        "QP, QN: Nx=1 steering pair, at most 7.2 uA" if bit == 0 else None)
+        "QP, QN: Nx=1 steering pair, at most 11 uA" if bit == 0 else None)
     npn(f"QN{bit}", x + 340, y + 360, "ONI", "VREF", f"S{bit}", 1)
 
 # UNIT SINKS
@@ -88,19 +87,15 @@ y = 0
 for bit in range(5):
     for unit in range(2 ** bit):
         npn(f"QU{bit}_{unit}", -100 + unit * 160, y, f"S{bit}", "VB", "VE", 1,
-            f"bit {bit}: {2 ** bit} x 0.45 uA units, one instance each for its own mismatch draw" if unit == 0 else None, -700)
+            f"bit {bit}: {2 ** bit} x 0.68 uA units, one instance each for its own mismatch draw" if unit == 0 else None, -700)
     y += 160
 npn("QUF", -100, y, "SF", "VB", "VE", 1, "fixed unit, always on OUTN", -700)
 npn("QCF", 60, y - 60, "ONI", "VREF", "SF", 1, "QCF: cascode holds the fixed unit VCE")
-res("RTAIL", 300, y, "VE", "GND", P["r_tail"], "RTAIL: 0.21 V at 14.4 uA, all 32 units always on, pairs with the VB replica")
+res("RTAIL", 300, y, "VE", "GND", P["r_tail"], "RTAIL: 0.21 V at 21.6 uA, all 32 units always on, pairs with the VB replica; 1.5 times the first full scale for the linearity range's spread")
 
-# LINEARITY-RANGE FULL SCALE
-res("RTAIL2", 300, y + 160, "VE", "VY", P["r_tail2"], "RTAIL2: a second tail in the linearity range, about 2.5 times the full scale")
-npn("QSW", 480, y + 160, "VY", "SB", "GND", 1, "QSW: saturated while VBX is up; its 40 mV only trims the scale", -700)
-res("RSB", 700, y + 160, "VBX", "SB", P["r_switch"])
 
 # OUTPUT ISOLATION
-res("RISOP", 700, y, "OPI", "OUTP", P["r_iso"], "RISO: 5k keeps the DAC off the RF bases, 72 mV drop at full scale")
+res("RISOP", 700, y, "OPI", "OUTP", P["r_iso"], "RISO: 5k keeps the DAC off the RF bases, 0.11 V drop at full scale")
 res("RISON", 1100, y, "ONI", "OUTN", P["r_iso"])
 
 header = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}",
