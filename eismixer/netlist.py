@@ -1,8 +1,15 @@
-"""Flattening of the subcircuit hierarchy, enough to name every device's nodes as ngspice does."""
+"""SPICE netlist reader: logical lines, includes, subcircuits and the flattened device list."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+
+GROUND = {"0", "gnd"}           # ngspice takes gnd as node 0 at any level
+KIT_MARK = "ihp-sg13g2"         # files of the kit are never read
+
+# primitive elements by first letter: number of nodes
+PRIMITIVE_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2,
+                   "e": 4, "g": 4, "f": 2, "h": 2}
 
 
 class NetlistError(ValueError):
@@ -12,118 +19,235 @@ class NetlistError(ValueError):
 @dataclass
 class Device:
     path: str          # ngspice instance path, e.g. xdut.xcore.xq1
-    model: str         # npn13G2, rsil, cap_cmim, ...
+    model: str         # subcircuit of a kit device (npn13g2, rsil, ...) or the element letter
     nodes: tuple       # flattened node names as ngspice saves them
     params: dict
+    words: list = field(default_factory=list, repr=False)     # tokens of its line
 
 
-def _logical_lines(text):
+@dataclass
+class Subckt:
+    name: str
+    pins: list
+    start: int                  # index of the .subckt line
+    end: int                    # index of its .ends line
+    body: list                  # (index, line) of its own lines, nested definitions left out
+
+
+# LINES
+
+def logical_lines(text):
+    """Join '+' continuations; drop blank and '*' lines and inline ';' and ' $ ' comments."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
             continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+        stripped = re.split(r"\s;|\s\$\s|^;", " " + stripped)[0].strip()
+        if not stripped:
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing to continue")
+            lines[-1] += " " + stripped[1:].strip()
         else:
-            lines.append(line.strip())
+            lines.append(stripped)
     return lines
 
 
-def read_files(paths, root="."):
-    """Logical lines of PATHS with .include and .lib followed (relative to ROOT or to the file)."""
+def _include_target(line, base):
+    argument = line.split(None, 1)[1].strip().strip("'\"")
+    path = Path(argument).expanduser()
+    return path if path.is_absolute() else base / path
+
+
+def _expand(lines, base, root, seen, depth):
+    """Inline every .include; .lib paths made absolute; .control blocks and .end dropped."""
+    if depth > 20:
+        raise NetlistError("include nesting deeper than 20: a loop?")
     out = []
-    seen = set()
-
-    def visit(path):
-        path = Path(path)
-        if not path.is_absolute() and not path.exists():
-            path = Path(root) / path
-        path = path.resolve()
-        if path in seen or "ihp-sg13g2" in str(path):
-            return
-        if not path.exists():
-            raise NetlistError(f"missing netlist file {path}")
-        seen.add(path)
-        for line in _logical_lines(path.read_text()):
-            match = re.match(r"\.include\s+\"?([^\"\s]+)\"?", line, re.I)
-            if match:
-                target = Path(match.group(1))
-                if not target.is_absolute():
-                    local = path.parent / target
-                    target = local if local.exists() else Path(root) / target
-                visit(target)
-            else:
+    in_control = False
+    for line in lines:
+        low = line.lower()
+        if low.startswith(".control"):
+            in_control = True
+            continue
+        if in_control:
+            in_control = not low.startswith(".endc")
+            continue
+        if low == ".end":
+            continue
+        if low.startswith((".include", ".inc ")):
+            path = _include_target(line, base)
+            if not path.is_file() and root is not None:
+                path = _include_target(line, Path(root))
+            if KIT_MARK in str(path):
                 out.append(line)
-
-    for item in paths:
-        visit(item)
+                continue
+            if not path.is_file():
+                raise NetlistError(f"included file not found: {path}")
+            path = path.resolve()
+            if path in seen:
+                continue
+            seen.add(path)
+            out += _expand(logical_lines(path.read_text()), path.parent, root, seen, depth + 1)
+            continue
+        if low.startswith(".lib ") and len(line.split()) >= 3:
+            parts = line.split()
+            path = Path(parts[1].strip("'\""))
+            if not path.is_absolute():
+                path = base / path
+            out.append(f".lib {path} {' '.join(parts[2:])}")
+            continue
+        out.append(line)
     return out
 
 
-def parse(lines):
-    """Split logical lines into subcircuit definitions and top-level instance lines."""
-    subckts = {}
-    top = []
-    current = None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            ports = [w for w in words[2:] if "=" not in w]
-            current = (words[1].lower(), ports, [])
-            continue
-        if keyword == ".ends":
-            if current is None:
-                raise NetlistError(".ends without .subckt")
-            subckts[current[0]] = current
-            current = None
-            continue
-        if keyword.startswith("."):
-            continue
-        (current[2] if current else top).append(words)
-    if current is not None:
-        raise NetlistError(f"subcircuit {current[0]} is not closed")
-    return subckts, top
+def read_text(text, base_dir="."):
+    """Logical lines of deck TEXT with its includes inlined (paths relative to the including file)."""
+    return _expand(logical_lines(text), Path(base_dir).resolve(), None, set(), 0)
 
+
+def read_files(paths, root="."):
+    """Logical lines of PATHS with their includes inlined; a relative include is looked up
+    beside its file, then under ROOT. Each file is read once."""
+    out, seen = [], set()
+    for item in paths:
+        path = Path(item)
+        if not path.is_absolute() and not path.exists():
+            path = Path(root) / path
+        if not path.is_file():
+            raise NetlistError(f"missing netlist file {path}")
+        path = path.resolve()
+        if path in seen:
+            continue
+        seen.add(path)
+        out += _expand(logical_lines(path.read_text()), path.parent, root, seen, 0)
+    return out
+
+
+# TOKENS AND INSTANCES
+
+def tokens(line):
+    """Split a line on blanks, keeping {...} and '...' groups whole."""
+    return re.findall(r"(?:\{[^}]*\}|'[^']*'|[^\s{}']+)+", line)
+
+
+def instance(line):
+    """(name, nodes, subckt, params) of an X line."""
+    words = tokens(line)
+    plain = [i for i, word in enumerate(words) if "=" not in word and word.lower() != "params:"]
+    last = max(plain)
+    if last < 1:
+        raise NetlistError(f"instance without a subcircuit: {line}")
+    params = {}
+    for word in words[last + 1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.strip().lower()] = value.strip()
+    return words[0].lower(), [w.lower() for w in words[1:last]], words[last].lower(), params
+
+
+def parse_subckts(lines):
+    """Subcircuit definitions of logical lines, by lower-case name; nesting allowed."""
+    subckts, stack = {}, []
+    for index, line in enumerate(lines):
+        low = line.lower()
+        if low.startswith(".subckt"):
+            words = tokens(line)
+            if len(words) < 2:
+                raise NetlistError(f".subckt without a name at line {index}")
+            pins = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            stack.append(Subckt(words[1].lower(), pins, index, -1, []))
+        elif low.startswith(".ends"):
+            if not stack:
+                raise NetlistError(f".ends without .subckt at line {index}")
+            sub = stack.pop()
+            sub.end = index
+            if sub.name in subckts:
+                raise NetlistError(f"subcircuit {sub.name} defined twice")
+            subckts[sub.name] = sub
+        elif stack:
+            stack[-1].body.append((index, line))
+    if stack:
+        raise NetlistError(f"subcircuit {stack[-1].name} is not closed")
+    return subckts
+
+
+def top_level(lines):
+    """(index, line) of the lines outside every subcircuit."""
+    depth, out = 0, []
+    for index, line in enumerate(lines):
+        low = line.lower()
+        if low.startswith(".subckt"):
+            depth += 1
+        elif low.startswith(".ends"):
+            depth -= 1
+        elif depth == 0:
+            out.append((index, line))
+    return out
+
+
+def global_nodes(lines):
+    nodes = set(GROUND)
+    for line in lines:
+        if line.lower().startswith(".global"):
+            nodes.update(w.lower() for w in line.split()[1:])
+    return nodes
+
+
+# FLATTENING
 
 def flatten(lines, top_instances=None):
-    """Every leaf instance (kit device or element) below the deck's X lines, with ngspice node names."""
-    subckts, top = parse(lines)
+    """Every leaf below the top level, named as ngspice names it: kit devices (X lines of a
+    subcircuit the deck does not define) and primitive elements (model = element letter).
+
+    Each device carries its line index in LINES as params['__line'] for editors of the deck."""
+    subckts = parse_subckts(lines)
+    globs = global_nodes(lines)
     devices = []
 
-    def split_instance(words):
-        positional = [w for w in words[1:] if "=" not in w]
-        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-        return positional[:-1], positional[-1].lower(), params
+    def node_name(node, mapping, prefix):
+        if node in mapping:
+            return mapping[node]
+        if node in globs:
+            return "0" if node in GROUND else node
+        return f"{prefix}.{node}" if prefix else node
 
-    def walk(words, prefix, netmap):
+    def walk(index, line, prefix, mapping, depth):
+        if depth > 50:
+            raise NetlistError("subcircuit nesting deeper than 50: a loop?")
+        words = tokens(line)
         name = words[0].lower()
+        letter = name[0]
         path = f"{prefix}.{name}" if prefix else name
-        if not name.startswith("x"):
+        if letter == "x":
+            inst, nodes, model, params = instance(line)
+            flat = [node_name(n, mapping, prefix) for n in nodes]
+            if model not in subckts:
+                params["__line"] = index
+                devices.append(Device(path, model, tuple(flat), params, words))
+                return
+            sub = subckts[model]
+            if len(sub.pins) != len(nodes):
+                raise NetlistError(f"{path}: {len(nodes)} nodes for {model} with {len(sub.pins)} pins")
+            inner = dict(zip(sub.pins, flat))
+            for child_index, child in sub.body:
+                if not child.startswith("."):
+                    walk(child_index, child, path, inner, depth + 1)
             return
-        nodes, model, params = split_instance(words)
-        mapped = tuple(netmap.get(n.lower(), n.lower()) for n in nodes)
-        if model not in subckts:
-            devices.append(Device(path, model, mapped, params))
-            return
-        _, ports, body = subckts[model]
-        if len(ports) != len(nodes):
-            raise NetlistError(f"{path}: {len(nodes)} nodes for {model} with {len(ports)} ports")
-        inner = {port.lower(): mapped[i] for i, port in enumerate(ports)}
-        for child in body:
-            child_map = dict(inner)
-            for node in child[1:]:
-                key = node.lower()
-                if "=" in key or key in child_map:
-                    continue
-                child_map[key] = f"{path}.{key}"
-            walk(child, path, child_map)
+        count = PRIMITIVE_NODES.get(letter, 0)
+        if len(words) < count + 1:
+            raise NetlistError(f"{path}: {letter} element needs {count} nodes: {line}")
+        flat = tuple(node_name(w.lower(), mapping, prefix) for w in words[1:count + 1])
+        devices.append(Device(path, letter, flat, {"__line": index}, words))
 
-    for words in top:
-        if top_instances and words[0].lower() not in top_instances:
+    for index, line in top_level(lines):
+        if line.startswith("."):
             continue
-        walk(words, "", {})
+        if top_instances and tokens(line)[0].lower() not in top_instances:
+            continue
+        walk(index, line, "", {}, 0)
     return devices
 
 

@@ -145,37 +145,77 @@ def reciprocal(matrices, out, inp, reference=None):
     return full
 
 
+def hermitian_floor(matrices, reference=None):
+    """Least eigenvalue of the Hermitian part of each matrix of MATRICES (..., m, m).
+
+    With REFERENCE an index, the matrices are indefinite and are first referred to that
+    terminal (its row and column dropped)."""
+    mats = np.asarray(matrices, dtype=complex)
+    if reference is not None:
+        keep = [i for i in range(mats.shape[-1]) if i != reference]
+        mats = mats[..., keep, :][..., :, keep]
+    hermitian = (mats + np.conj(np.swapaxes(mats, -1, -2))) / 2
+    return np.linalg.eigvalsh(hermitian)[..., 0]
+
+
+def shunt(size, conductance, reference=None):
+    """Admittance of CONDUCTANCE from every terminal to REFERENCE (to ground when None)."""
+    pad = np.eye(size) * conductance
+    if reference is not None:
+        pad[reference, :] = -conductance
+        pad[:, reference] = -conductance
+        pad[reference, reference] = conductance * (size - 1)
+    return pad
+
+
+def passivity_pad(floor, scale):
+    """Shunt conductance that lifts a Hermitian floor to zero, with a small margin."""
+    lowest = float(np.min(floor))
+    return max(0.0, -lowest) * 1.01 + 1e-12 * scale if lowest < 0 else 0.0
+
+
 @dataclass
 class PumpedDevice:
     """A pumped device: its terminals' ports and its G(t), C(t) sampled over one period.
 
     NODES: a port index for each terminal, None for a grounded terminal. G, C: shape
     (N, m, m) (rows: current into the terminal; columns: terminal voltage). OUT, INP:
-    the terminals of the transfer term that the gm-off matrix makes reciprocal;
-    REFERENCE: the terminal to refer to first when G, C are indefinite (None if not)."""
+    the terminals of the transfer term that the gm-off matrix makes reciprocal (None: the
+    device has no transconductance); REFERENCE: the terminal to refer to first when G, C
+    are indefinite (None if not)."""
     name: str
     nodes: list
     g: np.ndarray
     c: np.ndarray
     times: np.ndarray
     period: float
-    out: int = 0
-    inp: int = 1
+    out: int | None = 0
+    inp: int | None = 1
     reference: int | None = None
     _cache: dict = field(default_factory=dict, repr=False)
+
+    def _waves(self, gm):
+        g, c = np.asarray(self.g, dtype=float), np.asarray(self.c, dtype=float)
+        m = len(self.nodes)
+        if g.shape != c.shape or g.ndim != 3 or g.shape[1:] != (m, m):
+            raise StabilityInputError(f"{self.name}: G {g.shape} and C {c.shape} must be (N, {m}, {m})")
+        if not (np.all(np.isfinite(g)) and np.all(np.isfinite(c))):
+            raise StabilityInputError(f"{self.name}: G or C holds NaN or inf")
+        if not gm and self.out is not None:
+            g = reciprocal(g, self.out, self.inp, self.reference)
+            c = reciprocal(c, self.out, self.inp, self.reference)
+        return g, c
+
+    @property
+    def time_invariant(self):
+        g, c = self._waves(True)
+        return bool(np.all(g == g[:1]) and np.all(c == c[:1]))
 
     def matrices(self, harmonics, gm=True):
         """Conversion matrices ([G], [C]) over the sidebands, with or without transconductance."""
         key = (harmonics, gm)
         if key not in self._cache:
-            g, c = np.asarray(self.g, dtype=float), np.asarray(self.c, dtype=float)
-            m = len(self.nodes)
-            if g.shape != c.shape or g.ndim != 3 or g.shape[1:] != (m, m):
-                raise StabilityInputError(
-                    f"{self.name}: G {g.shape} and C {c.shape} must be (N, {m}, {m})")
-            if not gm:
-                g = reciprocal(g, self.out, self.inp, self.reference)
-                c = reciprocal(c, self.out, self.inp, self.reference)
+            g, c = self._waves(gm)
             self._cache[key] = (conversion_matrix(g, self.times, self.period, harmonics),
                                 conversion_matrix(c, self.times, self.period, harmonics))
         return self._cache[key]
@@ -187,6 +227,38 @@ class PumpedDevice:
         jw = 2j * np.pi * np.repeat(f + np.arange(-harmonics, harmonics + 1) / self.period, m)
         return gconv + jw[:, None] * cconv
 
+    def lti(self, freqs):
+        """Admittance (len(freqs), m, m) of a time-invariant device."""
+        g, c = self._waves(True)
+        one_period(self.times, self.period)
+        freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+        return g[0][None] + 2j * np.pi * freqs[:, None, None] * c[0][None]
+
+    def _reference_parts(self):
+        if "reference" not in self._cache:
+            g, c = self._waves(False)
+            used = one_period(self.times, self.period).size
+            g0, c0 = g[:used].mean(axis=0), c[:used].mean(axis=0)
+            # jw C0 is lossless only when C0 is symmetric; a skew part would make the
+            # reference active at some frequency, which no constant shunt can mend
+            skew = np.abs(c0 - c0.T).max()
+            if skew > 1e-9 * max(np.abs(c0).max(), 1e-30):
+                raise StabilityInputError(f"{self.name}: gm-off capacitance is not symmetric")
+            scale = max(np.abs(g0).max(), 1e-30)
+            pad = passivity_pad(hermitian_floor(g0[None], self.reference), scale)
+            self._cache["reference"] = (g0 + shunt(len(self.nodes), pad, self.reference), c0, pad)
+        return self._cache["reference"]
+
+    @property
+    def pad(self):
+        return self._reference_parts()[2]
+
+    def reference_admittance(self, freqs):
+        """Time-invariant, gm-off, passive admittance (len(freqs), m, m) of the reference."""
+        g0, c0, _ = self._reference_parts()
+        freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+        return g0[None] + 2j * np.pi * freqs[:, None, None] * c0[None]
+
 
 @dataclass
 class DispersiveDevice:
@@ -196,56 +268,148 @@ class DispersiveDevice:
     each instant t, at the positive FREQUENCIES (Hz, increasing). Row sideband k of the
     conversion matrix uses Y(t, f + k fLO), so that Y = G + j w C gives exactly the
     quasi-static [G] + diag(j w_k) [C]; negative frequencies are conjugates, and below the
-    first grid point Y is interpolated across zero. Linear interpolation in f."""
+    first grid point Y is interpolated across zero. Linear interpolation in f. TIMES None
+    with N = 1 is a device that the LO does not move (time-invariant)."""
     name: str
     nodes: list
     frequencies: np.ndarray
     y: np.ndarray
-    times: np.ndarray
+    times: np.ndarray | None
     period: float
     out: int = 0
     inp: int = 1
     reference: int | None = None
     _cache: dict = field(default_factory=dict, repr=False)
 
+    @property
+    def time_invariant(self):
+        return self.times is None
+
+    def _checked(self):
+        freqs = np.asarray(self.frequencies, dtype=float)
+        y = np.asarray(self.y, dtype=complex)
+        m = len(self.nodes)
+        if y.ndim != 4 or y.shape[1] != freqs.size or y.shape[2:] != (m, m):
+            raise StabilityInputError(f"{self.name}: Y {y.shape} must be (N, {freqs.size}, {m}, {m})")
+        if freqs.size < 2 or freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
+            raise StabilityInputError(f"{self.name}: frequencies must be positive and increasing")
+        if not np.all(np.isfinite(y)):
+            raise StabilityInputError(f"{self.name}: Y holds NaN or inf")
+        if self.times is None and y.shape[0] != 1:
+            raise StabilityInputError(f"{self.name}: a time-invariant device has one sample, not {y.shape[0]}")
+        return freqs, y
+
+    @staticmethod
+    def _both_signs(freqs, coef):
+        # X_n(-f) = conj(X_-n(f)): the grid over both signs
+        mirror = np.conj(coef[::-1, ::-1])
+        return np.concatenate([-freqs[::-1], freqs]), np.concatenate([mirror, coef], axis=1)
+
     def _coefficients(self, harmonics, gm):
         key = (harmonics, gm)
         if key not in self._cache:
-            freqs = np.asarray(self.frequencies, dtype=float)
-            y = np.asarray(self.y, dtype=complex)
-            m = len(self.nodes)
-            if y.ndim != 4 or y.shape[1] != freqs.size or y.shape[2:] != (m, m):
-                raise StabilityInputError(f"{self.name}: Y {y.shape} must be (N, {freqs.size}, {m}, {m})")
-            if freqs.size < 2 or freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
-                raise StabilityInputError(f"{self.name}: frequencies must be positive and increasing")
+            freqs, y = self._checked()
             if not gm:
                 y = (reciprocal(y.real, self.out, self.inp, self.reference)
                      + 1j * reciprocal(y.imag, self.out, self.inp, self.reference))
-            order = 2 * harmonics
-            re = fourier_coefficients(y.real, self.times, self.period, order)
-            im = fourier_coefficients(y.imag, self.times, self.period, order)
-            coef = re + 1j * im                                   # (2 order + 1, F, m, m)
-            # X_n(-f) = conj(X_-n(f)): the grid over both signs
-            mirror = np.conj(coef[::-1, ::-1])
-            self._cache[key] = (np.concatenate([-freqs[::-1], freqs]),
-                                np.concatenate([mirror, coef], axis=1))
+            if self.times is None:
+                coef = np.zeros((4 * harmonics + 1,) + y.shape[1:], dtype=complex)
+                coef[2 * harmonics] = y[0]
+            else:
+                order = 2 * harmonics
+                re = fourier_coefficients(y.real, self.times, self.period, order)
+                im = fourier_coefficients(y.imag, self.times, self.period, order)
+                coef = re + 1j * im                               # (2 order + 1, F, m, m)
+            self._cache[key] = self._both_signs(freqs, coef)
         return self._cache[key]
+
+    def _interpolate(self, grid, table, f):
+        if abs(f) > grid[-1] * (1 + 1e-9):
+            raise StabilityInputError(
+                f"{self.name}: admittance needed at {abs(f):.4g} Hz, known to {grid[-1]:.4g} Hz")
+        i = int(np.clip(np.searchsorted(grid, f), 1, grid.size - 1))
+        w = (f - grid[i - 1]) / (grid[i] - grid[i - 1])
+        return (1 - w) * table[i - 1] + w * table[i]
 
     def blocks(self, f, harmonics, gm=True):
         grid, coef = self._coefficients(harmonics, gm)
         size, m = 2 * harmonics + 1, len(self.nodes)
         out = np.zeros((size, m, size, m), dtype=complex)
         for s, k in enumerate(range(-harmonics, harmonics + 1)):
-            fk = f + k / self.period
-            if abs(fk) > grid[-1] * (1 + 1e-9):
-                raise StabilityInputError(
-                    f"{self.name}: admittance needed at {abs(fk):.4g} Hz, known to {grid[-1]:.4g} Hz")
-            i = int(np.clip(np.searchsorted(grid, fk), 1, grid.size - 1))
-            w = (fk - grid[i - 1]) / (grid[i] - grid[i - 1])
-            value = (1 - w) * coef[:, i - 1] + w * coef[:, i]      # (2 order + 1, m, m)
+            value = self._interpolate(grid, np.moveaxis(coef, 1, 0), f + k / self.period)
             for t, l in enumerate(range(-harmonics, harmonics + 1)):
                 out[s, :, t, :] = value[k - l + 2 * harmonics]
         return out.reshape(size * m, size * m)
+
+    def lti(self, freqs):
+        grid, table = self._lti_table()
+        return np.array([self._interpolate(grid, table, f) for f in np.atleast_1d(freqs)])
+
+    def _lti_table(self):
+        if "lti" not in self._cache:
+            if self.times is not None:
+                raise StabilityInputError(f"{self.name}: a pumped device has no single admittance")
+            freqs, y = self._checked()
+            grid, table = self._both_signs(freqs, y)
+            self._cache["lti"] = (grid, table[0])
+        return self._cache["lti"]
+
+    def _reference_table(self):
+        if "reference" not in self._cache:
+            freqs, y = self._checked()
+            y = (reciprocal(y.real, self.out, self.inp, self.reference)
+                 + 1j * reciprocal(y.imag, self.out, self.inp, self.reference))
+            if self.times is not None:
+                used = one_period(self.times, self.period).size
+                y = y[:used]
+            mean = y.mean(axis=0)                                  # (F, m, m)
+            # the gm-off device can stay slightly active (the model's excess phase and
+            # its parasitic transistor); a constant shunt from every terminal to the
+            # reference terminal, as small as the whole grid allows, makes it passive.
+            # Linear interpolation keeps the Hermitian part of the table's convex combinations.
+            floor = hermitian_floor(mean, self.reference)
+            pad = passivity_pad(floor, np.abs(mean).max())
+            mean = mean + shunt(len(self.nodes), pad, self.reference)[None]
+            grid, table = self._both_signs(freqs, mean[None])
+            self._cache["reference"] = (grid, table[0], pad)
+        return self._cache["reference"]
+
+    @property
+    def pad(self):
+        return self._reference_table()[2]
+
+    def reference_admittance(self, freqs):
+        grid, table, _ = self._reference_table()
+        return np.array([self._interpolate(grid, table, f) for f in np.atleast_1d(freqs)])
+
+
+@dataclass
+class Transconductance:
+    """A linear voltage-controlled current source: GM from (cp, cn) into (op, on).
+
+    NODES: ports of (op, on, cp, cn), None for ground. Current GM * (v_cp - v_cn) flows
+    into op and out of on, as in a SPICE G element. Its reference is nothing at all."""
+    name: str
+    nodes: list
+    gm: float
+    time_invariant: bool = True
+    pad: float = 0.0
+
+    def _matrix(self):
+        g = np.zeros((4, 4))
+        g[0, 2], g[0, 3], g[1, 2], g[1, 3] = self.gm, -self.gm, -self.gm, self.gm
+        return g
+
+    def lti(self, freqs):
+        return np.repeat(self._matrix()[None], np.size(freqs), 0).astype(complex)
+
+    def reference_admittance(self, freqs):
+        return np.zeros((np.size(freqs), 4, 4), dtype=complex)
+
+    def blocks(self, f, harmonics, gm=True):
+        size = 2 * harmonics + 1
+        matrix = self._matrix() if gm else np.zeros((4, 4))
+        return np.kron(np.eye(size), matrix).astype(complex)
 
 
 # EMBEDDING
@@ -288,8 +452,16 @@ class PumpedNetwork:
     """Linear periodically time-varying network: an embedding plus pumped devices.
 
     EMBEDDING: a callable f (array of Hz, any sign) -> (len(f), P, P) node admittance
-    (an EmbeddingTable, or any function with Y(-f) = conj(Y(f))). DEVICES: PumpedDevice
-    or DispersiveDevice list, their NODES index the P ports. F_LO in Hz, HARMONICS = K."""
+    (an EmbeddingTable, or any function with Y(-f) = conj(Y(f))). DEVICES: PumpedDevice,
+    DispersiveDevice or Transconductance list, their NODES index the P ports. F_LO in Hz,
+    HARMONICS = K.
+
+    Y is the pumped network's conversion matrix. Y0, the reference, is the embedding with
+    every device time-invariant (its average over the LO period), its transconductance off
+    and, where the gm-off model is still slightly active, a shunt that makes it passive.
+    A passive embedding with passive time-invariant devices has no zero of det(Y0) in the
+    right half-plane, so every clockwise turn of det(Y)/det(Y0) about the origin is an
+    unstable mode of the pumped network, a purely parametric one included."""
 
     def __init__(self, embedding, ports, devices, f_lo, harmonics):
         self.embedding = embedding
@@ -298,52 +470,128 @@ class PumpedNetwork:
         self.f_lo = float(f_lo)
         self.harmonics = int(harmonics)
         for dev in self.devices:
-            if abs(dev.period * self.f_lo - 1) > 1e-6:
-                raise StabilityInputError(f"{dev.name}: period {dev.period} is not 1/f_lo")
+            period = getattr(dev, "period", None)
+            if period is not None and abs(period * self.f_lo - 1) > 1e-6:
+                raise StabilityInputError(f"{dev.name}: period {period} is not 1/f_lo")
             for node in dev.nodes:
                 if node is not None and not 0 <= node < self.ports:
                     raise StabilityInputError(f"{dev.name}: port {node} out of range")
+        self.varying = [d for d in self.devices if not d.time_invariant]
+        self.steady = [d for d in self.devices if d.time_invariant]
+        pumped = sorted({n for d in self.varying for n in d.nodes if n is not None})
+        self.pumped_ports = pumped
+        self.quiet_ports = [p for p in range(self.ports) if p not in set(pumped)]
+
+    @property
+    def largest_pad(self):
+        """Largest shunt conductance (S) added to a reference device to make it passive."""
+        return max([dev.pad for dev in self.devices] + [0.0])
+
+    def _sidebands(self, f):
+        return f + self.f_lo * np.arange(-self.harmonics, self.harmonics + 1)
+
+    def _embedding(self, f_side):
+        size = 2 * self.harmonics + 1
+        emb = np.array(self.embedding(f_side), dtype=complex)
+        if emb.shape != (size, self.ports, self.ports):
+            raise StabilityInputError(f"embedding gave shape {emb.shape}, expected {(size, self.ports, self.ports)}")
+        return emb
+
+    @staticmethod
+    def _scatter(target, mats, nodes):
+        """Add device matrices (S, m, m) into node matrices (S, P, P)."""
+        for i, ni in enumerate(nodes):
+            if ni is None:
+                continue
+            for j, nj in enumerate(nodes):
+                if nj is not None:
+                    target[:, ni, nj] += mats[:, i, j]
+
+    def reference_lti(self, f_side):
+        """Y0 on each sideband (S, P, P): the reference is time-invariant, so Y0 is block diagonal."""
+        y0 = self._embedding(f_side)
+        for dev in self.devices:
+            self._scatter(y0, dev.reference_admittance(f_side), dev.nodes)
+        return y0
+
+    def _steady_lti(self, f_side):
+        y = self._embedding(f_side)
+        for dev in self.steady:
+            self._scatter(y, dev.lti(f_side), dev.nodes)
+        return y
 
     def admittance(self, f, gm=True):
-        """Y(f) (gm on) or Y0(f) (gm off), ((2K+1) P)-square, at one frequency f in Hz."""
+        """Y(f) (gm on, pumped) or Y0(f) (the reference), ((2K+1) P)-square, at one frequency f in Hz."""
         size, ports = 2 * self.harmonics + 1, self.ports
-        f_side = f + self.f_lo * np.arange(-self.harmonics, self.harmonics + 1)
-        emb = np.asarray(self.embedding(f_side), dtype=complex)
-        if emb.shape != (size, ports, ports):
-            raise StabilityInputError(f"embedding gave shape {emb.shape}, expected {(size, ports, ports)}")
+        f_side = self._sidebands(f)
+        diagonal = self._steady_lti(f_side) if gm else self.reference_lti(f_side)
         y = np.zeros((size, ports, size, ports), dtype=complex)
         for s in range(size):
-            y[s, :, s, :] = emb[s]
-        for dev in self.devices:
-            m = len(dev.nodes)
-            blocks = dev.blocks(f, self.harmonics, gm).reshape(size, m, size, m)
-            for i, ni in enumerate(dev.nodes):
-                if ni is None:
-                    continue
-                for j, nj in enumerate(dev.nodes):
-                    if nj is None:
-                        continue
-                    y[:, ni, :, nj] += blocks[:, i, :, j]
+            y[s, :, s, :] = diagonal[s]
+        if gm:
+            for dev in self.varying:
+                self._add_blocks(y, dev, list(range(ports)), f)
         return y.reshape(size * ports, size * ports)
+
+    def _add_blocks(self, y, dev, port_map, f):
+        size, m = 2 * self.harmonics + 1, len(dev.nodes)
+        blocks = dev.blocks(f, self.harmonics, True).reshape(size, m, size, m)
+        where = {p: i for i, p in enumerate(port_map)}
+        for i, ni in enumerate(dev.nodes):
+            if ni is None:
+                continue
+            for j, nj in enumerate(dev.nodes):
+                if nj is not None:
+                    y[:, where[ni], :, where[nj]] += blocks[:, i, :, j]
+
+    def log_det(self, f):
+        """(phase, log magnitude) of det Y(f), the quiet ports folded in sideband by sideband.
+
+        Ports that no pumped device touches couple the sidebands only through the
+        time-invariant part, so det Y = prod_k det Yqq(f_k) * det(Schur complement on the
+        pumped ports)."""
+        size = 2 * self.harmonics + 1
+        y = self._steady_lti(self._sidebands(f))
+        a, q = self.pumped_ports, self.quiet_ports
+        sign, log = 1.0 + 0j, 0.0
+        schur = np.zeros((size, len(a), size, len(a)), dtype=complex)
+        for s in range(size):
+            block = y[s][np.ix_(a, a)]
+            if q:
+                yqq = y[s][np.ix_(q, q)]
+                s_q, l_q = np.linalg.slogdet(yqq)
+                if s_q == 0:
+                    raise StabilityInputError("the quiet part of Y is singular")
+                sign, log = sign * s_q, log + l_q
+                block = block - y[s][np.ix_(a, q)] @ np.linalg.solve(yqq, y[s][np.ix_(q, a)])
+            schur[s, :, s, :] = block
+        for dev in self.varying:
+            self._add_blocks(schur, dev, a, f)
+        if a:
+            s_a, l_a = np.linalg.slogdet(schur.reshape(size * len(a), size * len(a)))
+            sign, log = sign * s_a, log + l_a
+        return sign, log
+
+    def log_det_reference(self, f):
+        sign, log = 1.0 + 0j, 0.0
+        for block in self.reference_lti(self._sidebands(f)):
+            s0, l0 = np.linalg.slogdet(block)
+            if s0 == 0:
+                raise StabilityInputError("the reference Y0 is singular")
+            sign, log = sign * s0, log + l0
+        return sign, log
 
     def fte(self, f):
         """FTE = det(Y)/det(Y0) at the frequencies F (Hz, any sign)."""
         f = np.atleast_1d(np.asarray(f, dtype=float))
         out = np.empty(f.size, dtype=complex)
         for i, fi in enumerate(f):
-            out[i] = determinant_ratio(self.admittance(fi, True), self.admittance(fi, False))
+            s1, l1 = self.log_det(fi)
+            s0, l0 = self.log_det_reference(fi)
+            if not (np.isfinite(l1) or s1 == 0) or not np.isfinite(l0):
+                raise StabilityInputError("determinant is not finite")
+            out[i] = 0.0 if s1 == 0 else s1 / s0 * np.exp(l1 - l0)
         return out
-
-
-def determinant_ratio(y, y0):
-    """det(Y)/det(Y0) without overflow."""
-    s1, l1 = np.linalg.slogdet(y)
-    s0, l0 = np.linalg.slogdet(y0)
-    if s0 == 0:
-        raise StabilityInputError("the gm-off matrix Y0 is singular")
-    if not (np.isfinite(l1) or s1 == 0) or not np.isfinite(l0):
-        raise StabilityInputError("determinant is not finite")
-    return 0.0 if s1 == 0 else s1 / s0 * np.exp(l1 - l0)
 
 
 # NYQUIST LOCUS
@@ -374,8 +622,9 @@ class NyquistResult:
     frequencies: np.ndarray
     fte: np.ndarray
     distance: float          # least distance of the locus to the origin (>= 0)
-    encirclements: int       # clockwise turns about the origin (unstable poles when Y0 is stable)
+    encirclements: int       # clockwise turns about the origin (unstable modes; Y0 is passive)
     name: str = ""
+    scale: float = 1.0       # the high-frequency limit that the locus was divided by
 
     @property
     def signed(self):
@@ -401,7 +650,8 @@ class NyquistResult:
     def write_csv(self, path):
         data = np.column_stack([self.frequencies, self.fte.real, self.fte.imag, np.abs(self.fte)])
         header = (f"least distance {self.distance:.6g}, encirclements {self.encirclements}, "
-                  f"signed {self.signed:.6g}\nfrequency_hz,re_fte,im_fte,abs_fte")
+                  f"signed {self.signed:.6g}, divided by {self.scale:.6g}\n"
+                  "frequency_hz,re_fte,im_fte,abs_fte")
         np.savetxt(path, data, delimiter=",", header=header, comments="# ")
 
 
@@ -458,11 +708,17 @@ def nyquist(fte_function, f_start=50e6, f_stop=200e9, points_per_decade=40,
         freqs, values = freqs[order], values[order]
         if before - np.abs(values).min() < 1e-6 * max(before, 1e-12):
             break
-    if abs(values[-1] - 1) > end_tolerance:
+    limit = values[-1]
+    if abs(limit - 1) > end_tolerance:
         raise StabilityInputError(
-            f"FTE({f_stop:.3g} Hz) = {values[-1]:.4g} is not near 1 (tolerance {end_tolerance}): "
+            f"FTE({f_stop:.3g} Hz) = {limit:.4g} is not near 1 (tolerance {end_tolerance}): "
             "the sweep does not reach far enough")
-    return locus_result(freqs, values, name)
+    # The time-invariant reference keeps the pumped capacitances' mean only, so the ratio
+    # tends to a constant near 1 rather than to 1. The locus is divided by the modulus of
+    # its value at F_STOP, a positive scale that leaves the turns alone and makes it end at 1.
+    result = locus_result(freqs, values / abs(limit), name)
+    result.scale = float(abs(limit))
+    return result
 
 
 def check_locus(values):

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from eismixer.stability import (EmbeddingTable, NyquistResult, PumpedDevice, PumpedNetwork,
-                                StabilityInputError, capacitance_conversion_matrix,
-                                conversion_matrix, locus_result,
+from eismixer.stability import (DispersiveDevice, EmbeddingTable, NyquistResult, PumpedDevice,
+                                PumpedNetwork, StabilityInputError, Transconductance,
+                                capacitance_conversion_matrix, conversion_matrix, locus_result,
                                 nyquist, reciprocal, worst)
 
 F_LO = 10.5e9
@@ -139,20 +139,95 @@ def test_reciprocal_with_reference_stays_indefinite():
     np.testing.assert_allclose(rec, rec.T, atol=1e-12)
 
 
-def test_reciprocal_pumped_network_gives_unity():
-    # a pumped device without transconductance: Y == Y0, FTE == 1 at every frequency
+def test_time_invariant_reciprocal_device_gives_unity():
+    # a constant device without transconductance is its own reference: FTE == 1
     n, t = 32, grid(32)
-    ph = 2 * np.pi * F_LO * t
-    g = np.zeros((n, 2, 2))
-    g[:, 0, 0] = 5e-3 * (1 + np.cos(ph))
-    g[:, 1, 1] = 2e-3
-    g[:, 0, 1] = g[:, 1, 0] = -1e-3 * (1 + np.sin(ph))
-    c = np.zeros((n, 2, 2))
-    c[:, 0, 0] = 40e-15 * (1 + 0.5 * np.cos(ph))
+    g = np.repeat(np.array([[5e-3, -1e-3], [-1e-3, 2e-3]])[None], n, 0)
+    c = np.repeat(np.array([[40e-15, -5e-15], [-5e-15, 10e-15]])[None], n, 0)
     dev = PumpedDevice("sym", [0, 1], g, c, t, T_LO, out=1, inp=0)
     emb = lambda f: np.repeat((0.02 * np.eye(2))[None], np.size(f), 0).astype(complex)
     net = PumpedNetwork(emb, 2, [dev], F_LO, 3)
+    assert dev.time_invariant and dev.pad == 0
     np.testing.assert_allclose(net.fte([0.1e9, 3e9, 40e9]), 1.0, rtol=1e-12)
+
+
+def pumped_symmetric_device(depth=1.0):
+    n, t = 32, grid(32)
+    ph = 2 * np.pi * F_LO * t
+    g = np.zeros((n, 2, 2))
+    g[:, 0, 0] = 5e-3 * (1 + depth * np.cos(ph))
+    g[:, 1, 1] = 2e-3
+    g[:, 0, 1] = g[:, 1, 0] = -1e-3 * (1 + depth * np.sin(ph))
+    c = np.zeros((n, 2, 2))
+    c[:, 0, 0] = 40e-15 * (1 + 0.5 * depth * np.cos(ph))
+    return PumpedDevice("sym", [0, 1], g, c, t, T_LO, out=1, inp=0)
+
+
+def test_pumped_reference_is_the_time_average():
+    # the reference keeps only the mean of G(t) and C(t): Y0 is block diagonal and equal to
+    # the embedding plus the mean device on every sideband, while Y holds the pumping
+    dev = pumped_symmetric_device()
+    emb = lambda f: np.repeat((0.02 * np.eye(2))[None], np.size(f), 0).astype(complex)
+    net = PumpedNetwork(emb, 2, [dev], F_LO, 2)
+    f = 2.2e9
+    y0 = net.admittance(f, gm=False).reshape(5, 2, 5, 2)
+    y = net.admittance(f).reshape(5, 2, 5, 2)
+    for s, k in enumerate(range(-2, 3)):
+        fk = f + k * F_LO
+        mean = np.array([[5e-3, -1e-3], [-1e-3, 2e-3]]) + 2j * np.pi * fk * np.diag([40e-15, 0])
+        np.testing.assert_allclose(y0[s, :, s, :], 0.02 * np.eye(2) + mean, rtol=1e-12, atol=1e-18)
+        for s2 in range(5):
+            if s2 != s:
+                assert np.abs(y0[s, :, s2, :]).max() == 0
+    assert y[2, 0, 1, 0] == pytest.approx(2.5e-3 + 2j * np.pi * f * 10e-15)    # G1/2 + j w C1/2
+    # a pumped conductance and capacitance with a resistive load cannot oscillate
+    res = nyquist(net.fte, 50e6, 1e12)
+    assert res.encirclements == 0 and res.signed > 0
+    assert np.abs(net.fte([1e9])[0] - 1) > 1e-3
+
+
+def test_fast_determinant_matches_the_full_matrix():
+    # quiet ports folded in by Schur complements give the same det Y as the whole matrix
+    harmonics = 2
+    pumped = pumped_symmetric_device()
+    n, t = 32, grid(32)
+    quiet_g = np.repeat(np.array([[3e-3, -1e-4], [30e-3, 4e-4]])[None], n, 0)
+    quiet_c = np.repeat(np.array([[50e-15, -6e-15], [-6e-15, 9e-15]])[None], n, 0)
+    quiet = PumpedDevice("q", [1, 2], quiet_g, quiet_c, t, T_LO, out=1, inp=0)
+
+    def emb(f):
+        w = 2 * np.pi * np.atleast_1d(f)
+        y = np.zeros((w.size, 3, 3), dtype=complex)
+        y[:, 0, 0] = 1 / 50 + 1j * w * 30e-15
+        y[:, 1, 1] = 1 / 300 + 1j * w * 20e-15
+        y[:, 2, 2] = 1 / 100
+        y[:, 1, 2] = y[:, 2, 1] = -1 / 400
+        y[:, 0, 1] = y[:, 1, 0] = -1j * w * 4e-15
+        return y
+
+    net = PumpedNetwork(emb, 3, [pumped, quiet], F_LO, harmonics)
+    assert net.pumped_ports == [0, 1] and net.quiet_ports == [2]
+    for f in (0.3e9, 4e9, 70e9):
+        sign, log = net.log_det(f)
+        s_full, l_full = np.linalg.slogdet(net.admittance(f))
+        assert log == pytest.approx(l_full, abs=1e-9)
+        assert sign == pytest.approx(s_full, abs=1e-9)
+        s0, l0 = net.log_det_reference(f)
+        s0_full, l0_full = np.linalg.slogdet(net.admittance(f, gm=False))
+        assert l0 == pytest.approx(l0_full, abs=1e-9) and s0 == pytest.approx(s0_full, abs=1e-9)
+
+
+def test_active_gm_off_device_is_padded_to_passive():
+    # a device that stays active with its transconductance off (a negative output
+    # conductance) gets the least shunt that makes its reference passive, and no more
+    n, t = 16, grid(16)
+    g = np.repeat(np.array([[2e-3, 0.0], [40e-3, -1e-4]])[None], n, 0)     # (b, c) rows/cols
+    dev = PumpedDevice("q", [0, 1], g, np.zeros((n, 2, 2)), t, T_LO, out=1, inp=0)
+    assert dev.pad == pytest.approx(1e-4, rel=0.02)
+    reference = dev.reference_admittance([1e9])[0]
+    assert np.linalg.eigvalsh((reference + reference.conj().T) / 2).min() >= 0
+    passive = PumpedDevice("p", [0, 1], np.abs(g), np.zeros((n, 2, 2)), t, T_LO, out=1, inp=0)
+    assert passive.pad == 0
 
 
 # ---------------------------------------------------------------- 2. planted negative resistance
@@ -333,3 +408,65 @@ def test_dispersive_device_matches_quasi_static():
                                        rtol=1e-9, atol=1e-12)
     with pytest.raises(StabilityInputError, match="known to"):
         disp.blocks(90e9, harmonics)                  # 90 GHz + 2 fLO is off the grid
+
+
+def test_time_invariant_dispersive_device_matches_constant():
+    g = np.array([[3e-3, -1e-4], [30e-3, 4e-4]])
+    c = np.array([[50e-15, -6e-15], [-6e-15, 9e-15]])
+    freqs = np.linspace(1e8, 100e9, 400)
+    y = (g[None] + 2j * np.pi * freqs[:, None, None] * c[None])[None]
+    steady = DispersiveDevice("d", [0, 1], freqs, y, None, T_LO, out=1, inp=0)
+    n = 16
+    quasi = PumpedDevice("q", [0, 1], np.repeat(g[None], n, 0), np.repeat(c[None], n, 0), grid(n),
+                         T_LO, out=1, inp=0)
+    assert steady.time_invariant
+    for f in (0.05e9, 2.7e9, -30e9):
+        np.testing.assert_allclose(steady.lti([f]), quasi.lti([f]), rtol=1e-9, atol=1e-15)
+        np.testing.assert_allclose(steady.reference_admittance([f]), quasi.reference_admittance([f]),
+                                   rtol=1e-9, atol=1e-15)
+    np.testing.assert_allclose(steady.blocks(2.7e9, 1), quasi.blocks(2.7e9, 1), rtol=1e-9, atol=1e-15)
+    with pytest.raises(StabilityInputError):
+        DispersiveDevice("bad", [0, 1], freqs, np.repeat(y, 2, 0), None, T_LO).lti([1e9])
+
+
+# ---------------------------------------------------------------- parametric oscillation
+
+F_TANK = 5e9
+Q_TANK = 20
+
+
+def parametric_tank(depth):
+    """Parallel G-L tank whose capacitor C0 (1 + depth cos 2 w0 t) is pumped at twice the tank
+    frequency. Closed-form threshold of the pumping depth: 2 / Q."""
+    w0 = 2 * np.pi * F_TANK
+    c0 = 1e-12
+    inductance = 1 / (w0 ** 2 * c0)
+    conductance = w0 * c0 / Q_TANK
+    f_pump = 2 * F_TANK
+    n = 32
+    t = np.arange(n) / (n * f_pump)
+    c = (c0 * (1 + depth * np.cos(2 * np.pi * f_pump * t))).reshape(n, 1, 1)
+    capacitor = PumpedDevice("cpump", [0], np.zeros((n, 1, 1)), c, t, 1 / f_pump, out=None, inp=None)
+    tank = rc_embedding(conductance, 0.0, inductance)
+    return PumpedNetwork(tank, 1, [capacitor], f_pump, 2)
+
+
+@pytest.mark.parametrize("share, turns", [(0.7, 0), (1.4, 2)])
+def test_parametric_oscillation_threshold(share, turns):
+    # below the threshold the locus stays clear; above it a pair of right-half-plane modes
+    # (one a sideband pair) shows, although the capacitor alone has no transconductance
+    res = nyquist(parametric_tank(share * 2 / Q_TANK).fte, 50e6, 2e12)
+    assert res.encirclements == turns
+    assert (res.signed > 0) == (turns == 0)
+    assert abs(res.fte[-1] - 1) < 1e-4 and 0.9 < res.scale < 1
+
+
+@pytest.mark.parametrize("gm, turns", [(3e-3, 2), (1e-3, 0)])
+def test_planted_transconductance_in_tank(gm, turns):
+    # a SPICE-style G element from the tank node onto itself is a negative conductance;
+    # its reference is nothing, so it encircles when it outweighs the 2 mS loss
+    tank = rc_embedding(2e-3, 0.5e-12, 1 / ((2 * np.pi * 6e9) ** 2 * 0.5e-12))
+    planted = Transconductance("gneg", [None, 0, 0, None], gm)
+    res = nyquist(PumpedNetwork(tank, 1, [planted], F_LO, 0).fte, 50e6, 2e12)
+    assert res.encirclements == turns
+    assert res.signed == pytest.approx((2e-3 - gm) / 2e-3, rel=0.01)
