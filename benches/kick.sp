@@ -34,14 +34,22 @@ rload ifp ifn 100
 cpadp ifp 0 80f
 cpadn ifn 0 80f
 
-* 2 mA for 20 ps into one emitter node at 10 ns, 40 ps edges
-ikick 0 xdut.xcore.tail1 pulse(0 {kick} 10n 40p 40p 20p 1)
+* KICK
+* 2 mA for 0.3 ps with 0.2 ps edges into two emitter nodes at 10 ns: its spectrum reaches past 1 THz
+ikick1 0 xdut.xcore.tail1 pulse(0 {kick} 10n 0.2p 0.2p 0.3p 1)
+ikick2 0 xdut.xcore.col3 pulse(0 {kick} 10n 0.2p 0.2p 0.3p 1)
+
+* FINE WINDOW
+* A free-standing pulse train puts a breakpoint every 50 fs for 150 ps from the kick, so the
+* steps there resolve ringing up to about 2 THz; the rest of the run keeps the 0.5 ps limit.
+vtick tick 0 pulse(0 1 10n 50f 50f 50f 200f 750)
+rtick tick 0 1k
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(xdut.xcore.tail1) v(xdut.xcore.tail2)
+save v(xdut.xcore.tail1) v(xdut.xcore.tail2) v(xdut.xcore.col3) v(xdut.xcore.col5)
 
 foreach rbit 0 1
   alterparam rangebit=$rbit
@@ -54,5 +62,6 @@ foreach rbit 0 1
   tran 0.5p 15n 9n 0.5p
   write kick_r{$rbit}_kicked.raw
 end
+rusage time
 .endc
 .end

@@ -1,8 +1,13 @@
-"""Pumped stability of the core in both ranges (command bench), or over LO drive (make stab)."""
+"""Pumped stability of the mixer in both ranges (command bench), or over LO drive (make stab)."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
+
+# one BLAS thread: the machine is shared with the simulators
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -15,13 +20,12 @@ SETTLE = 15e-9
 F_STOP = 10e12          # the locus must come back near 1; the devices stop mattering only past 3 THz
 
 
-def analyse(header, netlist, rangebit, plo, workdir):
-    # pumped.analyse switches the LO off through lo_on for the embedding
-    deck = testbench.deck(header, netlist, rangebit, lo_scale=f"lo_on*{10 ** (plo / 20):.6g}", params=".param lo_on=1",
+def analyse(header, netlist, rangebit, plo, workdir, lo_scale=None):
+    scale = f"{10 ** (plo / 20):.6g}" if lo_scale is None else lo_scale
+    deck = testbench.deck(header, netlist, rangebit, lo_scale=scale,
                           title="eismixer LO-only deck for the pumped-stability check")
-    return pumped.analyse(deck, netlist, "xdut.xcore", "mixer_core", F_LO, workdir,
-                          settle=SETTLE, harmonics=HARMONICS, deck_dir=str(ROOT), f_stop=F_STOP,
-                          name=f"range{rangebit}_lo{plo:+.0f}dbm")
+    return pumped.analyse(deck, F_LO, workdir, settle=SETTLE, harmonics=HARMONICS, deck_dir=str(ROOT),
+                          f_stop=F_STOP, name=f"range{rangebit}_lo{plo:+.0f}dbm")
 
 
 def main():
@@ -42,7 +46,9 @@ def main():
             results.append(result)
             print(f"{mode} LO {plo:+d} dBm: distance {result.distance:.3f}, "
                   f"encirclements {result.encirclements}, least at {result.f_least / 1e9:.1f} GHz, "
-                  f"below 200 GHz {result.band_distance:.3f}")
+                  f"below 200 GHz {result.band_distance:.3f}, divided by {result.locus.scale:.4f}, "
+                  f"{len(result.ports)} ports, {len(result.pumped)} pumped HBTs, "
+                  f"largest reference shunt {result.pad:.3g} S, {result.seconds:.0f} CPU s")
         print(f"nyquist_{mode} = {stability.worst([result.signed for result in results]):.4f}")
 
 

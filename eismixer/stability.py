@@ -323,27 +323,31 @@ class DispersiveDevice:
             self._cache[key] = self._both_signs(freqs, coef)
         return self._cache[key]
 
-    def _interpolate(self, grid, table, f):
-        if abs(f) > grid[-1] * (1 + 1e-9):
+    def _interpolate(self, grid, table, freqs):
+        """TABLE (2F, ...) over GRID, linearly at FREQS; (len(freqs), ...)."""
+        freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+        if np.any(np.abs(freqs) > grid[-1] * (1 + 1e-9)):
             raise StabilityInputError(
-                f"{self.name}: admittance needed at {abs(f):.4g} Hz, known to {grid[-1]:.4g} Hz")
-        i = int(np.clip(np.searchsorted(grid, f), 1, grid.size - 1))
-        w = (f - grid[i - 1]) / (grid[i] - grid[i - 1])
+                f"{self.name}: admittance needed at {np.abs(freqs).max():.4g} Hz, known to {grid[-1]:.4g} Hz")
+        i = np.clip(np.searchsorted(grid, freqs), 1, grid.size - 1)
+        w = ((freqs - grid[i - 1]) / (grid[i] - grid[i - 1])).reshape((-1,) + (1,) * (table.ndim - 1))
         return (1 - w) * table[i - 1] + w * table[i]
 
     def blocks(self, f, harmonics, gm=True):
         grid, coef = self._coefficients(harmonics, gm)
         size, m = 2 * harmonics + 1, len(self.nodes)
-        out = np.zeros((size, m, size, m), dtype=complex)
-        for s, k in enumerate(range(-harmonics, harmonics + 1)):
-            value = self._interpolate(grid, np.moveaxis(coef, 1, 0), f + k / self.period)
-            for t, l in enumerate(range(-harmonics, harmonics + 1)):
-                out[s, :, t, :] = value[k - l + 2 * harmonics]
-        return out.reshape(size * m, size * m)
+        key = ("table", harmonics, gm)
+        if key not in self._cache:
+            self._cache[key] = np.ascontiguousarray(np.moveaxis(coef, 1, 0))
+        sides = np.arange(-harmonics, harmonics + 1)
+        values = self._interpolate(grid, self._cache[key], f + sides / self.period)   # (S, 4K+1, m, m)
+        order = sides[:, None] - sides[None, :] + 2 * harmonics                          # k - l
+        out = values[np.arange(size)[:, None], order]                                    # (S, S, m, m)
+        return out.transpose(0, 2, 1, 3).reshape(size * m, size * m)
 
     def lti(self, freqs):
         grid, table = self._lti_table()
-        return np.array([self._interpolate(grid, table, f) for f in np.atleast_1d(freqs)])
+        return self._interpolate(grid, table, freqs)
 
     def _lti_table(self):
         if "lti" not in self._cache:
@@ -380,7 +384,7 @@ class DispersiveDevice:
 
     def reference_admittance(self, freqs):
         grid, table, _ = self._reference_table()
-        return np.array([self._interpolate(grid, table, f) for f in np.atleast_1d(freqs)])
+        return self._interpolate(grid, table, freqs)
 
 
 @dataclass
@@ -434,18 +438,16 @@ class EmbeddingTable:
         self.admittances = adm
         self.ports = adm.shape[1]
         self._f = np.concatenate([-freqs[::-1], freqs])
-        self._y = np.concatenate([np.conj(adm[::-1]), adm]).reshape(2 * freqs.size, -1)
+        self._y = np.concatenate([np.conj(adm[::-1]), adm])
 
     def __call__(self, f):
         f = np.atleast_1d(np.asarray(f, dtype=float))
         if np.any(np.abs(f) > self.frequencies[-1] * (1 + 1e-9)):
             raise StabilityInputError(
                 f"embedding needed at {np.max(np.abs(f)):.4g} Hz, tabulated only to {self.frequencies[-1]:.4g} Hz")
-        out = np.empty((f.size, self._y.shape[1]), dtype=complex)
-        for col in range(self._y.shape[1]):
-            out[:, col] = (np.interp(f, self._f, self._y[:, col].real)
-                           + 1j * np.interp(f, self._f, self._y[:, col].imag))
-        return out.reshape(f.size, self.ports, self.ports)
+        i = np.clip(np.searchsorted(self._f, f), 1, self._f.size - 1)
+        w = ((f - self._f[i - 1]) / (self._f[i] - self._f[i - 1]))[:, None, None]
+        return (1 - w) * self._y[i - 1] + w * self._y[i]
 
 
 class PumpedNetwork:
@@ -491,10 +493,10 @@ class PumpedNetwork:
         return f + self.f_lo * np.arange(-self.harmonics, self.harmonics + 1)
 
     def _embedding(self, f_side):
-        size = 2 * self.harmonics + 1
         emb = np.array(self.embedding(f_side), dtype=complex)
-        if emb.shape != (size, self.ports, self.ports):
-            raise StabilityInputError(f"embedding gave shape {emb.shape}, expected {(size, self.ports, self.ports)}")
+        if emb.shape != (len(f_side), self.ports, self.ports):
+            raise StabilityInputError(
+                f"embedding gave shape {emb.shape}, expected {(len(f_side), self.ports, self.ports)}")
         return emb
 
     @staticmethod

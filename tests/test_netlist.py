@@ -29,7 +29,7 @@ def test_missing_include_fails(tmp_path):
 
 
 def test_port_count_mismatch_fails():
-    lines = netlist._logical_lines(CASE.read_text().replace("xdut o1 o2 vcc 0 top", "xdut o1 o2 0 top"))
+    lines = netlist.logical_lines(CASE.read_text().replace("xdut o1 o2 vcc 0 top", "xdut o1 o2 0 top"))
     with pytest.raises(netlist.NetlistError):
         netlist.flatten(lines)
 

@@ -1,38 +1,42 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from eismixer import ngspice, pumped
-from eismixer.stability import StabilityInputError
+from eismixer.stability import StabilityInputError, locus_result, nyquist
 
 pytestmark = pytest.mark.slow
 
 F_LO = 10.5e9
+CASES = Path(__file__).parent / "cases"
+PORTS = ["xdut.base", "xdut.col", "xdut.emi", "xdut.lob", "xdut.loe"]
 
 
-def deck(variant, case):
-    return ngspice.corner_header() + f""".include {case}
-.param lo_on=1
+def deck(variant, lo=0.3):
+    return ngspice.corner_header() + f""".include {CASES / "cb_pumped.spice"}
+.include {CASES / "cb_planted.spice"}
 Vcc vcc 0 3.3
 Vb vb 0 1.9
-Vlo lo 0 DC 0.9 SIN(0.9 {{0.3*lo_on}} 10.5G)
+Vlo lo 0 DC 0.9 SIN(0.9 {lo} 10.5G)
 xdut vcc lo vb {variant}
 """
 
 
-@pytest.fixture(scope="module")
-def results(tmp_path_factory):
+def needs_ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    from pathlib import Path
-    case = Path(__file__).parent / "cases" / "cb_pumped.spice"
-    out = {}
-    for variant in ("cb_cap", "cb_lc"):
-        work = tmp_path_factory.mktemp(variant)
-        out[variant] = pumped.analyse(deck(variant, case), case, "xdut.xcore", "cb_core", F_LO,
-                                      work, settle=3e-9, harmonics=3, points=32)
-    return out
+
+
+def run(variant, work, lo=0.3):
+    return pumped.analyse(deck(variant, lo), F_LO, work, settle=3e-9, harmonics=3, points=32)
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    needs_ngspice()
+    return {variant: run(variant, tmp_path_factory.mktemp(variant)) for variant in ("cb_cap", "cb_lc")}
 
 
 @pytest.mark.parametrize("variant", ["cb_cap", "cb_lc"])
@@ -40,9 +44,10 @@ def test_runs_end_to_end(results, variant):
     res = results[variant]
     assert np.isfinite(res.distance) and res.distance > 0
     assert np.isfinite(res.band_distance)
-    assert res.ports == ["xdut.base", "xdut.col", "xdut.emi", "xdut.lob", "xdut.loe"]
-    # the locus closes: FTE comes back near 1 at both ends of the sweep, conjugate-symmetric
-    assert abs(res.fte[-1] - 1) < 0.5 and abs(res.fte[0] - 1) < 0.5
+    assert res.ports == PORTS
+    assert res.pumped == ["xdut.xcore.xq1", "xdut.xcore.xq2"]
+    # the locus closes at 1 and is conjugate-symmetric
+    assert abs(abs(res.fte[-1]) - 1) < 1e-9 and abs(res.fte[-1] - 1) < 0.15
     np.testing.assert_allclose(res.fte[::-1], np.conj(res.fte))
     assert res.csv.is_file()
     assert res.encirclements == 0          # both variants settle to a periodic LO steady state
@@ -54,25 +59,52 @@ def test_capacitor_less_stable_in_band(results):
     assert results["cb_cap"].band_distance < results["cb_lc"].band_distance
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the whole-locus figure is set near 1 THz, where the "
-                   "frozen device models are extrapolated, and ranks the plain capacitor as the more stable")
 def test_capacitor_less_stable_signed(results):
     # the same comparison on the reported figure (least distance over the whole locus)
     assert results["cb_cap"].signed < results["cb_lc"].signed
 
 
+@pytest.fixture(scope="module")
+def lo_off(tmp_path_factory):
+    needs_ngspice()
+    out = {}
+    for variant in ("cb_lc", "cb_neg"):
+        work = tmp_path_factory.mktemp(f"{variant}_off")
+        setup = pumped.build(deck(variant, lo=0.0), F_LO, work, settle=3e-9, harmonics=3, points=32,
+                             f_stop=30e12)
+        locus = setup.network.fte
+        out[variant] = (setup, locus, pumped.lti_agreement(setup, work))
+    return out
+
+
+@pytest.mark.parametrize("variant, turns", [("cb_lc", 0), ("cb_neg", 2)])
+def test_lo_off_agrees_with_ngspice_ac(lo_off, variant, turns):
+    # LO off the circuit is time-invariant: det Y of the check must be ngspice's own, and
+    # the locus of ngspice's det Y over the passive reference counts the same modes. The
+    # planted tank near 500 GHz is a complex pair of right-half-plane modes.
+    setup, fte, (freqs, ratio, spice_fte) = lo_off[variant]
+    assert not setup.network.varying
+    assert np.abs(np.log(ratio)).max() < 0.02
+    spice_turns = locus_result(freqs, spice_fte / abs(spice_fte[-1])).encirclements
+    check = nyquist(fte, 50e6, 30e12)
+    assert spice_turns == turns
+    assert check.encirclements == (2 * 3 + 1) * turns      # each mode once on every sideband
+    assert (check.signed > 0) == (turns == 0)
+
+
 def test_bad_inputs_raise(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    from pathlib import Path
-    case = Path(__file__).parent / "cases" / "cb_pumped.spice"
-    text = deck("cb_cap", case)
-    with pytest.raises(pumped.PumpedError, match="xnothere"):
-        pumped.analyse(text, case, "xdut.xnothere", "cb_core", F_LO, tmp_path, 3e-9, 3, points=32)
+    needs_ngspice()
+    text = deck("cb_cap")
+    with pytest.raises(pumped.PumpedError, match="no npn13G2"):
+        pumped.analyse(text.replace("xdut vcc lo vb cb_cap", "rdut vcc 0 1k"), F_LO, tmp_path, 3e-9, 3,
+                       points=32)
     with pytest.raises(StabilityInputError):                     # 32 samples cannot carry K = 8
-        pumped.analyse(text, case, "xdut.xcore", "cb_core", F_LO, tmp_path, 3e-9, 8, points=32)
+        pumped.analyse(text, F_LO, tmp_path, 3e-9, 8, points=32)
     with pytest.raises(pumped.PumpedError, match="settle"):      # less than one period to settle
-        pumped.analyse(text, case, "xdut.xcore", "cb_core", F_LO, tmp_path, 50e-12, 3, points=32)
-    broken = text.replace("Vcc vcc 0 3.3", "Vcc vcc 0 3.3\nXbad vcc 0 no_such_cell")
+        pumped.analyse(text, F_LO, tmp_path, 50e-12, 3, points=32)
+    with pytest.raises(pumped.PumpedError, match="neither passive"):   # an unknown cell is refused
+        pumped.analyse(text + "Xbad vcc 0 no_such_cell\n", F_LO, tmp_path, 3e-9, 3, points=32)
+    with pytest.raises(pumped.PumpedError, match="not found"):
+        pumped.analyse(text + ".include nowhere.spice\n", F_LO, tmp_path, 3e-9, 3, points=32)
     with pytest.raises(ngspice.SimulationError):                 # an ngspice error is raised
-        pumped.analyse(broken, case, "xdut.xcore", "cb_core", F_LO, tmp_path, 3e-9, 3, points=32)
+        pumped.analyse(text.replace("Vb vb 0 1.9", "Vb vb 0 {nothing}"), F_LO, tmp_path, 3e-9, 3, points=32)
