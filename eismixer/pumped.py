@@ -1,7 +1,7 @@
 """Pumped stability of a real circuit: ngspice runs that feed eismixer.stability."""
 
 import re
-import time
+import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -177,9 +177,17 @@ def _volt(wave, node):
     return np.zeros_like(wave.times) if node == "0" else wave.volts[node]
 
 
-def swing(wave, hbt):
-    """Largest peak-to-peak terminal voltage of an HBT over the LO period (V)."""
-    return max(np.ptp(_volt(wave, hbt.flat[t])) for t in TERMINALS)
+def junction_swings(wave, hbt):
+    """Peak-to-peak v_be and the larger of v_bc and v_cs over the LO period (V)."""
+    v = {t: _volt(wave, hbt.flat[t]) for t in TERMINALS}
+    return np.ptp(v["b"] - v["e"]), max(np.ptp(v["b"] - v["c"]), np.ptp(v["c"] - v["s"]))
+
+
+def is_quiet(wave, hbt, quiet_vbe, quiet_junction):
+    # under 1 mV of v_be the gm moves by less than 4 % peak to peak, and under 10 mV the
+    # junction capacitances by about 1 %: such an HBT is taken at its mean over the period
+    vbe, junction = junction_swings(wave, hbt)
+    return vbe < quiet_vbe and junction < quiet_junction
 
 
 # FROZEN DEVICES
@@ -302,13 +310,14 @@ def embedding_network(lines, hbts, vccs, wave, ports, f_start, f_stop, points_pe
 def check_embedding_passive(freqs, y_emb, tolerance=1e-2):
     """Raise unless the embedding's port admittance has a positive semi-definite Hermitian
     part at every frequency, each port scaled by its own conductance. The AC solutions of a
-    passive embedding give scaled floors down to a few 1e-4 above 1 THz; a planted negative
-    resistance gives an order of one."""
+    passive embedding give scaled floors down to a few 1e-4; a planted negative resistance
+    gives an order of one."""
     hermitian = (y_emb + np.conj(np.swapaxes(y_emb, -1, -2))) / 2
     diagonal = np.real(np.diagonal(hermitian, axis1=1, axis2=2))
-    # a port joined to the rest by capacitors only has almost no loss of its own, and the
-    # scaling would blow up the rounding of the AC solution: give it a floor
-    diagonal = np.maximum(diagonal, 1e-6 * diagonal.max(axis=1, keepdims=True))
+    # A port joined to the rest by reactances only has almost no loss of its own, and the
+    # scaling would blow up the rounding of the AC solution (about 1e-8 of the port's own
+    # admittance at kHz): its scale is held at 1e-4 of that admittance, a Q of 1e4.
+    diagonal = np.maximum(diagonal, 1e-4 * np.abs(np.diagonal(y_emb, axis1=1, axis2=2)))
     norm = 1 / np.sqrt(diagonal)
     floor = hermitian_floor(hermitian * norm[:, :, None] * norm[:, None, :])
     worst = int(np.argmin(floor))
@@ -357,10 +366,10 @@ class Setup:
     emb_grid: tuple
 
 
-def build(top_deck, f_lo, workdir, settle, harmonics, points=64, f_stop=3e12, emb_start=10e6,
-          emb_points_per_decade=50, device_points_per_decade=40, r_hold=1.0, l_hold=1.0,
-          ground_ohms=1e-3, quiet_volts=1e-4, method="gear", deck_dir=".", name="pumped",
-          periodic_tolerance=0.02):
+def build(top_deck, f_lo, workdir, settle, harmonics, points=64, f_stop=3e12, emb_start=1e3,
+          emb_points_per_decade=50, device_points_per_decade=40, r_hold=1.0, l_hold=1e3,
+          ground_ohms=1e-3, quiet_vbe=1e-3, quiet_junction=10e-3, method="gear", deck_dir=".",
+          name="pumped", periodic_tolerance=0.02):
     """The LO-only transient, the frozen HBTs and the embedding of TOP_DECK, as a PumpedNetwork."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -376,7 +385,7 @@ def build(top_deck, f_lo, workdir, settle, harmonics, points=64, f_stop=3e12, em
 
     wave = lo_transient(lines, hbts, vccs, f_lo, settle, points, workdir, method, f"{name}_tran",
                         periodic_tolerance)
-    quiet = {h.path for h in hbts if swing(wave, h) < quiet_volts}
+    quiet = {h.path for h in hbts if is_quiet(wave, h, quiet_vbe, quiet_junction)}
     candidates = _nodes(hbts, vccs)
     emb_stop = ((harmonics + 1) * f_lo + f_stop) * 1.05
     ac = f"dec {device_points_per_decade} {emb_start:.6g} {emb_stop:.6g}"
@@ -411,8 +420,9 @@ def build(top_deck, f_lo, workdir, settle, harmonics, points=64, f_stop=3e12, em
                  (emb_start, emb_stop, emb_points_per_decade))
 
 
-def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=50e6, f_stop=3e12,
-            points_per_decade=40, f_band=200e9, end_tolerance=0.5, name="pumped", **options):
+def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=1e3, f_stop=3e12,
+            points_per_decade=40, f_band=200e9, end_tolerance=0.5, max_points=12000, name="pumped",
+            **options):
     """Pumped stability of every HBT of TOP_DECK, each one a device, the rest the embedding.
 
     Steps: an LO-only transient; every HBT frozen at each time sample (dispersive admittance
@@ -424,9 +434,9 @@ def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=50e6, f_stop=3e1
     relative includes are taken from the option DECK_DIR. F_LO in Hz; SETTLE: transient
     time before the sampled period (s); HARMONICS: K, sidebands -K..K. Returns a
     PumpedResult; writes WORKDIR/NAME_locus.csv."""
-    began = time.process_time()
+    began = cpu_seconds()
     setup = build(top_deck, f_lo, workdir, settle, harmonics, f_stop=f_stop, name=name, **options)
-    locus = nyquist(setup.network.fte, f_start, f_stop, points_per_decade,
+    locus = nyquist(setup.network.fte, f_start, f_stop, points_per_decade, max_points=max_points,
                     end_tolerance=end_tolerance, name=name)
     csv = Path(workdir) / f"{name}_locus.csv"
     locus.write_csv(csv)
@@ -434,17 +444,14 @@ def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=50e6, f_stop=3e1
     return PumpedResult(locus.distance, locus.encirclements, locus.band_distance(f_band),
                         locus.f_least, locus.frequencies, locus.fte, setup.ports, setup.grounded,
                         pumped, setup.network.largest_pad, csv,
-                        time.process_time() - began + ngspice_seconds(workdir), locus,
+                        cpu_seconds() - began, locus,
                         setup.network)
 
 
-def ngspice_seconds(workdir):
-    """CPU seconds that ngspice reported in the logs of WORKDIR (0 when it reported none)."""
-    total = 0.0
-    for log in Path(workdir).glob("*.log"):
-        for match in re.finditer(r"Total analysis time \(seconds\) = ([\d.]+)", log.read_text()):
-            total += float(match.group(1))
-    return total
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has run and waited for."""
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
 # LTI CROSS-CHECK

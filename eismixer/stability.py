@@ -584,7 +584,11 @@ class PumpedNetwork:
         return sign, log
 
     def fte(self, f):
-        """FTE = det(Y)/det(Y0) at the frequencies F (Hz, any sign)."""
+        """FTE = det(Y)/det(Y0) at the frequencies F (Hz, any sign), its modulus compressed above 10.
+
+        With every HBT's gain in Y and none in Y0 the ratio reaches 1e600 at low frequency,
+        past the range of a double. Moduli above COMPRESS are replaced by COMPRESS (1 + ln(r /
+        COMPRESS)), which keeps the argument, so the turns, and every point nearer the origin."""
         f = np.atleast_1d(np.asarray(f, dtype=float))
         out = np.empty(f.size, dtype=complex)
         for i, fi in enumerate(f):
@@ -592,8 +596,18 @@ class PumpedNetwork:
             s0, l0 = self.log_det_reference(fi)
             if not (np.isfinite(l1) or s1 == 0) or not np.isfinite(l0):
                 raise StabilityInputError("determinant is not finite")
-            out[i] = 0.0 if s1 == 0 else s1 / s0 * np.exp(l1 - l0)
+            out[i] = 0.0 if s1 == 0 else s1 / s0 * compressed(l1 - l0)
         return out
+
+
+COMPRESS = 10.0
+
+
+def compressed(log_modulus):
+    """exp(LOG_MODULUS) up to COMPRESS, logarithmic above it."""
+    if log_modulus <= np.log(COMPRESS):
+        return float(np.exp(log_modulus))
+    return COMPRESS * (1 + log_modulus - np.log(COMPRESS))
 
 
 # NYQUIST LOCUS
@@ -677,7 +691,9 @@ def nyquist(fte_function, f_start=50e6, f_stop=200e9, points_per_decade=40,
         ratio = values[1:] / values[:-1]
         jump = np.abs(values[1:] - values[:-1])
         near = np.minimum(np.abs(values[1:]), np.abs(values[:-1]))
-        coarse = (np.abs(np.angle(ratio)) > max_angle) | (jump > 0.5 * near)
+        # a chord between points far from the origin that turns by less than MAX_ANGLE stays
+        # far from it, so the step in modulus is refined near the origin only
+        coarse = (np.abs(np.angle(ratio)) > max_angle) | ((jump > 0.5 * near) & (near < 4))
         coarse &= freqs[1:] / freqs[:-1] > 1 + 1e-9
         if not coarse.any():
             break

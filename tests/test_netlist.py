@@ -18,7 +18,7 @@ def test_flattened_names_follow_ngspice():
     assert set(found) == {"xdut.xp.xqa", "xdut.xp.xqb", "xdut.xp.xr", "xdut.xsink"}
     assert found["xdut.xp.xqa"].nodes == ("o1", "xdut.xp.inb", "xdut.mid", "0")
     assert found["xdut.xsink"].nodes == ("xdut.mid", "vcc", "0", "0")
-    assert found["xdut.xp.xqa"].params["Nx"] == "2"
+    assert found["xdut.xp.xqa"].params["nx"] == "2"
 
 
 def test_missing_include_fails(tmp_path):
@@ -54,3 +54,26 @@ def test_missing_node_in_the_record_fails():
     del data["v(xdut.mid)"]
     with pytest.raises(MeasurementError):
         mixer.vce_extremes(data, devices())
+
+
+def test_deck_text_with_includes_and_primitives(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "cell.spice").write_text(
+        ".subckt cell a b\nr1 a mid 1k\nc1 mid gnd 1p $ to ground\nxq a mid b gnd npn13G2 Nx=4\n"
+        "+ le=1u\ng1 a 0 mid b 2m\n.ends\n")
+    text = (".include sub/cell.spice\nx1 in out cell\nvin in 0 1\n"
+            ".control\nrun\n.endc\n")
+    lines = netlist.read_text(text, tmp_path)
+    assert not any(line.lower().startswith((".control", "run", ".include")) for line in lines)
+    found = {d.path: d for d in netlist.flatten(lines)}
+    assert found["x1.r1"].model == "r" and found["x1.r1"].nodes == ("in", "x1.mid")
+    assert found["x1.c1"].nodes == ("x1.mid", "0")                       # gnd is node 0
+    assert found["x1.xq"].params["le"] == "1u"                           # continuation joined
+    assert found["x1.g1"].nodes == ("in", "0", "x1.mid", "out")
+    assert lines[found["x1.xq"].params["__line"]].lower().startswith("xq ")
+    assert found["vin"].nodes == ("in", "0")
+
+
+def test_missing_include_in_deck_text_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="not found"):
+        netlist.read_text(".include nowhere.spice\n", tmp_path)
