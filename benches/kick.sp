@@ -40,9 +40,10 @@ ikick1 0 xdut.xcore.tail1 pulse(0 {kick} 10n 0.2p 0.2p 0.3p 1)
 ikick2 0 xdut.xcore.col3 pulse(0 {kick} 10n 0.2p 0.2p 0.3p 1)
 
 * FINE WINDOW
-* A free-standing pulse train puts a breakpoint every 50 fs for 150 ps from the kick, so the
-* steps there resolve ringing up to about 2 THz; the rest of the run keeps the 0.5 ps limit.
-vtick tick 0 pulse(0 1 10n 50f 50f 50f 200f 750)
+* A free-standing pulse train puts a breakpoint every 100 fs for 100 ps from the kick, so the
+* steps there resolve ringing up to about 1 THz (the check's least distance lies near 500 GHz);
+* the rest of the run keeps the 0.5 ps limit.
+vtick tick 0 pulse(0 1 10n 100f 100f 100f 400f 250)
 rtick tick 0 1k
 
 .options method=gear reltol=1e-4

@@ -10,7 +10,7 @@ KICK_TIME = 10e-9
 DELAY = 4e-9
 WINDOW = 1e-9
 EARLY = 5e-12           # the kick's own response
-LATE = 75e-12           # the fine window ends at 2 LATE
+LATE = 50e-12           # the fine window ends at 2 LATE
 NODES = ("v(xdut.xcore.tail1)", "v(xdut.xcore.tail2)", "v(xdut.xcore.col3)", "v(xdut.xcore.col5)")
 
 run_dir = Path(os.environ["SIGNOFF_DIR"])

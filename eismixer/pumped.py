@@ -316,8 +316,10 @@ def check_embedding_passive(freqs, y_emb, tolerance=1e-2):
     diagonal = np.real(np.diagonal(hermitian, axis1=1, axis2=2))
     # A port joined to the rest by reactances only has almost no loss of its own, and the
     # scaling would blow up the rounding of the AC solution (about 1e-8 of the port's own
-    # admittance at kHz): its scale is held at 1e-4 of that admittance, a Q of 1e4.
+    # admittance at kHz): its scale is held at 1e-4 of that admittance, a Q of 1e4, and at
+    # 1 nS for a port that the embedding barely touches.
     diagonal = np.maximum(diagonal, 1e-4 * np.abs(np.diagonal(y_emb, axis1=1, axis2=2)))
+    diagonal = np.maximum(diagonal, 1e-9)
     norm = 1 / np.sqrt(diagonal)
     floor = hermitian_floor(hermitian * norm[:, :, None] * norm[:, None, :])
     worst = int(np.argmin(floor))
@@ -437,7 +439,7 @@ def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=1e3, f_stop=3e12
     began = cpu_seconds()
     setup = build(top_deck, f_lo, workdir, settle, harmonics, f_stop=f_stop, name=name, **options)
     locus = nyquist(setup.network.fte, f_start, f_stop, points_per_decade, max_points=max_points,
-                    end_tolerance=end_tolerance, name=name)
+                    end_tolerance=end_tolerance, name=name, f_lo=f_lo, harmonics=harmonics)
     csv = Path(workdir) / f"{name}_locus.csv"
     locus.write_csv(csv)
     pumped = [h.path for h in setup.hbts if h.path not in setup.quiet]

@@ -672,7 +672,8 @@ class NyquistResult:
 
 
 def nyquist(fte_function, f_start=50e6, f_stop=200e9, points_per_decade=40,
-            max_angle=np.pi / 8, max_points=4000, end_tolerance=0.25, name=""):
+            max_angle=np.pi / 8, max_points=4000, end_tolerance=0.25, name="", f_lo=None,
+            harmonics=0):
     """Sweep FTE on a log grid from F_START to F_STOP, refine, mirror, close and judge.
 
     Between neighbours whose FTE turns by more than MAX_ANGLE about the origin, or moves by
@@ -685,6 +686,15 @@ def nyquist(fte_function, f_start=50e6, f_stop=200e9, points_per_decade=40,
         raise StabilityInputError("need 0 < f_start < f_stop")
     decades = np.log10(f_stop / f_start)
     freqs = np.geomspace(f_start, f_stop, max(int(np.ceil(decades * points_per_decade)) + 1, 3))
+    if f_lo is not None and harmonics > 0:
+        # Near f = m fLO a sideband passes through zero and the locus runs, within kHz of
+        # m fLO, through the turns of the slow bias loops. A grid even in log f samples that
+        # too coarsely and can alias whole turns away, so it is seeded there on a log scale
+        # of the offset from m fLO.
+        offsets = np.geomspace(f_start, f_lo / 2, max(int(np.log10(f_lo / 2 / f_start) * points_per_decade / 2), 3))
+        seeds = [m * f_lo + sign * offsets for m in range(1, harmonics + 1) for sign in (-1, 1)]
+        freqs = np.concatenate([freqs] + seeds)
+        freqs = np.unique(freqs[(freqs >= f_start) & (freqs <= f_stop)])
     values = np.asarray(fte_function(freqs), dtype=complex)
     check_locus(values)
     for _ in range(60):

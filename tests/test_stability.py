@@ -470,3 +470,18 @@ def test_planted_transconductance_in_tank(gm, turns):
     res = nyquist(PumpedNetwork(tank, 1, [planted], F_LO, 0).fte, 50e6, 2e12)
     assert res.encirclements == turns
     assert res.signed == pytest.approx((2e-3 - gm) / 2e-3, rel=0.01)
+
+
+def test_huge_ratio_is_compressed_not_overflowed():
+    from eismixer.stability import compressed
+    assert compressed(np.log(0.3)) == pytest.approx(0.3)
+    assert compressed(np.log(10.0)) == pytest.approx(10.0)
+    assert compressed(np.log(10.0) + 1) == pytest.approx(20.0)
+    assert np.isfinite(compressed(1500.0))                  # exp(1500) overflows a double
+    # forty ports, each with a negative conductance of about 1e10 times its loss: the ratio
+    # (1 - 1e10)^40, about +1e400, comes back as 10 (1 + ln 1e399) with its sign
+    devices = [Transconductance(f"g{i}", [i, None, i, None], -1e7) for i in range(40)]
+    emb = lambda f: np.repeat((1e-3 * np.eye(40))[None], np.size(f), 0).astype(complex)
+    value = PumpedNetwork(emb, 40, devices, F_LO, 0).fte([0.0])[0]
+    assert value.real == pytest.approx(10 * (1 + 399 * np.log(10)), rel=1e-6)
+    assert abs(value.imag) < 1e-9 * abs(value)
