@@ -9,6 +9,8 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
+import numpy as np  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -28,13 +30,34 @@ def analyse(header, netlist, rangebit, plo, workdir, lo_scale=None):
                           f_stop=F_STOP, name=f"range{rangebit}_lo{plo:+.0f}dbm")
 
 
+def lo_off(header, netlist, rangebit, workdir):
+    """The check with the LO off against ngspice's own AC of the whole deck."""
+    deck = testbench.deck(header, netlist, rangebit, lo_scale="1e-10", title="eismixer with the LO off")
+    setup = pumped.build(deck, F_LO, workdir, settle=SETTLE, harmonics=HARMONICS, deck_dir=str(ROOT),
+                         f_stop=F_STOP, name=f"range{rangebit}_lo_off")
+    freqs, ratio, spice_fte = pumped.lti_agreement(setup, workdir)
+    worst = np.argmax(np.abs(np.log(ratio)))
+    spice = stability.locus_result(freqs, spice_fte / abs(spice_fte[-1]))
+    check = stability.nyquist(setup.network.fte, 1e3, F_STOP, max_points=12000, end_tolerance=0.5,
+                              f_lo=F_LO, harmonics=HARMONICS)
+    print(f"range {rangebit} LO off: det Y of the check within {abs(np.log(ratio[worst])):.2e} (log) of "
+          f"ngspice's at {freqs[worst] / 1e9:.0f} GHz; ngspice's locus {spice.encirclements} turns, "
+          f"distance {spice.distance:.3g} at {spice.f_least / 1e9:.0f} GHz; the check "
+          f"{check.encirclements} turns, distance {check.distance:.3g} at {check.f_least / 1e9:.0f} GHz")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=("hg", "lin"))
     parser.add_argument("--sweep", action="store_true", help="LO drive from -6 to +6 dBm")
+    parser.add_argument("--lo-off", action="store_true", help="cross-check against ngspice AC, LO off")
     args = parser.parse_args()
 
     header, netlist, workdir = testbench.setting(ngspice.corner_header(), ROOT / "build" / "stab")
+    if args.lo_off:
+        for mode in [args.mode] if args.mode else ["hg", "lin"]:
+            lo_off(header, netlist, {"hg": 0, "lin": 1}[mode], workdir / f"{mode}_off")
+        return
 
     modes = {"hg": 0, "lin": 1}
     selected = [args.mode] if args.mode else ["hg", "lin"]
@@ -44,7 +67,7 @@ def main():
         for plo in drives:
             result = analyse(header, netlist, modes[mode], plo, workdir / f"{mode}_{plo:+d}")
             results.append(result)
-            print(f"{mode} LO {plo:+d} dBm: distance {result.distance:.3f}, "
+            print(f"{mode} LO {plo:+d} dBm: distance {result.distance:.3g}, "
                   f"encirclements {result.encirclements}, least at {result.f_least / 1e9:.1f} GHz, "
                   f"below 200 GHz {result.band_distance:.3f}, divided by {result.locus.scale:.4f}, "
                   f"{len(result.ports)} ports, {len(result.pumped)} pumped HBTs, "

@@ -335,7 +335,7 @@ def check_embedding_passive(freqs, y_emb, tolerance=1e-2):
 class PumpedResult:
     distance: float             # least distance of the whole locus to the origin
     encirclements: int          # clockwise turns about the origin (0: stable)
-    band_distance: float        # least distance over |f| <= f_band
+    band_distance: float        # least distance over |f| <= f_band (moduli above 10 compressed)
     f_least: float              # frequency (Hz) of the point nearest the origin
     frequencies: np.ndarray     # Hz, both signs
     fte: np.ndarray
