@@ -10,6 +10,7 @@ MODE ?= hg
 SEED ?= 7
 SEEDS ?= 101-120
 CORNER ?= fast_cold
+STAB_CORNER ?= tt
 
 .PHONY: all deps netlist layout typ stab trim trim-spread iip3 lodrive crossings check test signoff clean
 
@@ -39,7 +40,7 @@ typ: netlist
 	signoff sim signoff/eismixer.toml conv --corner tt | grep -E '^conv tt'
 
 stab: netlist
-	$(PYTHON) benches/stab.py --mode $(MODE) --sweep
+	$(PYTHON) benches/stab.py --mode $(MODE) --sweep --corner $(STAB_CORNER)
 
 trim: netlist
 	$(PYTHON) benches/trim.py --seed $(SEED)

@@ -9,16 +9,13 @@ sys.path.insert(0, str(ROOT))
 
 from eismixer import ngspice, testbench  # noqa: E402
 
-CORNERS = {
-    "tt": dict(),
-    "slow_hot": dict(process="ss", temp=85, vdd=3.0, vddd=1.08, res="wcs", cap="wcs", hbt="wcs"),
-}
+CORNERS = ("tt", "slow_hot")
 DRIVES = (-6, 0, 6)
 
 
 def gain(corner, drive):
     folder = ROOT / "build" / "lodrive" / f"{corner}_{drive:+d}dbm"
-    report = testbench.run_bench(ROOT / "benches" / "core.sp", ngspice.corner_header(**CORNERS[corner]), folder,
+    report = testbench.run_bench(ROOT / "benches" / "core.sp", ngspice.corner_header(**ngspice.CORNERS[corner]), folder,
                                  post="benches/core_post.py", changes=[("plo=0", f"plo={drive}")])
     return float(report.split("=")[1])
 

@@ -51,9 +51,11 @@ def main():
     parser.add_argument("--mode", choices=("hg", "lin"))
     parser.add_argument("--sweep", action="store_true", help="LO drive from -6 to +6 dBm")
     parser.add_argument("--lo-off", action="store_true", help="cross-check against ngspice AC, LO off")
+    parser.add_argument("--corner", choices=tuple(ngspice.CORNERS), default="tt", help="outside the sign-off tool")
     args = parser.parse_args()
 
-    header, netlist, workdir = testbench.setting(ngspice.corner_header(), ROOT / "build" / "stab")
+    header, netlist, workdir = testbench.setting(ngspice.corner_header(**ngspice.CORNERS[args.corner]),
+                                                 ROOT / "build" / "stab" / args.corner)
     if args.lo_off:
         for mode in [args.mode] if args.mode else ["hg", "lin"]:
             lo_off(header, netlist, {"hg": 0, "lin": 1}[mode], workdir / f"{mode}_off")

@@ -101,3 +101,183 @@ added cases 9 to 11.
        still drives each pair to cut-off at the trough.
      - ``make iip3 CORNER=fast_cold`` runs two tones on the transistors. The IIP3
        row itself waits for the model (``signoff/pending``).
+
+Review of the first landing
+---------------------------
+
+The landed design (whole mixer at typical) was run from a clean clone and its
+netlists, logs and waveforms were read. Cases R1 to R3 were simulated for that
+review, the others come from the landed sign-off run. R9 (the RF input match) is
+taken up with the datasheet and is not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every encirclement of the stability check turned counter-clockwise: the
+       reference kept the balun, buffer and bias HBTs active, so det(Y0) could have
+       right-half-plane zeros. With the LO off the check reported one turn at
+       657 GHz while kicked transients decayed.
+     - blocker
+     - Every HBT of the deck, in every block, is a device of the check, and the
+       reference takes each with its transconductance off and averaged over the LO
+       period; a constant shunt of at most 2.9e-5 S makes each reference device
+       passive on its whole frequency grid (40 points a decade), and the rest of the
+       circuit is checked passive. The locus is divided by its high-frequency limit.
+     - ``tests/test_pumped.py`` (LO off against ngspice's AC of the same deck, a
+       planted 500 GHz oscillator that encircles), ``benches/stab.py --lo-off``, and
+       the two Nyquist rows.
+   * - R2
+     - A pumped capacitance alone could sustain an oscillation that cancelled in the
+       ratio, because the reference kept each device's pumped C(t) and G(t).
+     - major
+     - The time-invariant reference of R1.
+     - ``tests/test_stability.py``: a pumped-capacitor tank encircles at 1.4 times
+       its 2/Q threshold and not at 0.7 times.
+   * - R3
+     - The kick bench (0.5 ps step, 40 ps edges) carried nothing above about 100 GHz.
+     - major
+     - 2 mA for 0.3 ps with 0.2 ps edges into the tail and the quad collector
+       nodes, and steps of at most 100 fs for 100 ps after the kick.
+     - ``kick`` at every corner; its post script prints the ringing's fall in that
+       window and the largest step.
+   * - R4
+     - High-gain gain 12.7 dB at slow_cold and 6.6 dB at slow_hot, step 7.9 dB at
+       slow_hot: the class-AB LO pair's pumping followed the balun swing and VBE.
+     - blocker
+     - A tail from a mirror of IREF under the LO pair (QT1, and QT2 in the
+       linearity range), R_L 280 ohm, R_E 8 ohm, load 3 x Nx=1 and dump 5 x Nx=2 a
+       branch. Gain is flat against LO drive (``make lodrive``).
+     - ``conv`` at every corner; ``core`` with the extracted core.
+   * - R5
+     - 1.56 V on an off dump cascode in high gain at fast_cold.
+     - blocker
+     - The ladder's top resistor carries the dump selector's current in both ranges
+       and holds VCC - VB_CAS near 0.35 V; every new bias device was put into the
+       V_CE budget (cascoded master, diode rail for the followers).
+     - ``conv`` at every corner with TRIM 00000, 10000 and 11111 (``vce_max_v``),
+       and ``make crossings``.
+   * - R6
+     - RANGE's logic level set the linearity-range LO current, and the balun,
+       buffer and DAC currents came from VCC through resistors.
+     - major
+     - The translators only steer. The balun tail, the buffer sinks, the DAC line
+       and both LO tails are copies of the IREF master.
+     - ``make crossings`` prints the linearity-range tail current at vddd 1.08 and
+       1.32 V at tt.
+   * - R7
+     - The IF common mode stepped by 0.55 V between ranges.
+     - minor
+     - Not made equal. The linearity range's load share (0.23) times its tail ratio
+       (2.5) leaves R_L 0.58 of its high-gain current. Equal current needs a tail
+       ratio of 4.3 (about 115 mW at tt, over the 100 mW row) or make-up sinks on the
+       IF nodes, which need three stacked HBTs a side to stay under 1.5 V. The step is
+       now 0.32 V at tt, and the buffer sinks' V_CE is held by a 200 ohm resistor.
+     - ``conv`` prints both ranges' common mode.
+   * - R8
+     - The locked goal on untrimmed leakage could never be measured.
+     - minor
+     - Goal removed from the lock.
+     - ``trim`` logs print the untrimmed leakage of every sample.
+   * - R10
+     - Two SPICE readers.
+     - minor
+     - ``eismixer/netlist.py`` serves both the benches and the stability check.
+     - ``tests/test_netlist.py``.
+   * - R11
+     - The linearity range's solved trim code spread with a standard deviation of
+       about 11 codes on seeds the bench never uses, and one sample needed a null
+       outside 0 to 31.
+     - blocker
+     - Each load and dump cascode is split into instances (3 x Nx=1 and 5 x Nx=2),
+       whose independent area draws average, and the DAC's full scale is 1.5 times
+       the first one in both ranges. A linearity-range scale switch was tried and
+       dropped (see the design notes).
+     - ``trim`` on its 20 seeds; ``make trim-spread`` on seeds 101 to 120 prints
+       each range's solved-code spread.
+
+Review of the changed LO stage
+------------------------------
+
+Before the tail-fed LO stage was built, its plan (the core as landed, a tail from a
+mirror of IREF under the LO pair, every block current from IREF, RANGE only
+selecting) was given with the specification alone to a reviewer who had no part in
+it. The reviewer simulated a mirror and the core with ideal bias sources on the
+kit's corner models and worked the rest by hand. Its findings and what became of
+them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Bias devices over 1.5 V: a beta helper with its collector on VCC (1.9 to
+       2.5 V), an uncascoded master (2 VBE, up to 1.72 V at slow_cold), a sink that
+       sets VCC - VB_CAS (2.9 V at fast_cold), and the linearity-range tail follower
+       when off.
+     - blocker
+     - Master cascoded from VB_LO; helper and follower collectors on a rail of two
+       diodes; VB_CAS from the resistive ladder; the follower's emitter held near
+       0.3 V in high gain.
+     - ``conv`` ``vce_max_v`` over every HBT of every block, every corner.
+   * - F2
+     - Headroom at slow_cold: the LO pair's common emitter follows the LO peak, so
+       the LO pair's and the tail's minima add; best worst-case V_CE 0.22 to 0.24 V.
+     - blocker
+     - R_EL 10 ohm, tail emitter drop 0.21 V, R_L drop 0.7 V, VB_LO a VBE plus
+       0.6 V from the ladder's foot.
+     - ``conv`` at slow_cold prints the least V_CE; the prototype runs gave 0.34 to
+       0.45 V on the conducting core devices at slow_cold.
+   * - F3
+     - Inductive kick on the tail nodes at LO turn-off at fast_cold in the linearity
+       range: 2.19 V peak.
+     - major
+     - VB_RF tracks VCC through the ladder; the largest V_CE of the LO pair at
+       fast_cold in the linearity range is 1.21 V in the transistor run.
+     - ``conv`` at fast_cold, both ranges.
+   * - F4
+     - Currents follow 1/rsil: I_T 3.9 mA at slow_hot and 8 mA at fast_cold against
+       5.4 mA at tt, so the linearity range peaks near the LO pair's ikf at
+       fast_cold.
+     - major
+     - Accepted: I*R_L stays put, and the gain loss at slow_hot was bought back by
+       R_L and R_E (R4). The master's emitter resistor is 2.5 kohm.
+     - ``conv`` at every corner; ``make crossings``.
+   * - F5
+     - The linearity range's load share depends exponentially on VB_DUMP - VB_CAS.
+     - major
+     - Both rows hang from one tap through RCC and RDD in the ratio of their base
+       currents, so their drops cancel in the linearity range.
+     - ``conv`` gain step at every corner and at the crossings.
+   * - F6
+     - The off dump cascode at 1.45 V at slow_cold in high gain.
+     - minor
+     - VCC - VB_CAS about 0.35 V.
+     - ``conv`` ``vce_max_v``.
+   * - F7
+     - The make-up sinks for an equal IF common mode do not fit the power row, and
+       the buffer's V_CE with the moving common mode was not budgeted.
+     - minor
+     - No make-up sinks (R7). The buffer sinks take a 200 ohm resistor in series.
+     - ``conv``; ``power``.
+   * - F8
+     - If the linearity-range tail comes on before the dump cascodes, R_L carries
+       6.75 mA and the IF node falls about 2 V.
+     - minor
+     - The tail line rises through 30 kohm and 0.3 pF, slower than the dump line
+       (1 kohm and 1.4 pF). On the way back the tail line falls through 8 kohm and
+       0.3 pF, about as fast as the dump line, so a short overload of a few ns is
+       possible and is not yet measured.
+     - A bench that changes RANGE mid-run is part of the control logic's work and
+       not built yet (``signoff/pending``).

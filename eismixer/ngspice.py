@@ -29,6 +29,15 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
+# the sign-off corners, for runs made outside the sign-off tool
+CORNERS = {
+    "tt": dict(),
+    "slow_cold": dict(process="ss", temp=-40, vdd=3.0, vddd=1.08, res="wcs", cap="wcs", hbt="wcs"),
+    "slow_hot": dict(process="ss", temp=85, vdd=3.0, vddd=1.08, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_cold": dict(process="ff", temp=-40, vdd=3.6, vddd=1.32, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+
 def corner_header(process="tt", temp=27.0, vdd=3.3, vddd=1.2, res="typ", cap="typ", hbt="typ", seed=1):
     """The model lines that the sign-off tool writes for a corner, for runs made outside it."""
     models = pdk_root() / "libs.tech" / "ngspice" / "models"

@@ -129,8 +129,8 @@ C {lab_pin.sym} 620 -260 0 0 {name=l64 sig_type=std_logic lab=GND}
 T {follower: VB_TAILX copies VB_MIRROR} 640 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 -260 0 0 {name=RF3 w=5e-07 l=570.1e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -290 0 0 {name=l65 sig_type=std_logic lab=VB_TAILX}
-C {lab_pin.sym} 800 -230 0 0 {name=l66 sig_type=std_logic lab=GND}
-T {8 kohm: QT2 well off in high gain} 820 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -230 0 0 {name=l66 sig_type=std_logic lab=dl1}
+T {80 uA into RD lifts VB_LO 0.2 V for the larger tail VBE in the linearity range; in high gain holds QT2 base near 0.6 V and the follower under 1.4 V} 820 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=CX model=cap_cmim w=14e-6 l=14e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1000 -290 0 0 {name=l67 sig_type=std_logic lab=VB_TAILX}
 C {lab_pin.sym} 1000 -230 0 0 {name=l68 sig_type=std_logic lab=GND}

@@ -122,7 +122,7 @@ C {lab_pin.sym} 3500 -1110 0 0 {name=l261 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 3460 -1080 0 0 {name=l262 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 3500 -1050 0 0 {name=l263 sig_type=std_logic lab=col3}
 C {lab_pin.sym} 3500 -1080 0 0 {name=l264 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 3640 -1080 0 0 {name=Q11E model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 3640 -1080 0 0 {name=Q11E model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3660 -1110 0 0 {name=l265 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 3620 -1080 0 0 {name=l266 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 3660 -1050 0 0 {name=l267 sig_type=std_logic lab=col3}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 4300 -1110 0 0 {name=l281 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4260 -1080 0 0 {name=l282 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 4300 -1050 0 0 {name=l283 sig_type=std_logic lab=col4}
 C {lab_pin.sym} 4300 -1080 0 0 {name=l284 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 4440 -1080 0 0 {name=Q12E model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 4440 -1080 0 0 {name=Q12E model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 4460 -1110 0 0 {name=l285 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4420 -1080 0 0 {name=l286 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 4460 -1050 0 0 {name=l287 sig_type=std_logic lab=col4}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 5100 -1110 0 0 {name=l301 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 5060 -1080 0 0 {name=l302 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 5100 -1050 0 0 {name=l303 sig_type=std_logic lab=col5}
 C {lab_pin.sym} 5100 -1080 0 0 {name=l304 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 5240 -1080 0 0 {name=Q13E model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 5240 -1080 0 0 {name=Q13E model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 5260 -1110 0 0 {name=l305 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 5220 -1080 0 0 {name=l306 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 5260 -1050 0 0 {name=l307 sig_type=std_logic lab=col5}
@@ -197,12 +197,12 @@ C {lab_pin.sym} 5900 -1110 0 0 {name=l321 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 5860 -1080 0 0 {name=l322 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 5900 -1050 0 0 {name=l323 sig_type=std_logic lab=col6}
 C {lab_pin.sym} 5900 -1080 0 0 {name=l324 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 6040 -1080 0 0 {name=Q14E model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 6040 -1080 0 0 {name=Q14E model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 6060 -1110 0 0 {name=l325 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 6020 -1080 0 0 {name=l326 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 6060 -1050 0 0 {name=l327 sig_type=std_logic lab=col6}
 C {lab_pin.sym} 6060 -1080 0 0 {name=l328 sig_type=std_logic lab=GND}
-T {load 3 x Nx=1, dump 5 x Nx=2 a branch: 0.23 load share, 9 to 10.7 dB step with the 2.5 times tail. Each branch is split into instances, so the area draws average and the linearity range's split matches better} 40 -680 0 0 0.2 0.2 {}
+T {load 3 x Nx=1, dump 4 x Nx=2 and 1 x Nx=1 a branch: 0.25 load share, a 9.5 to 10.5 dB step with the 2.5 times tail. Each branch is split into instances, so the area draws average and the linearity range's split matches better} 40 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -620 0 0 {name=CCAS model=cap_cmim w=30e-6 l=30e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1600 -650 0 0 {name=l41 sig_type=std_logic lab=VB_CAS}
 C {lab_pin.sym} 1600 -590 0 0 {name=l42 sig_type=std_logic lab=GND}
