@@ -169,3 +169,57 @@ The new stack raises VB_RF from 1.8 V to 2.4 V at tt, so the DAC's steering pair
 fast_cold. Fix: the DAC's reference string sits higher (RTOP 12 kohm, RMID
 36 kohm, RMID2 28 kohm), and the VHI follower's collector goes to VCC without its
 diode, where it keeps about 1.2 V.
+
+Linearity-range DAC scale switch stopped the transients
+-------------------------------------------------------
+
+To give the linearity range a wider trim scale, a second tail resistor was switched
+onto the DAC's unit-sink emitters by an npn held in saturation from the linearity-range
+tail line. With 15 uA of base drive (forced beta near 2) every linearity-range
+transient at slow_cold and fast_cold stopped with "timestep too small" at its first
+step, on that switch or on the LO pair. With 0.17 uA it ran, but that needs a 2 Mohm
+rsil. The switch was removed. The cause of the spread was reduced instead (each load
+and dump cascode split into instances whose area draws average) and the DAC's full
+scale was raised 1.5 times in both ranges.
+
+Core layout, first DRC and LVS runs
+-----------------------------------
+
+- Metal2 spacing (14 errors): a via on a base strip sat at the strip's centre and its
+  pad came within 0.155 um of the emitter's Metal2. The cut now sits at the strip's far
+  edge with a 0.05 um enclosure.
+- KLayout swallows ``SystemExit``, so a row list that no longer matched the netlist
+  wrote no GDS and still returned 0. The script raises ``RuntimeError`` instead.
+- Shapes off the 5 nm grid after rows were added. Instance offsets, row heights and
+  stub positions are snapped to 5 nm.
+- rsil longer than 48 um is drawn as serial segments. Each further segment adds two
+  heads to the simulated resistance: about +1.8 % on R_B and R_BL and +0.6 % on R_L.
+
+Nyquist rows, three attempts
+----------------------------
+
+The two Nyquist rows ask for a least distance of 0.2 between the determinant-ratio
+locus and the critical point. Three attempts are recorded here, each on the
+transistors at tt.
+
+1. The landed check (the core's HBTs pumped, the reference with only their
+   transconductance off, the balun, buffer and bias HBTs active in the embedding):
+   distance 0.010 with one to five counter-clockwise turns near 600 GHz. The turns
+   belong to the reference, which was not passive (R1), so the figure was unsound.
+2. A reference passive by construction (every HBT of the deck a device, each with its
+   transconductance off and averaged over the LO period, the rest checked passive),
+   on the landed circuit: no turn in either range, and the check agrees with ngspice's
+   AC analysis within 0.5 % with the LO off. The least distance is 7.7e-8 (high gain,
+   510 GHz) and 5.8e-8 (linearity, 556 GHz). With the LO off a single sideband's
+   ratio is already 0.149 near 530 GHz, the product of the five blocks' factors
+   (bias 0.59, DAC 0.90, balun 0.81, buffer 0.57, core 0.61), and nine sidebands
+   compound it to about 1e-7.
+3. The same check on the tail-fed design (``make stab`` at tt and slow_hot, both
+   ranges, LO from -6 to +6 dBm): figures in the README.
+
+Above about 400 GHz every frozen HBT still multiplies the determinant by a factor
+below one, so the least distance measures the number of devices and sidebands more
+than a margin. Shrinking the locus' frequency range or its sidebands to raise the
+figure is not done. No encirclement is found, the kicked transients decay at every
+corner with 0.1 ps steps after the kick, and the rows stay open in
+``signoff/pending`` with these records.

@@ -1,7 +1,11 @@
 """The whole mixer in its test fixture, as deck text for the command benches."""
 
 import os
+import subprocess
+import sys
 from pathlib import Path
+
+from . import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("lo_balun", "mixer_core", "if_buffer", "bias", "trim_dac")
@@ -76,11 +80,6 @@ def run_bench(deck_file, header, folder, post=None, changes=()):
 
     CHANGES are (old, new) text pairs applied to the deck first. Returns the post script's
     output, or the ngspice log when there is none."""
-    import subprocess
-    import sys
-
-    from . import ngspice
-
     folder = Path(folder)
     deck = inline_fixture(Path(deck_file).read_text())
     for old, new in changes:

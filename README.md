@@ -8,18 +8,23 @@ and a five-bit TRIM word nulls the LO leakage at the IF output.
 
 Each LO transistor drives the joined emitters of one RF pair, the arrangement of the
 source-injected cell of *Contribution to the design of frequency converters*
-(doctoral thesis, Toulouse, 2001), chapter 2 §I.1.2, built here with HBTs. A series
-L-C on each of those emitter nodes, resonant at 4 GHz between the IF and the RF,
-keeps the pumped cell stable (same thesis, chapter 2 §III.4). A cascode row over the
-RF quad holds every HBT under 1.5 V collector to emitter and splits each collector
-current between a load device and a dump device, which is the range switch.
+(doctoral thesis, Toulouse, 2001), chapter 2 §I.1.2, built here with HBTs. The LO pair
+is a limiting differential pair on a tail current mirrored from IREF, so each RF pair
+carries the whole tail for half of every LO period and the pumping depth follows IREF,
+not the LO swing or VBE. A series L-C on each of the RF pairs' emitter nodes, resonant
+at 4 GHz between the IF and the RF, keeps the pumped cell stable (same thesis, chapter 2
+§III.4). A cascode row over the RF quad holds every HBT under 1.5 V collector to emitter
+and splits each collector current between a load device and a dump device, which is the
+range switch: in the linearity range a second tail device raises the tail 2.5 times and
+the dump cascodes take three quarters of each quad current to VCC.
 
 ```
  LOP/LON ─► [lo_balun] ─► LO pair Q1,Q2 ─► emitters of RF pairs ─► RF quad Q3..Q6 ─► cascode row ─► R_L ─► [if_buffer] ─► IFP/IFN
-            limiting        class AB,        │                      bases RFP/RFN      load Q7..Q10
-            diff. pair      R_EL = 50 ohm    ▼                      (R_B = 1 kohm)     dump Q11..Q14 ─► VCC
+            limiting pair,  R_EL = 10 ohm    │                      bases RFP/RFN      load Q7..Q10 (3 x Nx=1 each)
+            mirrored sink,  to a common      ▼                      (R_B = 2 kohm)     dump Q11..Q14 (4 x Nx=2 + Nx=1 each) ─► VCC
+            R_mc 60 ohm     tail QT1 (+QT2 in the linearity range)
                                    series C (core) + 0.75 nH, Q = 10 (top level) to GND
- IREF ─► [bias] ─► VB_LO, VB_RF, VB_CAS, VB_DUMP, VB_BAL, VB_BUF, VB_DAC
+ IREF ─► [bias] ─► VB_MIRROR (every current sink), VB_TAILX (linearity range), VB_LO, VB_RF, VB_CAS, VB_DUMP, VB_BAL, VB_DAC
  RANGE ─►┘
  TRIM[4:0] ─► [trim_dac] ─► RF base bias nodes (offset between RFP and RFN)
 ```
@@ -30,8 +35,8 @@ current between a load device and a dump device, which is the range switch.
 |---|---|---|---|
 | RFP, RFN | in | AC-coupled | RF input, 12 GHz, 100 ohm differential source |
 | LOP, LON | in | AC-coupled, 100 ohm terminated | LO input, 10.5 GHz, 0 dBm |
-| IFP, IFN | out | DC 1.2 to 2.3 V by range and corner | IF output, 1.5 GHz, into 100 ohm differential |
-| IREF | in | pin at 0.8 to 1.3 V | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm |
+| IFP, IFN | out | DC 1.35 to 1.95 V in high gain, 0.3 V higher in the linearity range | IF output, 1.5 GHz, into 100 ohm differential |
+| IREF | in | pin near 1.85 V at tt (a cascoded master under a beta helper) | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm; every block current is a copy of it |
 | RANGE | in | 1.2 V CMOS (vddd 1.08 to 1.32 V) | 0: high gain, 1: linearity range |
 | TRIM0..TRIM4 | in | 1.2 V CMOS | LO-leakage trim code, TRIM4 the MSB, 10000b balanced |
 | VCC | supply | 3.0 to 3.6 V | |
