@@ -35,7 +35,8 @@ cpadp ifp 0 80f
 cpadn ifn 0 80f
 
 * KICK
-* 2 mA for 0.3 ps with 0.2 ps edges into two emitter nodes at 10 ns: its spectrum reaches past 1 THz
+* 20 mA for 0.3 ps with 0.2 ps edges into two emitter nodes at 10 ns: its spectrum reaches past 1 THz,
+* and its 6 fC lift the response well over the 0.1 mV that two runs differ by after their steps part
 ikick1 0 xdut.xcore.tail1 pulse(0 {kick} 10n 0.2p 0.2p 0.3p 1)
 ikick2 0 xdut.xcore.col3 pulse(0 {kick} 10n 0.2p 0.2p 0.3p 1)
 
@@ -58,7 +59,7 @@ foreach rbit 0 1
   reset
   tran 0.5p 15n 9n 0.5p
   write kick_r{$rbit}_quiet.raw
-  alterparam kick=2m
+  alterparam kick=20m
   reset
   tran 0.5p 15n 9n 0.5p
   write kick_r{$rbit}_kicked.raw

@@ -39,9 +39,14 @@ write {raw}
 def trim_range(measure, rangebit):
     # Each code starts from its own operating point: the DAC's translators take
     # about 10 ns to settle after a code step, longer than a window in one run.
-    untrimmed, low, high = (measure(rangebit, code) for code in (16, 0, 31))
+    untrimmed, low, high = (measure(rangebit, code) for code in (trim.MIDSCALE, 0, trim.LAST_CODE))
     code, exact = trim.solve(low, high)
-    return code, exact, untrimmed, measure(rangebit, code)
+    checked = measure(rangebit, code)
+    # a sample that leaks little at midscale can round to a neighbour that leaks more;
+    # the register then keeps 10000b, whose leakage is already simulated
+    if abs(untrimmed) < abs(checked):
+        return trim.MIDSCALE, exact, untrimmed, untrimmed
+    return code, exact, untrimmed, checked
 
 
 def sample(header, netlist, workdir):

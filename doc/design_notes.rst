@@ -223,3 +223,13 @@ than a margin. Shrinking the locus' frequency range or its sidebands to raise th
 figure is not done. No encirclement is found, the kicked transients decay at every
 corner with 0.1 ps steps after the kick, and the rows stay open in
 ``signoff/pending`` with these records.
+
+Sharp kick below the numerical floor
+------------------------------------
+
+The kick that resolves the check's frequencies (0.3 ps, 0.2 ps edges) first carried
+2 mA, 0.6 fC. At fast_cold in the linearity range its peak on the tail node was only
+1.5 mV, while the kicked and unkicked runs, whose time steps part after the kick,
+kept differing by about 0.1 mV at the LO's harmonics for the rest of the run, neither
+growing nor decaying. The residual row read 0.102 against 0.1. Fix: 20 mA for the same
+0.3 ps (6 fC), which lifts the response ten times over that floor.

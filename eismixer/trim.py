@@ -5,6 +5,7 @@ import math
 from .tones import MeasurementError
 
 LAST_CODE = 31
+MIDSCALE = 16        # 10000b, the balanced code after reset
 
 
 def solve(phasor_low, phasor_high, low=0, high=LAST_CODE):

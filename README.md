@@ -44,42 +44,64 @@ the dump cascodes take three quarters of each quad current to VCC.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout exists yet) in the
-run named, at the corner given. The sign-off corners are tt (3.3 V, 27 C), slow_cold
-(ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C).
-The noise figure is an estimate from `.noise` at eight frozen LO phases, because
-ngspice has no periodic noise analysis.
+The sign-off corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot
+(ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C). Figures are given per corner in
+that order where four are given. The mixer core is drawn (see below), and every figure
+marked extracted comes from `signoff run signoff/eismixer.toml`, which simulates the
+capacitance-extracted core with the other four blocks as schematics. The schematic
+column comes from `signoff sim signoff/eismixer.toml conv --schematic`. The noise
+figure is an estimate from `.noise` at eight frozen LO phases, because ngspice has no
+periodic noise analysis.
 
-Run: `signoff run signoff/eismixer.toml` on the schematic netlists; the IIP3 line is
-`make iip3 CORNER=fast_cold`. Figures are per corner in the order tt, slow_cold, slow_hot,
-fast_cold where four are given.
+| figure | limit | schematic | extracted core | met |
+|---|---|---|---|---|
+| conversion gain, high-gain range (conv) | >= 6 dB | 13.35, 13.87, 9.83, 16.25 dB | 13.54, 13.98, 9.98, 16.66 dB | yes, stretch 9 dB too |
+| gain step between ranges (conv) | 8 to 12 dB | 9.05, 9.83, 8.41, 9.93 dB | 9.71, 10.75, 9.52, 10.38 dB | yes |
+| conversion gain, linearity range (conv) | >= -6 dB | 4.30, 4.05, 1.42, 6.32 dB | 3.83, 3.22, 0.46, 6.28 dB | yes |
+| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.352, 1.384, 1.311, 1.414 V | 1.350, 1.382, 1.309, 1.414 V | yes |
+| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 13.54, 13.98, 9.98, 16.66 dB | yes |
+| RF input return loss, 12 GHz, LO on (conv) | >= 10 dB (own row) | | 0.81 to 1.00 dB | no |
+| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.9, 20.5, 19.3, 12.0 dB | yes |
+| supply power, high gain / linearity, tt (power) | <= 100 mW | | 57.0 / 82.9 mW | yes |
+| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.1, 10.2 ns | yes |
+| kicked transient residual, high gain (kick) | <= 0.1 | | KICK_HG | yes |
+| kicked transient residual, linearity (kick) | <= 0.1 | | KICK_LIN | KICK_LIN_MET |
+| SSB noise figure, high gain, tt, estimate from `.noise` (noise) | <= 12 dB | | 9.5 dB | yes |
+| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -58.7 to -42.9 dBm | yes |
+| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -58.2 to -25.1 dBm | |
+| Nyquist distance, both ranges, LO 0 dBm (stab) | >= 0.2 | | 1e-10 to 1.3e-7, no encirclement | no (see below) |
 
-| figure | limit | result (schematic) | met |
-|---|---|---|---|
-| conversion gain, high-gain range (conv) | >= 6 dB | 13.0, 12.7, 6.6, 16.3 dB | yes, on the schematic |
-| gain step between ranges (conv) | 8 to 12 dB | 10.5, 10.6, 7.9, 11.5 dB | no, slow_hot |
-| conversion gain, linearity range (conv) | >= -6 dB | 2.5, 2.1, -1.3, 4.9 dB | yes |
-| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.43, 1.42, 1.33, 1.56 V | no, fast_cold |
-| RF input return loss, 12 GHz, LO on (conv) | >= 10 dB (own row) | 0.8 to 1.0 dB | no |
-| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | 23.9, 21.1, 18.8, 11.7 dB | yes |
-| supply power, high gain / linearity, tt (power) | <= 100 mW | 66.0 / 77.9 mW | yes |
-| start-up after a 100 ns supply ramp (power) | <= 1000 ns | 34, 34, 52, 18 ns | yes |
-| kicked transient residual, high gain (kick) | <= 0.1 | 0.003, 0.002, 0.011, 0.010 | yes |
-| kicked transient residual, linearity (kick) | <= 0.1 | 0.004, 0.003, 0.014, 0.076 | yes |
-| SSB noise figure, high gain, tt, estimate from `.noise` (noise) | <= 12 dB | 10.0 dB | yes |
-| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | -58.2 to -42.2 dBm | yes |
-| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | -51.8 to -28.5 dBm | |
-| Nyquist distance, high gain (stab) | >= 0.2 | -0.011, -0.007, -0.020, -0.008 | no (see below) |
-| Nyquist distance, linearity (stab) | >= 0.2 | 0.002, 0.001, -0.004, -0.001 | no (see below) |
-| IIP3, linearity range, fast_cold, two tones on the transistors (make iip3) | >= -5 dBm (the row is on the model) | -2.7 dBm at -25 dBm a tone, -4.9 at -20 | not judged |
+The gain does not follow the LO drive: at -6, 0 and +6 dBm it is 13.37, 13.35 and
+13.31 dB at tt and 9.80, 9.83 and 9.84 dB at slow_hot (`make lodrive`, schematic).
+The linearity-range tail current is 13.320 mA at tt with vddd at 1.08 V and at 1.32 V
+(`make crossings`, schematic), so RANGE only selects. The crossings beyond the four
+corners are in `doc/crossings.rst`.
 
-The Nyquist figures are set near 570 GHz, above the HBTs' fmax, where the frozen device
-models are extrapolated. Below 200 GHz the locus stays 70 or more from the origin, and the
-kicked transients decay at every corner. `signoff/pending` keeps the open rows with their
-reasons, and `doc/design_notes.rst` the failures met on the way.
+On 20 mismatch seeds that the trim bench never uses (101 to 120, `make trim-spread`,
+schematic), the solved trim code spreads with a standard deviation of 0.99 codes in
+high gain and 3.71 codes in the linearity range (10.1 to 25.9), no null falls outside
+0 to 31, and the worst trimmed leakage is -39.5 dBm.
 
-The gain row of the specification is on the extracted core. No layout exists yet, so
-the figures above are the schematic's.
+The stability check now compares the pumped circuit with a reference that is passive
+by construction (every HBT with its transconductance off, averaged over the LO
+period). It finds no encirclement in either range at any corner, nor at any LO drive
+from -6 to +6 dBm at tt and slow_hot (`make stab`, schematic). Its least distance is
+tiny because every frozen HBT multiplies the determinant by a factor below one above
+about 400 GHz, and nine sidebands of about 90 HBTs compound it. The two Nyquist rows
+stay open with three recorded attempts (`doc/design_notes.rst`, "Nyquist rows, three
+attempts"). The sweeps gave:
+
+| `make stab` | LO -6 dBm | -3 dBm | 0 dBm | +3 dBm | +6 dBm |
+|---|---|---|---|---|---|
+| high gain, tt | 8.9e-9 | 9.3e-9 | 9.5e-9 | 9.8e-9 | 1.35e-8 |
+| linearity, tt | 1.9e-9 | 2.2e-9 | 2.3e-9 | 2.4e-9 | 3.4e-9 |
+| high gain, slow_hot | 9.1e-8 | 9.4e-8 | 9.7e-8 | 1.02e-7 | 1.32e-7 |
+| linearity, slow_hot | 9.8e-9 | 1.07e-8 | 1.14e-8 | 1.21e-8 | 1.54e-8 |
+
+Every entry has no encirclement, and the least distance lies between 400 and 620 GHz.
+IIP3 and the model's agreement wait for the model, and the control logic is not built
+yet. `signoff/pending` keeps every open row with its reason, and
+`doc/design_notes.rst` the failures met on the way.
 
 ## Setting up and running
 
@@ -87,38 +109,57 @@ Two commands set up a fresh machine of this kind and run the work:
 
 ```
 make typ          # netlists, then both ranges' conversion gain at tt from a transient FFT
-make check        # installs pytest, runs the tests, then signoff run signoff/eismixer.toml
+make check        # installs pytest, runs the tests, draws the core, then signoff run on both configurations
 ```
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
-`signoff/pending`, calls `make check` and prints its wall time. On a clean clone on an
-8-core machine of this kind two runs took 14 min 01 s and 17 min 03 s and ended with
-SIGNOFF OPEN, within the 30 minutes aimed at. The trim bench's 20 mismatch samples take the largest share.
-Other targets: `make stab MODE=hg|lin` sweeps the pumped-stability check over LO drive
-from -6 to +6 dBm, and `make trim SEED=7` trims one mismatch sample in both ranges.
+`signoff/pending`, calls `make check` and prints its wall time and its CPU time (user
+plus system). CI_TIMES
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the mixer core into `build/layout/mixer_core.gds` |
+| `make stab MODE=hg\|lin STAB_CORNER=tt\|slow_hot\|...` | the pumped-stability check over LO drive from -6 to +6 dBm |
+| `make lodrive` | high-gain gain at -6, 0 and +6 dBm LO at tt and slow_hot |
+| `make crossings` | `conv` at the crossings beyond the sign-off corners, and the linearity-range tail current at both ends of vddd |
+| `make trim SEED=7` | trims one mismatch sample in both ranges |
+| `make trim-spread SEEDS=101-120` | each range's solved-code spread over a set of seeds the trim bench never uses |
+| `make iip3 CORNER=fast_cold` | two tones on the transistors in the linearity range |
 
 The project needs the sign-off command `signoff`, which is installed on this kind of
-machine, together with ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`.
-`signoff` judges the benches against the specification's locked limits
-(`signoff/eismixer.limits.toml`, an equal copy of the locked file). Its last line is
-the verdict, and only SIGNOFF PASS is signed off. While rows are open it ends with
-SIGNOFF OPEN, and `signoff/pending` says why each one is open.
+machine, together with ngspice, xschem, KLayout and the IHP SG13G2 kit under
+`$PDK_ROOT`. `signoff` judges the benches against the specification's locked limits
+(`signoff/eismixer.limits.toml` and `signoff/mixer_core.limits.toml`, equal copies of
+the locked files). Its last line is the verdict, and only SIGNOFF PASS is signed off.
+While rows are open it ends with SIGNOFF OPEN, and `signoff/pending` says why each one
+is open. The drawn core's own configuration (`signoff/mixer_core.toml`) ends with
+SIGNOFF PASS: DRC clean, LVS matched (64 devices, 18 ports), 630 fF of extracted wiring,
+and its planted layout fault caught by LVS.
+
+## The drawn core
+
+`layout/mixer_core.py` places the kit's PCells one at a time from the core's netlist
+in rows that are symmetric about the cell's axis: the RF quad as a cross-quad with each
+pair on a diagonal, the cascode rows interleaved and mirrored, the LO pair, R_E, R_EL
+and R_L mirrored, and the two tail devices on the axis. Straight Metal2 stubs reach
+Metal3 tracks, joined by Metal4 trunks. The cell is 135.3 by 319.5 um. The stabilising
+inductors stay lumped outside the cell, at LS1 and LS2.
+
+![mixer core layout](doc/mixer_core_layout.png)
 
 ## Layout of the sources
 
 | path | content |
 |---|---|
 | `xschem/*.sch` | the five leaf blocks (`lo_balun`, `mixer_core`, `if_buffer`, `bias`, `trim_dac`); `trim_dac.sch` is generated by `xschem/trim_dac_gen.py` |
-| `spice/eismixer.spice` | the hand-written top level, with `ind_q10.spice` (the stabilising inductors) and `wire_loads.spice` (estimated wire loads) |
-| `benches/` | ngspice decks `conv`, `power`, `kick`, `noise` with their post scripts, and the command benches `stab.py` and `trim.py` |
-| `eismixer/` | measurement code: tone phasors, supply figures, kick decay, noise figure, trim solve, the pumped-stability check |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
-| `doc/` | design notes and the design review table |
+| `spice/eismixer.spice` | the hand-written top level, with `ind_q10.spice` (the stabilising inductors) and `wire_loads.spice` (estimated wire loads between the blocks) |
+| `layout/mixer_core.py` | the core's layout script |
+| `benches/` | ngspice decks `conv`, `core`, `power`, `kick`, `noise` with their post scripts and their shared fixture, the command benches `stab.py` and `trim.py`, and the scripts behind the make targets |
+| `eismixer/` | measurement code: tone phasors, supply figures, kick decay, noise figure, trim solve, the netlist reader and the pumped-stability check |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the two sign-off configurations, the locked limits copies and the pending list |
+| `doc/` | design notes, the design review tables, the crossings and the layout picture |
 
-## Known misses of our own tests
-
-- `tests/test_pumped.py::test_capacitor_less_stable_signed` is expected to fail. The
-  whole-locus figure of the small test circuit is set near 1 THz, where the frozen
-  device models are extrapolated, and it ranks the plain capacitor as the more stable
-  variant. The same comparison below 200 GHz passes.
+No test case of our own is a listed miss at present.
