@@ -199,7 +199,7 @@ taken up with the datasheet and is not in this table.
        whose independent area draws average, and the DAC's full scale is 1.5 times
        the first one in both ranges. A linearity-range scale switch was tried and
        dropped (see the design notes).
-     - ``trim`` on its 20 seeds (extracted core: -58.7 to -42.9 dBm trimmed);
+     - ``trim`` on its 20 seeds (extracted core: -58.5 to -42.9 dBm trimmed);
        ``make trim-spread`` on seeds 101 to 120 (schematic) gave a standard deviation
        of 3.71 codes in the linearity range and 0.99 in high gain, no null outside 0
        to 31.

@@ -64,10 +64,10 @@ periodic noise analysis.
 | IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.9, 20.5, 19.3, 12.0 dB | yes |
 | supply power, high gain / linearity, tt (power) | <= 100 mW | | 57.0 / 82.9 mW | yes |
 | start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.1, 10.2 ns | yes |
-| kicked transient residual, high gain (kick) | <= 0.1 | | KICK_HG | yes |
-| kicked transient residual, linearity (kick) | <= 0.1 | | KICK_LIN | KICK_LIN_MET |
+| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0007, 0.0006, 0.0030, 0.0003 | yes |
+| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0002, 0.0002, 0.0011, 0.0092 | yes |
 | SSB noise figure, high gain, tt, estimate from `.noise` (noise) | <= 12 dB | | 9.5 dB | yes |
-| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -58.7 to -42.9 dBm | yes |
+| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -58.5 to -42.9 dBm | yes |
 | LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -58.2 to -25.1 dBm | |
 | Nyquist distance, both ranges, LO 0 dBm (stab) | >= 0.2 | | 1e-10 to 1.3e-7, no encirclement | no (see below) |
 
@@ -114,7 +114,10 @@ make check        # installs pytest, runs the tests, draws the core, then signof
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
 `signoff/pending`, calls `make check` and prints its wall time and its CPU time (user
-plus system). CI_TIMES
+plus system). On a clean clone with an empty HOME on an 8-core machine of this kind, `.ci/run`
+took 20 min 07 s of wall time and 140 min 34 s of CPU time, and ended with SIGNOFF PASS
+for the core and SIGNOFF OPEN for the whole mixer. The trim bench's 20 mismatch samples
+and the stability check take the largest shares. A 2-core machine needs about 70 min.
 
 Other targets:
 
