@@ -37,7 +37,7 @@ $(BUILD)/layout/mixer_core.gds: layout/mixer_core.py $(BUILD)/spice/mixer_core.s
 	  -rd netlist=$(BUILD)/spice/mixer_core.spice -rd gds=$@ -r layout/mixer_core.py
 
 typ: netlist
-	signoff sim signoff/eismixer.toml conv --corner tt | grep -E '^conv tt'
+	$(PYTHON) benches/typ.py
 
 stab: netlist
 	$(PYTHON) benches/stab.py --mode $(MODE) --sweep --corner $(STAB_CORNER)
