@@ -5,6 +5,8 @@
 
 * Each case settles 10 ns (the op already holds the self-heating) and keeps the last
 * four IF periods, a whole number of periods of every tone on the 1.5 GHz grid.
+* TRIM 00000 runs in high gain and 11111 in the linearity range: each DAC bit is seen in
+* both states, and the DAC's devices do not depend on the range.
 .control
 set num_threads=1
 save all
@@ -19,16 +21,6 @@ reset
 tran 0.5p 12.7n 10n 0.5p
 write conv_r1_c16.raw
 
-alterparam trim4=0
-reset
-tran 0.5p 12.7n 10n 0.5p
-write conv_r1_c0.raw
-
-alterparam rangebit=0
-reset
-tran 0.5p 12.7n 10n 0.5p
-write conv_r0_c0.raw
-
 alterparam trim0=1
 alterparam trim1=1
 alterparam trim2=1
@@ -36,11 +28,16 @@ alterparam trim3=1
 alterparam trim4=1
 reset
 tran 0.5p 12.7n 10n 0.5p
-write conv_r0_c31.raw
+write conv_r1_c31.raw
 
-alterparam rangebit=1
+alterparam rangebit=0
+alterparam trim0=0
+alterparam trim1=0
+alterparam trim2=0
+alterparam trim3=0
+alterparam trim4=0
 reset
 tran 0.5p 12.7n 10n 0.5p
-write conv_r1_c31.raw
+write conv_r0_c0.raw
 .endc
 .end

@@ -12,8 +12,8 @@ rf_power = mixer.deck_parameter(deck, "prf")
 devices = mixer.deck_devices(run_dir)
 
 cases = sorted(run_dir.glob("conv_r*_c*.raw"))
-if len(cases) != 6:
-    sys.exit(f"conv: expected 6 records, found {len(cases)}")
+if len(cases) != 4:
+    sys.exit(f"conv: expected 4 records, found {len(cases)}")
 
 gains = {}
 worst = (-1.0, "", "")

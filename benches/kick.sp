@@ -35,16 +35,17 @@ cpadp ifp 0 80f
 cpadn ifn 0 80f
 
 * KICK
-* 20 mA for 0.3 ps with 0.2 ps edges into two emitter nodes at 10 ns: its spectrum reaches past 1 THz,
+* 20 mA for 0.3 ps with 0.2 ps edges into two emitter nodes at 7 ns, 73 LO periods from the op
+* (the residual is a difference of two runs, so the slow self-heating drift cancels): its spectrum reaches past 1 THz,
 * and its 6 fC lift the response well over the 0.1 mV that two runs differ by after their steps part
-ikick1 0 xdut.xcore.tail1 pulse(0 {kick} 10n 0.2p 0.2p 0.3p 1)
-ikick2 0 xdut.xcore.col3 pulse(0 {kick} 10n 0.2p 0.2p 0.3p 1)
+ikick1 0 xdut.xcore.tail1 pulse(0 {kick} 7n 0.2p 0.2p 0.3p 1)
+ikick2 0 xdut.xcore.col3 pulse(0 {kick} 7n 0.2p 0.2p 0.3p 1)
 
 * FINE WINDOW
 * A free-standing pulse train puts a breakpoint every 100 fs for 100 ps from the kick, so the
 * steps there resolve ringing up to about 1 THz (the check's least distance lies near 500 GHz);
 * the rest of the run keeps the 0.5 ps limit.
-vtick tick 0 pulse(0 1 10n 100f 100f 100f 400f 250)
+vtick tick 0 pulse(0 1 7n 100f 100f 100f 400f 250)
 rtick tick 0 1k
 
 .options method=gear reltol=1e-4
@@ -57,11 +58,11 @@ foreach rbit 0 1
   alterparam rangebit=$rbit
   alterparam kick=0
   reset
-  tran 0.5p 15n 9n 0.5p
+  tran 0.5p 12n 6n 0.5p
   write kick_r{$rbit}_quiet.raw
   alterparam kick=20m
   reset
-  tran 0.5p 15n 9n 0.5p
+  tran 0.5p 12n 6n 0.5p
   write kick_r{$rbit}_kicked.raw
 end
 rusage time

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from eismixer import kick, ngspice  # noqa: E402
 
-KICK_TIME = 10e-9
+KICK_TIME = 7e-9
 DELAY = 4e-9
 WINDOW = 1e-9
 EARLY = 5e-12           # the kick's own response

@@ -65,8 +65,9 @@ foreach k 0 1 2 3 4 5 6 7
   alterparam vbase1=$&base1
   alterparam vbase2=$&base2
   reset
-  noise v(ifp,ifn) vrfp lin 1 1.5G 1.5G
+  noise v(ifp,ifn) vrfp lin 1 1.5G 1.5G 1
   wrdata noise_phase{$k}.txt onoise_spectrum
+  write noise_sources{$k}.raw
 end
 .endc
 .end

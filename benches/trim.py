@@ -14,6 +14,7 @@ from eismixer import mixer, ngspice, testbench, tones, trim  # noqa: E402
 
 SETTLE = 5e-9          # LO start and self-heating from the operating point; 8 ns gave the same codes and leakage within 0.2 dB (seed 3)
 WINDOW = 4 / 3 * 1e-9  # two 1.5 GHz periods
+# 1 ps steps gave the codes and leakage of 0.5 ps steps within 0.03 dB (seed 3) at 57 % of the CPU time
 
 
 def leakage(header, netlist, rangebit, code, workdir):
@@ -25,7 +26,7 @@ def leakage(header, netlist, rangebit, code, workdir):
     deck += f""".control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 0.5p {SETTLE:.8g} {start - 20e-12:.8g} 0.5p
+tran 1p {SETTLE:.8g} {start - 20e-12:.8g} 1p
 write {raw}
 .endc
 .end

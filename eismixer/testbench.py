@@ -35,11 +35,16 @@ def trim_sources(code):
                      for bit in range(5))
 
 
+def pin_sources(rangebit, trim_code):
+    return f"vrange rangesrc 0 {{vddd*{rangebit}}}\nrrange rangesrc range 1k\n{trim_sources(trim_code)}"
+
+
 def deck(header, netlist, rangebit, trim_code=16, rf=TERMINATED_RF, lo_scale="1", params="",
-         title="eismixer test fixture"):
-    """Deck text without analysis: the IREF reference, pins at vddd levels through 1 kohm,
-    the RF lines given, the LO at 0 dBm available (times LO_SCALE) from 100 ohm, and the
-    IF into 100 ohm with the pads."""
+         title="eismixer test fixture", pins=None):
+    """Deck text without analysis: the IREF reference, pins at vddd levels through 1 kohm
+    (or PINS, lines that drive range and t0..t4), the RF lines given, the LO at 0 dBm
+    available (times LO_SCALE) from 100 ohm, and the IF into 100 ohm with the pads."""
+    pins = pin_sources(rangebit, trim_code) if pins is None else pins
     return f"""* {title}
 {header}
 .include {netlist}
@@ -52,9 +57,7 @@ vsense ref refr 0
 xrref refr 0 0 rsil w=0.5e-6 l=855.57e-6 m=1 b=0
 fcopy 0 iref vsense 1
 rcopy iref 0 1meg
-vrange rangesrc 0 {{vddd*{rangebit}}}
-rrange rangesrc range 1k
-{trim_sources(trim_code)}
+{pins}
 {rf}
 vlop losp 0 dc 0 sin(0 {{vlo}} 10.5G)
 vlon losn 0 dc 0 sin(0 {{-vlo}} 10.5G)

@@ -74,8 +74,10 @@ for bit in range(5):
     y = -600
     res(f"RL{bit}", x, y, "VHI", f"X{bit}", P["r_load"],
         "RL: 1.08 (RIN + 1k) swings X twice the VREF step" if bit == 0 else None)
-    npn(f"QT{bit}", x - 20, y + 120, f"X{bit}", "VTH", f"TE{bit}", 1,
+    npn(f"QT{bit}", x - 20, y + 120, f"XC{bit}", "VTH", f"TE{bit}", 1,
         "QT: common base, on when the pin is low" if bit == 0 else None)
+    npn(f"QTC{bit}", x + 100, y + 60, f"X{bit}", "VREF", f"XC{bit}", 1,
+        "QTC: X settles slower than TE after a falling pin, so this cascode holds QT under 1 V" if bit == 0 else None)
     res(f"RIN{bit}", x, y + 240, f"TE{bit}", f"TRIM{bit}", P["r_in"],
         "RIN: sets about 20 uA into the pin when low, none when high" if bit == 0 else None)
     npn(f"QP{bit}", x + 200, y + 360, "OPI", f"X{bit}", f"S{bit}", 1,
