@@ -12,7 +12,7 @@ SEEDS ?= 101-120
 CORNER ?= fast_cold
 STAB_CORNER ?= tt
 
-.PHONY: all deps netlist layout typ stab trim trim-spread iip3 lodrive crossings check test signoff clean
+.PHONY: all deps netlist layout typ stab trim trim-spread iip3 lodrive crossings ctrl flow check test signoff clean
 
 all: netlist
 
@@ -56,6 +56,13 @@ lodrive: netlist
 
 crossings: netlist
 	$(PYTHON) benches/crossings.py
+
+# control register: Icarus bench and reset test, then the OpenROAD flow
+ctrl:
+	$(PYTHON) benches/ctrl.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
