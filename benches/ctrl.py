@@ -9,10 +9,6 @@ sys.path.insert(0, str(ROOT))
 from eismixer import logic  # noqa: E402
 
 RTL = ROOT / "rtl" / "eismixer_ctrl.sv"
-BENCHES = {
-    "failures": ("eismixer_ctrl_tb", ROOT / "benches" / "ctrl" / "ctrl_tb.sv"),
-    "unknown_after_reset": ("eismixer_ctrl_reset_tb", ROOT / "benches" / "ctrl" / "reset_tb.sv"),
-}
 TIMEOUT = 120
 
 
@@ -30,10 +26,10 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
 
     figures = {}
-    for name, (top, bench) in BENCHES.items():
+    for name, (top, bench) in logic.TESTBENCHES.items():
         image = workdir / f"{top}.vvp"
         image.unlink(missing_ok=True)
-        run(["iverilog", "-g2012", "-o", image, "-s", top, RTL, bench], workdir / f"{top}.compile.log")
+        run(["iverilog", "-g2012", "-o", image, "-s", top, RTL, ROOT / bench], workdir / f"{top}.compile.log")
         output = run(["vvp", "-n", image], workdir / f"{top}.log")
         for line in output.splitlines():
             if " = " not in line:

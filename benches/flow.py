@@ -21,6 +21,8 @@ TIMEOUT = 1800
 DRC_DECK = PLATFORM / "drc" / "sg13g2_maximal.lydrc"
 DRC_OPTIONS = ["threads=1", "densityRules=false"]
 
+CELL_MODELS = PLATFORM / "verilog" / "sg13g2_stdcell.v"
+
 
 def run(command, log, env, cwd):
     with open(log, "w") as output:
@@ -72,6 +74,22 @@ def main():
     drc_log = run(["klayout", "-zz", "-r", DRC_DECK, "-rd", f"in_gds={gds}", "-rd", f"report_file={lyrdb}",
                    *options], workdir / "drc.log", env, workdir)
 
+    # ROUTED NETLIST IN THE TESTBENCHES
+    # The kit's cell models run here without their delays, as a check of function and reset.
+    netlist = results / "6_final.v"
+    gate_level = {}
+    for name, (top, bench) in logic.TESTBENCHES.items():
+        image = workdir / f"{top}.vvp"
+        run(["iverilog", "-g2012", "-o", image, "-s", top, CELL_MODELS, netlist, ROOT / bench],
+            workdir / f"{top}.compile.log", env, workdir)
+        output = run(["vvp", "-n", image], workdir / f"{top}.log", env, workdir)
+        try:
+            gate_level[name] = logic.figure(output, name)
+        except logic.ReportError as error:
+            raise SystemExit(f"{top} on the routed netlist: {error}") from None
+    if any(gate_level.values()):
+        raise SystemExit(f"the routed netlist fails its testbenches: {gate_level}")
+
     try:
         setup = logic.worst_slack(timing, "setup", "slow")
         hold = logic.worst_slack(timing, "hold", "fast")
@@ -83,6 +101,8 @@ def main():
     for line in timing.splitlines():
         if line.startswith("pin timing:"):
             print(line)
+    print(f"routed netlist in the testbenches: {gate_level['failures']} failures, "
+          f"{gate_level['unknown_after_reset']} unknown after reset")
     print(f"routing violations {routing}, KLayout DRC errors {drc} ({DRC_DECK.name}, density rules off)")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow CPU time {usage.ru_utime + usage.ru_stime:.0f} s (user plus system)")

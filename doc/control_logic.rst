@@ -171,7 +171,7 @@ settings are in ``benches/flow/config.mk``:
 
 The block holds 16 flip-flops and, after repair, 707 instances with the fillers
 (1744 um² of cells, 45% of the core). The flow runs with ``NUM_CORES = 1``, and
-OpenROAD and KLayout on one thread. No stage of the flow takes a seed, and two runs
+OpenROAD and KLayout on one thread. No stage of the flow takes a seed, and three runs
 gave the same figures.
 
 Verification
@@ -198,9 +198,10 @@ A compile error, a simulator error or a missing figure line fails the bench.
 
 ``flow`` (``benches/flow.py``, ``make flow``) runs the flow above in its own folder,
 then times the routed design with ``benches/flow/timing.tcl`` and runs the platform's
-``sg13g2_maximal`` KLayout deck on the final GDS. It prints ``setup_slack_ns``,
-``hold_slack_ns`` and ``violations``, the sum of the detailed router's remaining
-violations and the DRC markers. It fails when any step fails, when the timing setup
+``sg13g2_maximal`` KLayout deck on the final GDS. It also runs both testbenches on the
+routed netlist with the kit's cell models, and stops unless both print 0. It prints
+``setup_slack_ns``, ``hold_slack_ns`` and ``violations``, the sum of the detailed
+router's remaining violations and the DRC markers. It fails when any step fails, when the timing setup
 leaves a port or endpoint unconstrained, or when a report cannot be read. The parsing
 of these reports is tested in ``tests/test_logic.py``.
 
@@ -233,7 +234,8 @@ of these reports is tested in ``tests/test_logic.py``.
      - 0
      - 0
 
-The flow bench took 89 s and 98 s of CPU time (user plus system) in two runs.
+The flow bench took between 89 s and 116 s of CPU time (user plus system) in three
+runs on a shared machine.
 
 The planted fault ``tests/faults/logic_trim_word.patch`` swaps the two words at the
 pin select, so that the high-gain range shows the linearity range's word. Both words
@@ -248,5 +250,5 @@ Limits of the checks
   block without fill they fire once on every layer (15 markers with the minimal deck).
 - The routed layout is not compared with its netlist, because the flow's ``make lvs``
   fails as installed.
-- The testbenches simulate the RTL. The synthesised and routed netlists are not
-  simulated.
+- The routed netlist is simulated without delays. No timing simulation with
+  back-annotated delays was run, so the figures above rest on OpenSTA alone.

@@ -3,6 +3,13 @@ import re
 import xml.etree.ElementTree as ElementTree
 
 
+# testbench top and file, relative to the project's root, by the figure each prints
+TESTBENCHES = {
+    "failures": ("eismixer_ctrl_tb", "benches/ctrl/ctrl_tb.sv"),
+    "unknown_after_reset": ("eismixer_ctrl_reset_tb", "benches/ctrl/reset_tb.sv"),
+}
+
+
 class ReportError(ValueError):
     pass
 
