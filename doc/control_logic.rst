@@ -201,9 +201,9 @@ then times the routed design with ``benches/flow/timing.tcl`` and runs the platf
 ``sg13g2_maximal`` KLayout deck on the final GDS. It also runs both testbenches on the
 routed netlist with the kit's cell models, and stops unless both print 0. It prints
 ``setup_slack_ns``, ``hold_slack_ns`` and ``violations``, the sum of the detailed
-router's remaining violations and the DRC markers. It fails when any step fails, when the timing setup
-leaves a port or endpoint unconstrained, or when a report cannot be read. The parsing
-of these reports is tested in ``tests/test_logic.py``.
+router's remaining violations and the DRC markers. It fails when any step fails,
+when the timing setup leaves a port or endpoint unconstrained, or when a report
+cannot be read. The parsing of these reports is tested in ``tests/test_logic.py``.
 
 .. list-table::
    :header-rows: 1
