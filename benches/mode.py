@@ -19,7 +19,7 @@ TO_LINEARITY = 11e-9        # the CTRL write that selects the linearity range
 TO_HIGH_GAIN = 19e-9        # and the one that goes back
 STOP = 27e-9
 SAVE_FROM = 9e-9
-BAND_DB = 0.5
+BAND_DB = 1.0
 TRIM_LIN = 0b10110          # written first, so the trim pins move with RANGE
 
 # WRITES

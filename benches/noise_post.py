@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eismixer import mixer, ngspice, noise, tones  # noqa: E402
+from eismixer import mixer, netlist, ngspice, noise, tones  # noqa: E402
 
 SOURCE_RESISTANCE = 100.0
 
@@ -34,3 +35,13 @@ for phase in range(8):
 if max(densities) < 1.0001 * min(densities):
     sys.exit("noise: every frozen phase gave the same output noise, so the LO state was not applied")
 print(f"nf_ssb_db = {noise.ssb_noise_figure_db(densities, gain, SOURCE_RESISTANCE, temperature):.3f}")
+
+# SOURCE SHARES
+# each frozen phase's per-device output noise, grouped and averaged like the total above
+phases = [ngspice.read_raw(run_dir / f"noise_sources{phase}.raw") for phase in range(8)]
+roles = noise.core_roles(netlist.read_files([run_dir / "run.sp"], root=run_dir))
+print("share of the phase-averaged output noise at 1.5 GHz, an estimate from .noise at frozen LO phases "
+      "(a source's share counts its noise in every sideband):")
+for label, share in noise.source_shares(phases, roles).items():
+    slug = re.sub(r"[^a-z0-9]+", "_", label.lower()).strip("_")
+    print(f"share_{slug}_pct = {100 * share:.2f}")

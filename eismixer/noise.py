@@ -5,6 +5,7 @@ import re
 
 import numpy as np
 
+from . import netlist
 from .tones import MeasurementError
 
 BOLTZMANN = 1.380649e-23
@@ -32,51 +33,114 @@ def ssb_noise_figure_db(output_densities, conversion_voltage_gain, source_resist
 
 
 # SOURCE GROUPS
-# first match wins; a device path is the ngspice noise vector's name without onoise_ and its
-# device prefix (q., n., r.), and an HBT's own sources are split into ohmic and shot parts
-GROUPS = (
+# Core devices are told apart by the nets they touch, which the layout keeps (device names
+# do not survive extraction); the other blocks by their instance.
+BLOCKS = (
     ("RF source", r"^(rrfp|rrfn)$"),
     ("IF load", r"^rload$"),
-    ("R_B", r"^xdut\.xcore\.xrb[12]\."),
-    ("quad, ohmic", r"^xdut\.xcore\.xq[3-6]\.q\w+_(rb|rbi|rbp|re|rs|rc|rci)$"),
-    ("quad, shot", r"^xdut\.xcore\.xq[3-6]\."),
-    ("R_E", r"^xdut\.xcore\.xre[3-6]\."),
-    ("LO pair and tail", r"^xdut\.xcore\.x(q[12]|rel[12]|rbl[12]|qt[12]|rt[12])\."),
-    ("cascodes", r"^xdut\.xcore\.xq(7|8|9|10|11|12|13|14)[a-e]\."),
-    ("R_L", r"^xdut\.xcore\.xrl[12]\."),
     ("IF buffer", r"^xdut\.xbuffer\."),
     ("LO balun and source", r"^(xdut\.xbalun\.|rlop$|rlon$)"),
     ("bias", r"^xdut\.xbias\."),
     ("trim DAC", r"^xdut\.xdac\."),
 )
+CORE = "xdut.xcore."
+OHMIC = ("_rb", "_rbi", "_rbp", "_re", "_rs", "_rc", "_rci")
 SUFFIXES = ("_1overf", "_thermal", "_body", "_end")
 
 
+def _resistor_ends(resistors, start):
+    """Named nets at the ends of the chain of resistors through START's device, walking
+    through unnamed nets (net_...) that extraction leaves inside a split resistor."""
+    ends, seen, stack = set(), set(), [start]
+    while stack:
+        device = stack.pop()
+        if device.path in seen:
+            continue
+        seen.add(device.path)
+        for node in device.nodes[:2]:
+            if node.startswith("net_"):
+                stack += [other for other in resistors if node in other.nodes[:2]]
+            else:
+                ends.add(node)
+    return ends
+
+
+def core_roles(lines, core="mixer_core"):
+    """{device path below the core instance: group} from a deck's logical lines."""
+    subckts = netlist.parse_subckts(lines)
+    if core not in subckts:
+        raise MeasurementError(f"the deck defines no {core}")
+    pins = subckts[core].pins
+    devices = netlist.flatten(lines + [f"xcore {' '.join(pins)} {core}"], top_instances={"xcore"})
+    local = [netlist.Device(d.path.removeprefix("xcore."), d.model,
+                            tuple(n.removeprefix("xcore.") for n in d.nodes), d.params) for d in devices]
+    resistors = [d for d in local if d.model == "rsil"]
+    roles = {}
+    for device in local:
+        nodes = set(device.nodes)
+        if device.model == "npn13g2":
+            emitter = device.nodes[2]
+            if re.fullmatch(r"em\d", emitter):
+                roles[device.path] = "quad"
+            elif re.fullmatch(r"col\d", emitter):
+                roles[device.path] = "cascodes"
+            else:
+                roles[device.path] = "LO pair and tail"
+        elif device.model == "rsil":
+            ends = _resistor_ends(resistors, device)
+            if "vb_rf" in ends:
+                roles[device.path] = "R_B"
+            elif any(re.fullmatch(r"em\d", node) for node in ends):
+                roles[device.path] = "R_E"
+            elif ends & {"ifp", "ifn"}:
+                roles[device.path] = "R_L"
+            else:
+                roles[device.path] = "LO pair and tail"
+        elif nodes and device.model not in ("c",):
+            roles[device.path] = "core, other"
+    return roles
+
+
+def group_of(name, roles):
+    """Group of one noise source: NAME is the ngspice vector name without onoise_."""
+    bare = re.sub(r"^[a-z]\.", "", name)
+    if bare.startswith(CORE):
+        device = bare[len(CORE):].split(".")[0]
+        role = roles.get(device, "core, other")
+        if role == "quad":
+            return "quad, ohmic" if bare.endswith(OHMIC) else "quad, shot"
+        return role
+    return next((label for label, pattern in BLOCKS if re.search(pattern, bare)), "other")
+
+
 def device_densities(vectors):
-    """{device or HBT source: density} from one frozen phase's noise vectors (V/sqrt(Hz)),
-    the totals of two-terminal parts and each HBT source once."""
+    """{source: density} from one frozen phase's noise vectors (V/sqrt(Hz)): the totals of
+    two-terminal parts and each HBT source once."""
     names = {name[len("onoise_"):] for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
     if not names:
         raise MeasurementError("no per-device noise vectors")
     parts = {}
     for name in names:
-        bare = re.sub(r"^[a-z]\.", "", name)
         if name.endswith(SUFFIXES) and name.rsplit("_", 1)[0] in names:
             continue
-        hbt_total = "_" not in bare.rsplit(".", 1)[-1] and any(other.startswith(name + "_") for other in names)
-        if hbt_total and bare.rsplit(".", 1)[-1].startswith("q"):
+        leaf = name.rsplit(".", 1)[-1]
+        if name.startswith("q.") and "_" not in leaf and any(other.startswith(name + "_") for other in names):
             continue
-        parts[bare] = float(np.asarray(vectors["onoise_" + name]).ravel()[0])
+        parts[name] = float(np.asarray(vectors["onoise_" + name]).ravel()[0])
     return parts
 
 
-def source_shares(phases, total_key="onoise_spectrum", tolerance=0.02):
+GROUP_ORDER = ("RF source", "R_B", "quad, ohmic", "quad, shot", "R_E", "LO pair and tail", "cascodes", "R_L",
+               "core, other", "IF buffer", "IF load", "LO balun and source", "bias", "trim DAC", "other")
+
+
+def source_shares(phases, roles, total_key="onoise_spectrum", tolerance=0.02):
     """Each group's share of the phase-averaged output noise power, from one dict of noise
     vectors a phase. The parts must add up to the simulator's total within TOLERANCE."""
     if len(phases) < 1:
         raise MeasurementError("no frozen phase")
-    totals = []
-    sums = dict.fromkeys([label for label, _ in GROUPS] + ["other"], 0.0)
+    sums = dict.fromkeys(GROUP_ORDER, 0.0)
+    whole = 0.0
     for vectors in phases:
         if total_key not in vectors:
             raise MeasurementError(f"phase lacks {total_key}")
@@ -85,9 +149,7 @@ def source_shares(phases, total_key="onoise_spectrum", tolerance=0.02):
         added = sum(value ** 2 for value in parts.values())
         if not np.isfinite(added) or abs(added - total) > tolerance * total:
             raise MeasurementError(f"device noise adds up to {added:.4g} V^2/Hz against a total of {total:.4g}")
-        for path, value in parts.items():
-            label = next((label for label, pattern in GROUPS if re.search(pattern, path)), "other")
-            sums[label] += value ** 2
-        totals.append(total)
-    whole = sum(totals)
+        for name, value in parts.items():
+            sums[group_of(name, roles)] += value ** 2
+        whole += total
     return {label: value / whole for label, value in sums.items()}
