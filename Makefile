@@ -10,9 +10,10 @@ MODE ?= hg
 SEED ?= 7
 SEEDS ?= 101-120
 CORNER ?= fast_cold
+JOBS ?= 4
 STAB_CORNER ?= tt
 
-.PHONY: all deps netlist layout typ stab trim trim-spread iip3 lodrive crossings check test signoff clean
+.PHONY: all deps netlist layout typ stab trim trim-spread iip3 model lodrive crossings check test signoff clean
 
 all: netlist
 
@@ -50,6 +51,9 @@ trim-spread: netlist
 
 iip3: netlist
 	$(PYTHON) benches/iip3.py --corner $(CORNER)
+
+model: netlist
+	$(PYTHON) benches/model.py --table --jobs $(JOBS)
 
 lodrive: netlist
 	$(PYTHON) benches/lodrive.py

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -33,7 +34,7 @@ STAIRCASE = (-30, -20, -17, -14, -12, -10, -8, -6)    # dBm available, linearity
 STAIR_SETTLE = 1e-9
 STAIR_LENGTH = STAIR_SETTLE + IF_PERIOD
 DELTA_CURRENT = 0.5e-6         # differential base offset of the DC run, through R_B
-PAIR_SPAN = (-0.97, 3.0)       # injected current over the op's pair current
+PAIR_SPAN = (-0.95, 3.0)       # injected current over the op's pair current
 STATES = (-0.95, -0.8, -0.6, -0.4, -0.2, 0.0, 0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 3.0)
 RANGES = {0: "hg", 1: "lin"}
 
@@ -70,8 +71,17 @@ set pairvalue = "$&pair"
 let low = {PAIR_SPAN[0]} * pair
 let high = {PAIR_SPAN[1]} * pair
 let step = (high - low) / 160
-dc vctl $&low $&high $&step idelta -{DELTA_CURRENT:g} {DELTA_CURRENT:g} {2 * DELTA_CURRENT:g}
+set sweeplow = "$&low"
+set sweephigh = "$&high"
+set sweepstep = "$&step"
+set appendwrite
+alter idelta dc = -{DELTA_CURRENT:g}
+dc vctl $sweeplow $sweephigh $sweepstep
 write block_dc.raw
+alter idelta dc = {DELTA_CURRENT:g}
+dc vctl $sweeplow $sweephigh $sweepstep
+write block_dc.raw
+unset appendwrite
 save v(rfp) v(rfn) v(xdut.trim_p) v(xdut.trim_n)
 set appendwrite
 foreach share {states}
@@ -93,6 +103,9 @@ write block_if.raw
 .endc
 .end
 """
+    # appended records: a file left from an earlier run would be read as this one's
+    for name in ("block_dc.raw", "block_rf.raw"):
+        (Path(workdir) / name).unlink(missing_ok=True)
     log = ngspice.run(deck, workdir, "block")
     match = re.search(r"pair current = ([-+0-9.eE]+)", log)
     if not match:
@@ -104,12 +117,18 @@ write block_if.raw
 def pair_tables(record, devices):
     """Each pair's differential transconductance against its collector current, from the
     DC sweep's two base offsets."""
-    sweep = record["v(v-sweep)"]
+    # two sweeps, one a base offset, written one after the other
+    try:
+        sweep = np.r_[record["v(v-sweep)"], record["v(v-sweep)#1"]]
+        ic = {net: np.r_[collector_current(record, q), record[f"i(@{q}[ic])#1"]]
+              for net, q in devices.quad.items()}
+        offset = np.r_[record["v(xdut.trim_p)"] - record["v(xdut.trim_n)"],
+                       record["v(xdut.trim_p)#1"] - record["v(xdut.trim_n)#1"]]
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"DC sweep of the pairs lacks {missing}") from None
     half = sweep.size // 2
-    if sweep.size != 2 * half or half < 8:
-        raise ngspice.SimulationError("DC sweep of the pairs is garbled")
-    ic = {net: collector_current(record, q) for net, q in devices.quad.items()}
-    offset = record["v(xdut.trim_p)"] - record["v(xdut.trim_n)"]
+    if sweep.size != 2 * half or half < 8 or np.any(sweep[:half] != sweep[half:]):
+        raise ngspice.SimulationError("DC sweeps of the pairs are garbled")
     step = offset[half:] - offset[:half]
     if np.any(np.abs(step) < 1e-6):
         raise ngspice.SimulationError("the base offset did not move")
@@ -318,50 +337,95 @@ def evaluate(header, cells, workdir, jobs=3):
     return models, gain_hg, sources, phasors, cpu_seconds() - began
 
 
-def report(models, gain_hg, sources, phasors, seconds):
+@dataclass
+class Figures:
+    models: dict
+    gain_hg: float
+    gain_lin: float
+    errors: dict
+    fit: model.CompressionFit
+    iip3: float
+    seconds: float
+
+
+def figures(models, gain_hg, sources, phasors, seconds):
     small = phasors[0]
     gain_lin = tones.power_dbm(small, 100.0) - SMALL_POWER
     in_phase = (phasors * np.conj(small) / abs(small)).real
     fit = model.fit_compression(sources, in_phase)
+    errors = {"hg": models["hg"].gain_db - gain_hg, "lin": models["lin"].gain_db - gain_lin}
+    return Figures(models, gain_hg, gain_lin, errors, fit, model.iip3_dbm(fit), seconds)
 
-    for label, result in models.items():
-        p = result.parameters
-        print(f"model {label}: pumping current DC {result.pumping_dc * 1e3:.3f} mA, fundamental "
-              f"{result.pumping_fundamental * 1e3:.3f} mA (LO-only run, transistors)")
-        print(f"model {label}: pair transconductance at the standing current {result.pair_gm * 1e3:.2f} mS "
+
+def report(result, phasors):
+    for label, item in result.models.items():
+        p = item.parameters
+        print(f"model {label}: pumping current DC {item.pumping_dc * 1e3:.3f} mA, fundamental "
+              f"{item.pumping_fundamental * 1e3:.3f} mA (LO-only run, transistors)")
+        print(f"model {label}: pair transconductance at the standing current {item.pair_gm * 1e3:.2f} mS "
               f"(DC run), conversion transconductance {abs(p.conversion_transconductance) * 1e3:.2f} mS")
         print(f"model {label}: input impedance {p.input_impedance.real:.1f}{p.input_impedance.imag:+.1f}j ohm, "
               f"divider {abs(model.input_divider(p.input_impedance)):.3f} (AC run at 12 GHz)")
-        print(f"model {label}: load share {p.load_share:.3f}, dump share {result.dump_share:.3f} (operating point)")
-        print(f"model {label}: R_L {result.load_resistance:.1f} ohm with {result.load_capacitance * 1e15:.0f} fF, "
-              f"buffer gain {abs(result.buffer_gain):.3f} into 100 ohm (AC run at 1.5 GHz)")
-    print(f"transistors hg: conversion gain {gain_hg:.3f} dB (conv-style run)")
-    print(f"transistors lin: conversion gain {gain_lin:.3f} dB (first step of the staircase)")
+        print(f"model {label}: load share {p.load_share:.3f}, dump share {item.dump_share:.3f} (operating point)")
+        print(f"model {label}: R_L {item.load_resistance:.1f} ohm with {item.load_capacitance * 1e15:.0f} fF, "
+              f"buffer gain {abs(item.buffer_gain):.3f} into 100 ohm (AC run at 1.5 GHz)")
+    print(f"transistors hg: conversion gain {result.gain_hg:.3f} dB (conv-style run)")
+    print(f"transistors lin: conversion gain {result.gain_lin:.3f} dB (first step of the staircase)")
     for power, value in zip(STAIRCASE, phasors):
         print(f"transistors lin staircase {power:+d} dBm: IF {tones.power_dbm(value, 100.0):.2f} dBm, "
               f"gain {tones.power_dbm(value, 100.0) - power:.2f} dB")
-    a1, a3, a5 = fit.odd_polynomial
-    print(f"model fit: a1 {a1:.4g}, a3 {a3:.4g} 1/V^2, a5 {a5:.4g} 1/V^4 on {fit.points} points")
-    errors = {"hg": models["hg"].gain_db - gain_hg, "lin": models["lin"].gain_db - gain_lin}
-    print(f"gain_hg_db = {models['hg'].gain_db:.3f}")
-    print(f"gain_lin_db = {models['lin'].gain_db:.3f}")
-    print(f"gain_hg_transistors_db = {gain_hg:.3f}")
-    print(f"gain_lin_transistors_db = {gain_lin:.3f}")
-    print(f"gain_error_hg_db = {errors['hg']:.3f}")
-    print(f"gain_error_lin_db = {errors['lin']:.3f}")
-    print(f"gain_error_db = {max(abs(e) for e in errors.values()):.3f}")
-    print(f"iip3_lin_dbm = {model.iip3_dbm(fit):.3f}")
-    print(f"fit_residual = {fit.residual:.5f}")
-    print(f"cpu_s = {seconds:.0f}")
+    a1, a3, a5 = result.fit.odd_polynomial
+    print(f"model fit to the staircase: a1 {a1:.4g}, a3 {a3:.4g} 1/V^2, a5 {a5:.4g} 1/V^4 on {result.fit.points} points")
+    print(f"gain_hg_db = {result.models['hg'].gain_db:.3f}")
+    print(f"gain_lin_db = {result.models['lin'].gain_db:.3f}")
+    print(f"gain_hg_transistors_db = {result.gain_hg:.3f}")
+    print(f"gain_lin_transistors_db = {result.gain_lin:.3f}")
+    print(f"gain_error_hg_db = {result.errors['hg']:.3f}")
+    print(f"gain_error_lin_db = {result.errors['lin']:.3f}")
+    print(f"gain_error_db = {max(abs(e) for e in result.errors.values()):.3f}")
+    print(f"iip3_lin_dbm = {result.iip3:.3f}")
+    print(f"fit_residual = {result.fit.residual:.5f}")
+    print(f"cpu_s = {result.seconds:.0f}")
+
+
+def table(corners, jobs):
+    """The model at every corner, outside the sign-off tool: one process a corner, so that
+    each one's CPU time is its own."""
+    def one(corner):
+        done = subprocess.run([sys.executable, __file__, "--corner", corner, "--jobs", "1"], cwd=ROOT,
+                              capture_output=True, text=True)
+        folder = ROOT / "build" / "model" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "report.txt").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise ngspice.SimulationError(f"model at {corner} failed: {done.stderr.strip()[-400:]}")
+        return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(corners, pool.map(one, corners)))
+    print("| corner | hg, model | hg, transistors | lin, model | lin, transistors | gain error | "
+          "IIP3 lin, model | fit residual | CPU |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for corner, r in results.items():
+        print(f"| {corner} | {r['gain_hg_db']:.2f} dB | {r['gain_hg_transistors_db']:.2f} dB | "
+              f"{r['gain_lin_db']:.2f} dB | {r['gain_lin_transistors_db']:.2f} dB | {r['gain_error_db']:.2f} dB | "
+              f"{r['iip3_lin_dbm']:.2f} dBm | {r['fit_residual']:.4f} | {r['cpu_s'] / 60:.1f} min |")
+    print(f"each corner's whole output: {ROOT / 'build' / 'model'}/CORNER/report.txt")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=tuple(ngspice.CORNERS), default="tt", help="outside the sign-off tool")
+    parser.add_argument("--table", action="store_true", help="every sign-off corner, side by side")
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
+    if args.table:
+        table(tuple(ngspice.CORNERS), args.jobs)
+        return
     header, cells, workdir = testbench.setting(ngspice.corner_header(**ngspice.CORNERS[args.corner]),
                                                ROOT / "build" / "model" / args.corner)
-    report(*evaluate(header, cells, workdir))
+    models, gain_hg, sources, phasors, seconds = evaluate(header, cells, workdir, args.jobs)
+    report(figures(models, gain_hg, sources, phasors, seconds), phasors)
 
 
 if __name__ == "__main__":

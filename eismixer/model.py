@@ -1,4 +1,4 @@
-"""Behavioural model of the mixer: conversion gain, LO leakage against trim code, IIP3, noise."""
+"""Behavioural model of the mixer: conversion gain, LO leakage against trim code and IIP3."""
 
 import math
 from dataclasses import dataclass
@@ -52,15 +52,16 @@ class PairTable:
 
     def __post_init__(self):
         self.current, self.transconductance = _finite_record(self.current, self.transconductance)
-        if self.current.size < 4 or np.any(np.diff(self.current) <= 0):
-            raise MeasurementError("a pair table needs at least 4 points of increasing current")
+        if self.current.size < 4 or self.current[0] <= 0 or np.any(np.diff(self.current) <= 0):
+            raise MeasurementError("a pair table needs at least 4 points of positive, increasing current")
 
     def __call__(self, current):
         current = np.asarray(current, dtype=float)
         if np.any(current > self.current[-1] * 1.001):
             raise MeasurementError(f"pair current {current.max() * 1e3:.2f} mA beyond the table's "
                                    f"{self.current[-1] * 1e3:.2f} mA")
-        return np.interp(np.clip(current, 0, None), self.current, self.transconductance)
+        # a pair without current has no transconductance
+        return np.interp(np.clip(current, 0, None), np.r_[0.0, self.current], np.r_[0.0, self.transconductance])
 
 
 def degenerated_transconductance(current, emitter_resistance, temperature_c):
@@ -201,28 +202,7 @@ def iip3_dbm(fit, source_resistance=SOURCE_RESISTANCE):
     return 10 * math.log10(amplitude ** 2 / (8 * source_resistance) / 1e-3)
 
 
-# NOISE
-
-@dataclass
-class NoiseSource:
-    name: str
-    density: float          # V^2/Hz at the IF output, averaged over the LO period
-
-
-def noise_shares(sources, source_density):
-    """Noise figure (dB) and each added source's share of the output noise (fractions).
-
-    SOURCE_DENSITY is the source resistance's own output noise in the signal band; it is
-    also listed among SOURCES so that the shares add up to one."""
-    densities = np.array([s.density for s in sources], dtype=float)
-    if densities.size == 0 or not np.all(np.isfinite(densities)) or np.any(densities < 0):
-        raise MeasurementError("noise densities must be finite and non-negative")
-    if not source_density > 0:
-        raise MeasurementError("the source's own noise must be positive")
-    total = densities.sum()
-    figure = 10 * math.log10(total / source_density)
-    return figure, {s.name: s.density / total for s in sources}
-
+# PAIR BALANCE
 
 def imbalance_pct(first, second):
     """Difference of two positive figures over their mean, in percent; the same either way round."""
