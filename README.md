@@ -69,6 +69,9 @@ periodic noise analysis.
 | SSB noise figure, high gain, tt, estimate from `.noise` (noise) | <= 12 dB | | 9.5 dB | yes |
 | LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -58.5 to -42.9 dBm | yes |
 | LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -58.2 to -25.1 dBm | |
+| model gain against the transistors, worse range (model) | <= 1 dB | | 0.15, 0.24, 0.15, 0.16 dB | yes |
+| IIP3, linearity range, model fitted to a compression run on the transistors (model) | >= -5 dBm | | -1.35, -0.85, -1.40, -1.47 dBm | yes, stretch 0 dBm no |
+| RF pairs' transconductance difference, LO off (pairs) | <= 2 % | | 0 % at tt | yes |
 | Nyquist distance, both ranges, LO 0 dBm (stab) | >= 0.2 | | 1e-10 to 1.3e-7, no encirclement | no (see below) |
 
 The gain does not follow the LO drive: at -6, 0 and +6 dBm it is 13.37, 13.35 and
@@ -99,8 +102,9 @@ attempts"). The sweeps gave:
 | linearity, slow_hot | 9.8e-9 | 1.07e-8 | 1.14e-8 | 1.21e-8 | 1.54e-8 |
 
 Every entry has no encirclement, and the least distance lies between 400 and 620 GHz.
-IIP3 and the model's agreement wait for the model, and the control logic is not built
-yet. `signoff/pending` keeps every open row with its reason, and
+The model (`doc/model.rst`) gives both ranges' gain from block runs and the
+linearity range's IIP3 from a polynomial fitted to a compression staircase on the
+transistors. Its noise estimate is not built yet, nor is the control logic. `signoff/pending` keeps every open row with its reason, and
 `doc/design_notes.rst` the failures met on the way.
 
 ## Setting up and running
@@ -130,6 +134,7 @@ Other targets:
 | `make trim SEED=7` | trims one mismatch sample in both ranges |
 | `make trim-spread SEEDS=101-120` | each range's solved-code spread over a set of seeds the trim bench never uses |
 | `make iip3 CORNER=fast_cold` | two tones on the transistors in the linearity range |
+| `make model JOBS=4` | the model bench at the four sign-off corners, one process a corner, and its table |
 
 The project needs the sign-off command `signoff`, which is installed on this kind of
 machine, together with ngspice, xschem, KLayout and the IHP SG13G2 kit under
