@@ -187,3 +187,8 @@ What was not done
   ``model`` and ``noise_shares`` keep it.
 * ``signoff run`` was not run, neither were the fault entries through it. The fault was
   checked with ``signoff sim`` on a patched copy at tt only.
+* ``make model`` was run before the staircase reached -2 dBm and before the pair tables
+  took two DC sweeps, and it stopped at slow_hot on the convergence failure that led to
+  the second change. It was not run again with the final bench, whose figures above come
+  from ``signoff sim`` one corner at a time.
+* The ``pair_balance`` row was simulated at tt only.
