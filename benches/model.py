@@ -1,0 +1,432 @@
+"""Model of the mixer from block runs, compared with its own transistor runs (command bench), or make model."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from eismixer import mixer, model, ngspice, pumped, testbench, tones  # noqa: E402
+from eismixer.blocks import PAIRS, collector, collector_current, core_net, find_devices  # noqa: E402
+
+F_RF = 12e9
+F_LO = mixer.LO_FREQUENCY
+F_IF = mixer.IF_FREQUENCY
+IF_PERIOD = 1 / F_IF
+LO_PERIOD = 1 / F_LO
+STEP = 0.5e-12
+SETTLE = 10e-9                 # as conv: LO and self-heating from the operating point
+LO_SETTLE = 3e-9               # LO-only run; 8 ns moved the pumping current's harmonics by 0.3 %
+SMALL_POWER = -30.0            # dBm available, as conv
+STAIRCASE = (-30, -20, -14, -10, -8, -6, -4, -2)      # dBm available, linearity range; the fit needs the compression past -6 dBm at slow_cold
+STAIR_SETTLE = 1e-9
+STAIR_LENGTH = STAIR_SETTLE + IF_PERIOD
+DELTA_CURRENT = 0.5e-6         # differential base offset of the DC run, through R_B
+PAIR_SPAN = (-0.95, 3.0)       # injected current over the op's pair current
+STATES = (-0.95, -0.8, -0.6, -0.4, -0.2, 0.0, 0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 3.0)
+RANGES = {0: "hg", 1: "lin"}
+
+
+# BLOCK RUNS: RF PAIRS, INPUT NETWORK, SPLIT, LOAD AND BUFFER
+
+def block_run(header, cells, rangebit, workdir):
+    """LO off. Current sinks on the pairs' joined emitters move both pairs' current together;
+    a DC sweep with a small base offset gives each pair's transconductance, AC at 12 GHz the
+    input network at each pair current, AC at 1.5 GHz the load and buffer from a current
+    injected at the core's IF nodes, and the operating point the load share."""
+    rf = ("vrfp rfsp 0 dc 0 ac 0.5\nvrfn rfsn 0 dc 0 ac 0.5 180\n"
+          "rrfp rfsp rfp 50\nrrfn rfsn rfn 50")
+    deck = testbench.deck(header, cells, rangebit, rf=rf, lo_scale="0", title="eismixer model block runs")
+    devices = find_devices(deck, ROOT)
+    quad = devices.quad
+    saves = [collector(q) for q in quad.values()] + [collector(q) for q in devices.load + devices.dump]
+    states = " ".join(f"{s:g}" for s in STATES)
+    deck += f"""vctl ctl 0 dc 0
+gpaira {core_net('tail1')} 0 ctl 0 1
+gpairb {core_net('tail2')} 0 ctl 0 1
+idelta xdut.trim_p xdut.trim_n dc 0
+iifp xdut.if_p 0 dc 0 ac 0
+iifn xdut.if_n 0 dc 0 ac 0
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(saves)} v(xdut.trim_p) v(xdut.trim_n)
+op
+write block_op.raw
+let pair = {collector(quad['em3'])} + {collector(quad['em4'])}
+echo "pair current = $&pair"
+set pairvalue = "$&pair"
+let low = {PAIR_SPAN[0]} * pair
+let high = {PAIR_SPAN[1]} * pair
+let step = (high - low) / 160
+set sweeplow = "$&low"
+set sweephigh = "$&high"
+set sweepstep = "$&step"
+set appendwrite
+alter idelta dc = -{DELTA_CURRENT:g}
+dc vctl $sweeplow $sweephigh $sweepstep
+write block_dc.raw
+alter idelta dc = {DELTA_CURRENT:g}
+dc vctl $sweeplow $sweephigh $sweepstep
+write block_dc.raw
+unset appendwrite
+save v(rfp) v(rfn) v(xdut.trim_p) v(xdut.trim_n)
+set appendwrite
+foreach share {states}
+  let level = $share * $pairvalue
+  alter vctl dc = $&level
+  ac lin 1 {F_RF:g} {F_RF:g}
+  write block_rf.raw
+end
+unset appendwrite
+alter vctl dc = 0
+alter vrfp acmag = 0
+alter vrfn acmag = 0
+alter iifp acmag = 0.5
+alter iifn acmag = 0.5
+alter iifn acphase = 180
+save v(ifp) v(ifn) v(xdut.if_p) v(xdut.if_n)
+ac lin 1 {F_IF:g} {F_IF:g}
+write block_if.raw
+.endc
+.end
+"""
+    # appended records: a file left from an earlier run would be read as this one's
+    for name in ("block_dc.raw", "block_rf.raw"):
+        (Path(workdir) / name).unlink(missing_ok=True)
+    log = ngspice.run(deck, workdir, "block")
+    match = re.search(r"pair current = ([-+0-9.eE]+)", log)
+    if not match:
+        raise ngspice.SimulationError("block run printed no pair current")
+    pair_current = float(match.group(1))
+    return deck, devices, pair_current
+
+
+def pair_tables(record, devices):
+    """Each pair's differential transconductance against its collector current, from the
+    DC sweep's two base offsets."""
+    # two sweeps, one a base offset, written one after the other
+    try:
+        sweep = np.r_[record["v(v-sweep)"], record["v(v-sweep)#1"]]
+        ic = {net: np.r_[collector_current(record, q), record[f"i(@{q}[ic])#1"]]
+              for net, q in devices.quad.items()}
+        offset = np.r_[record["v(xdut.trim_p)"] - record["v(xdut.trim_n)"],
+                       record["v(xdut.trim_p)#1"] - record["v(xdut.trim_n)#1"]]
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"DC sweep of the pairs lacks {missing}") from None
+    half = sweep.size // 2
+    if sweep.size != 2 * half or half < 8 or np.any(sweep[:half] != sweep[half:]):
+        raise ngspice.SimulationError("DC sweeps of the pairs are garbled")
+    step = offset[half:] - offset[:half]
+    if np.any(np.abs(step) < 1e-6):
+        raise ngspice.SimulationError("the base offset did not move")
+    tables = {}
+    for name, (plus, minus) in PAIRS.items():
+        difference = ic[plus] - ic[minus]
+        total = ic[plus] + ic[minus]
+        current = (total[:half] + total[half:]) / 2
+        gm = (difference[half:] - difference[:half]) / step
+        keep = current > 1e-6
+        tables[name] = model.PairTable(current[keep], gm[keep])
+    return tables
+
+
+def load_share(record, devices):
+    quad = sum(collector_current(record, q)[0] for q in devices.quad.values())
+    load = sum(collector_current(record, q)[0] for q in devices.load)
+    dump = sum(collector_current(record, q)[0] for q in devices.dump)
+    return load / quad, dump / quad
+
+
+def input_states(path, pair_current):
+    """Differential input impedance at the pins and base-to-pin transfer at each pair current."""
+    record = ngspice.read_raw(path)
+    currents, impedances, transfers = [], [], []
+    for index, share in enumerate(STATES):
+        suffix = "" if index == 0 else f"#{index}"
+        try:
+            pin_p, pin_n = record[f"v(rfp){suffix}"][0], record[f"v(rfn){suffix}"][0]
+            base = record[f"v(xdut.trim_p){suffix}"][0] - record[f"v(xdut.trim_n){suffix}"][0]
+        except KeyError as missing:
+            raise ngspice.SimulationError(f"{path} lacks {missing}") from None
+        pin = pin_p - pin_n
+        current = (0.5 - pin_p) / 50
+        currents.append(pair_current * (1 + share))
+        impedances.append(pin / current)
+        transfers.append(base / pin)
+    return np.array(currents), np.array(impedances), np.array(transfers)
+
+
+def interpolate_complex(x, xs, values):
+    return np.interp(x, xs, values.real) + 1j * np.interp(x, xs, values.imag)
+
+
+# LO-ONLY RUN: PUMPING CURRENT OF EACH PAIR
+
+def lo_run(header, cells, rangebit, devices, workdir):
+    deck = testbench.deck(header, cells, rangebit, title="eismixer LO-only run for the model")
+    quad = devices.quad
+    deck += f""".control
+set num_threads=1
+set filetype=binary
+save {' '.join(collector(q) for q in quad.values())}
+tran {STEP:g} {LO_SETTLE:.6g} {LO_SETTLE - LO_PERIOD - 2e-12:.6g} {STEP:g}
+write lo.raw
+.endc
+.end
+"""
+    ngspice.run(deck, workdir, "lo")
+    record = ngspice.read_raw(Path(workdir) / "lo.raw")
+    times = record["time"]
+    grid = LO_SETTLE - LO_PERIOD + LO_PERIOD * np.arange(257) / 256
+    if times[0] > grid[0] or times[-1] < grid[-1] * (1 - 1e-9):
+        raise ngspice.SimulationError("LO-only run is shorter than one LO period")
+    pair_a = collector_current(record, quad["em3"]) + collector_current(record, quad["em4"])
+    pair_b = collector_current(record, quad["em5"]) + collector_current(record, quad["em6"])
+    return grid, np.interp(grid, times, pair_a), np.interp(grid, times, pair_b)
+
+
+# TRANSISTOR RUNS FOR THE COMPARISON
+
+def conv_run(header, cells, workdir):
+    """High-gain range as conv runs it: -30 dBm, 10 ns start, last four IF periods."""
+    amplitude = tones.available_amplitude(SMALL_POWER, 100.0) / 2
+    rf = (f"vrfp rfsp 0 dc 0 sin(0 {amplitude:.6g} 12G)\nvrfn rfsn 0 dc 0 sin(0 {-amplitude:.6g} 12G)\n"
+          "rrfp rfsp rfp 50\nrrfn rfsn rfn 50")
+    stop = SETTLE + 4 * IF_PERIOD
+    deck = testbench.deck(header, cells, 0, rf=rf, title="eismixer high-gain conversion, transistors")
+    deck += f""".control
+set num_threads=1
+set filetype=binary
+save v(ifp) v(ifn)
+tran {STEP:g} {stop:.6g} {SETTLE - 20e-12:.6g} {STEP:g}
+write conv_hg.raw
+.endc
+.end
+"""
+    ngspice.run(deck, workdir, "conv_hg")
+    record = ngspice.read_raw(Path(workdir) / "conv_hg.raw")
+    return mixer.output_power_dbm(record, F_IF) - SMALL_POWER
+
+
+def staircase_times():
+    """(start, length) of each step's measuring window; the first step is conv's own."""
+    windows = [(SETTLE, 2 * IF_PERIOD)]
+    edge = SETTLE + 2 * IF_PERIOD
+    for _ in STAIRCASE[1:]:
+        windows.append((edge + STAIR_SETTLE, IF_PERIOD))
+        edge += STAIR_LENGTH
+    return windows, edge
+
+
+def staircase_run(header, cells, workdir):
+    """Linearity range, one RF tone whose amplitude steps up at zero crossings of the tone."""
+    windows, stop = staircase_times()
+    amplitudes = [tones.available_amplitude(p, 100.0) / 2 for p in STAIRCASE]
+    edges = [SETTLE + 2 * IF_PERIOD + k * STAIR_LENGTH for k in range(len(STAIRCASE) - 1)]
+    points = [f"0 {amplitudes[0]:.6g}"]
+    for edge, before, after in zip(edges, amplitudes, amplitudes[1:]):
+        points += [f"{edge:.6g} {before:.6g}", f"{edge + 1e-13:.6g} {after:.6g}"]
+    rf = (f"vamp amp 0 pwl({' '.join(points)})\n"
+          f"brfp rfsp 0 v = v(amp) * sin(2 * pi * {F_RF:g} * time)\n"
+          f"brfn rfsn 0 v = -v(amp) * sin(2 * pi * {F_RF:g} * time)\n"
+          "rrfp rfsp rfp 50\nrrfn rfsn rfn 50")
+    deck = testbench.deck(header, cells, 1, rf=rf, title="eismixer linearity-range compression staircase")
+    deck += f""".control
+set num_threads=1
+set filetype=binary
+save v(ifp) v(ifn)
+tran {STEP:g} {stop:.6g} {SETTLE - 20e-12:.6g} {STEP:g}
+write staircase.raw
+.endc
+.end
+"""
+    ngspice.run(deck, workdir, "staircase")
+    record = ngspice.read_raw(Path(workdir) / "staircase.raw")
+    signal = mixer.differential(record, "ifp", "ifn")
+    # phasors taken against absolute time, so that every window shares the source's phase
+    phasors = np.array([tones.tone_phasor(record["time"], signal, F_IF, start, length)
+                        * np.exp(-2j * np.pi * F_IF * start) for start, length in windows])
+    sources = 2 * np.array(amplitudes)
+    return sources, phasors
+
+
+# THE MODEL
+
+@dataclass
+class RangeModel:
+    gain_db: float
+    parameters: model.GainParameters
+    pumping_dc: float
+    pumping_fundamental: float
+    pair_gm: float
+    load_resistance: float
+    load_capacitance: float
+    buffer_gain: complex
+    dump_share: float
+    tables: dict
+
+
+def range_model(header, cells, rangebit, workdir):
+    workdir = Path(workdir)
+    deck, devices, pair_current = block_run(header, cells, rangebit, workdir)
+    dc = ngspice.read_raw(workdir / "block_dc.raw")
+    tables = pair_tables(dc, devices)
+    share, dump = load_share(ngspice.read_raw(workdir / "block_op.raw"), devices)
+    currents, impedances, transfers = input_states(workdir / "block_rf.raw", pair_current)
+    ifrec = ngspice.read_raw(workdir / "block_if.raw")
+    # the sources pull current out of IFP's side, as the quad does: the voltage falls
+    transimpedance = -complex(ifrec["v(ifp)"][0] - ifrec["v(ifn)"][0])
+    load = -complex(ifrec["v(xdut.if_p)"][0] - ifrec["v(xdut.if_n)"][0])
+
+    times, pump_a, pump_b = lo_run(header, cells, rangebit, devices, workdir)
+    if max(pump_a.max(), pump_b.max()) > currents[-1]:
+        raise ngspice.SimulationError("pumping current beyond the input network's states")
+
+    # quad transconductance and the base transfer, instant by instant
+    quad = model.quad_transconductance(tables["a"], tables["b"], pump_a, pump_b)
+    transfer = (interpolate_complex(pump_a, currents, transfers) + interpolate_complex(pump_b, currents, transfers)) / 2
+    conversion = model.harmonic(times, quad * transfer.real, LO_PERIOD, 1) \
+        + 1j * model.harmonic(times, quad * transfer.imag, LO_PERIOD, 1)
+    admittance = np.mean((interpolate_complex(pump_a, currents, 1 / impedances)
+                          + interpolate_complex(pump_b, currents, 1 / impedances))[:-1]) / 2
+
+    parameters = model.GainParameters(conversion, 1 / admittance, share, transimpedance)
+    load_admittance = 1 / load
+    return RangeModel(
+        gain_db=model.conversion_gain_db(parameters),
+        parameters=parameters,
+        pumping_dc=model.harmonic(times, pump_a, LO_PERIOD, 0).real,
+        pumping_fundamental=2 * abs(model.harmonic(times, pump_a, LO_PERIOD, 1)),
+        pair_gm=float(tables["a"](pair_current)),
+        load_resistance=1 / load_admittance.real,
+        load_capacitance=load_admittance.imag / (2 * np.pi * F_IF),
+        buffer_gain=transimpedance / load,
+        dump_share=dump,
+        tables=tables,
+    )
+
+
+def cpu_seconds():
+    return pumped.cpu_seconds()
+
+
+def evaluate(header, cells, workdir, jobs=3):
+    workdir = Path(workdir)
+    began = cpu_seconds()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        stair = pool.submit(staircase_run, header, cells, workdir / "staircase")
+        conv = pool.submit(conv_run, header, cells, workdir / "conv")
+        models = {label: pool.submit(range_model, header, cells, rangebit, workdir / label)
+                  for rangebit, label in RANGES.items()}
+        models = {label: future.result() for label, future in models.items()}
+        gain_hg = conv.result()
+        sources, phasors = stair.result()
+    return models, gain_hg, sources, phasors, cpu_seconds() - began
+
+
+@dataclass
+class Figures:
+    models: dict
+    gain_hg: float
+    gain_lin: float
+    errors: dict
+    fit: model.CompressionFit
+    iip3: float
+    seconds: float
+
+
+def figures(models, gain_hg, sources, phasors, seconds):
+    small = phasors[0]
+    gain_lin = tones.power_dbm(small, 100.0) - SMALL_POWER
+    in_phase = (phasors * np.conj(small) / abs(small)).real
+    fit = model.fit_compression(sources, in_phase)
+    errors = {"hg": models["hg"].gain_db - gain_hg, "lin": models["lin"].gain_db - gain_lin}
+    return Figures(models, gain_hg, gain_lin, errors, fit, model.iip3_dbm(fit), seconds)
+
+
+def report(result, phasors):
+    for label, item in result.models.items():
+        p = item.parameters
+        print(f"model {label}: pumping current DC {item.pumping_dc * 1e3:.3f} mA, fundamental "
+              f"{item.pumping_fundamental * 1e3:.3f} mA (LO-only run, transistors)")
+        print(f"model {label}: pair transconductance at the standing current {item.pair_gm * 1e3:.2f} mS "
+              f"(DC run), conversion transconductance {abs(p.conversion_transconductance) * 1e3:.2f} mS")
+        print(f"model {label}: input impedance {p.input_impedance.real:.1f}{p.input_impedance.imag:+.1f}j ohm, "
+              f"divider {abs(model.input_divider(p.input_impedance)):.3f} (AC run at 12 GHz)")
+        print(f"model {label}: load share {p.load_share:.3f}, dump share {item.dump_share:.3f} (operating point)")
+        print(f"model {label}: R_L {item.load_resistance:.1f} ohm with {item.load_capacitance * 1e15:.0f} fF, "
+              f"buffer gain {abs(item.buffer_gain):.3f} into 100 ohm (AC run at 1.5 GHz)")
+    print(f"transistors hg: conversion gain {result.gain_hg:.3f} dB (conv-style run)")
+    print(f"transistors lin: conversion gain {result.gain_lin:.3f} dB (first step of the staircase)")
+    for power, value in zip(STAIRCASE, phasors):
+        print(f"transistors lin staircase {power:+d} dBm: IF {tones.power_dbm(value, 100.0):.2f} dBm, "
+              f"gain {tones.power_dbm(value, 100.0) - power:.2f} dB")
+    a1, a3, a5 = result.fit.odd_polynomial
+    print(f"model fit to the staircase: a1 {a1:.4g}, a3 {a3:.4g} 1/V^2, a5 {a5:.4g} 1/V^4 on {result.fit.points} points")
+    print(f"gain_hg_db = {result.models['hg'].gain_db:.3f}")
+    print(f"gain_lin_db = {result.models['lin'].gain_db:.3f}")
+    print(f"gain_hg_transistors_db = {result.gain_hg:.3f}")
+    print(f"gain_lin_transistors_db = {result.gain_lin:.3f}")
+    print(f"gain_error_hg_db = {result.errors['hg']:.3f}")
+    print(f"gain_error_lin_db = {result.errors['lin']:.3f}")
+    print(f"gain_error_db = {max(abs(e) for e in result.errors.values()):.3f}")
+    print(f"iip3_lin_dbm = {result.iip3:.3f}")
+    print(f"fit_residual = {result.fit.residual:.5f}")
+    print(f"cpu_s = {result.seconds:.0f}")
+
+
+def table(corners, jobs):
+    """The model at every corner, outside the sign-off tool: one process a corner, so that
+    each one's CPU time is its own."""
+    def one(corner):
+        done = subprocess.run([sys.executable, __file__, "--corner", corner, "--jobs", "1"], cwd=ROOT,
+                              capture_output=True, text=True)
+        folder = ROOT / "build" / "model" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "report.txt").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise ngspice.SimulationError(f"model at {corner} failed: {done.stderr.strip()[-400:]}")
+        return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(corners, pool.map(one, corners)))
+    print("| corner | hg, model | hg, transistors | lin, model | lin, transistors | gain error | "
+          "IIP3 lin, model | fit residual | CPU |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for corner, r in results.items():
+        print(f"| {corner} | {r['gain_hg_db']:.2f} dB | {r['gain_hg_transistors_db']:.2f} dB | "
+              f"{r['gain_lin_db']:.2f} dB | {r['gain_lin_transistors_db']:.2f} dB | {r['gain_error_db']:.2f} dB | "
+              f"{r['iip3_lin_dbm']:.2f} dBm | {r['fit_residual']:.4f} | {r['cpu_s'] / 60:.1f} min |")
+    print(f"each corner's whole output: {ROOT / 'build' / 'model'}/CORNER/report.txt")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=tuple(ngspice.CORNERS), default="tt", help="outside the sign-off tool")
+    parser.add_argument("--table", action="store_true", help="every sign-off corner, side by side")
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args()
+    if args.table:
+        table(tuple(ngspice.CORNERS), args.jobs)
+        return
+    header, cells, workdir = testbench.setting(ngspice.corner_header(**ngspice.CORNERS[args.corner]),
+                                               ROOT / "build" / "model" / args.corner)
+    models, gain_hg, sources, phasors, seconds = evaluate(header, cells, workdir, args.jobs)
+    report(figures(models, gain_hg, sources, phasors, seconds), phasors)
+
+
+if __name__ == "__main__":
+    main()
