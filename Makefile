@@ -11,8 +11,9 @@ SEED ?= 7
 SEEDS ?= 101-120
 CORNER ?= fast_cold
 STAB_CORNER ?= tt
+ATTEMPT ?= baseline
 
-.PHONY: all deps netlist layout typ stab trim trim-spread iip3 lodrive crossings check test signoff clean
+.PHONY: all deps netlist layout typ stab trim trim-spread iip3 lodrive crossings rfmatch check test signoff clean
 
 all: netlist
 
@@ -56,6 +57,10 @@ lodrive: netlist
 
 crossings: netlist
 	$(PYTHON) benches/crossings.py
+
+# one RF input match of doc/rf_match, applied to a copy under build/rf_match
+rfmatch:
+	$(PYTHON) benches/rf_match.py $(ATTEMPT)
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest

@@ -28,6 +28,7 @@ for path in cases:
             voltage = tones.tone_phasor(record["time"], mixer.differential(record, "rfp", "rfn"), 12e9, start, length)
             current = tones.tone_phasor(record["time"], (record["i(vrfn)"] - record["i(vrfp)"]) / 2, 12e9, start, length)
             rf_return_loss = ports.return_loss_db(voltage, current, 100.0)
+            rf_resistance, rf_capacitance = ports.parallel_rc(voltage, current, 12e9)
         common = (record["v(ifp)"] + record["v(ifn)"]).mean() / 2
         print(f"{case}: IF common mode {common:.3f} V")
     high, high_device, low, low_device = mixer.vce_extremes(record, devices)
@@ -43,3 +44,5 @@ print(f"gain_lin_db = {gains['conv_r1_c16']:.3f}")
 print(f"gain_step_db = {gains['conv_r0_c16'] - gains['conv_r1_c16']:.3f}")
 print(f"vce_max_v = {worst[0]:.4f}")
 print(f"rl_rf_db = {rf_return_loss:.2f}")
+print(f"rin_rf_ohm = {rf_resistance:.1f}")
+print(f"cin_rf_ff = {rf_capacitance * 1e15:.1f}")

@@ -233,3 +233,180 @@ The kick that resolves the check's frequencies (0.3 ps, 0.2 ps edges) first carr
 kept differing by about 0.1 mV at the LO's harmonics for the rest of the run, neither
 growing nor decaying. The residual row read 0.102 against 0.1. Fix: 20 mA for the same
 0.3 ps (6 fC), which lifts the response ten times over that floor.
+
+RF input match, three attempts
+------------------------------
+
+The RF input is voltage-driven. Each pin reaches two quad bases (Nx = 8) through
+the 1 pF block CRF, and R_B of 2 kohm ties each base to VB_RF, so nothing in the
+core looks like 50 ohm a side. ``conv`` takes the differential input impedance at
+12 GHz from the same voltage and current phasors as ``rl_rf_db`` and prints it as a
+resistance in parallel with a capacitance (``rin_rf_ohm``, ``cin_rf_ff``). The input
+is mostly capacitive, 160 to 180 ohm of reactance across 1.3 to 1.6 kohm, so the
+reflection stays near 0.9 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``rin_rf_ohm``
+     - ``cin_rf_ff``
+     - ``rl_rf_db``
+   * - tt
+     - 1521
+     - 78.3
+     - 0.85
+   * - slow_cold
+     - 1324
+     - 84.2
+     - 0.94
+   * - slow_hot
+     - 1254
+     - 82.7
+     - 1.00
+   * - fast_cold
+     - 1635
+     - 74.0
+     - 0.81
+
+These come from ``signoff sim signoff/eismixer.toml conv --corner X`` with the
+extracted core, high-gain range, LO on at 0 dBm and RF at -30 dBm.
+
+Three matches were tried, each as a patch in ``doc/rf_match/`` that
+``make rfmatch ATTEMPT=NAME`` applies to a copy under ``build/rf_match/``. All
+three change only the hand-written top level, so the drawn core stays as it is and
+``conv``, ``noise``, ``power`` and ``kick`` run with the extracted core. The
+two-tone test (``benches/iip3.py``, as ``make iip3``) takes the schematic netlists.
+The baseline figures come from the unchanged design. Its ``conv`` figures are those
+of the impedance table above, ``noise`` and ``power`` come from
+``make rfmatch ATTEMPT=baseline``, and the two-tone figures from ``make iip3``.
+
+- A, resistive termination: a 100 ohm differential rsil across the pins. It
+  nearly halves the drive at the bases, so the high-gain gain falls by 5.0 dB at
+  tt and 3.8 dB at slow_hot, and the noise figure rises past 12 dB. The return
+  loss drops under 10 dB at slow_hot, where rsil is high. It breaks the noise
+  figure row and leaves only 0.15 dB on the 6 dB gain row at slow_hot.
+- B, common-base input: one npn13G2 (Nx = 2) a side, its emitter behind a 2 pF
+  block and 37 ohm of rsil so that 1/gm plus the resistor make the 50 ohm
+  half-port, a 400 ohm collector load into the core's RF pin, and the base at
+  0.65 VCC from a divider bypassed by a cmim. The stage runs 1.9 mA a side at tt
+  and 1.2 mA at slow_hot (operating point of the schematic). Its collector load in
+  parallel with about 160 fF of core input a side gives the bases less voltage than
+  the open source did, and the smaller current at slow_hot lifts its input to
+  193 ohm. It breaks the 6 dB gain row at slow_hot (5.9 dB), and it adds 13 mW,
+  which leaves the linearity range at 96 mW.
+- C, reactive match: a lumped Q = 10 inductor (``ind_q10``, Q set at 12 GHz) of
+  1.37 nH across the core's input, as two 0.685 nH halves to ground, tuned past the
+  input capacitance, and a 118 fF series cmim in each line. It steps the 1.5 kohm
+  input down to 100 ohm, so the bases see about 3.4 dB more voltage than with the
+  voltage-driven input, even after the inductor's loss. In the linearity range at
+  fast_cold the IF tone rises by only 1.2 dB over the baseline's, so IIP3 falls by
+  0.9 dB, to -4.1 dBm (two tones, schematic). C keeps every binding row that was
+  run, at the four corners for ``conv``. Its return loss is 9.9 dB at fast_cold,
+  where the input capacitance and the cmim are both at their low end, so the
+  tuning is not centred.
+
+A first version of C put one 1.37 nH inductor across the input. The nodes between
+the cmims then had no DC path, and the fast_cold operating point of the two-tone
+run failed (timestep too small). Its ``conv`` figures at tt and slow_hot were the
+same as those of the split inductor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run, source)
+     - Baseline
+     - A
+     - B
+     - C
+   * - ``rl_rf_db``, dB (``conv``, extracted core), tt / slow_hot
+     - 0.85 / 1.00
+     - 11.02 / 9.39
+     - 15.14 / 9.81
+     - 18.64 / 24.35
+   * - ``rl_rf_db``, dB (``conv``, extracted core), slow_cold / fast_cold
+     - 0.94 / 0.81
+     - not run
+     - not run
+     - 20.69 / 9.87
+   * - high-gain gain, dB (``conv``, extracted core), tt / slow_hot
+     - 13.54 / 9.98
+     - 8.58 / 6.15
+     - 11.59 / 5.91
+     - 16.93 / 13.28
+   * - high-gain gain, dB (``conv``, extracted core), slow_cold / fast_cold
+     - 13.98 / 16.66
+     - not run
+     - not run
+     - 17.36 / 19.62
+   * - gain step, dB (``conv``, extracted core), tt / slow_hot
+     - 9.71 / 9.52
+     - 9.79 / 9.59
+     - 9.61 / 9.51
+     - 9.52 / 9.16
+   * - gain step, dB (``conv``, extracted core), slow_cold / fast_cold
+     - 10.75 / 10.38
+     - not run
+     - not run
+     - 10.40 / 10.45
+   * - SSB noise figure, dB, tt (``noise``, extracted core, estimate from ``.noise``)
+     - 9.51
+     - 13.54
+     - 21.89
+     - 4.22
+   * - linearity-range IIP3, dBm, fast_cold, at -25 / -20 / -15 dBm a tone
+       (two tones, schematic)
+     - -3.21 / -1.26 / -0.60
+     - 2.60 / 3.19 / 4.45
+     - -4.30 / -2.09 / -3.35
+     - -4.09 / -1.81 / -3.01
+   * - supply power, mW, tt, high gain / linearity (``power``, extracted core)
+     - 57.0 / 82.9
+     - 57.0 / 82.9
+     - 70.1 / 96.0
+     - 57.0 / 82.9
+   * - largest V_CE, V (``conv``, extracted core), tt / slow_hot
+     - 1.350 / 1.309
+     - 1.346 / 1.306
+     - 1.348 / 1.312
+     - 1.354 / 1.313
+   * - largest V_CE, V (``conv``, extracted core), slow_cold / fast_cold
+     - 1.382 / 1.414
+     - not run
+     - not run
+     - 1.389 / 1.419
+   * - binding row broken
+     - none
+     - noise figure
+     - high-gain gain at slow_hot
+     - none of those run
+
+IIP3 is given at three levels, and the lowest level is the one judged, because it
+is furthest from compression. The row itself asks for the model's IIP3 at the worst
+corner, and the model is not built, so these two-tone runs stand in for it.
+
+The noise figure is an estimate from ``.noise`` at eight frozen LO phases, and it
+counts noise at 1.5 GHz only, where the input networks of B and C differ most from
+a 50 ohm source. The series cmims and the shunt inductor of C keep the source and
+the inductor's loss away from the bases at 1.5 GHz, so its 4.2 dB is optimistic.
+B's collector load sits on the bases at 1.5 GHz, so its 21.9 dB is pessimistic. A
+hand estimate at 12 GHz (the source, the inductor's loss or the stage's shot and
+load noise, and the core's own share scaled from the baseline by the measured gain)
+gives about 7 dB for C and about 12 dB for B.
+
+Two further runs were made on C. The kicked transient at tt decays (``kick``,
+extracted core), with residuals of 0.00077 in high gain and 0.00027 in the
+linearity range. The two-tone test at slow_hot gives 1.37, -2.52 and -5.38 dBm at
+-25, -20 and -15 dBm a tone, against 2.55, 3.59 and -1.34 dBm for the baseline
+(schematic). At -15 dBm a tone C is already compressing there, so that level says
+little about the intercept, but C has less room than the baseline at slow_hot.
+
+Not run on any attempt: the stability check (``stab``), the trim bench, the
+crossings, ``noise`` at corners other than tt, and ``conv`` on A and B at slow_cold
+and fast_cold. C changes the RF port's impedance at 10.5 GHz, so the LO leakage
+after trim is not known for it.
+
+C is not taken into the design on this branch. It adds a matching inductor outside
+the five blocks, which the architecture has only for the stabilising inductors, so
+it needs the review that a change of architecture gets. Its fast_cold return loss
+also needs the tuning centred. ``rl_rf`` stays open in ``signoff/pending``.

@@ -108,7 +108,8 @@ Review of the first landing
 The landed design (whole mixer at typical) was run from a clean clone and its
 netlists, logs and waveforms were read. Cases R1 to R3 were simulated for that
 review, the others come from the landed sign-off run. R9 (the RF input match) is
-taken up with the datasheet and is not in this table.
+not in this table. ``conv`` prints the input impedance for the datasheet, and three
+matches are recorded in the design notes (RF input match, three attempts).
 
 .. list-table::
    :header-rows: 1

@@ -16,3 +16,24 @@ def return_loss_db(voltage, current, reference):
     if reflection == 0:
         return math.inf
     return -20.0 * math.log10(reflection)
+
+
+def parallel_rc(voltage, current, frequency):
+    """Port admittance CURRENT / VOLTAGE at FREQUENCY as a resistance in parallel with a capacitance.
+
+    An inductive port gives a negative capacitance and an active one a negative resistance."""
+    try:
+        voltage = complex(voltage)
+        current = complex(current)
+    except TypeError as exc:
+        raise MeasurementError("port phasor missing") from exc
+    if not (math.isfinite(abs(voltage)) and math.isfinite(abs(current))):
+        raise MeasurementError("port phasor is not finite")
+    if voltage == 0 or current == 0:
+        raise MeasurementError("no voltage across or no current into the port")
+    if frequency <= 0:
+        raise MeasurementError("frequency must be positive")
+    admittance = current / voltage
+    if admittance.real == 0:
+        raise MeasurementError("port has no conductance")
+    return 1.0 / admittance.real, admittance.imag / (2.0 * math.pi * frequency)

@@ -145,3 +145,41 @@ def test_port_without_current_fails():
     from eismixer import ports
     with pytest.raises(MeasurementError):
         ports.return_loss_db(1.0 + 0j, 0j, 100.0)
+
+
+def rc_port_waveforms(resistance, capacitance, frequency, sign=1.0):
+    omega = 2 * math.pi * frequency
+    impedance = 1 / (1 / resistance + sign * 1j * omega * capacitance)
+    time = np.arange(0.0, 2e-9 + 0.25e-12, 0.25e-12)
+    current = 1e-3 * np.cos(omega * time)
+    voltage = 1e-3 * abs(impedance) * np.cos(omega * time + np.angle(impedance))
+    return time, voltage, current
+
+
+def test_parallel_rc_of_a_known_port():
+    from eismixer import ports, tones
+    time, voltage, current = rc_port_waveforms(300.0, 80e-15, 12e9)
+    window = 16 / 12e9
+    resistance, capacitance = ports.parallel_rc(tones.tone_phasor(time, voltage, 12e9, 0.5e-9, window),
+                                                tones.tone_phasor(time, current, 12e9, 0.5e-9, window), 12e9)
+    assert resistance == pytest.approx(300.0, rel=0.01)
+    assert capacitance == pytest.approx(80e-15, rel=0.01)
+
+
+def test_parallel_rc_keeps_the_sign_of_the_reactance():
+    from eismixer import ports, tones
+    time, voltage, current = rc_port_waveforms(300.0, 80e-15, 12e9, sign=-1.0)
+    window = 16 / 12e9
+    resistance, capacitance = ports.parallel_rc(tones.tone_phasor(time, voltage, 12e9, 0.5e-9, window),
+                                                tones.tone_phasor(time, current, 12e9, 0.5e-9, window), 12e9)
+    assert resistance == pytest.approx(300.0, rel=0.01)
+    assert capacitance == pytest.approx(-80e-15, rel=0.01)
+
+
+def test_parallel_rc_of_a_missing_port_fails():
+    from eismixer import ports
+    for voltage, current in ((None, 1e-3), (1.0 + 0j, None), (1.0 + 0j, 0j), (math.nan, 1e-3), (0j, 1e-3)):
+        with pytest.raises(MeasurementError):
+            ports.parallel_rc(voltage, current, 12e9)
+    with pytest.raises(MeasurementError):
+        ports.parallel_rc(1j, 1.0 + 0j, 12e9)

@@ -61,6 +61,7 @@ periodic noise analysis.
 | largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.352, 1.384, 1.311, 1.414 V | 1.350, 1.382, 1.309, 1.414 V | yes |
 | high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 13.54, 13.98, 9.98, 16.66 dB | yes |
 | RF input return loss, 12 GHz, LO on (conv) | >= 10 dB (own row) | | 0.81 to 1.00 dB | no |
+| RF input, 12 GHz, LO on, differential R in parallel with C (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | | 1521, 1324, 1254, 1635 ohm with 78.3, 84.2, 82.7, 74.0 fF | |
 | IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.9, 20.5, 19.3, 12.0 dB | yes |
 | supply power, high gain / linearity, tt (power) | <= 100 mW | | 57.0 / 82.9 mW | yes |
 | start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.1, 10.2 ns | yes |
@@ -130,6 +131,7 @@ Other targets:
 | `make trim SEED=7` | trims one mismatch sample in both ranges |
 | `make trim-spread SEEDS=101-120` | each range's solved-code spread over a set of seeds the trim bench never uses |
 | `make iip3 CORNER=fast_cold` | two tones on the transistors in the linearity range |
+| `make rfmatch ATTEMPT=a_shunt_termination` | applies one RF input match of `doc/rf_match/` to a copy under `build/rf_match/` and runs conv (tt, slow_hot), noise, power and the two-tone test on it (`baseline` runs the copy unchanged) |
 
 The project needs the sign-off command `signoff`, which is installed on this kind of
 machine, together with ngspice, xschem, KLayout and the IHP SG13G2 kit under
