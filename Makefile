@@ -12,8 +12,9 @@ SEEDS ?= 101-120
 CORNER ?= fast_cold
 JOBS ?= 4
 STAB_CORNER ?= tt
+ATTEMPT ?= baseline
 
-.PHONY: all deps netlist layout typ stab trim trim-spread iip3 model lodrive crossings ctrl flow check test signoff clean
+.PHONY: all deps netlist layout typ stab trim trim-spread iip3 model lodrive crossings ctrl flow rfmatch check test signoff clean
 
 all: netlist
 
@@ -67,6 +68,10 @@ ctrl:
 
 flow:
 	$(PYTHON) benches/flow.py
+
+# one RF input match of doc/rf_match, applied to a copy under build/rf_match
+rfmatch:
+	$(PYTHON) benches/rf_match.py $(ATTEMPT)
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
