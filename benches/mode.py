@@ -74,10 +74,11 @@ def register_lines(vvp):
         "rrange range_q range 1k",
     ]
     lines += [f"rtrim{bit} t{bit}_q t{bit} 1k" for bit in range(5)]
-    # bridges and the register default to 1 ns delays
+    # bridges and the register default to 1 ns delays; 300 ps is the routed register's
+    # clock to output between its fast and slow corners
     lines += [
         ".model threshold adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)",
-        f'.model register d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=50p',
+        f'.model register d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=300p',
         ".model driver dac_bridge(out_low=0 out_high={vddd} t_rise=60p t_fall=60p)",
     ]
     return "\n".join(lines)

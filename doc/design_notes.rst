@@ -410,3 +410,38 @@ C is not taken into the design on this branch. It adds a matching inductor outsi
 the five blocks, which the architecture has only for the stabilising inductors, so
 it needs the review that a change of architecture gets. Its fast_cold return loss
 also needs the tuning centred. ``rl_rf`` stays open in ``signoff/pending``.
+
+C was not taken in this release either, for three reasons. Its return loss at
+fast_cold (9.87 dB) misses the ``rl_rf`` row that it is meant to meet, so the
+tuning must be centred first. The noise row is judged by an estimate from
+``.noise`` at frozen LO phases at 1.5 GHz, which C's band-pass input makes
+optimistic, so that estimate can no longer show the row for C. The stability
+check and the trim were not run on it. With these open and the change of
+architecture still to be reviewed, ``rl_rf`` stays open in ``signoff/pending``;
+its best figure is C's 9.87 dB at the worst corner, and the design keeps the
+voltage-driven input (0.81 dB at fast_cold).
+
+Translator overshoot on a trim-code step
+----------------------------------------
+
+The range-change bench (``mode``) writes the linearity range's trim word mid-run,
+so the DAC's bits change while the mixer runs. The first run at tt read a V_CE of
+1.62 V on the translators of the two bits that fell from 1 to 0. The translator's
+emitter (behind 26 kohm) reaches its low level in about 2 ns, while its collector
+(29.2 kohm into the steering pair's base) takes about 3 ns to fall, so for a few
+ns the device holds VHI above a low emitter. The trim bench never sees this,
+because each of its codes starts from its own operating point. Fix: a cascode
+(QTC, base at VREF) over each translator, which holds the translator's V_CE
+under 1 V whatever the order in which its nodes settle. The same run then read
+1.41 V at most, on the IF buffer.
+
+Register output event in the transient
+--------------------------------------
+
+With the register's output delay at 50 ps, the extracted-core run at tt stopped at
+11.06 ns with "timestep too small" on the linearity-range tail switch (QTU), at
+the instant the register's output event reached the analog side. The schematic
+run had passed the same instant. Slower output edges (200 ps) and a smaller gmin
+did not help, and 20 ps or 100 ps delays passed. The bench now gives the register
+a 300 ps clock-to-output delay, which lies between the routed register's fast and
+slow figures (0.29 and 0.95 ns).

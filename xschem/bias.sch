@@ -111,10 +111,10 @@ T {SWITCHED TAIL LINE, linearity range only} 0 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 -260 0 0 {name=RU w=5e-07 l=2142e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -290 0 0 {name=l53 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 -230 0 0 {name=l54 sig_type=std_logic lab=ux}
-C {sg13g2_pr/cap_cmim.sym} 200 -260 0 0 {name=CUX model=cap_cmim w=14e-6 l=14e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 -260 0 0 {name=CUX model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 200 -290 0 0 {name=l55 sig_type=std_logic lab=ux}
 C {lab_pin.sym} 200 -230 0 0 {name=l56 sig_type=std_logic lab=GND}
-T {0.3 pF: the tail comes on after the dumps} 220 -320 0 0 0.2 0.2 {}
+T {0.1 pF: the tail still comes on after the dumps, and QTU pulls it off within 2 ns} 220 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 -260 0 0 {name=QDX model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -290 0 0 {name=l57 sig_type=std_logic lab=ux}
 C {lab_pin.sym} 380 -260 0 0 {name=l58 sig_type=std_logic lab=ux}
@@ -127,11 +127,11 @@ C {lab_pin.sym} 580 -260 0 0 {name=l62 sig_type=std_logic lab=ux}
 C {lab_pin.sym} 620 -230 0 0 {name=l63 sig_type=std_logic lab=VB_TAILX}
 C {lab_pin.sym} 620 -260 0 0 {name=l64 sig_type=std_logic lab=GND}
 T {follower: VB_TAILX copies VB_MIRROR} 640 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 -260 0 0 {name=RF3 w=5e-07 l=570.1e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 -260 0 0 {name=RF3 w=5e-07 l=284.4e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -290 0 0 {name=l65 sig_type=std_logic lab=VB_TAILX}
 C {lab_pin.sym} 800 -230 0 0 {name=l66 sig_type=std_logic lab=dl1}
-T {80 uA into RD lifts VB_LO 0.2 V for the larger tail VBE in the linearity range; in high gain holds QT2 base near 0.6 V and the follower under 1.4 V} 820 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=CX model=cap_cmim w=14e-6 l=14e-6 spiceprefix=X m=1}
+T {RF3 into RD lifts VB_LO for the larger tail VBE in the linearity range; in high gain holds QT2 base near 0.6 V and the follower under 1.4 V; 4 kohm so that the tail line falls with the dump line} 820 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=CX model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1000 -290 0 0 {name=l67 sig_type=std_logic lab=VB_TAILX}
 C {lab_pin.sym} 1000 -230 0 0 {name=l68 sig_type=std_logic lab=GND}
 C {sg13g2_pr/npn13G2.sym} 1200 -260 0 0 {name=QTU model=npn13G2 spiceprefix=X Nx=1}
