@@ -445,3 +445,17 @@ run had passed the same instant. Slower output edges (200 ps) and a smaller gmin
 did not help, and 20 ps or 100 ps delays passed. The bench now gives the register
 a 300 ps clock-to-output delay, which lies between the routed register's fast and
 slow figures (0.29 and 0.95 ns).
+
+Overload on the way back to high gain
+-------------------------------------
+
+The review of the tail-fed LO stage (F8) expected a short overload of R_L when the
+linearity range is left, because the tail line fell no faster than the dump line.
+The range-change bench measured it at fast_cold: two to three ns after the clock
+edge the IF nodes fell 0.8 V, and the IF buffer's follower reached a V_CE of
+1.566 V and the dump cascodes 1.508 V. The tail line's control node (ux) fell at
+only 0.23 V/ns, because QTU's small current discharged 0.3 pF, and the follower's
+output then fell through 8 kohm into 0.3 pF and QT2's base. Fix: CUX and CX
+0.1 pF, RF3 4 kohm. The same bench then read 1.489 V at fast_cold and 1.352 V at
+tt, and the static figures did not move (``conv`` at fast_cold: 16.69 dB and
+6.27 dB, V_CE 1.413 V).

@@ -282,5 +282,43 @@ them:
        (1 kohm and 1.4 pF). On the way back the tail line falls through 8 kohm and
        0.3 pF, about as fast as the dump line, so a short overload of a few ns is
        possible and is not yet measured.
-     - A bench that changes RANGE mid-run is part of the control logic's work and
-       not built yet (``signoff/pending``).
+     - ``mode`` (the register in Icarus through d_cosim writes RANGE and a trim word
+       mid-run, every corner): the overload was there, 1.566 V on the IF buffer at
+       fast_cold, and is fixed (see below, G2).
+
+Findings of the range-change bench
+----------------------------------
+
+The ``mode`` bench runs the control register in Icarus inside ngspice and changes
+RANGE and the trim word mid-run at every corner. What it found, and what became of it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A trim bit that falls from 1 to 0 while the mixer runs: the DAC translator's
+       emitter settles before its collector, 1.62 V V_CE at tt.
+     - major
+     - Cascode QTC over each translator, base at VREF.
+     - ``mode`` ``vce_max_v``, every corner (row ``range_change_vce``).
+   * - G2
+     - Leaving the linearity range at fast_cold: the tail line falls slower than
+       the dump line, R_L takes the linearity tail, 1.566 V on the IF buffer and
+       1.508 V on the dump cascodes (F8).
+     - major
+     - CUX and CX 0.1 pF, RF3 4 kohm.
+     - ``mode`` ``vce_max_v``: 1.489 V at fast_cold after the fix.
+   * - G3
+     - Entering the linearity range: the IF output takes 5.1 ns at tt and 5.2 ns at
+       slow_hot to come within 1 dB of its new gain, over the 5 ns of the
+       ``range_change_settle`` row. The last dB is the self-heating of the larger
+       current (about 5 ns time constant).
+     - minor
+     - None yet. The row stays open in ``signoff/pending``.
+     - ``mode`` ``settle_ns``, every corner.
