@@ -14,7 +14,7 @@ JOBS ?= 4
 STAB_CORNER ?= tt
 ATTEMPT ?= baseline
 
-.PHONY: all deps netlist layout typ stab trim trim-spread iip3 model lodrive crossings ctrl flow rfmatch check test signoff clean
+.PHONY: all deps netlist layout typ stab trim trim-spread iip3 model lodrive datasheet crossings ctrl flow rfmatch check test signoff clean
 
 all: netlist
 
@@ -59,6 +59,13 @@ model: netlist
 lodrive: netlist
 	$(PYTHON) benches/lodrive.py
 
+$(BUILD)/lodrive/gain.csv: $(NETLISTS) benches/lodrive.py
+	$(PYTHON) benches/lodrive.py
+
+# reads the last sign-off run; the schematic conv runs are kept in build/datasheet
+datasheet: netlist $(BUILD)/lodrive/gain.csv
+	$(PYTHON) doc/datasheet.py
+
 crossings: netlist
 	$(PYTHON) benches/crossings.py
 
@@ -74,7 +81,7 @@ rfmatch:
 	$(PYTHON) benches/rf_match.py $(ATTEMPT)
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 test:
 	$(PYTHON) -m pytest -q

@@ -1,6 +1,7 @@
 """Model of the mixer from block runs, compared with its own transistor runs (command bench), or make model."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -388,6 +389,25 @@ def report(result, phasors):
     print(f"cpu_s = {result.seconds:.0f}")
 
 
+def write_compression(path, result, sources, phasors):
+    """The staircase and its fit, for the datasheet's plot."""
+    small = phasors[0]
+    in_phase = (phasors * np.conj(small) / abs(small)).real
+    data = {
+        "source": "model bench, linearity-range staircase on the transistors and the model's fit",
+        "available_dbm": list(STAIRCASE),
+        "source_amplitude_v": [float(x) for x in sources],
+        "output_in_phase_v": [float(y) for y in in_phase],
+        "output_dbm": [tones.power_dbm(value, 100.0) for value in phasors],
+        "coefficients": list(result.fit.coefficients),
+        "residual": result.fit.residual,
+        "iip3_dbm": result.iip3,
+        "gain_lin_model_db": result.models["lin"].gain_db,
+        "gain_lin_transistors_db": result.gain_lin,
+    }
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
 def table(corners, jobs):
     """The model at every corner, outside the sign-off tool: one process a corner, so that
     each one's CPU time is its own."""
@@ -425,7 +445,9 @@ def main():
     header, cells, workdir = testbench.setting(ngspice.corner_header(**ngspice.CORNERS[args.corner]),
                                                ROOT / "build" / "model" / args.corner)
     models, gain_hg, sources, phasors, seconds = evaluate(header, cells, workdir, args.jobs)
-    report(figures(models, gain_hg, sources, phasors, seconds), phasors)
+    result = figures(models, gain_hg, sources, phasors, seconds)
+    report(result, phasors)
+    write_compression(Path(workdir) / "compression.json", result, sources, phasors)
 
 
 if __name__ == "__main__":
