@@ -226,3 +226,11 @@ def test_generator_stops_on_a_missing_figure(tmp_path):
     shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
     with pytest.raises(RunError, match="missing .*mixer_core/spec/values.csv"):
         datasheet.Run(run, tmp_path / "mixer_core")
+
+
+def test_number_formats():
+    assert datasheet.number(0.0, "1") == "0"
+    assert datasheet.number(5e-05, "1") == "5e-05"
+    assert datasheet.number(13.536, "dB") == "13.54 dB"
+    assert datasheet.number(1.3516, "V") == "1.352 V"
+    assert datasheet.number(1520.8, "ohm") == "1521 ohm"
