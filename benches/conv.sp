@@ -6,7 +6,8 @@
 * Each case settles 10 ns (the op already holds the self-heating) and keeps the last
 * four IF periods, a whole number of periods of every tone on the 1.5 GHz grid.
 * TRIM 00000 runs in high gain and 11111 in the linearity range: each DAC bit is seen in
-* both states, and the DAC's devices do not depend on the range.
+* both states, and the DAC's devices do not depend on the range. These two runs only give
+* V_CE, so they keep 6 to 8.7 ns.
 .control
 set num_threads=1
 save all
@@ -27,7 +28,7 @@ alterparam trim2=1
 alterparam trim3=1
 alterparam trim4=1
 reset
-tran 0.5p 12.7n 10n 0.5p
+tran 0.5p 8.7n 6n 0.5p
 write conv_r1_c31.raw
 
 alterparam rangebit=0
@@ -37,7 +38,7 @@ alterparam trim2=0
 alterparam trim3=0
 alterparam trim4=0
 reset
-tran 0.5p 12.7n 10n 0.5p
+tran 0.5p 8.7n 6n 0.5p
 write conv_r0_c0.raw
 .endc
 .end

@@ -106,7 +106,7 @@ def run(header, cells, folder):
     deck += f""".control
 set num_threads=1
 save all
-tran 0.5p {STOP:.6g} {SAVE_FROM:.6g} 0.5p
+tran 1p {STOP:.6g} {SAVE_FROM:.6g} 1p
 write mode.raw
 .endc
 .end

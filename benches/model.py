@@ -27,7 +27,7 @@ F_LO = mixer.LO_FREQUENCY
 F_IF = mixer.IF_FREQUENCY
 IF_PERIOD = 1 / F_IF
 LO_PERIOD = 1 / F_LO
-STEP = 0.5e-12
+STEP = 1e-12                   # 1 ps held the trim bench's phasors within 0.03 dB of 0.5 ps
 SETTLE = 10e-9                 # as conv: LO and self-heating from the operating point
 LO_SETTLE = 3e-9               # LO-only run; 8 ns moved the pumping current's harmonics by 0.3 %
 SMALL_POWER = -30.0            # dBm available, as conv
@@ -77,10 +77,10 @@ set sweephigh = "$&high"
 set sweepstep = "$&step"
 set appendwrite
 alter idelta dc = -{DELTA_CURRENT:g}
-dc vctl $sweeplow $sweephigh $sweepstep
+dc vctl $sweephigh $sweeplow -$sweepstep
 write block_dc.raw
 alter idelta dc = {DELTA_CURRENT:g}
-dc vctl $sweeplow $sweephigh $sweepstep
+dc vctl $sweephigh $sweeplow -$sweepstep
 write block_dc.raw
 unset appendwrite
 save v(rfp) v(rfn) v(xdut.trim_p) v(xdut.trim_n)
@@ -130,6 +130,12 @@ def pair_tables(record, devices):
     half = sweep.size // 2
     if sweep.size != 2 * half or half < 8 or np.any(sweep[:half] != sweep[half:]):
         raise ngspice.SimulationError("DC sweeps of the pairs are garbled")
+
+    # the sweeps run down from the largest current, whose operating point converges
+    # at every corner; near cut-off a first point failed at tt on the extracted core
+    order = np.r_[np.argsort(sweep[:half]), half + np.argsort(sweep[:half])]
+    sweep, offset = sweep[order], offset[order]
+    ic = {net: values[order] for net, values in ic.items()}
     step = offset[half:] - offset[:half]
     if np.any(np.abs(step) < 1e-6):
         raise ngspice.SimulationError("the base offset did not move")

@@ -459,3 +459,18 @@ output then fell through 8 kohm into 0.3 pF and QT2's base. Fix: CUX and CX
 0.1 pF, RF3 4 kohm. The same bench then read 1.489 V at fast_cold and 1.352 V at
 tt, and the static figures did not move (``conv`` at fast_cold: 16.69 dB and
 6.27 dB, V_CE 1.413 V).
+
+Model block run at tt
+---------------------
+
+On the extracted core at tt, the model bench's block run of the linearity range
+(LO off, current sinks on the pairs' joined emitters, a DC sweep of their current
+and AC runs at 13 currents) fails to converge. The first operating point converges
+after gmin stepping, with a warning that the self-heating's temperature function
+received NaN, but the DC sweep stops near its nominal point with "timestep too
+small" on the LO balun's transistor, and several AC states fail the same way. The
+schematic at tt and the extracted core at the other three corners converge. Tried
+without success on the failing deck: a sweep that runs down from the largest
+current (kept, since it is no worse), a sweep in two halves from the nominal point,
+iteration limits of 500, rshunt 1e12, gmin 1e-10, a looser reltol, and tighter
+abstol and vntol. The two model rows stay open at tt in ``signoff/pending``.

@@ -315,7 +315,7 @@ RANGE and the trim word mid-run at every corner. What it found, and what became 
      - CUX and CX 0.1 pF, RF3 4 kohm.
      - ``mode`` ``vce_max_v``: 1.489 V at fast_cold after the fix.
    * - G3
-     - Entering the linearity range: the IF output takes 5.1 ns at tt and 5.2 ns at
+     - Entering the linearity range: the IF output takes 5.1 ns at tt and 5.75 ns at
        slow_hot to come within 1 dB of its new gain, over the 5 ns of the
        ``range_change_settle`` row. The last dB is the self-heating of the larger
        current (about 5 ns time constant).
