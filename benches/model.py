@@ -36,83 +36,139 @@ STAIR_SETTLE = 1e-9
 STAIR_LENGTH = STAIR_SETTLE + IF_PERIOD
 DELTA_CURRENT = 0.5e-6         # differential base offset of the DC run, through R_B
 PAIR_SPAN = (-0.95, 3.0)       # injected current over the op's pair current
+SWEEP_STEP = 0.025             # of the pair current, so that every state below is a point of the sweep
 STATES = (-0.95, -0.8, -0.6, -0.4, -0.2, 0.0, 0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 3.0)
 RANGES = {0: "hg", 1: "lin"}
 
 
 # BLOCK RUNS: RF PAIRS, INPUT NETWORK, SPLIT, LOAD AND BUFFER
 
+TAILS = ("tail1", "tail2")
+CLAMP = (0.2, 2.6)             # V, each tail's clamp diodes; the tails sit between 0.6 and 1.8 V
+CLAMP_MARGIN = 0.1             # V of reverse bias on both clamps at every point, so they carry about 1e-14 A
+
+
+def tail_sinks():
+    """Current sinks of V(ctl) amperes per volt on the tail nodes, each tail clamped by two
+    diodes. Without the clamps, Newton's first iterations pushed a tail far outside any real
+    voltage where a sink fed nearly all of the LO transistor's current, and the operating
+    point of the linearity range at tt on the extracted core failed to converge."""
+    low, high = CLAMP
+    lines = [f"vclamplow clamplow 0 {low:g}", f"vclamphigh clamphigh 0 {high:g}",
+             ".model dclamp d(is=1e-14)"]
+    for label, tail in zip("ab", TAILS):
+        node = core_net(tail)
+        lines += [f"gpair{label} {node} 0 ctl 0 1",
+                  f"dclamp{label}high {node} clamphigh dclamp",
+                  f"dclamp{label}low clamplow {node} dclamp"]
+    return "\n".join(lines)
+
+
+def check_tails(record, suffixes):
+    """Every point of the runs must leave both clamps reverse-biased."""
+    low, high = CLAMP
+    for tail in TAILS:
+        for suffix in suffixes:
+            key = f"v({core_net(tail)}){suffix}"
+            if key not in record:
+                raise ngspice.SimulationError(f"block run lacks {key}")
+            values = np.asarray(record[key])
+            if not np.all(np.isfinite(values)) or values.min() < low + CLAMP_MARGIN or values.max() > high - CLAMP_MARGIN:
+                raise ngspice.SimulationError(f"{tail} reached a clamp: {values.min():.3f} to {values.max():.3f} V")
+
+
 def block_run(header, cells, rangebit, workdir):
     """LO off. Current sinks on the pairs' joined emitters move both pairs' current together;
     a DC sweep with a small base offset gives each pair's transconductance, AC at 12 GHz the
     input network at each pair current, AC at 1.5 GHz the load and buffer from a current
-    injected at the core's IF nodes, and the operating point the load share."""
-    rf = ("vrfp rfsp 0 dc 0 ac 0.5\nvrfn rfsn 0 dc 0 ac 0.5 180\n"
-          "rrfp rfsp rfp 50\nrrfn rfsn rfn 50")
-    deck = testbench.deck(header, cells, rangebit, rf=rf, lo_scale="0", title="eismixer model block runs")
-    devices = find_devices(deck, ROOT)
+    injected at the core's IF nodes, and the operating point the load share.
+
+    Each analysis is an ngspice run of its own. ngspice clears a NaN in a self-heating
+    temperature once a process and lets later ones through, and a run that had gone on
+    from a failed DC point failed the AC operating points after it."""
+    workdir = Path(workdir)
+    bases = {}
+    for drive in ("0.5", "0"):
+        rf = (f"vrfp rfsp 0 dc 0 ac {drive}\nvrfn rfsn 0 dc 0 ac {drive} 180\n"
+              "rrfp rfsp rfp 50\nrrfn rfsn rfn 50")
+        bases[drive] = testbench.deck(header, cells, rangebit, rf=rf, lo_scale="0", title="eismixer model block runs")
+    devices = find_devices(bases["0"], ROOT)
     quad = devices.quad
     saves = [collector(q) for q in quad.values()] + [collector(q) for q in devices.load + devices.dump]
-    states = " ".join(f"{s:g}" for s in STATES)
-    deck += f"""vctl ctl 0 dc 0
-gpaira {core_net('tail1')} 0 ctl 0 1
-gpairb {core_net('tail2')} 0 ctl 0 1
-idelta xdut.trim_p xdut.trim_n dc 0
-iifp xdut.if_p 0 dc 0 ac 0
-iifn xdut.if_n 0 dc 0 ac 0
+    saves += [f"v({core_net(name)})" for name in TAILS] + ["v(xdut.trim_p)", "v(xdut.trim_n)"]
+
+    def deck(control, level=0.0, offset=0.0, if_drive=False, nodesets=""):
+        base, current = (bases["0"], "0.5") if if_drive else (bases["0.5"], "0")
+        return base + nodesets + f"""vctl ctl 0 dc {level:.9g}
+{tail_sinks()}
+idelta xdut.trim_p xdut.trim_n dc {offset:g}
+iifp xdut.if_p 0 dc 0 ac {current}
+iifn xdut.if_n 0 dc 0 ac {current} 180
 .control
 set num_threads=1
 set filetype=binary
-save {' '.join(saves)} v(xdut.trim_p) v(xdut.trim_n)
+{control}
+.endc
+.end
+"""
+
+    # operating point
+    log = ngspice.run(deck(f"""save {' '.join(saves)}
 op
 write block_op.raw
 let pair = {collector(quad['em3'])} + {collector(quad['em4'])}
 echo "pair current = $&pair"
-set pairvalue = "$&pair"
-let low = {PAIR_SPAN[0]} * pair
-let high = {PAIR_SPAN[1]} * pair
-let step = (high - low) / 160
-set sweeplow = "$&low"
-set sweephigh = "$&high"
-set sweepstep = "$&step"
-set appendwrite
-alter idelta dc = -{DELTA_CURRENT:g}
-dc vctl $sweephigh $sweeplow -$sweepstep
-write block_dc.raw
-alter idelta dc = {DELTA_CURRENT:g}
-dc vctl $sweephigh $sweeplow -$sweepstep
-write block_dc.raw
-unset appendwrite
-save v(rfp) v(rfn) v(xdut.trim_p) v(xdut.trim_n)
-set appendwrite
-foreach share {states}
-  let level = $share * $pairvalue
-  alter vctl dc = $&level
-  ac lin 1 {F_RF:g} {F_RF:g}
-  write block_rf.raw
-end
-unset appendwrite
-alter vctl dc = 0
-alter vrfp acmag = 0
-alter vrfn acmag = 0
-alter iifp acmag = 0.5
-alter iifn acmag = 0.5
-alter iifn acphase = 180
-save v(ifp) v(ifn) v(xdut.if_p) v(xdut.if_n)
-ac lin 1 {F_IF:g} {F_IF:g}
-write block_if.raw
-.endc
-.end
-"""
-    # appended records: a file left from an earlier run would be read as this one's
-    for name in ("block_dc.raw", "block_rf.raw"):
-        (Path(workdir) / name).unlink(missing_ok=True)
-    log = ngspice.run(deck, workdir, "block")
+"""), workdir, "block_op")
     match = re.search(r"pair current = ([-+0-9.eE]+)", log)
     if not match:
         raise ngspice.SimulationError("block run printed no pair current")
     pair_current = float(match.group(1))
-    return deck, devices, pair_current
+
+    # DC sweeps at both base offsets, down from the largest current
+    low, high = (share * pair_current for share in PAIR_SPAN)
+    step = SWEEP_STEP * pair_current
+    for name, offset in (("block_dc_minus", -DELTA_CURRENT), ("block_dc_plus", DELTA_CURRENT)):
+        ngspice.run(deck(f"""save all {' '.join(saves)}
+dc vctl {high:.9g} {low:.9g} {-step:.9g}
+write {name}.raw""", offset=offset), workdir, name)
+
+    # input network at each state, then load and buffer
+    sweep = ngspice.read_raw(workdir / "block_dc_plus.raw")
+    for index, share in enumerate(STATES):
+        ngspice.run(deck(f"""save v(rfp) v(rfn) v(xdut.trim_p) v(xdut.trim_n)
+ac lin 1 {F_RF:g} {F_RF:g}
+write block_rf_{index}.raw""", level=share * pair_current, nodesets=nodesets(sweep, share, pair_current)),
+                    workdir, f"block_rf_{index}")
+    ngspice.run(deck(f"""save v(ifp) v(ifn) v(xdut.if_p) v(xdut.if_n)
+ac lin 1 {F_IF:g} {F_IF:g}
+write block_if.raw""", if_drive=True), workdir, "block_if")
+    return devices, pair_current
+
+
+def nodesets(sweep, share, pair_current):
+    """Nodesets at every circuit node from the DC sweep's point at SHARE. From scratch, the
+    operating point at the lowest currents failed at some corners, while the sweep reaches
+    them by continuation."""
+    values = sweep["v(v-sweep)"]
+    index = int(np.argmin(np.abs(values - share * pair_current)))
+    if abs(values[index] - share * pair_current) > 1e-3 * SWEEP_STEP * pair_current:
+        raise ngspice.SimulationError(f"the DC sweep has no point at {share:g} of the pair current")
+    names = [name for name in sweep if name.startswith("v(") and name != "v(v-sweep)"
+             and not name[2:].startswith(("n.", "q.")) and "#" not in name]
+    lines = [f".nodeset {name}={sweep[name][index]:.10g}" for name in names]
+    if len(lines) < 100 or not all(np.isfinite(sweep[name][index]) for name in names):
+        raise ngspice.SimulationError("the DC sweep's node voltages are missing or not finite")
+    return "\n".join(lines) + "\n"
+
+
+def joined(paths):
+    """Records of several runs as one, named as ngspice names appended plots."""
+    record = {}
+    for index, path in enumerate(paths):
+        suffix = "" if index == 0 else f"#{index}"
+        for name, values in ngspice.read_raw(path).items():
+            record[name + suffix] = values
+    return record
 
 
 def pair_tables(record, devices):
@@ -157,9 +213,8 @@ def load_share(record, devices):
     return load / quad, dump / quad
 
 
-def input_states(path, pair_current):
+def input_states(record, pair_current):
     """Differential input impedance at the pins and base-to-pin transfer at each pair current."""
-    record = ngspice.read_raw(path)
     currents, impedances, transfers = [], [], []
     for index, share in enumerate(STATES):
         suffix = "" if index == 0 else f"#{index}"
@@ -167,7 +222,7 @@ def input_states(path, pair_current):
             pin_p, pin_n = record[f"v(rfp){suffix}"][0], record[f"v(rfn){suffix}"][0]
             base = record[f"v(xdut.trim_p){suffix}"][0] - record[f"v(xdut.trim_n){suffix}"][0]
         except KeyError as missing:
-            raise ngspice.SimulationError(f"{path} lacks {missing}") from None
+            raise ngspice.SimulationError(f"AC states lack {missing}") from None
         pin = pin_p - pin_n
         current = (0.5 - pin_p) / 50
         currents.append(pair_current * (1 + share))
@@ -288,11 +343,13 @@ class RangeModel:
 
 def range_model(header, cells, rangebit, workdir):
     workdir = Path(workdir)
-    deck, devices, pair_current = block_run(header, cells, rangebit, workdir)
-    dc = ngspice.read_raw(workdir / "block_dc.raw")
+    devices, pair_current = block_run(header, cells, rangebit, workdir)
+    dc = joined([workdir / "block_dc_minus.raw", workdir / "block_dc_plus.raw"])
+    check_tails(dc, ["", "#1"])
     tables = pair_tables(dc, devices)
     share, dump = load_share(ngspice.read_raw(workdir / "block_op.raw"), devices)
-    currents, impedances, transfers = input_states(workdir / "block_rf.raw", pair_current)
+    states = joined([workdir / f"block_rf_{index}.raw" for index in range(len(STATES))])
+    currents, impedances, transfers = input_states(states, pair_current)
     ifrec = ngspice.read_raw(workdir / "block_if.raw")
     # the sources pull current out of IFP's side, as the quad does: the voltage falls
     transimpedance = -complex(ifrec["v(ifp)"][0] - ifrec["v(ifn)"][0])

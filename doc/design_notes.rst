@@ -465,12 +465,44 @@ Model block run at tt
 
 On the extracted core at tt, the model bench's block run of the linearity range
 (LO off, current sinks on the pairs' joined emitters, a DC sweep of their current
-and AC runs at 13 currents) fails to converge. The first operating point converges
-after gmin stepping, with a warning that the self-heating's temperature function
-received NaN, but the DC sweep stops near its nominal point with "timestep too
-small" on the LO balun's transistor, and several AC states fail the same way. The
-schematic at tt and the extracted core at the other three corners converge. Tried
-without success on the failing deck: a sweep that runs down from the largest
-current (kept, since it is no worse), a sweep in two halves from the nominal point,
-iteration limits of 500, rshunt 1e12, gmin 1e-10, a looser reltol, and tighter
-abstol and vntol. The two model rows stay open at tt in ``signoff/pending``.
+and AC runs at 13 currents) failed to converge. The operating point from scratch
+failed at two of the 13 currents (5 % and 60 % of the nominal pair current) with
+"timestep too small" named on the LO balun's transistor and NaN in the node
+voltages, and a failed point of the DC sweep left NaN behind for the AC runs after
+it. A single operating point at 5 % also failed with self-heating switched off
+in a copy of the kit's HBT cards, so that point is hard for reasons other than
+temperature. Gmin, rshunt, iteration limits, gmin and source stepping
+counts, noopiter, optran settings, a looser reltol, a nodeset from the converged
+neighbouring state and a sweep from the nominal point did not help.
+
+Cause, as far as the runs show, is twofold. ngspice clears a NaN in a
+self-heating temperature only the first time in a process (it prints "The
+temperature limiting function received NaN" once) and lets later ones through,
+so in one long run a NaN met during a later analysis is not recovered, and a
+failed DC point poisoned the AC operating points after it. The same deck failed
+differently from one run to the next at these points. Second, the operating
+point from scratch is marginal at the lowest pair currents, where a sink feeds
+nearly all of the LO transistor's collector current and nothing bounds the tail
+in Newton's first iterations.
+
+Fix, in three parts:
+
+* Each analysis of the block run is an ngspice run of its own (operating point,
+  the two DC sweeps, each AC state, the IF AC).
+* Each tail is clamped by two bench diodes (is 1e-14 A) to 0.2 V and 2.6 V. At
+  every solution the tails sit between 0.61 V (slow_hot, linearity range, four
+  times the pair current) and 1.76 V (fast_cold), so both clamps are
+  reverse-biased and carry about 1e-14 A. The bench fails if any DC point comes
+  within 0.1 V of a clamp.
+* The DC sweep steps by 0.025 of the pair current, so that every AC state is a
+  point of the sweep, and each AC run starts from nodesets at every circuit node
+  taken from that point. Without the nodesets the state at 5 % still failed at
+  slow_hot in a run of its own.
+
+A first try, a smooth window on the sink's current (one between 0.6 V and 2.6 V)
+instead of clamps, converged at tt but failed at the other three corners, and its
+lower edge sat where the tail stands at slow_hot, so it was dropped. With the
+three parts the model bench ran at all four corners (``signoff sim
+signoff/eismixer.toml model --corner CORNER``, extracted core); at tt the gain
+error is 0.155 dB and the IIP3 -1.46 dBm (model). The extra runs cost about
+30 s of CPU a corner.

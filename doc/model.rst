@@ -45,9 +45,13 @@ Every parameter comes from a run made by the bench at its corner:
   (tail1, tail2) move both pairs' current from 5 % to 4 times the standing value. Two DC
   sweeps with a differential offset of 1 uA into the RF bias nodes give g_A(I) and
   g_B(I) from the collector currents. The table includes R_E at the corner, the
-  devices' own emitter and base resistance and their temperature.
+  devices' own emitter and base resistance and their temperature. Each tail is
+  clamped by two bench diodes to 0.2 V and 2.6 V, which are reverse-biased at every
+  point of the sweeps (the bench checks it), because the operating points at the
+  lowest currents did not converge without them.
 * Input network. AC at 12 GHz at 13 of those pair currents gives Z_in and T against
-  the pair current. The model averages the admittance over the period.
+  the pair current. Each AC run starts from nodesets taken from the sweep's point at
+  its current. The model averages the admittance over the period.
 * Load share. The operating point, load-cascode collector current over quad collector
   current.
 * Load and buffer. AC at 1.5 GHz with a differential current injected at the core's IF

@@ -1,4 +1,6 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -163,3 +165,38 @@ def test_imbalance_either_order():
         model.imbalance_pct(30.0, math.nan)
     with pytest.raises(MeasurementError):
         model.imbalance_pct(0.0, 30.0)
+
+
+# TAIL CLAMPS OF THE BLOCK RUN
+
+def model_bench():
+    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def tail_record(bench, first, second, suffix=""):
+    return {f"v({bench.core_net('tail1')}){suffix}": np.array(first),
+            f"v({bench.core_net('tail2')}){suffix}": np.array(second)}
+
+
+def test_tails_clear_of_the_clamps_pass():
+    bench = model_bench()
+    bench.check_tails(tail_record(bench, [0.61, 1.8], [0.61, 1.8]), [""])
+
+
+@pytest.mark.parametrize("first, second", [([1.5, 0.25], [1.5, 1.5]), ([1.5, 1.5], [1.5, 2.55])])
+def test_a_tail_near_either_edge_fails(first, second):
+    bench = model_bench()
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.check_tails(tail_record(bench, first, second), [""])
+
+
+def test_missing_or_nan_tail_fails():
+    bench = model_bench()
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.check_tails(tail_record(bench, [1.5], [1.5]), ["", "#1"])
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.check_tails(tail_record(bench, [1.5, math.nan], [1.5, 1.5]), [""])
