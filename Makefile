@@ -14,7 +14,7 @@ JOBS ?= 4
 STAB_CORNER ?= tt
 ATTEMPT ?= baseline
 
-.PHONY: all deps netlist layout typ stab trim trim-spread iip3 model lodrive datasheet crossings ctrl flow rfmatch check test signoff clean
+.PHONY: all deps netlist layout typ stab trim trim-spread iip3 model lodrive noise-sweep datasheet crossings ctrl flow rfmatch check test signoff clean
 
 all: netlist
 
@@ -68,6 +68,10 @@ datasheet: netlist $(BUILD)/lodrive/gain.csv
 
 crossings: netlist
 	$(PYTHON) benches/crossings.py
+
+# the noise bench over R_E and the quad's Nx at tt, writes doc/noise_sweep.rst
+noise-sweep: netlist
+	$(PYTHON) benches/noise_sweep.py
 
 # control register: Icarus bench and reset test, then the OpenROAD flow
 ctrl:

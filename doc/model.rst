@@ -183,8 +183,8 @@ the mean, which the row ``pair_balance`` holds under 2 %. At tt the clean design
 What was not done
 -----------------
 
-* The noise estimate with each source's share is not in the model. The pending rows
-  ``model`` and ``noise_shares`` keep it.
+* The noise estimate with each source's share is not in the model. The pending row
+  ``model`` keeps it.
 * ``signoff run`` was not run, neither were the fault entries through it. The fault was
   checked with ``signoff sim`` on a patched copy at tt only.
 * ``make model`` was run before the staircase reached -2 dBm and before the pair tables

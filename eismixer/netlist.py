@@ -253,3 +253,27 @@ def flatten(lines, top_instances=None):
 
 def hbts(devices):
     return [d for d in devices if d.model == "npn13g2"]
+
+
+# EDITING
+
+def set_parameters(text, changes):
+    """Netlist TEXT with instance parameters replaced: CHANGES maps an instance name to
+    {parameter: new value}. Every instance must appear exactly once and already carry each
+    parameter, on its line or its continuation lines."""
+    lines = text.splitlines(keepends=True)
+    for name, values in changes.items():
+        starts = [index for index, line in enumerate(lines)
+                  if line.strip() and line.split()[0].lower() == name.lower()]
+        if len(starts) != 1:
+            raise NetlistError(f"instance {name} found {len(starts)} times, not once")
+        span = [starts[0]]
+        while span[-1] + 1 < len(lines) and lines[span[-1] + 1].lstrip().startswith("+"):
+            span.append(span[-1] + 1)
+        for parameter, value in values.items():
+            pattern = re.compile(rf"(?<=\s){re.escape(parameter)}\s*=\s*(\{{[^}}]*\}}|'[^']*'|[^\s{{}}']+)", re.I)
+            hits = [index for index in span if pattern.search(lines[index])]
+            if len(hits) != 1 or len(pattern.findall(lines[hits[0]])) != 1:
+                raise NetlistError(f"instance {name} carries no single {parameter}=")
+            lines[hits[0]] = pattern.sub(f"{parameter}={value}", lines[hits[0]])
+    return "".join(lines)

@@ -153,3 +153,23 @@ def source_shares(phases, roles, total_key="onoise_spectrum", tolerance=0.02):
             sums[group_of(name, roles)] += value ** 2
         whole += total
     return {label: value / whole for label, value in sums.items()}
+
+
+# BENCH REPORT
+
+def read_report(text):
+    """(nf_ssb_db, conversion voltage gain, available gain in dB, {group slug: share in %})
+    from the noise bench post script's output."""
+    figures = re.findall(r"^nf_ssb_db = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$", text, flags=re.M)
+    gains = re.findall(r"^conversion voltage gain ([0-9.]+(?:e[-+]?\d+)?) \((-?[0-9.]+) dB available\)\s*$",
+                       text, flags=re.M)
+    if len(figures) != 1 or len(gains) != 1:
+        raise MeasurementError(f"noise report holds {len(figures)} noise figures and {len(gains)} gains, not one each")
+    shares = {}
+    for slug, value in re.findall(r"^share_([a-z0-9_]+)_pct = (-?[0-9.]+)\s*$", text, flags=re.M):
+        if slug in shares:
+            raise MeasurementError(f"noise report gives share {slug} twice")
+        shares[slug] = float(value)
+    if not shares or abs(sum(shares.values()) - 100.0) > 3.0:
+        raise MeasurementError(f"noise report shares add up to {sum(shares.values()):.1f} %, not 100 %")
+    return float(figures[0]), float(gains[0][0]), float(gains[0][1]), shares

@@ -13,11 +13,18 @@ CELLS = ("lo_balun", "mixer_core", "if_buffer", "bias", "trim_dac")
 TERMINATED_RF = "rrfp rfp 0 50\nrrfn rfn 0 50"
 
 
-def cells_file(folder):
-    """An include file for the netlisted leaf cells, for runs made outside the sign-off tool."""
+def cells_file(folder, netlists=None):
+    """An include file for the netlisted leaf cells, for runs made outside the sign-off tool.
+
+    NETLISTS maps a cell to the file that stands in for its netlist (a variant's copy)."""
+    netlists = dict(netlists or {})
+    unknown = set(netlists) - set(CELLS)
+    if unknown:
+        raise ngspice.SimulationError(f"no leaf cell {sorted(unknown)}")
+    files = [Path(netlists.get(cell, ROOT / "build" / "spice" / f"{cell}.spice")) for cell in CELLS]
     path = Path(folder) / "cells.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(f'.include "{ROOT / "build" / "spice" / cell}.spice"\n' for cell in CELLS))
+    path.write_text("".join(f'.include "{file.resolve()}"\n' for file in files))
     return path
 
 
@@ -78,11 +85,12 @@ def inline_fixture(text):
     return text.replace(".include benches/fixture.spice", fixture)
 
 
-def run_bench(deck_file, header, folder, post=None, changes=()):
+def run_bench(deck_file, header, folder, post=None, changes=(), netlists=None, environment=None):
     """Run a plain bench deck outside the sign-off tool, with HEADER for its corner, in FOLDER.
 
-    CHANGES are (old, new) text pairs applied to the deck first. Returns the post script's
-    output, or the ngspice log when there is none."""
+    CHANGES are (old, new) text pairs applied to the deck first, NETLISTS replace cells'
+    netlists as in cells_file, and ENVIRONMENT adds variables for the post script. Returns
+    the post script's output, or the ngspice log when there is none."""
     folder = Path(folder)
     deck = inline_fixture(Path(deck_file).read_text())
     for old, new in changes:
@@ -90,11 +98,11 @@ def run_bench(deck_file, header, folder, post=None, changes=()):
             raise ngspice.SimulationError(f"{deck_file} holds no '{old}' to change")
         deck = deck.replace(old, new)
     title, body = deck.split("\n", 1)
-    log = ngspice.run(f"{title}\n{header}.include {cells_file(folder)}\n{body}", folder, "run")
+    log = ngspice.run(f"{title}\n{header}.include {cells_file(folder, netlists)}\n{body}", folder, "run")
     if post is None:
         return log
     done = subprocess.run([sys.executable, str(ROOT / post)], cwd=ROOT, capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+                          env={**os.environ, **(environment or {}), "SIGNOFF_DIR": str(folder)})
     if done.returncode != 0:
         raise ngspice.SimulationError(f"{post} in {folder}: {done.stderr.strip()}")
     return done.stdout

@@ -93,6 +93,17 @@ The linearity-range tail current is 13.320 mA at tt with vddd at 1.08 V and at 1
 (`make crossings`, schematic), so RANGE only selects. The crossings beyond the four
 corners are in `doc/crossings.rst`.
 
+The noise bench was run on the schematic at tt with R_E of 4, 8 and 12 ohm and the
+quad (Q3 to Q6) at Nx of 4, 8 and 12, every other size kept (`make noise-sweep`, table in
+`doc/noise_sweep.rst`). The estimated SSB noise figure spans 9.56 to 11.49 dB, under
+the 12 dB limit for every variant. The design point gives 10.07 dB with 13.36 dB of
+high-gain gain on the schematic (the 9.5 dB above is the extracted core's). At Nx = 4
+the figure rises by 1.0 dB, because the quad's ohmic noise (its base and emitter resistances) becomes the largest
+source, and Nx = 12 lowers it by only 0.1 dB. Each 4 ohm step of R_E moves the figure by
+about 0.45 dB and the gain by 1.4 to 1.8 dB. The nine runs took 4 min 36 s of wall time
+on 2 cores. Only the noise bench was run on the variants, so their IIP3, V_CE,
+stability and trim were not checked.
+
 On 20 mismatch seeds that the trim bench never uses (101 to 120, `make trim-spread`,
 schematic), the solved trim code spreads with a standard deviation of 0.99 codes in
 high gain and 3.71 codes in the linearity range (10.1 to 25.9), no null falls outside
@@ -152,6 +163,7 @@ Other targets:
 | `make lodrive` | high-gain gain at -6, 0 and +6 dBm LO at tt and slow_hot |
 | `make datasheet` | `doc/datasheet.rst` and its plots from `build/signoff/eismixer` and `build/signoff/mixer_core`, after `signoff run` on both; runs `conv` on the schematics at the four corners (kept in `build/datasheet/`) and `make lodrive` when its table is missing |
 | `make crossings` | `conv` at the crossings beyond the sign-off corners, and the linearity-range tail current at both ends of vddd |
+| `make noise-sweep` | the noise bench at tt on the schematic over R_E of 4, 8 and 12 ohm and quad Nx of 4, 8 and 12, and its table `doc/noise_sweep.rst` |
 | `make trim SEED=7` | trims one mismatch sample in both ranges |
 | `make trim-spread SEEDS=101-120` | each range's solved-code spread over a set of seeds the trim bench never uses |
 | `make iip3 CORNER=fast_cold` | two tones on the transistors in the linearity range |
@@ -193,6 +205,6 @@ inductors stay lumped outside the cell, at LS1 and LS2.
 | `eismixer/` | measurement code: tone phasors, supply figures, kick decay, noise figure and its source shares, settling after a clock edge, trim solve, the netlist reader, the pumped-stability check, the model, and the readers of the flow's and the sign-off run's reports |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits copies and the pending list |
-| `doc/` | the datasheet and its generator (`datasheet.py`), the model and control-logic notes, design notes, the design review tables, the crossings, the RF match attempts (`rf_match/`) and the layout picture |
+| `doc/` | the datasheet and its generator (`datasheet.py`), the model and control-logic notes, design notes, the design review tables, the crossings, the noise sweep, the RF match attempts (`rf_match/`) and the layout picture |
 
 No test case of our own is a listed miss at present.
