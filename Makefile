@@ -62,9 +62,13 @@ lodrive: netlist
 $(BUILD)/lodrive/gain.csv: $(NETLISTS) benches/lodrive.py
 	$(PYTHON) benches/lodrive.py
 
-# reads the last sign-off run; the schematic conv runs are kept in build/datasheet
-datasheet: netlist $(BUILD)/lodrive/gain.csv
-	$(PYTHON) doc/datasheet.py
+# reads the last sign-off run, and makes one where there is none; the schematic conv
+# runs are kept in build/datasheet
+$(BUILD)/signoff/eismixer/report.json:
+	$(MAKE) signoff
+
+datasheet: netlist $(BUILD)/lodrive/gain.csv $(BUILD)/signoff/eismixer/report.json
+	$(PYTHON) doc/datasheet.py --jobs $(JOBS)
 
 crossings: netlist
 	$(PYTHON) benches/crossings.py

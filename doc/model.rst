@@ -74,7 +74,7 @@ larger absolute difference of the two ranges.
 
 The table was made by ``signoff sim signoff/eismixer.toml model --corner CORNER``, so the
 transistor gains come from the extracted core with the other four blocks as schematics.
-CPU is the bench's whole CPU time, simulators included.
+CPU is the bench's whole CPU time, simulators included, taken with other runs on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -89,41 +89,41 @@ CPU is the bench's whole CPU time, simulators included.
      - fit residual
      - CPU
    * - tt
-     - 13.69 dB
-     - 13.54 dB
+     - 13.71 dB
+     - 13.56 dB
      - 3.86 dB
      - 3.83 dB
-     - 0.15 dB
-     - -1.35 dBm
-     - 0.016
-     - 238 s
+     - 0.16 dB
+     - -1.46 dBm
+     - 0.015
+     - 297 s
    * - slow_cold
-     - 14.02 dB
+     - 14.03 dB
      - 13.98 dB
-     - 2.98 dB
-     - 3.22 dB
+     - 2.92 dB
+     - 3.16 dB
      - 0.24 dB
-     - -0.85 dBm
-     - 0.021
-     - 255 s
+     - -0.99 dBm
+     - 0.020
+     - 175 s
    * - slow_hot
-     - 10.12 dB
-     - 9.98 dB
-     - 0.48 dB
+     - 10.13 dB
+     - 9.97 dB
+     - 0.49 dB
      - 0.46 dB
      - 0.15 dB
-     - -1.40 dBm
-     - 0.013
-     - 267 s
+     - -1.50 dBm
+     - 0.012
+     - 298 s
    * - fast_cold
-     - 16.82 dB
-     - 16.66 dB
-     - 6.26 dB
-     - 6.28 dB
+     - 16.85 dB
+     - 16.69 dB
+     - 6.27 dB
+     - 6.27 dB
      - 0.16 dB
-     - -1.47 dBm
-     - 0.018
-     - 230 s
+     - -1.57 dBm
+     - 0.017
+     - 159 s
 
 IIP3
 ----
