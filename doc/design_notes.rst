@@ -474,3 +474,108 @@ without success on the failing deck: a sweep that runs down from the largest
 current (kept, since it is no worse), a sweep in two halves from the nominal point,
 iteration limits of 500, rshunt 1e12, gmin 1e-10, a looser reltol, and tighter
 abstol and vntol. The two model rows stay open at tt in ``signoff/pending``.
+
+Range-change settling
+---------------------
+
+The ``mode`` bench read 5.08 ns at tt and 5.75 ns at slow_hot against the 5 ns of
+the ``range_change_settle`` row, both on entering the linearity range. We had put the
+last dB down to self-heating. The bench's own waveforms at slow_hot (extracted core,
+every line averaged over one IF period) point to the bias lines instead.
+
+- The load share of each quad current follows VB_DUMP - VB_CAS exponentially, about
+  0.1 dB per mV near the linearity-range level. On entering the range VB_DUMP rises
+  0.25 V through RDD (1 kohm) and the ladder's top into the core's 1.4 pF on the
+  dump bases, with a time constant near 3 ns at slow_hot. 5.3 ns after the edge
+  the difference was still 19 mV short of its final value.
+- VB_CAS moves by about 15 mV between ranges through RCC (3.3 kohm) into its own
+  1.4 pF, about 8 ns, so the difference overshoots and comes back over tens of ns.
+- The linearity-range tail came on late, because ux rises through RU (30 kohm) into
+  CUX and the devices at about 0.2 V/ns. The tail current reached 95 % of its final
+  value 5.2 ns after the edge.
+- Self-heating moved little over that time. From 5.3 to 8 ns after the edge the tail
+  current rose 0.7 % and the dump row warmed 0.45 K against the load row, worth about
+  0.8 mV against the 21 mV by which VB_DUMP - VB_CAS moved.
+
+The bench takes its final level from the last two IF periods before the next write,
+7.3 to 8 ns after the edge. At slow_hot the gain was still falling by 0.5 dB/ns
+there. A copy of the bench's deck with the return write moved from 19 ns to 51 ns
+(run by hand at slow_hot, extracted core) settles at 0.43 dB against the 0.67 dB of
+the bench's window, and against that level the IF came within 1 dB after 6.0 ns.
+The bench itself was not changed.
+
+Two attempts were made, each on the bias block alone. The table gives the figures
+of ``signoff sim signoff/eismixer.toml BENCH --corner X`` with the extracted core.
+The baseline is the CI run on befc5f8, and a ``mode`` run of our own at slow_hot gave
+the same 5.75 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Baseline
+     - 1: faster dump line
+     - 2: faster dump and tail lines
+   * - settle time, ns (``mode``), tt / slow_hot
+     - 5.08 / 5.75
+     - 3.67 / 4.75
+     - 3.67 / 4.67
+   * - settle time, ns (``mode``), slow_cold / fast_cold
+     - 5.00 / 3.75
+     - not run / 2.50
+     - 3.33 / 2.42
+   * - largest V_CE in the range change, V (``mode``), fast_cold
+     - 1.490
+     - 1.513
+     - 1.490
+   * - high-gain gain / gain step, dB (``conv``), slow_hot
+     - 9.98 / 9.52
+     - 10.02 / 9.51
+     - 10.01 / 9.49
+   * - high-gain gain / gain step, dB (``conv``), fast_cold
+     - 16.66 / 10.38
+     - 16.70 / 10.43
+     - 16.74 / 10.47
+   * - supply power, mW (``power``), tt, high gain / linearity
+     - 57.0 / 82.9
+     - 58.1 / 82.9
+     - 58.1 / 82.9
+   * - result
+     -
+     - reverted
+     - kept
+
+1. The dump selector runs 0.6 mA instead of 0.3 mA (QST, QSC, QDA and QDB at
+   Nx = 6, RST and RSC halved) and RDD and RCC are halved, so VB_DUMP keeps its
+   0.3 V step in high gain and the two rows keep the ratio of their base-current
+   drops. R1 is 408 ohm so that tapcas stays where it was. The settling time fell
+   to 4.75 ns at slow_hot, but on the way back to high gain at fast_cold the dump
+   cascodes were off 1 ns after the edge while the tail still carried 12 of its
+   14.5 mA. R_L took that current and the IF buffer's follower reached 1.513 V
+   against the 1.5 V of the
+   ``range_change_vce`` row (the case of "Overload on the way back to high gain").
+2. As 1, with CUX and CX removed, so that the tail line falls as fast as the dump
+   line. Its figures at the four corners:
+
+   - ``mode``: settling time 3.67, 3.33, 4.67 and 2.42 ns, largest V_CE 1.359,
+     1.376, 1.291 and 1.490 V.
+   - ``conv``: high-gain gain 13.58, 13.97, 10.01 and 16.74 dB, gain step 9.72,
+     10.84, 9.49 and 10.47 dB, linearity-range gain 3.87, 3.13, 0.52 and 6.27 dB,
+     largest V_CE 1.334, 1.379, 1.282 and 1.405 V.
+   - ``power`` at tt: 58.1 mW in high gain and 82.9 mW in the linearity range,
+     start-up 0 ns, IF return loss 24.9 dB.
+   - ``kick`` at tt: residuals 0.00024 in high gain and 0.00041 in the linearity range.
+
+   The tail now comes on at about the same time as the dump cascodes at fast_cold,
+   and the largest V_CE (1.490 V, the IF buffer's follower) moved to the entry into
+   the linearity range, 1.1 ns after the edge. The way back reaches 1.479 V. The
+   margin to the row is 10 mV, as before. The long copy of the deck at slow_hot
+   settles at 0.52 dB, as ``conv`` does, and is within 1 dB of it after 4.33 ns.
+   The bench's window ends in an undershoot (0.12 dB) that recovers with VB_CAS,
+   so its final level is still not a settled one. Here that makes the bench's
+   figure 0.33 ns longer than the settled one.
+
+Attempt 2 is kept. Not run on it: the stability check (``stab``) and the trim bench,
+``noise``, ``power`` and ``kick`` at corners other than tt, the model bench, the
+``pairs`` bench, the core configuration (``signoff/mixer_core.toml``), the crossings,
+the trim spread and the LO-drive sweep.

@@ -312,13 +312,29 @@ RANGE and the trim word mid-run at every corner. What it found, and what became 
        the dump line, R_L takes the linearity tail, 1.566 V on the IF buffer and
        1.508 V on the dump cascodes (F8).
      - major
-     - CUX and CX 0.1 pF, RF3 4 kohm.
-     - ``mode`` ``vce_max_v``: 1.489 V at fast_cold after the fix.
+     - CUX and CX 0.1 pF, RF3 4 kohm. CUX and CX were removed later with the faster
+       dump line (G3).
+     - ``mode`` ``vce_max_v``: 1.489 V at fast_cold after the fix, 1.479 V on this
+       edge after G3.
    * - G3
      - Entering the linearity range: the IF output takes 5.1 ns at tt and 5.75 ns at
        slow_hot to come within 1 dB of its new gain, over the 5 ns of the
-       ``range_change_settle`` row. The last dB is the self-heating of the larger
-       current (about 5 ns time constant).
+       ``range_change_settle`` row. The load share follows VB_DUMP - VB_CAS
+       exponentially, and VB_DUMP settles through RDD into the core's 1.4 pF (near
+       3 ns at slow_hot). Self-heating moves the figure little (see the design
+       notes, "Range-change settling").
      - minor
-     - None yet. The row stays open in ``signoff/pending``.
-     - ``mode`` ``settle_ns``, every corner.
+     - Dump selector at 0.6 mA with RDD and RCC halved, and CUX and CX removed so
+       that the tail line still falls with the faster dump line.
+     - ``mode`` ``settle_ns``, every corner: 3.67, 3.33, 4.67 and 2.42 ns after the
+       fix, with ``vce_max_v`` 1.490 V at fast_cold, now on entering the linearity
+       range.
+   * - G4
+     - The ``mode`` bench takes the final level from the two IF periods that end
+       at the next write, 8 ns after the edge, while the linearity-range gain still
+       moves: 0.5 dB/ns at slow_hot before G3, an undershoot of 0.4 dB after it.
+     - minor
+     - None to the bench, whose row stays as defined. A copy of its deck with the
+       return write at 51 ns gives 6.0 ns before G3 and 4.33 ns after it at
+       slow_hot, against 5.75 and 4.67 ns from the bench.
+     - Hand runs of that copy at slow_hot, extracted core.

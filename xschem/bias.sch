@@ -66,10 +66,10 @@ C {lab_pin.sym} 420 -550 0 0 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 420 -580 0 0 {name=l28 sig_type=std_logic lab=GND}
 
 T {LADDER, taps follow VCC} 0 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 -420 0 0 {name=R1 w=5e-07 l=41.57e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -420 0 0 {name=R1 w=5e-07 l=28.39e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 0 {name=l29 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 -390 0 0 {name=l30 sig_type=std_logic lab=tapcas}
-T {carries the selector's 0.3 mA in both ranges: VCC - VB_CAS near 0.35 V} 20 -480 0 0 0.2 0.2 {}
+T {carries the selector's 0.6 mA in both ranges: VCC - VB_CAS near 0.35 V} 20 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -420 0 0 {name=R2 w=5e-07 l=113e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -450 0 0 {name=l31 sig_type=std_logic lab=tapcas}
 C {lab_pin.sym} 200 -390 0 0 {name=l32 sig_type=std_logic lab=VB_RF}
@@ -99,11 +99,11 @@ C {lab_pin.sym} 1400 -390 0 0 {name=l46 sig_type=std_logic lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1600 -420 0 0 {name=CLO model=cap_cmim w=30e-6 l=30e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1600 -450 0 0 {name=l47 sig_type=std_logic lab=VB_LO}
 C {lab_pin.sym} 1600 -390 0 0 {name=l48 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rsil.sym} 1800 -420 0 0 {name=RCC w=5e-07 l=236.8e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1800 -420 0 0 {name=RCC w=5e-07 l=117.74e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -450 0 0 {name=l49 sig_type=std_logic lab=tapcas}
 C {lab_pin.sym} 1800 -390 0 0 {name=l50 sig_type=std_logic lab=VB_CAS}
-T {10/3 of RDD: load and dump bases drop alike in the linearity range} 1820 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2000 -420 0 0 {name=RDD w=5e-07 l=70.14e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {10/3 of RDD: load and dump bases drop alike in the linearity range. RDD is 500 ohm with a 0.6 mA selector because the load share follows VB_DUMP - VB_CAS exponentially, so the 0.3 V step into the core's 1.4 pF must settle to a few mV within the 5 ns range change} 1820 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2000 -420 0 0 {name=RDD w=5e-07 l=34.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -450 0 0 {name=l51 sig_type=std_logic lab=tapcas}
 C {lab_pin.sym} 2000 -390 0 0 {name=l52 sig_type=std_logic lab=VB_DUMP}
 
@@ -111,10 +111,7 @@ T {SWITCHED TAIL LINE, linearity range only} 0 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 -260 0 0 {name=RU w=5e-07 l=2142e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -290 0 0 {name=l53 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 -230 0 0 {name=l54 sig_type=std_logic lab=ux}
-C {sg13g2_pr/cap_cmim.sym} 200 -260 0 0 {name=CUX model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 200 -290 0 0 {name=l55 sig_type=std_logic lab=ux}
-C {lab_pin.sym} 200 -230 0 0 {name=l56 sig_type=std_logic lab=GND}
-T {0.1 pF: the tail still comes on after the dumps, and QTU pulls it off within 2 ns} 220 -320 0 0 0.2 0.2 {}
+T {no capacitor on ux or VB_TAILX: the dump line turns off fast, so the tail must fall as fast or R_L takes the linearity tail on the way back to high gain} 220 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 -260 0 0 {name=QDX model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -290 0 0 {name=l57 sig_type=std_logic lab=ux}
 C {lab_pin.sym} 380 -260 0 0 {name=l58 sig_type=std_logic lab=ux}
@@ -131,9 +128,6 @@ C {sg13g2_pr/rsil.sym} 800 -260 0 0 {name=RF3 w=5e-07 l=284.4e-6 model=rsil body
 C {lab_pin.sym} 800 -290 0 0 {name=l65 sig_type=std_logic lab=VB_TAILX}
 C {lab_pin.sym} 800 -230 0 0 {name=l66 sig_type=std_logic lab=dl1}
 T {RF3 into RD lifts VB_LO for the larger tail VBE in the linearity range; in high gain holds QT2 base near 0.6 V and the follower under 1.4 V; 4 kohm so that the tail line falls with the dump line} 820 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=CX model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 1000 -290 0 0 {name=l67 sig_type=std_logic lab=VB_TAILX}
-C {lab_pin.sym} 1000 -230 0 0 {name=l68 sig_type=std_logic lab=GND}
 C {sg13g2_pr/npn13G2.sym} 1200 -260 0 0 {name=QTU model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -290 0 0 {name=l69 sig_type=std_logic lab=ux}
 C {lab_pin.sym} 1180 -260 0 0 {name=l70 sig_type=std_logic lab=VB_LO}
@@ -192,34 +186,34 @@ C {lab_pin.sym} 1420 -100 0 0 {name=l104 sig_type=std_logic lab=GND}
 T {clamp: select no lower than tapcas - VBE} 1440 -160 0 0 0.2 0.2 {}
 
 T {DUMP SELECTOR, VCC-referenced pair} 0 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 60 0 0 {name=QDA model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 0 60 0 0 {name=QDA model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 20 30 0 0 {name=l105 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} -20 60 0 0 {name=l106 sig_type=std_logic lab=tapcas}
 C {lab_pin.sym} 20 90 0 0 {name=l107 sig_type=std_logic lab=seltail}
 C {lab_pin.sym} 20 60 0 0 {name=l108 sig_type=std_logic lab=GND}
 T {high gain: pulls VB_DUMP 0.3 V under the load row} 40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 60 0 0 {name=QDB model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 200 60 0 0 {name=QDB model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 220 30 0 0 {name=l109 sig_type=std_logic lab=tapcas}
 C {lab_pin.sym} 180 60 0 0 {name=l110 sig_type=std_logic lab=select}
 C {lab_pin.sym} 220 90 0 0 {name=l111 sig_type=std_logic lab=seltail}
 C {lab_pin.sym} 220 60 0 0 {name=l112 sig_type=std_logic lab=GND}
 T {linearity range: the same current from tapcas, so R1 drops alike} 240 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 60 0 0 {name=QSC model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 400 60 0 0 {name=QSC model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 420 30 0 0 {name=l113 sig_type=std_logic lab=sinktop}
 C {lab_pin.sym} 380 60 0 0 {name=l114 sig_type=std_logic lab=VB_BAL}
 C {lab_pin.sym} 420 90 0 0 {name=l115 sig_type=std_logic lab=esc}
 C {lab_pin.sym} 420 60 0 0 {name=l116 sig_type=std_logic lab=GND}
 T {tail cascode} 440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 60 0 0 {name=RSC w=5e-07 l=70.14e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 60 0 0 {name=RSC w=5e-07 l=34.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 30 0 0 {name=l117 sig_type=std_logic lab=seltail}
 C {lab_pin.sym} 600 90 0 0 {name=l118 sig_type=std_logic lab=sinktop}
-C {sg13g2_pr/npn13G2.sym} 800 60 0 0 {name=QST model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 800 60 0 0 {name=QST model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 820 30 0 0 {name=l119 sig_type=std_logic lab=esc}
 C {lab_pin.sym} 780 60 0 0 {name=l120 sig_type=std_logic lab=VB_MIRROR}
 C {lab_pin.sym} 820 90 0 0 {name=l121 sig_type=std_logic lab=esink}
 C {lab_pin.sym} 820 60 0 0 {name=l122 sig_type=std_logic lab=GND}
-T {0.3 mA, three master copies} 840 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1000 60 0 0 {name=RST w=5e-07 l=58.24e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {0.6 mA, six master copies} 840 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1000 60 0 0 {name=RST w=5e-07 l=28.47e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 30 0 0 {name=l123 sig_type=std_logic lab=esink}
 C {lab_pin.sym} 1000 90 0 0 {name=l124 sig_type=std_logic lab=GND}
 
