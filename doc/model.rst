@@ -3,7 +3,8 @@ Model of the mixer
 
 The model gives the conversion gain of both ranges from a handful of block runs, the
 linearity range's IIP3 from a polynomial fitted to a compression run on the transistors,
-and the LO leakage against the trim code from two end-code phasors. It lives in
+the LO leakage against the trim code from two end-code phasors, and the SSB noise figure
+of the high-gain range with each source group's share. It lives in
 ``eismixer/model.py``, as functions that take numbers. ``benches/model.py`` is the
 command bench ``model``, which makes its own runs at the corner it is given and compares
 the model's gain with its own transistor run at that corner. ``make model`` runs the
@@ -162,6 +163,272 @@ order product does not grow at 3 dB per dB. The fit lies within that spread at b
 corners, and every figure is above the -5 dBm row. The worst fit over the four corners
 is -1.47 dBm at fast_cold, so the 0 dBm stretch row is missed.
 
+Noise figure
+------------
+
+The model gives the SSB noise figure of the high-gain range at 12 GHz RF and 1.5 GHz IF
+from a 100 ohm differential source, and each source group's share of the output noise,
+under the group names of the noise bench. ``nf_ssb_db`` and ``share_<group>_pct`` are the
+model's own estimate. ``nf_ssb_frozen_db`` and ``frozen_share_<group>_pct`` are the same
+equations evaluated the way the noise bench estimates (below), to compare like with like.
+
+Definition
+~~~~~~~~~~
+
+The noise factor is the whole output noise density over the part that the source's own
+resistance puts there through the signal band alone::
+
+    F = N_out / N_signal,   N_signal = 4 k T R_s |c_-1[G H(12 GHz)]|^2 |k_load Z_T|^2
+
+The mixer has no image filter, so the image band (9 GHz), the bands of the LO harmonics
+and the IF itself count as added noise, as SSB counts them. T is the circuit temperature,
+as ``eismixer/noise.py`` takes it (the source resistors of the noise bench sit at the
+simulation temperature): 300.15 K at tt and 358.15 K at slow_hot, not the 290 K of the
+IEEE definition. The 290 K figure is F_290 = 1 + (F - 1) T / 290, 0.13 dB higher at tt
+and 0.8 dB higher at slow_hot.
+
+Equations
+~~~~~~~~~
+
+The quad's IF current is i_IF(t) = G(t) v_b(t) plus its own device noise, with
+G(t) = g_A(I_A(t)) - g_B(I_B(t)) as in the gain. Every source is white over the bands
+that matter. The groups are:
+
+* Sources ahead of the quad, each a density S and a transfer X(t, f) to the bases:
+  the RF source, S = 4 k T R_s with X = H, the base voltage over the source's open-circuit
+  voltage; R_B, S = (4 k T / R_B + 4 k T / R_B) / 4, a differential current at the bases
+  (a current into one base is half a differential current; the common half is rejected),
+  with X = Z, the bases' differential impedance; the four quad bases' shot noise,
+  S = 2 q (sum of I_B) / 4, with X = Z ("quad, shot"); and the trim DAC, whose unit currents
+  share a stiff common tail, so that its noise only moves current between its two outputs,
+  S = 2 q I_P I_N / (I_P + I_N), with X = Z.
+* The quad's own devices, for each pair X of two devices at I_X / 2 each: the base
+  resistance r_bx + r_bi / q_b and the emitter resistance r_e of both devices,
+  2 x 4 k T_dev (r_b + r_e) g_X^2 ("quad, ohmic"); R_E, 2 x 4 k T R_E g_X^2; and the
+  collector shot noise, 2 q I_X (g_X / g_m)^2 ("quad, shot"). A voltage in series with one
+  device's base-emitter loop is a differential input of its pair, whose tail is a common
+  node, so it comes out times the pair's g; of a collector noise current the degenerated
+  pair lets g / g_m out (all of it without degeneration).
+* After the quad: R_L of each side, ``4 k T / R_L`` through ``|Z_T|^2``; the IF buffer, an
+  emitter follower into 50 ohm a side (both sides counted); the 100 ohm IF load, through
+  the buffer's output impedance::
+
+    buffer  = 2 [ |A|^2 (4 k T (r_b + r_e) + 2 q I_C / g_m^2 + 2 q I_B |Z_s + r_b|^2)
+                  + i_sink^2 |Z_e || (R_O + 50)|^2 (50 / (R_O + 50))^2
+                  + 4 k T R_O |50 / (50 + R_O + Z_e)|^2 ]
+    i_sink^2 = [2 q I_sink + 4 k T (R_S + r_b + r_e) g_m^2] / (1 + g_m (R_S + r_e))^2
+    Z_e     = 1 / g_m + r_e + (r_b + Z_s) / (beta + 1)
+    IF load = 4 k T / 100 |Z_out || 100|^2,   Z_out = 2 (R_O + Z_e)
+
+  with A the buffer's gain and Z_s the core's IF node impedance, from the AC at 1.5 GHz.
+
+The quad's current reaches the output through the load cascodes (k_load) and Z_T, so
+every group ahead of and inside the quad is multiplied by ``|k_load Z_T|^2``.
+
+Folding of the image and the LO harmonics' bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A source ahead of the quad reaches the IF from every band f = k f_LO +- f_IF. An input at
+k f_LO + f_IF reaches +f_IF through exp(-j k w_LO t), the harmonic ``c_-k`` of G(t) X(t, f);
+the band k f_LO - f_IF reaches -f_IF through the same harmonic. So its output is::
+
+    S |k_load Z_T|^2 [ |c_0[G X(f_IF)]|^2 + sum over k = 1..7 of
+                       ( |c_-k[G X(k f_LO - f_IF)]|^2 + |c_-k[G X(k f_LO + f_IF)]|^2 ) ]
+
+each band through its own transfer: k = 1 gives the image (9 GHz) and the signal band
+(12 GHz), k = 3 gives 30 and 33 GHz, and so on up to 72 and 75 GHz. The balanced quad has
+no ``c_0`` and no even harmonics; at tt (schematic) 92 % of G(t)'s power is in its first
+harmonic, 6.1 % in the third, 1.4 % in the fifth, 0.2 % in the seventh and 0.1 % above,
+which the estimate leaves out. The input network passes less source voltage to the bases
+the higher the band: at tt on the extracted core ``|H|`` is 0.82 at 1.5 GHz, 0.75 at 9 GHz,
+0.70 at 12 GHz and 0.44 at 33 GHz.
+
+The quad's own device noise has no frequency-selective path to the output, so its bands
+all fold at once: its output is the time average over the LO period of the density at
+each instant (by Parseval, the sum of ``|c_k|^2`` over every harmonic). The shot noise
+follows the instantaneous current, which the average takes in.
+
+Where the numbers come from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All from the model bench's own runs at the corner, in the high-gain range:
+
+* G(t), I_A(t), I_B(t): the pair tables and the LO-only run of the gain.
+* g_m and r_bi / q_b of a quad device (VBIC's gm and 1/gx) against the pair current: saved
+  in the same DC sweeps that give the pair tables.
+* r_bx and r_e: the kit's npn13G2 card as the corner sets it, printed by ngspice, scaled
+  to the device temperature from the operating point (its thermal node) with the card's
+  exponents xrbx and xre.
+* R_E, R_B, R_L and the buffer's R_O and R_S: their geometries are found in the simulated
+  netlist (R_E, R_B and R_L by their nets, as the noise bench groups them; the extracted
+  core's split resistors added up segment by segment), and the kit's rsil of each
+  geometry is measured on its own at the corner (a run of well under a second).
+* H(t, f) at every band: the AC at each of the 13 pair currents now sweeps 1.5 to 75 GHz
+  in IF steps (the 12 GHz point of the gain is one of them). The bases' admittance is a
+  fixed part plus each pair's, so with the pairs at different currents
+  1/H(t) = (1/H(I_A) + 1/H(I_B)) / 2. The source side is one linear network, so H/Z is the
+  same at every pair current, and one AC with a differential current into the bases at
+  the standing current gives Z(t, f) = H(t, f) (Z / H at the standing current).
+* The base currents, the trim DAC's output currents and the buffer's currents, g_m and
+  r_bi: the block run's operating point. A and Z_s: the AC at 1.5 GHz of the gain.
+
+The signal band N_signal gives a conversion within 0.1 dB of the gain equation's (+0.08,
++0.06 and +0.07 dB at tt schematic, tt extracted and slow_hot). The two differ in the
+averaging of the input network over the period (the gain takes the period's mean input
+admittance and the mean of the two pairs' T, this estimate the bases' admittance at each
+instant) and in the harmonic: the gain equation takes ``c_+1`` of G T, while an input at
+12 GHz reaches the IF through ``c_-1`` (``test_signal_band_harmonic_sign_against_a_direct_run``
+checks that against a direct quasi-static run). With H of each instant the two harmonics
+differ by 0.15 dB at tt (schematic) and 0.05 dB on the extracted core. The gain equation
+was left as it is.
+
+Like the noise bench
+~~~~~~~~~~~~~~~~~~~~
+
+The noise bench holds the LO pair's bases at DC at eight LO phases (k/8), runs ``.noise``
+at 1.5 GHz at each, and divides the mean output noise by the source's noise through the
+pumped gain of a transient. ``nf_ssb_frozen_db`` does the same with the model's equations:
+a DC sweep of a differential current into the LO bases gives the pairs' currents against
+the LO pair's base voltage held at DC, which the LO-only run's base voltage at the same
+eight phases picks; every source ahead of the quad takes its transfer at the IF; the
+denominator is the model's own signal band.
+
+Held this way, the pairs switch fully at six of the eight phases (5.3 mA and 0 at tt),
+while in the pumped circuit they do not: the pumping current of the LO-only run has a
+fundamental of 2.94 mA at tt against the 3.4 mA of a square wave of the same tail. That,
+and the input network at 1.5 GHz passing more source voltage than at the RF bands, is
+why the frozen-phase estimate counts more noise than the model's.
+
+Comparison with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs: the noise bench by ``signoff sim signoff/eismixer.toml noise --corner CORNER``
+(``--schematic`` for the schematic), and the model bench by ``signoff sim
+signoff/eismixer.toml model --corner CORNER`` (``--schematic`` at tt). At tt the model
+bench's linearity-range block run does not converge on the extracted core, so the tt
+extracted column of the model comes from the high-gain range's runs alone (the bench's
+``range_model`` on the noise bench's extracted netlist, called from a script outside
+the sign-off tool), not from a bench run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SSB noise figure, high gain
+     - tt, schematic
+     - tt, extracted core
+     - slow_hot, extracted core
+   * - noise bench, ``.noise`` at eight frozen LO phases
+     - 10.07 dB
+     - 9.50 dB
+     - 10.78 dB
+   * - model held like the noise bench (``nf_ssb_frozen_db``)
+     - 9.82 dB
+     - 9.19 dB
+     - 10.40 dB
+   * - model, the pumped quad with every band at the IF (printed, not a figure)
+     - 8.91 dB
+     - 8.83 dB
+     - 9.88 dB
+   * - model's estimate, each band at its own frequency (``nf_ssb_db``)
+     - 8.34 dB
+     - 8.17 dB
+     - 9.41 dB
+
+Shares of the output noise, in percent: noise bench / model held like it / model's
+estimate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - tt, schematic
+     - tt, extracted core
+     - slow_hot, extracted core
+   * - RF source
+     - 42.9 / 44.2 / 31.8
+     - 37.8 / 39.1 / 32.7
+     - 33.7 / 35.3 / 24.7
+   * - R_B
+     - 6.0 / 6.2 / 0.9
+     - 5.2 / 5.4 / 0.9
+     - 3.0 / 3.1 / 0.5
+   * - quad, ohmic
+     - 24.8 / 22.0 / 30.1
+     - 27.9 / 24.6 / 29.9
+     - 28.0 / 24.3 / 28.9
+   * - quad, shot
+     - 10.3 / 10.4 / 16.8
+     - 11.9 / 12.4 / 16.0
+     - 15.8 / 16.6 / 22.1
+   * - R_E
+     - 9.7 / 11.0 / 15.0
+     - 10.8 / 12.3 / 14.9
+     - 11.4 / 13.1 / 15.6
+   * - R_L
+     - 2.5 / 2.5 / 3.5
+     - 2.7 / 2.7 / 3.4
+     - 3.7 / 3.9 / 4.9
+   * - IF buffer
+     - 0.9 / 0.8 / 1.1
+     - 0.9 / 0.9 / 1.1
+     - 1.6 / 1.5 / 1.9
+   * - IF load
+     - 0.4 / 0.4 / 0.6
+     - 0.4 / 0.4 / 0.5
+     - 1.0 / 1.0 / 1.3
+   * - trim DAC
+     - 2.4 / 2.5 / 0.4
+     - 2.1 / 2.3 / 0.4
+     - 1.2 / 1.2 / 0.2
+   * - cascodes, LO pair and tail, bias, LO balun, other (not in the model)
+     - 0.2 / - / -
+     - 0.2 / - / -
+     - 0.6 / - / -
+
+Held like the noise bench, the model is 0.25 to 0.38 dB below it. Of that, 0.18 to 0.21 dB
+is the denominator: the model's signal band is that much above the transient gain that
+the noise bench divides by (2.378 against 2.328 at tt schematic, 1.615 against 1.576 at
+slow_hot). The rest is within 0.2 dB, and group by group within 2 points, except the
+quad's ohmic share and R_E, which differ for two reasons that partly cancel:
+
+* ngspice's VBIC noise code puts the thermal noise of rbp, the parasitic transistor's base
+  resistance, between the internal and the external emitter with rbp's conductance, the
+  nodes of r_e. In ``.noise`` of one npn13G2 (Nx = 8) it comes out like a resistance of
+  r_e^2 / rbp, about 4.5 ohm, in the emitter loop: 1.1 times the r_bx term. It is 5.7 %,
+  6.4 % and 7.3 % of the noise bench's output noise in the three runs above (0.26 to
+  0.33 dB of its figure), all in "quad, ohmic". The model leaves it out, as no current
+  flows in the parasitic transistor here.
+* The model takes a device's loop noise voltage as if its base were driven from a stiff
+  node. The bases see 190 ohm differential at 1.5 GHz (about 75 ohm at 12 GHz), so a
+  device's own base current divides that voltage: with the noise bench's eight frozen DC
+  states put into the model's equations, r_b, r_e and R_E come out 12 to 14 % above the
+  ``.noise`` figures (tt, schematic), while the shot noise agrees
+  within 2 %.
+
+The model's own estimate is 1.3 to 1.7 dB below the noise bench. That is worse than the
+1 dB that would make the two agree, and the model does not settle which is right, because
+ngspice has no periodic noise analysis. The difference is in the method, not in a
+missing source: holding the LO at DC switches the pairs harder than the pumped circuit
+does, worth 0.4 to 0.9 dB (the held and the pumped rows of the first table), and taking
+every band at the IF's transfer, where the input passes more of the source's and R_B's
+noise than at 9, 12 or 33 GHz, worth another 0.5 to 0.7 dB (the pumped row against the
+estimate). It shows in the shares: in the estimate R_B and the trim DAC fall from 6 and
+2.5 % to under 1 %, because at the RF bands the source side loads the bases more. The
+model's figure rests on the same pumped quad and input network whose gain agrees with the
+transistors within 0.15 dB. The specification's noise row is judged by the noise bench.
+
+CPU
+~~~
+
+The estimate adds about 3 to 4 s of CPU time to the bench at slow_hot on the extracted
+core: the block run's ngspice analysis time went from 23.0 to 26.1 s (15 % more
+iterations, for the AC with a current into the bases and the held LO sweep, each with an
+operating point of its own, and 687 more AC points), the resistor run takes 0.2 s, and
+the Python is under 0.1 s. For the high-gain range's runs at tt (schematic) the least of
+five runs each went from 16.0 to 17.6 s. The machine was shared, so the whole bench's
+CPU time moved by more than that from run to run (169 and 203 s at slow_hot, before and
+after, on a load average of 10).
+
 LO leakage against trim code
 ----------------------------
 
@@ -183,8 +450,12 @@ the mean, which the row ``pair_balance`` holds under 2 %. At tt the clean design
 What was not done
 -----------------
 
-* The noise estimate with each source's share is not in the model. The pending rows
-  ``model`` and ``noise_shares`` keep it.
+* The noise estimate's own figure was not checked against a periodic noise analysis,
+  which ngspice lacks; it is 1.3 to 1.7 dB below the noise bench (the pending row
+  ``model_noise``). It was run at tt (schematic, and the high-gain range alone on the
+  extracted core) and at slow_hot (extracted), not at slow_cold or fast_cold. The base
+  loading of the quad devices' loop noise is left out (12 % on those terms at 1.5 GHz).
+  No planted fault aims at it.
 * ``signoff run`` was not run, neither were the fault entries through it. The fault was
   checked with ``signoff sim`` on a patched copy at tt only.
 * ``make model`` was run before the staircase reached -2 dBm and before the pair tables

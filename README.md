@@ -74,6 +74,7 @@ periodic noise analysis.
 | LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -66.2 to -37.2 dBm | yes |
 | LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -58.2 to -25.1 dBm | |
 | model gain against the transistors, worse range (model) | <= 1 dB | | not measured at tt, 0.23, 0.14, 0.15 dB | no at tt (see `signoff/pending`) |
+| SSB noise figure, high gain, the model's own estimate (model, `nf_ssb_db`) | printed | 8.34 dB at tt | not measured at tt, slow_hot 9.41 dB | |
 | IIP3, linearity range, model fitted to a compression run on the transistors (model) | >= -5 dBm | | not measured at tt, -0.99, -1.50, -1.57 dBm | no at tt, stretch 0 dBm no |
 | RF pairs' transconductance difference, LO off (pairs) | <= 2 % | | 0 % at every corner | yes |
 | range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 5.08, 5.00, 5.75, 3.75 ns | no at tt and slow_hot |
@@ -119,10 +120,14 @@ The trim spread, the crossings and these stability sweeps were run before the DA
 translator cascodes and the faster tail line of this release (`doc/design_notes.rst`,
 "Translator overshoot on a trim-code step" and "Overload on the way back to high
 gain"), and were not rerun; `make lodrive` was.
-The model (`doc/model.rst`) gives both ranges' gain from block runs and the
+The model (`doc/model.rst`) gives both ranges' gain from block runs, the
 linearity range's IIP3 from a polynomial fitted to a compression staircase on the
-transistors. It has no noise estimate of its own: the noise bench prints each source
-group's share of the output noise from the transistors' `.noise` instead.
+transistors, and its own SSB noise figure of the high-gain range with each source
+group's share: 8.34 dB at tt (schematic) and 9.41 dB at slow_hot (extracted core), each
+band that the LO folds to the IF taken at its own frequency. Held at the noise bench's
+eight frozen LO phases, the same equations give 9.82 and 10.40 dB against the noise
+bench's 10.07 and 10.78 dB; the 1.3 to 1.7 dB between the model's figure and the noise
+bench is the frozen-phase method, which the model does not settle (`signoff/pending`).
 `signoff/pending` keeps every open row with its reason, and `doc/design_notes.rst` the
 failures met on the way.
 
