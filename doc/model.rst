@@ -334,6 +334,9 @@ the sign-off tool), not from a bench run.
      - 8.17 dB
      - 9.41 dB
 
+At the cold corners the model bench gives 8.22 dB (held: 9.28 dB) at slow_cold and
+7.17 dB (held: 8.95 dB) at fast_cold, extracted core; the noise bench was not run there.
+
 Shares of the output noise, in percent: noise bench / model held like it / model's
 estimate:
 
@@ -452,10 +455,9 @@ What was not done
 
 * The noise estimate's own figure was not checked against a periodic noise analysis,
   which ngspice lacks; it is 1.3 to 1.7 dB below the noise bench (the pending row
-  ``model_noise``). It was run at tt (schematic, and the high-gain range alone on the
-  extracted core) and at slow_hot (extracted), not at slow_cold or fast_cold. The base
-  loading of the quad devices' loop noise is left out (12 % on those terms at 1.5 GHz).
-  No planted fault aims at it.
+  ``model_noise``). The noise bench was run at tt (schematic and extracted) and
+  slow_hot only. The base loading of the quad devices' loop noise is left out (12 to
+  14 % on those terms at 1.5 GHz). No planted fault aims at the estimate.
 * ``signoff run`` was not run, neither were the fault entries through it. The fault was
   checked with ``signoff sim`` on a patched copy at tt only.
 * ``make model`` was run before the staircase reached -2 dBm and before the pair tables

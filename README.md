@@ -74,7 +74,7 @@ periodic noise analysis.
 | LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -66.2 to -37.2 dBm | yes |
 | LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -58.2 to -25.1 dBm | |
 | model gain against the transistors, worse range (model) | <= 1 dB | | not measured at tt, 0.23, 0.14, 0.15 dB | no at tt (see `signoff/pending`) |
-| SSB noise figure, high gain, the model's own estimate (model, `nf_ssb_db`) | printed | 8.34 dB at tt | not measured at tt, slow_hot 9.41 dB | |
+| SSB noise figure, high gain, the model's own estimate (model, `nf_ssb_db`) | printed | 8.34 dB at tt | not measured at tt, 8.22, 9.41, 7.17 dB | |
 | IIP3, linearity range, model fitted to a compression run on the transistors (model) | >= -5 dBm | | not measured at tt, -0.99, -1.50, -1.57 dBm | no at tt, stretch 0 dBm no |
 | RF pairs' transconductance difference, LO off (pairs) | <= 2 % | | 0 % at every corner | yes |
 | range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 5.08, 5.00, 5.75, 3.75 ns | no at tt and slow_hot |
