@@ -156,7 +156,7 @@ echo "pair current = $&pair"
 dc vctl {high:.9g} {low:.9g} {-step:.9g}
 write {name}.raw""", offset=offset), workdir, name)
     if parts:
-        ngspice.run(deck(parts.lo_lines(), offset=DELTA_CURRENT), workdir, "block_lo")
+        ngspice.run(deck(f"save {' '.join(saves)}\n{parts.lo_lines()}", offset=DELTA_CURRENT), workdir, "block_lo")
 
     # input network at each state, then load and buffer
     sweep = ngspice.read_raw(workdir / "block_dc_plus.raw")

@@ -556,6 +556,7 @@ def main():
     parser.add_argument("--out", default="doc", help="folder of datasheet.rst and datasheet/*.png")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--corners", help="a subset of the sign-off corners, with commas, for a partial run")
+    parser.add_argument("--run-name", help="how the text names the run, for a run made elsewhere (default: its folder)")
     args = parser.parse_args()
 
     try:
@@ -565,7 +566,7 @@ def main():
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             schematic = dict(zip(run.corners, pool.map(lambda c: schematic_conv(c, ROOT / args.cache), run.corners)))
         out = (ROOT / args.out).resolve()
-        run_name = os.path.relpath(run_folder, ROOT)
+        run_name = args.run_name or os.path.relpath(run_folder, ROOT)
         build(run, schematic, lodrive, out, run_name)
     except (RunError, ngspice.SimulationError, tones.MeasurementError) as error:
         sys.exit(f"datasheet: {error}")

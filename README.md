@@ -221,3 +221,11 @@ inductors stay lumped outside the cell, at LS1 and LS2.
 | `doc/` | the datasheet and its generator (`datasheet.py`), the model and control-logic notes, design notes, the design review tables, the crossings, the noise sweep, the RF match attempts (`rf_match/`) and the layout picture |
 
 No test case of our own is a listed miss at present.
+
+Findings in tools the project cannot change:
+
+- ngspice's VBIC noise code places the thermal noise of rbp (the parasitic transistor's
+  base resistance) across the nodes of r_e. In `.noise` of one npn13G2 it acts like
+  about 4.5 ohm more in the emitter loop, which puts 0.26 to 0.33 dB into the noise
+  bench's figure, all of it in the quad's ohmic share (`doc/model.rst`, noise
+  section). The noise bench's figure is left as ngspice gives it, so it errs high.
