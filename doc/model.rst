@@ -162,8 +162,12 @@ and 12.25 GHz, IIP3 from each level) compare as follows:
      - -1.34 dBm
      - -1.40 dBm
 
-The two-tone figure itself moves by 2 to 5 dB with the tone level, because the third
-order product does not grow at 3 dB per dB. The fit lies within that spread at both
+The fit's linear term stands above the small-signal gain (7.2 dB against 6.3 dB at
+fast_cold, the compression plot of the datasheet), because three odd terms cannot
+follow a gain that stays flat to -10 dBm and then falls by 6 dB within 8 dB of drive.
+The intercept carries an uncertainty of that order. The two-tone figure itself moves by
+2 to 5 dB with the tone level, because the third order product does not grow at 3 dB
+per dB. The fit lies within that spread at both
 corners, and every figure is above the -5 dBm row. The worst fit over the four corners
 is -1.47 dBm at fast_cold, so the 0 dBm stretch row is missed.
 
