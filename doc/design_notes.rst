@@ -611,3 +611,28 @@ Attempt 2 is kept. Not run on it: the stability check (``stab``) and the trim be
 ``noise``, ``power`` and ``kick`` at corners other than tt, the model bench, the
 ``pairs`` bench, the core configuration (``signoff/mixer_core.toml``), the crossings,
 the trim spread and the LO-drive sweep.
+
+Encirclement at slow_hot
+------------------------
+
+The sign-off run after the range-change fix printed, in the stability check's log
+at slow_hot in high gain, four turns of the locus about the critical point, with a
+least distance of 6.8e-8 at 392 GHz and 0.002 below 200 GHz. The other three
+corners and the linearity range at every corner make no turn. The Nyquist rows read
+the least distance only, which is below their bar either way, so the count had not
+been read since the sweeps of ``make stab``, which ran before the DAC's translator
+cascodes and the overload fix on the tail line.
+
+We ran the check at slow_hot on the design before the range-change fix and on a
+copy with CX put back: four turns both times (least distance 7.4e-8 and 7.2e-8), so
+neither the faster dump line nor the removed capacitors bring the turns. Summing the
+locus's phase over frequency, it turns about 25 times clockwise up to 42 GHz where
+its modulus is in the thousands, unwinds to about 12 turns by 200 GHz, and unwinds
+further while its modulus stays under 1e-6 between 200 and 1000 GHz. The net count
+of four is made in that band.
+
+Not resolved. The check's precision where the determinant ratio is near 1e-7 was
+not judged, and no transient with steps fine enough for a mode near 400 GHz was run.
+The kicked transient at slow_hot decays. The finding stays open in the review (G5)
+and in the pending reason of ``nyquist_hg``.
+

@@ -341,3 +341,19 @@ RANGE and the trim word mid-run at every corner. What it found, and what became 
        return write at 51 ns gives 6.0 ns before G3 and 4.33 ns after it at
        slow_hot, against 5.75 and 4.67 ns from the bench.
      - Hand runs of that copy at slow_hot, extracted core.
+   * - G5
+     - The stability check of the sign-off run counts four turns of the locus at
+       slow_hot in high gain, while the other corners and the linearity range make
+       none. The turns build up between 200 and 1000 GHz, where the locus's
+       modulus is below 1e-6. The same count comes from the design before G3, so
+       the range-change fix did not bring it. Earlier sweeps (``make stab`` at tt
+       and slow_hot) ran before the DAC's translator cascodes and G2, and found no
+       turn.
+     - major, open
+     - None yet. It is not settled whether a pumped mode or the check's precision
+       in a band where the determinant ratio is near 1e-7 gives the turns. The
+       kicked transient at slow_hot decays (residual 0.0015 at 4 ns), but its steps
+       cannot resolve a mode near 400 GHz.
+     - ``signoff sim signoff/eismixer.toml stab --corner slow_hot`` on the design
+       before G3 and after it (4 turns both, least distance 7.4e-8 and 7.2e-8),
+       and the sign-off run.

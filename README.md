@@ -58,38 +58,34 @@ periodic noise analysis.
 
 | figure | limit | schematic | extracted core | met |
 |---|---|---|---|---|
-| conversion gain, high-gain range (conv) | >= 6 dB | 13.35, 13.87, 9.83, 16.25 dB | 13.54, 13.98, 9.98, 16.66 dB | yes, stretch 9 dB too |
-| gain step between ranges (conv) | 8 to 12 dB | 9.05, 9.83, 8.41, 9.93 dB | 9.71, 10.75, 9.52, 10.38 dB | yes |
-| conversion gain, linearity range (conv) | >= -6 dB | 4.30, 4.05, 1.42, 6.32 dB | 3.83, 3.22, 0.46, 6.28 dB | yes |
-| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.352, 1.384, 1.311, 1.414 V | 1.350, 1.382, 1.309, 1.414 V | yes |
-| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 13.54, 13.98, 9.98, 16.66 dB | yes |
-| RF input return loss, 12 GHz, LO on (conv) | >= 10 dB (own row) | | 0.81 to 1.00 dB | no |
-| RF input, 12 GHz, LO on, differential R in parallel with C (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | | 1521, 1324, 1254, 1635 ohm with 78.3, 84.2, 82.7, 74.0 fF | |
+| conversion gain, high-gain range (conv) | >= 6 dB | 13.38, 13.86, 9.86, 16.30 dB | 13.58, 13.97, 10.01, 16.74 dB | yes, stretch 9 dB too |
+| gain step between ranges (conv) | 8 to 12 dB | 9.11, 9.97, 8.46, 10.04 dB | 9.72, 10.84, 9.49, 10.47 dB | yes |
+| conversion gain, linearity range (conv) | >= -6 dB | 4.26, 3.90, 1.40, 6.26 dB | 3.87, 3.13, 0.52, 6.27 dB | yes |
+| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.336, 1.380, 1.283, 1.402 V | 1.334, 1.379, 1.282, 1.405 V | yes |
+| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 13.58, 13.97, 10.01, 16.74 dB | yes |
+| RF input return loss, 12 GHz, LO on (conv) | >= 10 dB (own row) | 0.87 to 1.05 dB | 0.81 to 0.99 dB | no |
+| RF input, 12 GHz, LO on, differential R in parallel with C (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | 1618, 1399, 1315, 1671 ohm with 62.9, 68.8, 67.7, 58.5 fF | 1532, 1328, 1265, 1642 ohm with 78.2, 84.1, 82.5, 73.9 fF | |
 | IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.9, 20.5, 19.3, 12.0 dB | yes |
-| supply power, high gain / linearity, tt (power) | <= 100 mW | | 57.0 / 82.9 mW | yes |
-| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.1, 10.2 ns | yes |
-| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0007, 0.0006, 0.0030, 0.0003 | yes |
-| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0002, 0.0002, 0.0011, 0.0092 | yes |
-| SSB noise figure, high gain, tt, estimate from `.noise` (noise) | <= 12 dB | | 9.5 dB | yes |
-| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -66.2 to -37.2 dBm | yes |
-| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -58.2 to -25.1 dBm | |
-| model gain against the transistors, worse range (model) | <= 1 dB | | not measured at tt, 0.23, 0.14, 0.15 dB | no at tt (see `signoff/pending`) |
+| supply power, high gain / linearity, tt (power) | <= 100 mW | | 58.1 / 82.9 mW | yes |
+| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.2, 7.1 ns | yes |
+| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0002, 0.0002, 0.0015, 0.0001 | yes |
+| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0004, 0.0004, 0.0011, 0.0207 | yes |
+| SSB noise figure, high gain, tt, estimate from `.noise` (noise) | <= 12 dB | 10.07 dB (`make noise-sweep`) | 9.5 dB | yes |
+| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -57.5 to -41.5 dBm | yes |
+| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -47.2 to -24.7 dBm | |
+| model gain against the transistors, worse range (model) | <= 1 dB | | 0.15, 0.19, 0.12, 0.17 dB | yes |
 | SSB noise figure, high gain, the model's own estimate (model, `nf_ssb_db`) | printed | 8.34 dB at tt | not measured at tt, 8.22, 9.41, 7.17 dB | |
-| IIP3, linearity range, model fitted to a compression run on the transistors (model) | >= -5 dBm | | not measured at tt, -0.99, -1.50, -1.57 dBm | no at tt, stretch 0 dBm no |
+| IIP3, linearity range, model fitted to a compression run on the transistors (model) | >= -5 dBm | | -1.45, -0.99, -1.52, -1.54 dBm | yes, stretch 0 dBm no |
 | RF pairs' transconductance difference, LO off (pairs) | <= 2 % | | 0 % at every corner | yes |
 | range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 3.67, 3.33, 4.67, 2.42 ns | yes |
 | range change: largest V_CE while RANGE and TRIM change (mode) | <= 1.5 V (own row) | | 1.359, 1.376, 1.291, 1.490 V | yes |
 | control register: testbench failures, unknown outputs after reset (ctrl) | 0, 0 | | 0, 0 | yes |
 | control register routed: setup slack slow, hold slack fast (5 % derate), violations (flow) | >= 0, >= 0, 0 | | 13.35 ns, 0.201 ns, 0 | yes |
-| Nyquist distance, both ranges, LO 0 dBm (stab) | >= 0.2 | | 1e-10 to 1.3e-7, no encirclement | no (see below) |
+| Nyquist distance, both ranges, LO 0 dBm (stab) | >= 0.2 | | 6e-11 to 7e-8, four turns at slow_hot in high gain, none elsewhere | no (see below) |
 
-The two range-change rows come from `signoff sim signoff/eismixer.toml mode` at each
-corner after the dump selector was made faster (`doc/design_notes.rst`, "Range-change
-settling"). The other rows are from the CI run on befc5f8. That change moved the `conv`
-gains by at most 0.1 dB and the high-gain supply power from 57.0 to 58.1 mW at tt
-(`conv` at the four corners, `power` and `kick` at tt, extracted core). The stability
-check, the trim, `noise` and the remaining corners of `power` and `kick` were not rerun
-on it.
+The extracted figures come from `signoff run` on both configurations at commit 3394c48,
+whose circuit is that of this release, and the schematic column from the `conv` runs
+that `make datasheet` makes. The datasheet names the run it was generated from.
 
 The datasheet, `doc/datasheet.rst` with its plots in `doc/datasheet/`, is generated by
 `make datasheet` from the last sign-off run. It gives every row at the four corners from
@@ -120,8 +116,13 @@ high gain and 3.71 codes in the linearity range (10.1 to 25.9), no null falls ou
 
 The stability check now compares the pumped circuit with a reference that is passive
 by construction (every HBT with its transconductance off, averaged over the LO
-period). It finds no encirclement in either range at any corner, nor at any LO drive
-from -6 to +6 dBm at tt and slow_hot (`make stab`, schematic). Its least distance is
+period). In the sign-off run it counts four turns of the locus at slow_hot in high
+gain and none in the linearity range or at the other corners. The turns build up
+where the locus's modulus is below 1e-6, between 200 and 1000 GHz, and it is not
+settled whether they are a pumped mode or the check's precision there
+(`doc/design_notes.rst`, "Encirclement at slow_hot", review row G5). The sweeps below,
+run on an earlier state of the design, found no turn at any LO drive from -6 to
++6 dBm at tt and slow_hot (`make stab`, schematic). Its least distance is
 tiny because every frozen HBT multiplies the determinant by a factor below one above
 about 400 GHz, and nine sidebands of about 90 HBTs compound it. The two Nyquist rows
 stay open with three recorded attempts (`doc/design_notes.rst`, "Nyquist rows, three
@@ -134,7 +135,7 @@ attempts"). The sweeps gave:
 | high gain, slow_hot | 9.1e-8 | 9.4e-8 | 9.7e-8 | 1.02e-7 | 1.32e-7 |
 | linearity, slow_hot | 9.8e-9 | 1.07e-8 | 1.14e-8 | 1.21e-8 | 1.54e-8 |
 
-Every entry has no encirclement, and the least distance lies between 400 and 620 GHz.
+Every entry of those sweeps has no encirclement, and the least distance lies between 400 and 620 GHz.
 The trim spread, the crossings and these stability sweeps were run before the DAC's
 translator cascodes and the faster tail line of this release (`doc/design_notes.rst`,
 "Translator overshoot on a trim-code step" and "Overload on the way back to high
