@@ -495,9 +495,11 @@ Fix, in three parts:
   reverse-biased and carry about 1e-14 A. The bench fails if any DC point comes
   within 0.1 V of a clamp.
 * The DC sweep steps by 0.025 of the pair current, so that every AC state is a
-  point of the sweep, and each AC run starts from nodesets at every circuit node
-  taken from that point. Without the nodesets the state at 5 % still failed at
-  slow_hot in a run of its own.
+  point of the sweep. An AC run whose operating point fails is run again from
+  nodesets at every circuit node taken from that point. Without the nodesets the
+  state at 5 % failed at slow_hot in a run of its own. With nodesets at every
+  state ngspice took dynamic gmin stepping each time, and the bench used about
+  150 s more CPU a corner, so they are kept for the retry only.
 
 A first try, a smooth window on the sink's current (one between 0.6 V and 2.6 V)
 instead of clamps, converged at tt but failed at the other three corners, and its

@@ -51,8 +51,8 @@ Every parameter comes from a run made by the bench at its corner:
   point of the sweeps (the bench checks it), because the operating points at the
   lowest currents did not converge without them.
 * Input network. AC at 12 GHz at 13 of those pair currents gives Z_in and T against
-  the pair current. Each AC run starts from nodesets taken from the sweep's point at
-  its current. The model averages the admittance over the period.
+  the pair current. An AC run whose operating point fails is repeated from nodesets
+  taken from the sweep's point at its current. The model averages the admittance over the period.
 * Load share. The operating point, load-cascode collector current over quad collector
   current.
 * Load and buffer. AC at 1.5 GHz with a differential current injected at the core's IF
@@ -312,11 +312,12 @@ Comparison with the transistors
 
 The runs: the noise bench by ``signoff sim signoff/eismixer.toml noise --corner CORNER``
 (``--schematic`` for the schematic), and the model bench by ``signoff sim
-signoff/eismixer.toml model --corner CORNER`` (``--schematic`` at tt). At tt the model
-bench's linearity-range block run does not converge on the extracted core, so the tt
-extracted column of the model comes from the high-gain range's runs alone (the bench's
-``range_model`` on the noise bench's extracted netlist, called from a script outside
-the sign-off tool), not from a bench run.
+signoff/eismixer.toml model --corner CORNER`` (``--schematic`` at tt). The tt extracted
+column of the model was made while the linearity range's block run still failed to
+converge there, from the high-gain range's runs alone (the bench's ``range_model`` on
+the noise bench's extracted netlist, called from a script outside the sign-off tool).
+The bench run at tt after the convergence fix gives 8.17 dB, and 9.16 dB held at the
+frozen phases, on the design with the faster dump line.
 
 .. list-table::
    :header-rows: 1

@@ -175,7 +175,7 @@ Other targets:
 | `make layout` | draws the mixer core into `build/layout/mixer_core.gds` |
 | `make stab MODE=hg\|lin STAB_CORNER=tt\|slow_hot\|...` | the pumped-stability check over LO drive from -6 to +6 dBm |
 | `make lodrive` | high-gain gain at -6, 0 and +6 dBm LO at tt and slow_hot |
-| `make datasheet` | `doc/datasheet.rst` and its plots from `build/signoff/eismixer` and `build/signoff/mixer_core`, after `signoff run` on both; runs `conv` on the schematics at the four corners (kept in `build/datasheet/`) and `make lodrive` when its table is missing |
+| `make datasheet` | `doc/datasheet.rst` and its plots from `build/signoff/eismixer` and `build/signoff/mixer_core`, after `signoff run` on both (`make signoff` is run first when there is no report); runs `conv` on the schematics at the four corners (kept in `build/datasheet/`) and `make lodrive` when its table is missing |
 | `make crossings` | `conv` at the crossings beyond the sign-off corners, and the linearity-range tail current at both ends of vddd |
 | `make noise-sweep` | the noise bench at tt on the schematic over R_E of 4, 8 and 12 ohm and quad Nx of 4, 8 and 12, and its table `doc/noise_sweep.rst` |
 | `make trim SEED=7` | trims one mismatch sample in both ranges |
