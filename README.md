@@ -168,7 +168,7 @@ tests passed, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the 
 mixer. On commit 77bf787, which changes only the datasheet and this file, it took
 23 min 48 s and 161 min 37 s with the same figures, so the CPU time moves by about 10 %
 from one run to the next on this machine and the 150-minute aim is not met with margin. The trim bench's 20 mismatch samples, the model bench and the stability check take
-the largest shares. A 2-core machine needs about 75 min. A sign-off run leaves about 15 GB of waveforms under `build/`.
+the largest shares. A 2-core machine needs about 75 to 80 min. A sign-off run leaves about 15 GB of waveforms under `build/`.
 
 Other targets:
 
