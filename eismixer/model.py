@@ -329,14 +329,7 @@ def conversion_power(times, quad, transfer, period, order):
 def period_mean(times, values, period):
     """Mean over one period on the grid of harmonic(): the time average of a density that
     follows the LO."""
-    times, values = _finite_record(times, np.asarray(values, dtype=float))
-    if times.size < 8 or np.any(np.diff(times) <= 0):
-        raise MeasurementError("a period needs at least 8 increasing samples")
-    if abs((times[-1] - times[0]) - period) > 1e-3 * period:
-        raise MeasurementError(f"samples span {times[-1] - times[0]:.4g} s, not one period of {period:.4g} s")
-    count = 512
-    grid = times[0] + period * np.arange(count) / count
-    return float(np.mean(np.interp(grid, times, values)))
+    return harmonic(times, np.asarray(values, dtype=float), period, 0).real
 
 
 def period_mean_square(times, values, period):
