@@ -161,7 +161,6 @@ write {name}.raw""", offset=offset), workdir, name)
     # input network at each state, then load and buffer
     # nodesets from the sweep only where the operating point fails without them: with them
     # ngspice took dynamic gmin stepping at every state, about 12 s each
-    sweep = ngspice.read_raw(workdir / "block_dc_plus.raw")
     for index, share in enumerate(STATES):
         control = f"""save v(rfp) v(rfn) v(xdut.trim_p) v(xdut.trim_n)
 {rf_sweep}
@@ -169,6 +168,7 @@ write block_rf_{index}.raw"""
         try:
             ngspice.run(deck(control, level=share * pair_current), workdir, f"block_rf_{index}")
         except ngspice.SimulationError:
+            sweep = ngspice.read_raw(workdir / "block_dc_plus.raw")
             ngspice.run(deck(control, level=share * pair_current, nodesets=nodesets(sweep, share, pair_current)),
                         workdir, f"block_rf_{index}_nodesets")
     if parts:
