@@ -73,9 +73,10 @@ over one IF period. The first step is the linearity-range gain of the comparison
 the whole staircase is the compression run of the IIP3 fit. ``gain_error_db`` is the
 larger absolute difference of the two ranges.
 
-The table was made by ``signoff sim signoff/eismixer.toml model --corner CORNER``, so the
-transistor gains come from the extracted core with the other four blocks as schematics.
-CPU is the bench's whole CPU time, simulators included, taken with other runs on the machine.
+The table comes from the model bench of ``.ci/run`` on a clean clone of commit 4844430
+(``signoff run signoff/eismixer.toml``), so the transistor gains come from the extracted
+core with the other four blocks as schematics.
+CPU is the bench's whole CPU time, simulators included, with the sign-off run's other benches beside it.
 
 .. list-table::
    :header-rows: 1
@@ -90,41 +91,41 @@ CPU is the bench's whole CPU time, simulators included, taken with other runs on
      - fit residual
      - CPU
    * - tt
-     - 13.71 dB
-     - 13.56 dB
+     - 13.74 dB
+     - 13.59 dB
+     - 3.95 dB
      - 3.86 dB
-     - 3.83 dB
-     - 0.16 dB
-     - -1.46 dBm
+     - 0.15 dB
+     - -1.45 dBm
      - 0.015
-     - 297 s
+     - 176 s
    * - slow_cold
-     - 14.03 dB
+     - 14.02 dB
      - 13.98 dB
-     - 2.92 dB
-     - 3.16 dB
-     - 0.24 dB
+     - 2.93 dB
+     - 3.13 dB
+     - 0.19 dB
      - -0.99 dBm
      - 0.020
-     - 175 s
+     - 180 s
    * - slow_hot
      - 10.13 dB
-     - 9.97 dB
-     - 0.49 dB
-     - 0.46 dB
-     - 0.15 dB
-     - -1.50 dBm
+     - 10.01 dB
+     - 0.62 dB
+     - 0.52 dB
+     - 0.12 dB
+     - -1.52 dBm
      - 0.012
-     - 298 s
+     - 208 s
    * - fast_cold
-     - 16.85 dB
-     - 16.69 dB
+     - 16.92 dB
+     - 16.75 dB
+     - 6.30 dB
      - 6.27 dB
-     - 6.27 dB
-     - 0.16 dB
-     - -1.57 dBm
+     - 0.17 dB
+     - -1.54 dBm
      - 0.017
-     - 159 s
+     - 189 s
 
 IIP3
 ----
