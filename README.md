@@ -166,8 +166,9 @@ plus system). On a clean clone with an empty HOME on an 8-core machine of this k
 took 21 min 32 s of wall time and 147 min 23 s of CPU time on commit 982830e, with 178
 tests passed, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the whole
 mixer. On commit 77bf787, which changes only the datasheet and this file, it took
-23 min 48 s and 161 min 37 s with the same figures, so the CPU time moves by about 10 %
-from one run to the next on this machine and the 150-minute aim is not met with margin. The trim bench's 20 mismatch samples, the model bench and the stability check take
+23 min 48 s and 161 min 37 s with the same figures, and on commit 4844430 21 min 09 s
+and 144 min 25 s, so the CPU time moves by about 10 % from one run to the next on this
+machine and the 150-minute aim is not met with margin. The trim bench's 20 mismatch samples, the model bench and the stability check take
 the largest shares. A 2-core machine needs about 75 to 80 min. A sign-off run leaves about 15 GB of waveforms under `build/`.
 
 Other targets:
