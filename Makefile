@@ -92,7 +92,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 test:
-	$(PYTHON) -m pytest -q
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 signoff: netlist layout
 	signoff run signoff/mixer_core.toml

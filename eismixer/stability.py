@@ -450,6 +450,84 @@ class EmbeddingTable:
         return (1 - w) * self._y[i - 1] + w * self._y[i]
 
 
+class _DeviceStack:
+    """Dispersive devices on one frequency grid, interpolated and scattered into the port
+    matrices together: one lookup a frequency for all of them instead of one a device."""
+
+    def __init__(self, devices, harmonics):
+        self.devices = list(devices)
+        self.harmonics = harmonics
+        pairs = [(d, i, j) for d, dev in enumerate(self.devices) for i, ni in enumerate(dev.nodes)
+                 for j, nj in enumerate(dev.nodes) if ni is not None and nj is not None]
+        self.device, self.row, self.column = (np.array(a, dtype=int) for a in zip(*pairs)) if pairs else \
+            (np.zeros(0, dtype=int),) * 3
+        self.row_port = np.array([self.devices[d].nodes[i] for d, i, _ in pairs], dtype=int)
+        self.column_port = np.array([self.devices[d].nodes[j] for d, _, j in pairs], dtype=int)
+        self._tables = {}
+
+    def _table(self, kind):
+        """(grid, table) over the kept terminal pairs: (2F, pairs) for 'lti' and 'reference',
+        (2F, pairs, 4K+1) harmonics for 'blocks'."""
+        if kind not in self._tables:
+            if kind == "blocks":
+                parts = [dev._coefficients(self.harmonics, True) for dev in self.devices]
+                whole = np.stack([np.moveaxis(coef, 1, 0) for _, coef in parts], axis=1)  # (2F, D, 4K+1, m, m)
+                table = whole[:, self.device, :, self.row, self.column].transpose(1, 0, 2)
+            else:
+                parts = [dev._lti_table() if kind == "lti" else dev._reference_table()[:2]
+                         for dev in self.devices]
+                whole = np.stack([part[1] for part in parts], axis=1)                    # (2F, D, m, m)
+                table = whole[:, self.device, self.row, self.column]
+            grid = parts[0][0]
+            if any(part[0].shape != grid.shape or np.any(part[0] != grid) for part in parts):
+                raise StabilityInputError("stacked devices must share one frequency grid")
+            self._tables[kind] = (grid, np.ascontiguousarray(table))
+        return self._tables[kind]
+
+    def _at(self, kind, freqs):
+        grid, table = self._table(kind)
+        freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+        if np.any(np.abs(freqs) > grid[-1] * (1 + 1e-9)):
+            raise StabilityInputError(
+                f"device admittance needed at {np.abs(freqs).max():.4g} Hz, known to {grid[-1]:.4g} Hz")
+        i = np.clip(np.searchsorted(grid, freqs), 1, grid.size - 1)
+        w = ((freqs - grid[i - 1]) / (grid[i] - grid[i - 1])).reshape((-1,) + (1,) * (table.ndim - 1))
+        return (1 - w) * table[i - 1] + w * table[i]
+
+    @staticmethod
+    def _sum(index, values, size):
+        values = values.ravel()
+        return (np.bincount(index.ravel(), values.real, size)
+                + 1j * np.bincount(index.ravel(), values.imag, size))
+
+    def add_lti(self, target, f_side, kind):
+        """Add each device's time-invariant ('lti') or reference admittance at the sideband
+        frequencies F_SIDE into TARGET (S, P, P)."""
+        if self.device.size == 0:
+            return
+        sides, ports = target.shape[0], target.shape[1]
+        values = self._at(kind, f_side)                                  # (S, pairs)
+        index = (np.arange(sides)[:, None] * ports + self.row_port[None]) * ports + self.column_port[None]
+        target += self._sum(index, values, sides * ports * ports).reshape(target.shape)
+
+    def add_blocks(self, target, f, period, port_index):
+        """Add the conversion matrices at F into TARGET (S, A, S, A), the ports mapped to
+        0..A-1 by the array PORT_INDEX."""
+        if self.device.size == 0:
+            return
+        size, ports = target.shape[0], target.shape[1]
+        sides = np.arange(-self.harmonics, self.harmonics + 1)
+        values = self._at("blocks", f + sides / period)                  # (S, pairs, 4K+1)
+        order = sides[:, None] - sides[None, :] + 2 * self.harmonics     # k - l
+        blocks = values[np.arange(size)[:, None], :, order]              # (S, S, pairs)
+        rows, columns = port_index[self.row_port], port_index[self.column_port]
+        if np.any(rows < 0) or np.any(columns < 0):
+            raise StabilityInputError("a pumped device reaches a port outside the matrix")
+        index = ((np.arange(size)[:, None, None] * ports + rows[None, None]) * size
+                 + np.arange(size)[None, :, None]) * ports + columns[None, None]
+        target += self._sum(index, blocks, target.size).reshape(target.shape)
+
+
 class PumpedNetwork:
     """Linear periodically time-varying network: an embedding plus pumped devices.
 
@@ -465,7 +543,7 @@ class PumpedNetwork:
     right half-plane, so every clockwise turn of det(Y)/det(Y0) about the origin is an
     unstable mode of the pumped network, a purely parametric one included."""
 
-    def __init__(self, embedding, ports, devices, f_lo, harmonics):
+    def __init__(self, embedding, ports, devices, f_lo, harmonics, stack=True):
         self.embedding = embedding
         self.ports = int(ports)
         self.devices = list(devices)
@@ -483,6 +561,16 @@ class PumpedNetwork:
         pumped = sorted({n for d in self.varying for n in d.nodes if n is not None})
         self.pumped_ports = pumped
         self.quiet_ports = [p for p in range(self.ports) if p not in set(pumped)]
+        # dispersive devices on one grid go through stacks; the rest one by one
+        dispersive = [d for d in self.devices if isinstance(d, DispersiveDevice)]
+        grids = {d.frequencies.tobytes() for d in dispersive}
+        stacked = stack and len(grids) == 1 and len({len(d.nodes) for d in dispersive}) == 1
+        self._single = [d for d in self.devices if not (stacked and isinstance(d, DispersiveDevice))]
+        self._stack_varying = _DeviceStack([d for d in dispersive if not d.time_invariant] if stacked else [],
+                                           self.harmonics)
+        self._stack_steady = _DeviceStack([d for d in dispersive if d.time_invariant] if stacked else [],
+                                          self.harmonics)
+        self._stack_all = _DeviceStack(dispersive if stacked else [], self.harmonics)
 
     @property
     def largest_pad(self):
@@ -512,15 +600,27 @@ class PumpedNetwork:
     def reference_lti(self, f_side):
         """Y0 on each sideband (S, P, P): the reference is time-invariant, so Y0 is block diagonal."""
         y0 = self._embedding(f_side)
-        for dev in self.devices:
+        for dev in self._single:
             self._scatter(y0, dev.reference_admittance(f_side), dev.nodes)
+        self._stack_all.add_lti(y0, f_side, "reference")
         return y0
 
     def _steady_lti(self, f_side):
         y = self._embedding(f_side)
-        for dev in self.steady:
-            self._scatter(y, dev.lti(f_side), dev.nodes)
+        for dev in self._single:
+            if dev.time_invariant:
+                self._scatter(y, dev.lti(f_side), dev.nodes)
+        self._stack_steady.add_lti(y, f_side, "lti")
         return y
+
+    def _add_varying(self, y, port_map, f):
+        """Add every pumped device's conversion matrix at F into Y (S, A, S, A) over the ports PORT_MAP."""
+        for dev in self._single:
+            if not dev.time_invariant:
+                self._add_blocks(y, dev, port_map, f)
+        index = np.full(self.ports, -1, dtype=int)
+        index[list(port_map)] = np.arange(len(port_map))
+        self._stack_varying.add_blocks(y, f, 1 / self.f_lo, index)
 
     def admittance(self, f, gm=True):
         """Y(f) (gm on, pumped) or Y0(f) (the reference), ((2K+1) P)-square, at one frequency f in Hz."""
@@ -531,8 +631,7 @@ class PumpedNetwork:
         for s in range(size):
             y[s, :, s, :] = diagonal[s]
         if gm:
-            for dev in self.varying:
-                self._add_blocks(y, dev, list(range(ports)), f)
+            self._add_varying(y, list(range(ports)), f)
         return y.reshape(size * ports, size * ports)
 
     def _add_blocks(self, y, dev, port_map, f):
@@ -567,8 +666,7 @@ class PumpedNetwork:
                 sign, log = sign * s_q, log + l_q
                 block = block - y[s][np.ix_(a, q)] @ np.linalg.solve(yqq, y[s][np.ix_(q, a)])
             schur[s, :, s, :] = block
-        for dev in self.varying:
-            self._add_blocks(schur, dev, a, f)
+        self._add_varying(schur, a, f)
         if a:
             s_a, l_a = np.linalg.slogdet(schur.reshape(size * len(a), size * len(a)))
             sign, log = sign * s_a, log + l_a
@@ -582,6 +680,79 @@ class PumpedNetwork:
                 raise StabilityInputError("the reference Y0 is singular")
             sign, log = sign * s0, log + l0
         return sign, log
+
+    def characteristic_values(self, f):
+        """Eigenvalues of Y0^-1 Y at frequency F (Hz): the characteristic values whose product
+        is det(Y)/det(Y0). Y0 is block diagonal, so it is solved sideband by sideband."""
+        size, ports = 2 * self.harmonics + 1, self.ports
+        y = self.admittance(f).reshape(size, ports, size * ports)
+        y0 = self.reference_lti(self._sidebands(f))
+        if not (np.all(np.isfinite(y)) and np.all(np.isfinite(y0))):
+            raise StabilityInputError(f"Y or Y0 holds NaN or inf at {f:.6g} Hz")
+        try:
+            ratio = np.linalg.solve(y0, y)
+        except np.linalg.LinAlgError as exc:
+            raise StabilityInputError("the reference Y0 is singular") from exc
+        values = np.linalg.eigvals(ratio.reshape(size * ports, size * ports))
+        check_locus(values)
+        return values
+
+    def sources(self):
+        """The controlled sources: the devices, where instances on the same first three
+        terminals (an HBT's c, b and e) are merged into one, because sources in parallel
+        share one loop and each alone reads that loop too safe."""
+        groups = {}
+        for dev in self.devices:
+            terminals = tuple(dev.nodes) if isinstance(dev, Transconductance) else tuple(dev.nodes[:3])
+            groups.setdefault((type(dev).__name__, terminals), []).append(dev)
+        return [group for group in groups.values()
+                if any(n is not None for dev in group for n in dev.nodes)]
+
+    def _device_change(self, dev, f):
+        """(S, m, S, m) conversion matrix of DEV, gm on and pumped, less its reference."""
+        size, m = 2 * self.harmonics + 1, len(dev.nodes)
+        f_side = self._sidebands(f)
+        if dev.time_invariant:
+            change = np.zeros((size, m, size, m), dtype=complex)
+            active = dev.lti(f_side)
+            for s in range(size):
+                change[s, :, s, :] = active[s]
+        else:
+            change = dev.blocks(f, self.harmonics, True).reshape(size, m, size, m).astype(complex)
+        reference = dev.reference_admittance(f_side)
+        for s in range(size):
+            change[s, :, s, :] -= reference[s]
+        return change
+
+    def return_differences(self, f):
+        """Bode's return difference of each source on each output sideband at F (Hz):
+        det(Y) over det(Y) with that source's rows of that sideband taken from its reference.
+        All from one inverse of Y: the change is of low rank. Returns (devices, sideband k,
+        return difference) tuples, least modulus first."""
+        size, ports = 2 * self.harmonics + 1, self.ports
+        try:
+            inverse = np.linalg.inv(self.admittance(f))
+        except np.linalg.LinAlgError as exc:
+            raise StabilityInputError(f"Y is singular at {f:.6g} Hz") from exc
+        found = []
+        for group in self.sources():
+            local = sorted({n for dev in group for n in dev.nodes if n is not None})
+            where = {p: i for i, p in enumerate(local)}
+            change = np.zeros((size, len(local), size, len(local)), dtype=complex)
+            for dev in group:
+                own = self._device_change(dev, f)
+                for i, ni in enumerate(dev.nodes):
+                    for j, nj in enumerate(dev.nodes):
+                        if ni is not None and nj is not None:
+                            change[:, where[ni], :, where[nj]] += own[:, i, :, j]
+            columns = (np.arange(size)[:, None] * ports + np.array(local)[None, :]).ravel()
+            change = change.reshape(size * len(local), size * len(local))
+            for s in range(size):
+                rows = s * ports + np.array(local)
+                block = change[s * len(local):(s + 1) * len(local)]
+                kept = np.eye(len(local)) - block @ inverse[np.ix_(columns, rows)]
+                found.append((group, s - self.harmonics, 1 / np.linalg.det(kept)))
+        return sorted(found, key=lambda item: abs(item[2]))
 
     def fte(self, f):
         """FTE = det(Y)/det(Y0) at the frequencies F (Hz, any sign), its modulus compressed above 10.
@@ -641,6 +812,9 @@ class NyquistResult:
     encirclements: int       # clockwise turns about the origin (unstable modes; Y0 is passive)
     name: str = ""
     scale: float = 1.0       # the high-frequency limit that the locus was divided by
+    phase: np.ndarray | None = field(default=None, repr=False)   # unwrapped, positive frequencies
+    rates: np.ndarray | None = field(default=None, repr=False)   # d phase / df there, rad/Hz
+    speed: np.ndarray | None = field(default=None, repr=False)   # |rates| times the local scale
 
     @property
     def signed(self):
@@ -650,6 +824,18 @@ class NyquistResult:
     @property
     def stable(self):
         return self.encirclements == 0
+
+    def rate_peaks(self, count=24, least=1.0):
+        """Positive frequencies (Hz) where the phase turns fastest on the local scale (the
+        offset from the nearest LO harmonic, or f itself): local maxima of that rate of at
+        least LEAST rad per e-fold, the COUNT highest."""
+        if self.speed is None:
+            raise StabilityInputError("the locus carries no phase rates")
+        freqs, speed = self.frequencies[self.frequencies > 0], self.speed
+        inner = np.arange(1, freqs.size - 1)
+        peaks = inner[(speed[inner] >= speed[inner - 1]) & (speed[inner] > speed[inner + 1])
+                      & (speed[inner] >= least)]
+        return np.sort(freqs[peaks[np.argsort(speed[peaks])[::-1][:count]]])
 
     @property
     def f_least(self):
@@ -671,82 +857,191 @@ class NyquistResult:
         np.savetxt(path, data, delimiter=",", header=header, comments="# ")
 
 
-def nyquist(fte_function, f_start=50e6, f_stop=200e9, points_per_decade=40,
-            max_angle=np.pi / 8, max_points=4000, end_tolerance=0.25, name="", f_lo=None,
-            harmonics=0):
-    """Sweep FTE on a log grid from F_START to F_STOP, refine, mirror, close and judge.
+RATE_STEP = 1e-5        # forward step for the phase rate, relative to the local scale
 
-    Between neighbours whose FTE turns by more than MAX_ANGLE about the origin, or moves by
-    more than half their distance to it, the interval is bisected (log midpoint) until it
-    is fine or MAX_POINTS frequencies are used (then it raises: limits go by count).
-    The negative half is the conjugate; the gap (-f_start, f_start) and the ends at
-    +-f_stop are closed by straight segments. Raises when |FTE(f_stop) - 1| exceeds
-    END_TOLERANCE: the sweep did not reach far enough to close the locus."""
+
+class _Scale:
+    """The local frequency scale: the offset from the nearest of 0, fLO, ..., K fLO, where a
+    sideband passes through zero and the locus has structure on every scale of the offset."""
+
+    def __init__(self, f_lo, harmonics, floor):
+        self.centres = np.arange(harmonics + 1) * f_lo if f_lo is not None and harmonics > 0 else np.zeros(1)
+        self.floor = floor
+
+    def centre(self, freqs):
+        freqs = np.asarray(freqs, dtype=float)
+        return self.centres[np.argmin(np.abs(freqs[:, None] - self.centres[None, :]), axis=1)]
+
+    def of(self, freqs):
+        return np.maximum(np.abs(np.asarray(freqs) - self.centre(freqs)), self.floor)
+
+    def midpoints(self, lower, upper):
+        """Midpoints of the intervals LOWER-UPPER, geometric in the offset from the nearest
+        centre where both ends lie on one side of it, else arithmetic."""
+        lower, upper = np.asarray(lower, dtype=float), np.asarray(upper, dtype=float)
+        centre = self.centre(lower)
+        a, b = lower - centre, upper - centre
+        same = (centre == self.centre(upper)) & (a * b > 0)
+        geometric = centre + np.sign(a) * np.sqrt(np.abs(a * b))
+        return np.where(same, geometric, (lower + upper) / 2)
+
+
+def _phase_rates(fte_function, freqs, values, scale):
+    """d arg FTE / df at FREQS (rad/Hz), from a forward step of RATE_STEP times the local scale."""
+    step = RATE_STEP * scale.of(freqs)
+    ahead = np.asarray(fte_function(freqs + step), dtype=complex)
+    check_locus(ahead)
+    if np.any(values == 0) or np.any(ahead == 0):
+        raise StabilityInputError("the locus passes through the origin")
+    return np.angle(ahead / values) / step
+
+
+def _log_grid(f_start, f_stop, points_per_decade):
+    decades = np.log10(f_stop / f_start)
+    return np.geomspace(f_start, f_stop, max(int(np.ceil(decades * points_per_decade)) + 1, 3))
+
+
+def nyquist(fte_function, f_start=50e6, f_stop=200e9, points_per_decade=40,
+            max_step=np.pi / 4, max_error=np.pi / 8, max_points=4000, end_tolerance=0.25,
+            close_tolerance=0.1, f_max=None, name="", f_lo=None, harmonics=0):
+    """Sweep FTE on a log grid from F_START up, refine until no turn can alias, close and judge.
+
+    The turns come from the phase, summed over steps that each move it little. At every
+    frequency the phase rate d arg FTE / df is taken too. A step is fine when the rate at
+    either end moves the phase by at most MAX_STEP over it, and the wrapped phase step
+    agrees with the trapezoid of the rates within MAX_ERROR; a coarse step is bisected. The
+    phase of det(Y)/det(Y0) is a sum over hundreds of slowly turning factors, so it can move
+    by more than a turn between two grid points where each factor moves little; the rates
+    show that where no angle test can.
+
+    The contour is closed at both ends. Each factor reaches its limit only as gm / (w C), so
+    the phase still to come above the top is the rate there times the top frequency (a 1/f
+    approach), and the sweep goes on in octaves up to F_MAX until that is under
+    CLOSE_TOLERANCE of a turn. At the low end FTE is real at f = 0 and is reached from F_START
+    as the rate says. Between neighbours that come near the origin the step is also refined
+    for the least distance. Limits go by count: past MAX_POINTS frequencies it raises.
+    Raises when |FTE(top) - 1| exceeds END_TOLERANCE: the sweep did not reach far enough.
+    With F_LO and HARMONICS, steps near m fLO are taken on the scale of the offset from it."""
     if not 0 < f_start < f_stop:
         raise StabilityInputError("need 0 < f_start < f_stop")
-    decades = np.log10(f_stop / f_start)
-    freqs = np.geomspace(f_start, f_stop, max(int(np.ceil(decades * points_per_decade)) + 1, 3))
+    f_max = f_stop if f_max is None else float(f_max)
+    scale = _Scale(f_lo, harmonics, f_start)
+    freqs = _log_grid(f_start, f_stop, points_per_decade)
     if f_lo is not None and harmonics > 0:
         # Near f = m fLO a sideband passes through zero and the locus runs, within kHz of
         # m fLO, through the turns of the slow bias loops. A grid even in log f samples that
-        # too coarsely and can alias whole turns away, so it is seeded there on a log scale
-        # of the offset from m fLO.
+        # too coarsely, so it is seeded there on a log scale of the offset from m fLO.
         offsets = np.geomspace(f_start, f_lo / 2, max(int(np.log10(f_lo / 2 / f_start) * points_per_decade / 2), 3))
         seeds = [m * f_lo + sign * offsets for m in range(1, harmonics + 1) for sign in (-1, 1)]
         freqs = np.concatenate([freqs] + seeds)
         freqs = np.unique(freqs[(freqs >= f_start) & (freqs <= f_stop)])
-    values = np.asarray(fte_function(freqs), dtype=complex)
-    check_locus(values)
-    for _ in range(60):
-        ratio = values[1:] / values[:-1]
+    top = freqs[-1]
+
+    def evaluate(points):
+        points = np.asarray(points, dtype=float)
+        values = np.asarray(fte_function(points), dtype=complex)
+        check_locus(values)
+        return values, _phase_rates(fte_function, points, values, scale)
+
+    def insert(points):
+        nonlocal freqs, values, rates
+        more, more_rates = evaluate(points)
+        freqs = np.concatenate([freqs, points])
+        values = np.concatenate([values, more])
+        rates = np.concatenate([rates, more_rates])
+        order = np.argsort(freqs)
+        freqs, values, rates = freqs[order], values[order], rates[order]
+
+    values, rates = evaluate(freqs)
+    close = 2 * np.pi * close_tolerance
+    for _ in range(400):
+        width = np.diff(freqs)
+        predicted = (rates[:-1] + rates[1:]) / 2 * width
+        step = np.angle(values[1:] / values[:-1])
+        error = np.abs(np.angle(np.exp(1j * (step - predicted))))
+        fast = (np.maximum(np.abs(rates[:-1]), np.abs(rates[1:])) * width > max_step) | (error > max_error)
         jump = np.abs(values[1:] - values[:-1])
         near = np.minimum(np.abs(values[1:]), np.abs(values[:-1]))
-        # a chord between points far from the origin that turns by less than MAX_ANGLE stays
-        # far from it, so the step in modulus is refined near the origin only
-        coarse = (np.abs(np.angle(ratio)) > max_angle) | ((jump > 0.5 * near) & (near < 4))
-        coarse &= freqs[1:] / freqs[:-1] > 1 + 1e-9
-        if not coarse.any():
+        # a chord between points far from the origin that turns little stays far from it,
+        # so the step in modulus is refined near the origin only
+        coarse = fast | ((jump > 0.5 * near) & (near < 4))
+        splittable = width > 1e-9 * scale.of(freqs[1:])
+        if np.any(fast & ~splittable):
+            where = freqs[:-1][fast & ~splittable][0]
+            raise StabilityInputError(f"the phase cannot be followed at {where:.9g} Hz: it turns "
+                                      "within 1e-9 of the local frequency scale")
+        coarse &= splittable
+        if coarse.any():
+            additions = scale.midpoints(freqs[:-1][coarse], freqs[1:][coarse])
+        elif abs(rates[-1] * top) > close:
+            # the phase still moves at the top: sweep an octave further
+            if top >= f_max:
+                raise StabilityInputError(
+                    f"the phase still moves {abs(rates[-1] * top) / (2 * np.pi):.3f} turn above "
+                    f"{top:.4g} Hz, over {close_tolerance} turn, and the sweep may not go past {f_max:.4g} Hz")
+            new_top = min(2 * top, f_max)
+            additions = _log_grid(top, new_top, points_per_decade)[1:]
+            top = new_top
+        else:
             break
-        if freqs.size + coarse.sum() > max_points:
+        if freqs.size + additions.size > max_points:
             raise StabilityInputError(
                 f"locus still coarse with {freqs.size} points (limit {max_points}): sharp resonance?")
-        mids = np.sqrt(freqs[:-1][coarse] * freqs[1:][coarse])
-        mid_values = np.asarray(fte_function(mids), dtype=complex)
-        check_locus(mid_values)
-        freqs = np.concatenate([freqs, mids])
-        values = np.concatenate([values, mid_values])
-        order = np.argsort(freqs)
-        freqs, values = freqs[order], values[order]
+        insert(additions)
     else:
         raise StabilityInputError("locus refinement did not settle")
-    # refine about the point nearest the origin until the least distance settles
-    for _ in range(40):
+
+    # bisect about the point nearest the origin down to a bracket of 1e-6
+    for _ in range(60):
         best = int(np.argmin(np.abs(values)))
         lo, hi = max(best - 1, 0), min(best + 1, freqs.size - 1)
-        mids = [np.sqrt(freqs[a] * freqs[a + 1]) for a in range(lo, hi)
-                if freqs[a + 1] / freqs[a] > 1 + 1e-7]
-        if not mids:
+        pairs = [a for a in range(lo, hi) if freqs[a + 1] - freqs[a] > 1e-6 * scale.of(freqs[a + 1:a + 2])[0]]
+        if not pairs:
             break
-        before = np.abs(values[best])
-        mid_values = np.asarray(fte_function(np.array(mids)), dtype=complex)
-        check_locus(mid_values)
-        freqs = np.concatenate([freqs, mids])
-        values = np.concatenate([values, mid_values])
-        order = np.argsort(freqs)
-        freqs, values = freqs[order], values[order]
-        if before - np.abs(values).min() < 1e-6 * max(before, 1e-12):
-            break
+        insert(scale.midpoints(freqs[pairs], freqs[[a + 1 for a in pairs]]))
+
     limit = values[-1]
     if abs(limit - 1) > end_tolerance:
         raise StabilityInputError(
-            f"FTE({f_stop:.3g} Hz) = {limit:.4g} is not near 1 (tolerance {end_tolerance}): "
+            f"FTE({top:.3g} Hz) = {limit:.4g} is not near 1 (tolerance {end_tolerance}): "
             "the sweep does not reach far enough")
+    turns, phase = count_turns(freqs, values, rates, close_tolerance)
     # The time-invariant reference keeps the pumped capacitances' mean only, so the ratio
     # tends to a constant near 1 rather than to 1. The locus is divided by the modulus of
-    # its value at F_STOP, a positive scale that leaves the turns alone and makes it end at 1.
-    result = locus_result(freqs, values / abs(limit), name)
+    # its value at the top, a positive scale that leaves the turns alone and makes it end at 1.
+    result = locus_result(freqs, values / abs(limit), name, turns=turns)
     result.scale = float(abs(limit))
+    result.phase = phase
+    result.rates = rates
+    result.speed = np.abs(rates) * scale.of(freqs)
     return result
+
+
+def count_turns(freqs, values, rates, close_tolerance=0.1):
+    """Counter-clockwise turns of the whole locus (w from -inf to +inf) about the origin, and
+    the unwrapped phase over FREQS, from a refined sweep of VALUES and their phase RATES
+    (rad/Hz).
+
+    FTE is real at f = 0, and its phase there is reached from the first frequency as the
+    rate says (a linear approach); above the top the phase still moves by the rate there
+    times the top frequency (a 1/f approach) and must end on the positive real axis. Raises
+    when either end misses the real axis by more than CLOSE_TOLERANCE of a turn."""
+    freqs, values, rates = (np.asarray(a) for a in (freqs, values, rates))
+    steps = np.angle(values[1:] / values[:-1])
+    phase = np.angle(values[0]) + np.concatenate([[0.0], np.cumsum(steps)])
+    close = 2 * np.pi * close_tolerance
+    at_zero = phase[0] - rates[0] * freqs[0]
+    half_turns_zero = np.rint(at_zero / np.pi)
+    if abs(at_zero - half_turns_zero * np.pi) > close:
+        raise StabilityInputError(
+            f"the phase at {freqs[0]:.4g} Hz ({phase[0]:.3f} rad) does not come back to the real "
+            "axis at f = 0 as its rate says: start the sweep lower")
+    at_top = phase[-1] + rates[-1] * freqs[-1]
+    half_turns_top = np.rint(at_top / np.pi)
+    if abs(at_top - half_turns_top * np.pi) > close or int(half_turns_top) % 2:
+        raise StabilityInputError(
+            f"the phase above {freqs[-1]:.4g} Hz ends at {at_top:.3f} rad, not on the positive real axis")
+    return int(half_turns_top - half_turns_zero), phase
 
 
 def check_locus(values):
@@ -754,8 +1049,11 @@ def check_locus(values):
         raise StabilityInputError("FTE holds NaN or inf")
 
 
-def locus_result(freqs, values, name=""):
-    """Mirror the positive-frequency locus, close it, and measure distance and encirclements."""
+def locus_result(freqs, values, name="", turns=None):
+    """Mirror the positive-frequency locus, close it, and measure distance and encirclements.
+
+    TURNS: the counter-clockwise turns when a refined sweep has counted them (count_turns);
+    else the closed polygon's own winding number, which a coarse grid can alias."""
     freqs = np.asarray(freqs, dtype=float)
     values = np.asarray(values, dtype=complex)
     check_locus(values)
@@ -763,10 +1061,126 @@ def locus_result(freqs, values, name=""):
         raise StabilityInputError("locus frequencies must be positive and increasing")
     all_f = np.concatenate([-freqs[::-1], freqs])
     all_v = np.concatenate([np.conj(values[::-1]), values])
-    turns = winding_number(all_v)
+    turns = winding_number(all_v) if turns is None else int(turns)
     closed = np.append(all_v, all_v[0])
     distance = float(segment_distance(closed[:-1], closed[1:]).min())
     return NyquistResult(all_f, all_v, distance, -turns, name)
+
+
+# CHARACTERISTIC MARGIN
+
+@dataclass
+class MarginResult:
+    """Least modulus of the characteristic values over frequency."""
+    margin: float               # the least modulus found
+    frequency: float            # Hz, where it is found
+    value: complex              # that characteristic value
+    frequencies: np.ndarray     # the sampled grid, Hz
+    least: np.ndarray           # the characteristic value of least modulus at each frequency
+
+    def figure(self, encirclements):
+        """The margin, negative whenever the whole ratio turns."""
+        return -abs(self.margin) if encirclements != 0 else self.margin
+
+    def write_csv(self, path, name=""):
+        data = np.column_stack([self.frequencies, self.least.real, self.least.imag, np.abs(self.least)])
+        header = (f"{name} least characteristic value {self.margin:.6g} at {self.frequency:.6g} Hz\n"
+                  "frequency_hz,re_value,im_value,abs_value")
+        np.savetxt(path, data, delimiter=",", header=header, comments="# ")
+
+
+def characteristic_margin(values_function, f_start, f_stop, points_per_decade=15, extra=(),
+                          f_dense=None, sparse_per_decade=5, window=0.15, tolerance=5e-3,
+                          depth=1e-4, resolution=1e-4, max_points=800):
+    """Least modulus over frequency of the characteristic values that VALUES_FUNCTION gives
+    at one frequency (Hz), on a log grid from F_START to F_STOP and at the EXTRA frequencies
+    (where the whole ratio's phase turns fastest: a characteristic value that runs round
+    the origin within a grid step shows there and nowhere else). Below F_DENSE the grid has
+    SPARSE_PER_DECADE points a decade.
+
+    Two refinements read a dip between grid points at its bottom. Where the chord between
+    neighbouring least values passes nearer the origin than both ends by TOLERANCE, and within
+    WINDOW of the least value sampled, the step is split at the chord's nearest point (a
+    characteristic value running past the origin).
+    About every local minimum deeper than DEPTH (relative) than its neighbours and within
+    WINDOW of the least value sampled, the least modulus is taken as Lipschitz in ln f, each
+    step's constant half as much again as the steepest slope of that step and its two
+    neighbours, and the step with the lowest bound is split until no bound lies TOLERANCE
+    under the least value found (a V-shaped dip is read at its tip, a rounded one at its
+    bottom), or that step is narrower than RESOLUTION in ln f: where two characteristic
+    values meet, their moduli have an infinite slope and no Lipschitz bound
+    holds. Limits go by count: past MAX_POINTS frequencies it raises."""
+    if not 0 < f_start < f_stop:
+        raise StabilityInputError("need 0 < f_start < f_stop")
+
+    def least(f):
+        values = np.asarray(values_function(f), dtype=complex)
+        if values.size == 0:
+            raise StabilityInputError(f"no characteristic value at {f:.6g} Hz")
+        check_locus(values)
+        return values[np.argmin(np.abs(values))]
+
+    if f_dense is None or f_dense <= f_start:
+        freqs = _log_grid(f_start, f_stop, points_per_decade)
+    else:
+        f_dense = min(f_dense, f_stop)
+        freqs = np.concatenate([_log_grid(f_start, f_dense, sparse_per_decade)[:-1],
+                                _log_grid(f_dense, f_stop, points_per_decade)])
+    extra = np.asarray(extra, dtype=float)
+    freqs = np.unique(np.concatenate([freqs, extra[(extra > f_start) & (extra < f_stop)]]))
+    lows = np.array([least(f) for f in freqs])
+
+    def insert(points):
+        nonlocal freqs, lows
+        points = np.setdiff1d(np.atleast_1d(points), freqs)
+        if freqs.size + points.size > max_points:
+            raise StabilityInputError(f"margin still refining with {freqs.size} points (limit {max_points})")
+        freqs = np.concatenate([freqs, points])
+        lows = np.concatenate([lows, [least(f) for f in points]])
+        order = np.argsort(freqs)
+        freqs, lows = freqs[order], lows[order]
+        return points.size
+
+    settled = set()
+    for _ in range(100):
+        moduli = np.abs(lows)
+        wide = freqs[1:] / freqs[:-1] > 1 + 1e-6
+        a, b = lows[:-1], lows[1:]
+        chord = b - a
+        span = np.abs(chord) ** 2
+        where = np.clip(-(np.conj(chord) * a).real / np.where(span > 0, span, 1), 0.1, 0.9)
+        nearest = segment_distance(a, b)
+        dips = wide & (nearest < np.minimum(moduli[:-1], moduli[1:]) - tolerance) & (nearest < moduli.min() + window)
+        if dips.any() and insert(freqs[:-1][dips] * (freqs[1:][dips] / freqs[:-1][dips]) ** where[dips]):
+            continue
+        minima = [(freqs[i - 1], freqs[i + 1]) for i in range(1, freqs.size - 1)
+                  if min(moduli[i - 1], moduli[i + 1]) - moduli[i] > depth * moduli[i]
+                  and moduli[i] < moduli.min() + window
+                  and (freqs[i - 1], freqs[i + 1]) not in settled]
+        if not minima:
+            break
+        for bracket in minima:
+            settled.add(bracket)
+            for _ in range(80):
+                inside = np.flatnonzero((freqs >= bracket[0]) & (freqs <= bracket[1]))
+                x, m = np.log(freqs[inside]), np.abs(lows[inside])
+                dx = np.diff(x)
+                slope = np.abs(np.diff(m)) / dx
+                lipschitz = 1.5 * np.maximum(slope, np.maximum(np.r_[0, slope[:-1]], np.r_[slope[1:], 0]))
+                bound = (m[:-1] + m[1:]) / 2 - lipschitz * dx / 2
+                bound[dx < resolution] = np.inf
+                j = int(np.argmin(bound))
+                if bound[j] >= m.min() - tolerance:
+                    break
+                tip = (x[j] + x[j + 1]) / 2 + (m[j] - m[j + 1]) / (2 * lipschitz[j])
+                tip = np.clip(tip, x[j] + 0.1 * dx[j], x[j + 1] - 0.1 * dx[j])
+                insert(np.exp(tip))
+            else:
+                raise StabilityInputError(f"margin did not settle between {bracket[0]:.6g} and {bracket[1]:.6g} Hz")
+    else:
+        raise StabilityInputError("margin refinement did not settle")
+    best = int(np.argmin(np.abs(lows)))
+    return MarginResult(float(abs(lows[best])), float(freqs[best]), complex(lows[best]), freqs, lows)
 
 
 def worst(results):

@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from eismixer.stability import (DispersiveDevice, EmbeddingTable, NyquistResult, PumpedDevice,
+from eismixer.stability import (DispersiveDevice, characteristic_margin, EmbeddingTable, NyquistResult, PumpedDevice,
                                 PumpedNetwork, StabilityInputError, Transconductance,
                                 capacitance_conversion_matrix, conversion_matrix, locus_result,
-                                nyquist, reciprocal, worst)
+                                nyquist, reciprocal, winding_number, worst)
 
 F_LO = 10.5e9
 T_LO = 1 / F_LO
@@ -435,7 +435,7 @@ F_TANK = 5e9
 Q_TANK = 20
 
 
-def parametric_tank(depth):
+def parametric_tank(depth, harmonics=2):
     """Parallel G-L tank whose capacitor C0 (1 + depth cos 2 w0 t) is pumped at twice the tank
     frequency. Closed-form threshold of the pumping depth: 2 / Q."""
     w0 = 2 * np.pi * F_TANK
@@ -448,15 +448,19 @@ def parametric_tank(depth):
     c = (c0 * (1 + depth * np.cos(2 * np.pi * f_pump * t))).reshape(n, 1, 1)
     capacitor = PumpedDevice("cpump", [0], np.zeros((n, 1, 1)), c, t, 1 / f_pump, out=None, inp=None)
     tank = rc_embedding(conductance, 0.0, inductance)
-    return PumpedNetwork(tank, 1, [capacitor], f_pump, 2)
+    return PumpedNetwork(tank, 1, [capacitor], f_pump, harmonics)
 
 
-@pytest.mark.parametrize("share, turns", [(0.7, 0), (1.4, 2)])
+@pytest.mark.parametrize("share, turns", [(0.7, 0), (1.4, 4)])
 def test_parametric_oscillation_threshold(share, turns):
-    # below the threshold the locus stays clear; above it a pair of right-half-plane modes
-    # (one a sideband pair) shows, although the capacitor alone has no transconductance
-    res = nyquist(parametric_tank(share * 2 / Q_TANK).fte, 50e6, 2e12)
+    # below the threshold the locus stays clear; above it right-half-plane modes show,
+    # although the capacitor alone has no transconductance. The count is the closed
+    # polygon's over 50 000 frequencies, too fine to alias (a 40-a-decade polygon read 2).
+    network = parametric_tank(share * 2 / Q_TANK)
+    res = nyquist(network.fte, 50e6, 2e12)
     assert res.encirclements == turns
+    dense = network.fte(np.geomspace(50e6, 2e12, 50_000))
+    assert -winding_number(np.concatenate([np.conj(dense[::-1]), dense])) == turns
     assert (res.signed > 0) == (turns == 0)
     assert abs(res.fte[-1] - 1) < 1e-4 and 0.9 < res.scale < 1
 
@@ -485,3 +489,219 @@ def test_huge_ratio_is_compressed_not_overflowed():
     value = PumpedNetwork(emb, 40, devices, F_LO, 0).fte([0.0])[0]
     assert value.real == pytest.approx(10 * (1 + 399 * np.log(10)), rel=1e-6)
     assert abs(value.imag) < 1e-9 * abs(value)
+
+
+# ---------------------------------------------------------------- characteristic margin
+
+def two_node_loop(gm, sources=1):
+    """Node 0 (1 mS, 100 fF) drives node 1 (1 mS, 100 fF) through GM, split over SOURCES equal
+    G elements in parallel; 2 kohm from node 1 back to node 0 closes the loop."""
+    def emb(f):
+        w = 2 * np.pi * np.atleast_1d(f)
+        y = np.zeros((w.size, 2, 2), dtype=complex)
+        y[:, 0, 0] = y[:, 1, 1] = 1e-3 + 0.5e-3 + 1j * w * 100e-15
+        y[:, 0, 1] = y[:, 1, 0] = -0.5e-3
+        return y
+    devices = [Transconductance(f"g{i}", [1, None, 0, None], gm / sources) for i in range(sources)]
+    return emb, devices
+
+
+def loop_gain(emb, gm, freqs):
+    """Return ratio T = gm Z0[0, 1] of the single loop, from the embedding alone."""
+    z = np.linalg.inv(emb(freqs))
+    return gm * z[:, 0, 1]
+
+
+def test_single_loop_margin_is_least_one_plus_t():
+    # one G element in one loop: Y0^-1 Y has one characteristic value 1 + T, the rest 1.
+    # Negative feedback over two poles dips to |1 + T| = 0.32 near 15 GHz.
+    emb, devices = two_node_loop(160e-3)
+    net = PumpedNetwork(emb, 2, devices, F_LO, 0)
+    result = characteristic_margin(net.characteristic_values, 1e6, 1e12)
+    dense = np.geomspace(1e6, 1e12, 20000)
+    expected = min(np.abs(1 + loop_gain(emb, 160e-3, dense)).min(), 1.0)
+    assert result.margin == pytest.approx(expected, rel=0.02)
+    assert 0.2 < expected < 0.5 and 5e9 < result.frequency < 50e9
+    ((_, _, value),) = net.return_differences(result.frequency)
+    assert abs(value) == pytest.approx(result.margin, rel=1e-6)
+    assert nyquist(net.fte, 1e6, 1e12).encirclements == 0
+
+
+def ring(gain, cells=3, ports_offset=0, total=None):
+    """CELLS nodes in a ring, each 1 mS and 100 fF to ground, node i driving node i+1 through
+    a G element of gain * 1 mS: loop product gain^cells / (1 + j w C/G)^cells."""
+    total = cells if total is None else total
+    devices = [Transconductance(f"ring{ports_offset + i}", [ports_offset + (i + 1) % cells, None,
+                                                           ports_offset + i, None], gain * 1e-3)
+               for i in range(cells)]
+    return devices
+
+
+def grounded_rc(ports):
+    def emb(f):
+        w = 2 * np.pi * np.atleast_1d(f)
+        return (1e-3 + 1j * w * 100e-15)[:, None, None] * np.eye(ports)[None]
+    return emb
+
+
+def test_ring_of_three_reads_cube_root_of_the_loop():
+    # the characteristic values of a ring are 1 + T^(1/3) times the cube roots of one: at the
+    # critical phase (w = 0 here, T = -0.8^3) the margin is 1 - |T|^(1/3) = 0.2, where the
+    # single-loop |1 + T| would read 0.488
+    a = 0.8
+    net = PumpedNetwork(grounded_rc(3), 3, ring(-a), F_LO, 0)
+    result = characteristic_margin(net.characteristic_values, 1e3, 1e12)
+    assert result.margin == pytest.approx(1 - a, rel=0.02)
+    assert result.frequency < 1e6
+    # every source of the ring returns the whole loop, 1 + T
+    for _, _, value in net.return_differences(1e3):
+        assert value == pytest.approx(1 - a ** 3, rel=1e-4)
+    assert nyquist(net.fte, 1e3, 1e12).encirclements == 0
+
+
+@pytest.mark.parametrize("sources", [1, 2, 4])
+def test_parallel_sources_read_one_loop(sources):
+    # |1 + T| = 0.1 at w = 0 whether one source or four in parallel carry the loop; the
+    # merged source's return difference reads it too
+    gm = -0.9 / np.linalg.inv(two_node_loop(1.0)[0](np.array([0.0])))[0, 0, 1].real
+    emb, devices = two_node_loop(gm, sources)
+    net = PumpedNetwork(emb, 2, devices, F_LO, 0)
+    result = characteristic_margin(net.characteristic_values, 1e3, 1e12)
+    assert result.margin == pytest.approx(0.1, rel=0.02)
+    ((group, sideband, value),) = net.return_differences(1e3)
+    assert len(group) == sources and sideband == 0
+    assert abs(value) == pytest.approx(0.1, rel=0.02)
+
+
+def test_margin_does_not_compound_over_isolated_copies():
+    # twenty isolated, stable rings of margin 0.5 beside a loop of margin 0.1 leave the margin
+    # alone, while the whole ratio's least distance falls with each ring's 1 + T = 0.875
+    gm = -0.9 / np.linalg.inv(two_node_loop(1.0)[0](np.array([0.0])))[0, 0, 1].real
+    emb_loop, loop = two_node_loop(gm)
+    alone = PumpedNetwork(emb_loop, 2, loop, F_LO, 0)
+    copies = 20
+    ports = 2 + 3 * copies
+
+    def emb(f):
+        y = np.zeros((np.size(f), ports, ports), dtype=complex)
+        y[:, :2, :2] = emb_loop(f)
+        y[:, 2:, 2:] = grounded_rc(3 * copies)(f)
+        return y
+
+    devices = list(loop)
+    for k in range(copies):
+        devices += ring(-0.5, ports_offset=2 + 3 * k)
+    crowded = PumpedNetwork(emb, ports, devices, F_LO, 0)
+    one = characteristic_margin(alone.characteristic_values, 1e3, 1e12)
+    many = characteristic_margin(crowded.characteristic_values, 1e3, 1e12)
+    assert abs(many.margin - one.margin) < 0.02
+    assert nyquist(crowded.fte, 1e3, 1e12).distance < 0.1 * nyquist(alone.fte, 1e3, 1e12).distance
+
+
+def tank_margin(share, harmonics=2):
+    """Locus and margin of the pumped tank, the margin also sampled where the locus turns fastest."""
+    net = parametric_tank(share * 2 / Q_TANK, harmonics)
+    locus = nyquist(net.fte, 50e6, 2e12)
+    return locus, characteristic_margin(net.characteristic_values, 47e6, 2e12, extra=locus.rate_peaks())
+
+
+def test_margin_holds_over_more_sidebands():
+    # the pumped tank below threshold: four against six sidebands move the margin little
+    margins = [tank_margin(0.7, harmonics)[1].margin for harmonics in (4, 6)]
+    assert abs(margins[0] - margins[1]) < 0.02
+    assert margins[0] == pytest.approx(0.30, abs=0.01)
+
+
+def test_pumped_tank_margin_falls_to_its_threshold_and_turns_negative():
+    # at the tank frequency a characteristic value passes 0.053 from the origin at 0.95 of
+    # the threshold and 0.013 at 0.99 (a 2001-point sweep from 4.5 to 5.5 GHz)
+    margins = [tank_margin(share)[1].margin for share in (0.5, 0.8, 0.95, 0.99)]
+    assert margins[0] > margins[1] > margins[2] > margins[3]
+    assert margins[2] == pytest.approx(0.0525, abs=0.005) and margins[3] < 0.02
+    # above the threshold the locus keeps far from the origin, and the figure is negative;
+    # the grid alone steps over the tank (0.79 at 25 GHz), the locus's fastest turns find it
+    locus, margin = tank_margin(1.4)
+    net = parametric_tank(1.4 * 2 / Q_TANK)
+    alone = characteristic_margin(net.characteristic_values, 47e6, 2e12)
+    assert alone.margin > 0.5
+    assert locus.distance > 0.5 and locus.encirclements > 0
+    assert margin.figure(locus.encirclements) < 0
+    assert abs(margin.frequency - 5e9) < 0.1e9
+
+
+def test_margin_rejects_garbled_values():
+    with pytest.raises(StabilityInputError):
+        characteristic_margin(lambda f: np.array([np.nan, 1.0]), 1e6, 1e9)
+    with pytest.raises(StabilityInputError):
+        characteristic_margin(lambda f: np.array([]), 1e6, 1e9)
+
+
+# ---------------------------------------------------------------- turns that no grid can alias
+
+def pole_zero_product(f, zeros, poles, unstable):
+    """Product of (z/p) (1 + s/z)/(1 + s/p) over ZEROS and POLES and of (1 - s/u)/(1 + s/u) over
+    UNSTABLE: 1 at infinite frequency when UNSTABLE has an even count."""
+    s = 2j * np.pi * np.atleast_1d(np.asarray(f, dtype=float))[:, None]
+    log = (np.log(zeros / poles) + np.log(1 + s / zeros) - np.log(1 + s / poles)).sum(axis=1)
+    log += (np.log(1 - s / unstable) - np.log(1 + s / unstable)).sum(axis=1)
+    return np.exp(log)
+
+
+def test_count_follows_a_phase_that_steps_over_a_turn_between_grid_points():
+    # 400 pole-zero factors (pole at four times the zero), each turning by under 0.02 rad
+    # over a step of a 40-a-decade grid, crowded about 1 GHz: their sum climbs by more than
+    # a turn over such a step, and comes back. Two all-pass factors with right-half-plane
+    # zeros make two clockwise turns. The closed polygon of the grid itself aliases.
+    rng = np.random.default_rng(3)
+    zeros = 1e9 * (1 + 0.02 * rng.standard_normal(400))
+    poles = 4 * zeros
+    unstable = np.array([0.3e9, 7e9])
+    fte = lambda f: pole_zero_product(f, zeros, poles, unstable)
+    one = lambda f: pole_zero_product(f, zeros[:1], poles[:1], np.array([]))
+    grid = np.geomspace(1e3, 1e14, 441)
+    assert np.abs(np.angle(one(grid[1:]) / one(grid[:-1]))).max() < 0.02
+    dense = np.concatenate([fte(part) for part in np.array_split(np.geomspace(1e3, 1e14, 550_000), 50)])
+    phase = np.unwrap(np.angle(dense))
+    assert np.abs(phase[1250:] - phase[:-1250]).max() > 2 * np.pi      # 1250 fine steps a grid step
+    assert -winding_number(np.concatenate([np.conj(dense[::-1]), dense])) == 2
+    coarse = fte(grid)
+    assert -winding_number(np.concatenate([np.conj(coarse[::-1]), coarse])) != 2
+    res = nyquist(fte, 1e3, 1e12, f_max=1e14)
+    assert res.encirclements == 2
+    stable = nyquist(lambda f: pole_zero_product(f, zeros, poles, np.array([])), 1e3, 1e12, f_max=1e14)
+    assert stable.encirclements == 0
+
+
+def amplifier_cells(count, negative=None):
+    """COUNT isolated common-emitter cells (fT near 300 GHz: gm 40 mS, C_pi 18 fF, C_mu 3 fF),
+    each from 50 ohm into 500 ohm. NEGATIVE: a conductance (S) hung negative on the first cell's
+    collector."""
+    ports = 2 * count
+
+    def emb(f):
+        w = 2 * np.pi * np.atleast_1d(f)
+        cell = np.zeros((w.size, 2, 2), dtype=complex)
+        cell[:, 0, 0] = 20e-3 + 0.4e-3 + 1j * w * 21e-15
+        cell[:, 1, 1] = 2e-3 + 1j * w * 3e-15
+        cell[:, 0, 1] = cell[:, 1, 0] = -1j * w * 3e-15
+        y = np.zeros((w.size, ports, ports), dtype=complex)
+        for k in range(count):
+            y[:, 2 * k:2 * k + 2, 2 * k:2 * k + 2] = cell
+        return y
+
+    devices = [Transconductance(f"gm{k}", [2 * k + 1, None, 2 * k, None], 40e-3) for k in range(count)]
+    if negative is not None:
+        devices.append(Transconductance("gneg", [1, None, 1, None], -negative))
+    return PumpedNetwork(emb, ports, devices, F_LO, 0)
+
+
+def test_many_stable_cells_count_no_turn_and_one_negative_resistance_counts():
+    # each cell's factor reaches 1 only as gm / (w C): at 10 THz 200 of them still leave
+    # about 7 rad, so the sweep must go on above its nominal top before it closes
+    res = nyquist(amplifier_cells(200).fte, 1e6, 1e13, 10, f_max=1e16, end_tolerance=0.5)
+    assert res.encirclements == 0
+    assert res.frequencies[-1] > 1e14
+    with pytest.raises(StabilityInputError, match="still moves"):
+        nyquist(amplifier_cells(200).fte, 1e6, 1e13, 10, f_max=1e13, end_tolerance=1.0)
+    res = nyquist(amplifier_cells(200, negative=3e-3).fte, 1e6, 1e13, 10, f_max=1e16, end_tolerance=0.5)
+    assert res.encirclements == 1
