@@ -38,7 +38,7 @@ def lo_off(header, netlist, rangebit, workdir):
     freqs, ratio, spice_fte = pumped.lti_agreement(setup, workdir)
     worst = np.argmax(np.abs(np.log(ratio)))
     spice = stability.locus_result(freqs, spice_fte / abs(spice_fte[-1]))
-    check = stability.nyquist(setup.network.fte, 1e3, F_STOP, max_points=12000, end_tolerance=0.5,
+    check = stability.nyquist(setup.network.fte, 1.0, F_STOP, max_points=20000, end_tolerance=0.5,
                               f_lo=F_LO, harmonics=HARMONICS)
     print(f"range {rangebit} LO off: det Y of the check within {abs(np.log(ratio[worst])):.2e} (log) of "
           f"ngspice's at {freqs[worst] / 1e9:.0f} GHz; ngspice's locus {spice.encirclements} turns, "
@@ -69,12 +69,20 @@ def main():
         for plo in drives:
             result = analyse(header, netlist, modes[mode], plo, workdir / f"{mode}_{plo:+d}")
             results.append(result)
-            print(f"{mode} LO {plo:+d} dBm: distance {result.distance:.3g}, "
-                  f"encirclements {result.encirclements}, least at {result.f_least / 1e9:.1f} GHz, "
-                  f"below 200 GHz {result.band_distance:.3f}, divided by {result.locus.scale:.4f}, "
+            margin = result.margin
+            print(f"{mode} LO {plo:+d} dBm: margin {margin.margin:.3f} at {margin.frequency / 1e9:.3f} GHz "
+                  f"(characteristic value {margin.value.real:.3f}{margin.value.imag:+.3f}j, "
+                  f"{margin.frequencies.size} frequencies), clockwise turns {result.encirclements} "
+                  f"(locus up to {result.frequencies[-1] / 1e12:.1f} THz, {result.frequencies.size // 2} "
+                  f"frequencies), whole-ratio distance {result.distance:.3g} at {result.f_least / 1e9:.1f} GHz, "
                   f"{len(result.ports)} ports, {len(result.pumped)} pumped HBTs, "
                   f"largest reference shunt {result.pad:.3g} S, {result.seconds:.0f} CPU s")
-        print(f"nyquist_{mode} = {stability.worst([result.signed for result in results]):.4f}")
+            for source, sideband, value in result.loops:
+                print(f"{mode} LO {plo:+d} dBm: return difference {abs(value):.3f} "
+                      f"({value.real:.3f}{value.imag:+.3f}j) of {source}, output sideband {sideband:+d}")
+        figures = [result.margin_figure for result in results]
+        print(f"margin_{mode} = {stability.worst(figures):.4f}")
+        print(f"nyquist_{mode} = {stability.worst([result.signed for result in results]):.4g}")
 
 
 if __name__ == "__main__":

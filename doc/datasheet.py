@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from eismixer import ngspice, noise, testbench, tones  # noqa: E402
 from eismixer.runs import (RunError, Values, fitted_output, leakage_dbm, leakage_line, leakage_phasors,  # noqa: E402
                            log_figure, log_figures, mode_settling, pending, read_compression, read_locus,
-                           read_lodrive, row_status, shares)
+                           read_lodrive, read_margin, row_status, shares)
 
 GENERATOR = "doc/datasheet.py"
 TRIM_WINDOW = 4 / 3 * 1e-9      # the trim bench's two IF periods at the end of each record
@@ -57,6 +57,8 @@ CORNER_ROWS = [
     ("startup", "start-up after a 100 ns supply ramp", None, None),
     ("kick_hg", "kicked transient residual, high gain", None, None),
     ("kick_lin", "kicked transient residual, linearity", None, None),
+    ("stab_margin_hg", "stability margin (least characteristic value), high gain", None, None),
+    ("stab_margin_lin", "stability margin (least characteristic value), linearity", None, None),
     ("nyquist_hg", "Nyquist distance, high gain", None, None),
     ("nyquist_lin", "Nyquist distance, linearity", None, None),
     ("range_change_settle", "range change, IF within 1 dB after the clock edge", None, None),
@@ -258,22 +260,26 @@ def plot_leakage(pyplot, phasors, sample, path, source):
     plot_end(figure, path, source)
 
 
-def plot_locus(pyplot, locus, title, path, source):
+def plot_margin(pyplot, margin, title, path, source):
     figure, (plane, magnitude) = plot_start(pyplot, 2)
-    # the radius is compressed to log10(1 + |z|), which keeps the turns about the origin
-    values = np.r_[locus.values, np.conj(locus.values[::-1])]
-    compressed = values * np.log10(1 + np.abs(values)) / np.maximum(np.abs(values), 1e-300)
-    plane.plot(compressed.real, compressed.imag, "-", linewidth=0.8, antialiased=False)
+    values = np.r_[margin.values, np.conj(margin.values[::-1])]
+    plane.plot(values.real, values.imag, ".-", linewidth=0.6, markersize=2, antialiased=False)
+    circle = np.exp(2j * np.pi * np.linspace(0, 1, 181))
+    plane.plot(0.2 * circle.real, 0.2 * circle.imag, "r--", linewidth=0.6, label="0.2")
     plane.plot([0], [0], "rx")
-    plane.set_xlabel("Re, radius log10(1 + |z|)")
-    plane.set_ylabel("Im, radius log10(1 + |z|)")
+    plane.plot([margin.values[np.argmin(np.abs(margin.values))].real],
+               [margin.values[np.argmin(np.abs(margin.values))].imag], "ko", markersize=4, label="least")
+    plane.set_xlabel("Re")
+    plane.set_ylabel("Im")
     plane.set_aspect("equal", adjustable="datalim")
+    plane.legend(fontsize=7)
     plane.grid(True, alpha=0.3)
-    magnitude.loglog(locus.frequencies, np.abs(locus.values))
+    magnitude.semilogx(margin.frequencies, np.abs(margin.values))
+    magnitude.axhline(0.2, color="r", linestyle="--", linewidth=0.6)
     magnitude.set_xlabel("frequency (Hz)")
-    magnitude.set_ylabel("|determinant ratio|")
+    magnitude.set_ylabel("least |characteristic value|")
     magnitude.grid(True, alpha=0.3)
-    figure.suptitle(title, fontsize=10)
+    figure.suptitle(title, fontsize=9)
     plot_end(figure, path, source)
 
 
@@ -319,11 +325,13 @@ def build(run, schematic, lodrive, out, run_name):
     iip3 = {c: values.get("iip3_lin", c) for c in corners}
     worst_iip3 = min(iip3, key=iip3.get)
     compression = read_compression(run.spec / "model" / worst_iip3 / "compression.json")
-    loci = {}
+    loci, margins = {}, {}
     for c in corners:
         for mode, rangebit in (("hg", 0), ("lin", 1)):
-            loci[c, mode] = read_locus(run.spec / "stab" / c / f"{mode}_+0" / f"range{rangebit}_lo+0dbm_locus.csv")
-    worst_locus = min(loci, key=lambda key: loci[key].distance)
+            folder = run.spec / "stab" / c / f"{mode}_+0"
+            loci[c, mode] = read_locus(folder / f"range{rangebit}_lo+0dbm_locus.csv")
+            margins[c, mode] = read_margin(folder / f"range{rangebit}_lo+0dbm_margin.csv")
+    worst_margin = min(margins, key=lambda key: margins[key].margin * (-1 if margins[key].encirclements else 1))
     worst_sample = max(samples, key=samples.get)
     sample_folder = run.spec / "trim" / f"tt_sample_{worst_sample}"
     phasors = {label: leakage_phasors(sample_folder, rangebit, TRIM_WINDOW)
@@ -335,9 +343,12 @@ def build(run, schematic, lodrive, out, run_name):
     plot_lodrive(pyplot, lodrive, plots / "gain_lo_drive.png", "make lodrive")
     plot_compression(pyplot, compression, worst_iip3, plots / "compression.png", f"{run_name}, model bench")
     plot_leakage(pyplot, phasors, worst_sample, plots / "leakage_trim.png", f"{run_name}, trim bench")
-    corner, mode = worst_locus
-    plot_locus(pyplot, loci[worst_locus], f"Nyquist locus, {'high gain' if mode == 'hg' else 'linearity'}, "
-               f"{corner}, LO 0 dBm", plots / "nyquist.png", f"{run_name}, stab bench")
+    corner, mode = worst_margin
+    least = margins[worst_margin]
+    plot_margin(pyplot, least, f"Least characteristic value, {'high gain' if mode == 'hg' else 'linearity'}, "
+                f"{corner}, LO 0 dBm: {least.margin:.3f} at {least.frequency / 1e9:.3g} GHz, "
+                f"weakest source {least.source.split(' (')[0]}\nwhole ratio det(Y)/det(Y0): "
+                f"{loci[worst_margin].encirclements} clockwise turns", plots / "nyquist.png", f"{run_name}, stab bench")
     plot_shares(pyplot, noise_shares, plots / "noise_shares.png", f"{run_name}, noise bench")
 
     def caption(name, words):
@@ -490,14 +501,27 @@ def build(run, schematic, lodrive, out, run_name):
 
     # STABILITY
     add("Stability\n---------\n")
+    figures = ", ".join(f"{c} {margins[c, 'hg'].margin:.3f} / {margins[c, 'lin'].margin:.3f}" for c in corners)
     distances = ", ".join(f"{c} {loci[c, 'hg'].distance:.2g} / {loci[c, 'lin'].distance:.2g}" for c in corners)
     turns = sum(abs(locus.encirclements) for locus in loci.values())
-    add(f"The pumped-stability check (``stab``, LO 0 dBm, extracted core) gives the least distance of the "
-        f"determinant-ratio locus to the critical point, high gain / linearity: {distances}. The loci make "
-        f"{turns} encirclements in all. The plot shows the locus with the least distance ({corner}).\n")
-    caption("nyquist.png", f"Nyquist locus, {corner}, {'high gain' if mode == 'hg' else 'linearity'}, "
-            f"LO 0 dBm, over positive and negative frequencies with the radius compressed to log10(1 + |z|), "
-            f"and the critical point (x), from {run_name}.")
+    add("The pumped-stability check (``stab``, LO 0 dBm, extracted core) counts the clockwise turns of "
+        "det(Y)/det(Y0) about the origin, Y the LO-pumped conversion matrix and Y0 its passive, time-invariant "
+        f"reference. Any turn is an unstable mode. The loci make {turns} turns in all.\n")
+    add("The margin is the least modulus, over frequency, of the characteristic values of Y0^-1 Y, negative "
+        "when the ratio turns. It is a common-scale margin: at the critical phase, raising every active term "
+        "of the circuit together by 1/(1 - m) brings a characteristic value to the origin. For one loop it "
+        "equals the least \\|1 + T\\|, and on a ring of n sources it reads 1 - \\|T\\|^(1/n), which errs safe "
+        f"on long loops. High gain / linearity: {figures}.\n")
+    add("Where the margin is least, the weakest source by Bode's return difference is:\n")
+    add(list_table(["Corner", "Range", "Margin", "Frequency", "Weakest source"],
+                   [[c, m, f"{margins[c, m].margin:.3f}", f"{margins[c, m].frequency / 1e9:.3g} GHz",
+                     margins[c, m].source] for c in corners for m in ("hg", "lin")]))
+    add("The whole ratio's least distance from the origin, the locked Nyquist row, is the product of about "
+        "850 characteristic values and reads " + distances + " (high gain / linearity), whatever the margin of "
+        "each.\n")
+    caption("nyquist.png", f"Least characteristic value of the pumped check at each frequency, {corner}, "
+            f"{'high gain' if mode == 'hg' else 'linearity'}, LO 0 dBm, over positive and negative "
+            f"frequencies, with the 0.2 circle, from {run_name}.")
 
     # REGISTERS
     add("Control register\n----------------\n")

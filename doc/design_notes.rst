@@ -620,21 +620,60 @@ Encirclement at slow_hot
 The sign-off run after the range-change fix printed, in the stability check's log
 at slow_hot in high gain, four turns of the locus about the critical point, with a
 least distance of 6.8e-8 at 392 GHz and 0.002 below 200 GHz. The other three
-corners and the linearity range at every corner make no turn. The Nyquist rows read
-the least distance only, which is below their bar either way, so the count had not
-been read since the sweeps of ``make stab``, which ran before the DAC's translator
-cascodes and the overload fix on the tail line.
+corners and the linearity range at every corner made no turn. The same count came
+from the design before the range-change fix and from a copy with CX put back.
 
-We ran the check at slow_hot on the design before the range-change fix and on a
-copy with CX put back: four turns both times (least distance 7.4e-8 and 7.2e-8), so
-neither the faster dump line nor the removed capacitors bring the turns. Summing the
-locus's phase over frequency, it turns about 25 times clockwise up to 42 GHz where
-its modulus is in the thousands, unwinds to about 12 turns by 200 GHz, and unwinds
-further while its modulus stays under 1e-6 between 200 and 1000 GHz. The net count
-of four is made in that band.
+Cause: the turns were aliased. The old sweep refined a step only when the wrapped
+angle between two neighbours exceeded pi/8, but det(Y)/det(Y0) is a product of about
+850 characteristic values, and its phase can step by more than a whole turn between
+two grid points while each factor moves a little. Between 44 and 56 GHz the phase
+climbs at up to 180 rad per e-fold of frequency (the sweep had 40 points a decade,
+0.058 in ln f). On the pickled network of that corner (extracted core, high gain),
+the phase rose by 6.40 rad from 47.3 to 50.1 GHz and again by 6.39 rad from 50.1 to
+53.1 GHz, where the old sweep saw wrapped steps of 0.13 and 0.11 rad. It lost two
+whole turns, and the mirrored negative-frequency half lost two more.
 
-Not resolved. The check's precision where the determinant ratio is near 1e-7 was
-not judged, and no transient with steps fine enough for a mode near 400 GHz was run.
-The kicked transient at slow_hot decays. The finding stays open in the review (G5)
-and in the pending reason of ``nyquist_hg``.
+Fix: the count now follows the phase rate (``eismixer/stability.py``, ``nyquist``).
+Each frequency carries d arg / df from a small forward step, and a step is accepted
+only when the rate at either end moves the phase by at most pi/4 over it and the
+wrapped step agrees with the trapezoid of the two rates within pi/8. The contour is
+closed at both ends from the rates (a 1/f approach above the top, a linear one from
+f = 0), and the embedding is now swept from 1 Hz so that the low end is read rather
+than interpolated. On the same network the count is 0, with 2,809 frequencies. The
+sign-off corner reruns (``signoff sim signoff/eismixer.toml stab --corner slow_hot``,
+extracted core) count no turn in either range, with margins of 0.421 (high gain,
+1.21 GHz) and 0.448 (linearity, 1.10 GHz).
 
+A parametric-tank test had been written against the old sweep and expected two turns
+above threshold. A closed polygon over 50,000 frequencies counts four, and so does the
+new sweep, so the test now checks against that polygon (``test_parametric_oscillation_threshold``).
+
+Nyquist figure measured the size of the model
+---------------------------------------------
+
+The whole ratio's least distance from the origin is the product of about 850
+characteristic values, each between 0.85 and 1 in modulus above 200 GHz. It reads 1e-7
+to 1e-10 for any design of this size, and 20 isolated stable copies of a loop lower it
+further without touching that loop (``test_margin_does_not_compound_over_isolated_copies``).
+The two locked Nyquist rows stay open with their records. Fix: the project's own rows
+``stab_margin_hg`` and ``stab_margin_lin`` read the least modulus of the
+characteristic values of Y0^-1 Y over frequency, negative when the ratio turns (see
+the design review, S1 and S9 to S11).
+
+Margin refinement stalled on V-shaped dips
+------------------------------------------
+
+The first margin search bisected each local minimum until a round lowered it by less
+than the tolerance. On the pumped tank a characteristic value runs past the origin at
+5 GHz, and the least modulus has a V-shaped dip there. A grid point at 4.98 GHz read
+0.156, both bisection points lay on the dip's far side and read more, and the search
+stopped at 0.156 where the dip's tip is 0.0525 (0.95 of threshold). Two more causes
+were found on the same tank. Where two characteristic values meet, their moduli have
+an infinite slope, so a Lipschitz bound taken from the steepest slope in a window
+never settles. Above threshold the grid stepped over the whole tank.
+
+Fix: a step whose chord between the least values passes nearer the origin than both
+ends is split at the chord's nearest point. About each local minimum, the bound is
+taken from each step's own and its neighbours' slopes and stops at a resolution of
+1e-4 in ln f. The margin is also sampled at the frequencies where the whole ratio's
+phase turns fastest on its local scale, which finds the tank above threshold.

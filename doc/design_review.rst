@@ -346,14 +346,89 @@ RANGE and the trim word mid-run at every corner. What it found, and what became 
        slow_hot in high gain, while the other corners and the linearity range make
        none. The turns build up between 200 and 1000 GHz, where the locus's
        modulus is below 1e-6. The same count comes from the design before G3, so
-       the range-change fix did not bring it. Earlier sweeps (``make stab`` at tt
-       and slow_hot) ran before the DAC's translator cascodes and G2, and found no
-       turn.
-     - major, open
-     - None yet. It is not settled whether a pumped mode or the check's precision
-       in a band where the determinant ratio is near 1e-7 gives the turns. The
-       kicked transient at slow_hot decays (residual 0.0015 at 4 ns), but its steps
-       cannot resolve a mode near 400 GHz.
-     - ``signoff sim signoff/eismixer.toml stab --corner slow_hot`` on the design
-       before G3 and after it (4 turns both, least distance 7.4e-8 and 7.2e-8),
-       and the sign-off run.
+       the range-change fix did not bring it.
+     - major, closed
+     - The turns were aliased: between 47 and 53 GHz the whole ratio's phase stepped
+       by more than a turn between grid points (design notes, "Encirclement at
+       slow_hot"). The count now follows the phase rate and closes the contour at
+       both ends (S2, S11). No circuit change.
+     - ``signoff sim signoff/eismixer.toml stab --corner slow_hot``, extracted core:
+       no turn in either range. The fine-step kicked transient at slow_hot
+       (``make kick-fine``, see S2).
+
+Review of the third landing
+---------------------------
+
+The landed design of the third landing was run from a clean clone and its stability
+check was probed outside CI. These rows take in the faults that concern the stability
+check. The RF and LO ports, the noise estimate on a band-pass input and the model's
+IIP3 (S4 to S8, S12, S13) are taken with the matched input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The Nyquist figure, the whole ratio's least distance from the origin, is the
+       product of about 850 characteristic values, each 0.85 to 1 in modulus above
+       200 GHz, so it reads 2e-10 to 7e-8 at every corner whatever the design.
+     - blocker
+     - The locked rows stay open as out of reach. The project's own rows
+       ``stab_margin_hg`` and ``stab_margin_lin`` (at least 0.2, every corner) read
+       the least modulus of the characteristic values of Y0^-1 Y over frequency,
+       negative when the ratio turns, with the weakest sources by Bode's return
+       difference where it is least.
+     - ``test_single_loop_margin_is_least_one_plus_t``,
+       ``test_margin_does_not_compound_over_isolated_copies``,
+       ``test_parallel_sources_read_one_loop``, ``test_margin_holds_over_more_sidebands``;
+       ``stab`` at every corner.
+   * - S2
+     - Four turns at slow_hot in high gain (extracted core), none on the schematic,
+       while a 0.01 ps kicked transient decays. The whole ratio's phase can step by
+       more than a turn between grid points.
+     - major
+     - The count follows the phase rate d arg / df at every frequency and refines
+       until each step is small and agrees with the rates.
+     - ``test_count_follows_a_phase_that_steps_over_a_turn_between_grid_points``;
+       ``stab`` at slow_hot (no turn); ``make kick-fine`` at slow_hot.
+   * - S3
+     - A modulus alone cannot show stability: the pumped tank at twice its threshold
+       stays 0.9 from the origin and turns.
+     - major
+     - The count stays the criterion, and the margin figure is negative whenever the
+       ratio turns.
+     - ``test_pumped_tank_margin_falls_to_its_threshold_and_turns_negative``.
+   * - S9
+     - The characteristic values of a ring of n sources are the n-th roots of its loop
+       product, so the margin reads 1 - \|T\|^(1/n), not \|1 + T\|.
+     - major
+     - Kept as the rows' figure and written down as a common-scale margin: at the
+       critical phase, raising every active term together by 1/(1 - m) brings a
+       characteristic value to the origin. It errs safe on long loops. The loop is
+       named by each source's return difference.
+     - ``test_ring_of_three_reads_cube_root_of_the_loop`` (0.2 against a single-loop
+       0.488; each source of the ring returns 1 + T).
+   * - S10
+     - A source's return difference reads about N times too safe when N sources carry
+       one loop in parallel.
+     - blocker (for a per-source figure)
+     - The rows do not use a per-source figure. Instances on the same collector, base
+       and emitter are merged into one source before their return difference is taken.
+     - ``test_parallel_sources_read_one_loop`` (1, 2 and 4 sources read 0.1).
+   * - S11
+     - Each active factor reaches its limit only as gm/(wC), so a contour left open
+       above the sweep can add false turns, and a dip between grid points reads too
+       high.
+     - major
+     - The sweep goes on in octaves until the phase still to come above the top is
+       under a tenth of a turn, and the phase at the low end must come back to the
+       real axis. The margin is refined about each local minimum and split where a
+       chord passes near the origin.
+     - ``test_many_stable_cells_count_no_turn_and_one_negative_resistance_counts``
+       (200 cells, fT near 300 GHz, the sweep closes above 100 THz);
+       ``test_pumped_tank_margin_falls_to_its_threshold_and_turns_negative``.

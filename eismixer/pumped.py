@@ -10,8 +10,9 @@ import numpy as np
 
 from . import netlist, ngspice
 from .ngspice import SimulationError
-from .stability import (DispersiveDevice, EmbeddingTable, NyquistResult, PumpedNetwork,
-                        StabilityInputError, Transconductance, hermitian_floor, nyquist, one_period)
+from .stability import (DispersiveDevice, EmbeddingTable, MarginResult, NyquistResult, PumpedNetwork,
+                        StabilityInputError, Transconductance, characteristic_margin, hermitian_floor,
+                        nyquist, one_period)
 
 HBT_MODEL = "npn13g2"
 TERMINALS = ("c", "b", "e", "s")      # order of the device matrices; reference e
@@ -143,10 +144,17 @@ def lo_transient(lines, hbts, vccs, f_lo, settle, points, workdir, method="gear"
     vecs += [f"@{h.qname}[ic]" for h in hbts] + [f"@{h.qname}[ib]" for h in hbts]
     options = [f".options method={method}"] if method else []
     start = settle - period
-    deck = "\n".join([TITLE] + lines + options) + "\n" + _control(
-        # the internal step is held to a quarter of the output step: coarser steps leave
-        # interpolation noise of a few mV from one period to the next
-        _save_lines(vecs) + [f"tran {step:.9e} {settle + period:.9e} {start:.9e} {step / 4:.9e}",
+    # The internal step is held to a quarter of the output step over the two sampled periods
+    # (coarser steps leave interpolation noise of a few mV from one period to the next) by a
+    # free-standing pulse train, whose edges are breakpoints; the settling before them runs
+    # at the output step, three times faster and within 0.4 mV of the fine run (slow_hot).
+    # The train stops a step short of the end: a breakpoint at the stop time left ngspice
+    # a step of 1e-24 s.
+    fine = step / 4
+    ticks = [f"vtick_pumped tick_pumped 0 pulse(0 1 {start - step:.9e} {fine:.9e} {fine:.9e} {fine:.9e} "
+             f"{4 * fine:.9e} {2 * points})", "rtick_pumped tick_pumped 0 1k"]
+    deck = "\n".join([TITLE] + lines + ticks + options) + "\n" + _control(
+        _save_lines(vecs) + [f"tran {step:.9e} {settle + period:.9e} {start:.9e} {step:.9e}",
                              "linearize", f"write {name}.raw"], "binary")
     ngspice.run(deck, workdir, name)
     raw = Path(workdir) / f"{name}.raw"
@@ -347,10 +355,18 @@ class PumpedResult:
     seconds: float = 0.0
     locus: NyquistResult | None = field(default=None, repr=False)
     network: PumpedNetwork | None = field(default=None, repr=False)
+    margin: MarginResult | None = field(default=None, repr=False)
+    loops: list = field(default_factory=list)       # (source, sideband, return difference), least first
+    margin_csv: Path | None = None
 
     @property
     def signed(self):
         return -self.distance if self.encirclements != 0 else self.distance
+
+    @property
+    def margin_figure(self):
+        """The least characteristic value's modulus, negative whenever the locus turns."""
+        return self.margin.figure(self.encirclements)
 
 
 @dataclass
@@ -368,8 +384,8 @@ class Setup:
     emb_grid: tuple
 
 
-def build(top_deck, f_lo, workdir, settle, harmonics, points=64, f_stop=3e12, emb_start=1e3,
-          emb_points_per_decade=50, device_points_per_decade=40, r_hold=1.0, l_hold=1e3,
+def build(top_deck, f_lo, workdir, settle, harmonics, points=64, f_stop=3e12, emb_start=1.0,
+          device_start=1e6, emb_points_per_decade=50, device_points_per_decade=40, r_hold=1.0, l_hold=1e3,
           ground_ohms=1e-3, quiet_vbe=1e-3, quiet_junction=10e-3, method="gear", deck_dir=".",
           name="pumped", periodic_tolerance=0.02):
     """The LO-only transient, the frozen HBTs and the embedding of TOP_DECK, as a PumpedNetwork."""
@@ -390,7 +406,10 @@ def build(top_deck, f_lo, workdir, settle, harmonics, points=64, f_stop=3e12, em
     quiet = {h.path for h in hbts if is_quiet(wave, h, quiet_vbe, quiet_junction)}
     candidates = _nodes(hbts, vccs)
     emb_stop = ((harmonics + 1) * f_lo + f_stop) * 1.05
-    ac = f"dec {device_points_per_decade} {emb_start:.6g} {emb_stop:.6g}"
+    # Below DEVICE_START a frozen HBT (no self-heating) is quasi-static, G + j w C, which the
+    # tables' linear interpolation across zero gives exactly; the embedding holds the slow
+    # bias poles and is swept down to EMB_START.
+    ac = f"dec {device_points_per_decade} {device_start:.6g} {emb_stop:.6g}"
     dev_freqs, y_dev = frozen_devices(_model_lines(lines), hbts, wave, quiet, ac, workdir)
     freqs, z = embedding_network(lines, hbts, vccs, wave, candidates, emb_start, emb_stop,
                                  emb_points_per_decade, workdir, r_hold, l_hold, f"{name}_emb")
@@ -422,32 +441,54 @@ def build(top_deck, f_lo, workdir, settle, harmonics, points=64, f_stop=3e12, em
                  (emb_start, emb_stop, emb_points_per_decade))
 
 
-def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=1e3, f_stop=3e12,
-            points_per_decade=40, f_band=200e9, end_tolerance=0.5, max_points=12000, name="pumped",
-            **options):
+def describe(group, ports):
+    """A source's name: its first instance, how many more are merged with it, and its terminals' nets."""
+    first = group[0]
+    more = f" and {len(group) - 1} in parallel" if len(group) > 1 else ""
+    nets = ", ".join(f"{terminal} {ports[node] if node is not None else 'ac ground'}"
+                     for terminal, node in zip(TERMINALS[:3], first.nodes[:3])) \
+        if isinstance(first, DispersiveDevice) else ""
+    return f"{first.name}{more}" + (f" ({nets})" if nets else "")
+
+
+def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=1.0, f_stop=3e12,
+            points_per_decade=40, f_band=200e9, end_tolerance=0.5, max_points=20000, name="pumped",
+            margin_per_decade=15, f_dense=10e6, loops=3, **options):
     """Pumped stability of every HBT of TOP_DECK, each one a device, the rest the embedding.
 
     Steps: an LO-only transient; every HBT frozen at each time sample (dispersive admittance
     over frequency), or once when the LO leaves it still; the embedding with those HBTs
-    replaced by their mean currents; conversion matrices and the Nyquist locus of
-    det(Y)/det(Y0), Y0 the time-invariant, gm-off, passive reference.
+    replaced by their mean currents; conversion matrices; the turns of det(Y)/det(Y0), Y0
+    the time-invariant, gm-off, passive reference; the least characteristic value of
+    Y0^-1 Y over frequency (MARGIN_PER_DECADE points a decade above F_DENSE), and the
+    LOOPS sources of least return difference where it is least.
 
     TOP_DECK: deck text (models, .include of the cells, sources; no .control, no .end);
     relative includes are taken from the option DECK_DIR. F_LO in Hz; SETTLE: transient
-    time before the sampled period (s); HARMONICS: K, sidebands -K..K. Returns a
-    PumpedResult; writes WORKDIR/NAME_locus.csv."""
+    time before the sampled period (s); HARMONICS: K, sidebands -K..K. The tables end at
+    F_STOP, so a contour that is not closed there fails rather than sweeping further: the
+    embedding's AC solution is no longer passive to its own precision past about 14 THz.
+    Returns a PumpedResult; writes WORKDIR/NAME_locus.csv and WORKDIR/NAME_margin.csv."""
     began = cpu_seconds()
     setup = build(top_deck, f_lo, workdir, settle, harmonics, f_stop=f_stop, name=name, **options)
-    locus = nyquist(setup.network.fte, f_start, f_stop, points_per_decade, max_points=max_points,
-                    end_tolerance=end_tolerance, name=name, f_lo=f_lo, harmonics=harmonics)
+    network = setup.network
+    locus = nyquist(network.fte, f_start, f_stop, points_per_decade, max_points=max_points,
+                    end_tolerance=end_tolerance, f_max=f_stop, name=name, f_lo=f_lo, harmonics=harmonics)
     csv = Path(workdir) / f"{name}_locus.csv"
     locus.write_csv(csv)
+    top = float(locus.frequencies[-1])
+    margin = characteristic_margin(network.characteristic_values, f_start, top, margin_per_decade,
+                                   extra=locus.rate_peaks(count=12), f_dense=f_dense, sparse_per_decade=3)
+    weakest = [(describe(group, setup.ports), sideband, value)
+               for group, sideband, value in network.return_differences(margin.frequency)[:loops]]
+    margin_csv = Path(workdir) / f"{name}_margin.csv"
+    margin.write_csv(margin_csv, f"clockwise turns {locus.encirclements}; weakest source {weakest[0][0]}, "
+                                 f"output sideband {weakest[0][1]:+d}, return difference {abs(weakest[0][2]):.4g}")
     pumped = [h.path for h in setup.hbts if h.path not in setup.quiet]
     return PumpedResult(locus.distance, locus.encirclements, locus.band_distance(f_band),
                         locus.f_least, locus.frequencies, locus.fte, setup.ports, setup.grounded,
-                        pumped, setup.network.largest_pad, csv,
-                        cpu_seconds() - began, locus,
-                        setup.network)
+                        pumped, network.largest_pad, csv, cpu_seconds() - began, locus, network,
+                        margin, weakest, margin_csv)
 
 
 def cpu_seconds():

@@ -176,6 +176,35 @@ def read_locus(path):
                  int(match.group(2)))
 
 
+# CHARACTERISTIC MARGIN
+
+@dataclass
+class Margin:
+    frequencies: np.ndarray
+    values: np.ndarray          # the least characteristic value at each frequency
+    margin: float
+    frequency: float
+    encirclements: int
+    source: str                 # the weakest source where the margin is least
+
+
+def read_margin(path):
+    path = _existing(path)
+    lines = path.read_text().splitlines()
+    match = re.search(r"least characteristic value (\S+) at (\S+) Hz; clockwise turns (-?\d+); "
+                      r"weakest source (.+?), output sideband", lines[0] if lines else "")
+    if not match:
+        raise RunError(f"{path}: no least characteristic value, turns and weakest source in its first line")
+    try:
+        data = np.loadtxt(path, delimiter=",", comments="#", ndmin=2)
+    except ValueError as error:
+        raise RunError(f"{path}: garbled ({error})") from None
+    if data.shape[1] != 4 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise RunError(f"{path}: expected rows of frequency, re, im, abs")
+    return Margin(data[:, 0], data[:, 1] + 1j * data[:, 2], _number(match.group(1), str(path)),
+                  _number(match.group(2), str(path)), int(match.group(3)), match.group(4))
+
+
 # COMPRESSION STAIRCASE OF THE MODEL BENCH
 
 COMPRESSION_KEYS = ("available_dbm", "source_amplitude_v", "output_in_phase_v", "output_dbm", "coefficients",

@@ -930,8 +930,9 @@ def nyquist(fte_function, f_start=50e6, f_stop=200e9, points_per_decade=40,
     if f_lo is not None and harmonics > 0:
         # Near f = m fLO a sideband passes through zero and the locus runs, within kHz of
         # m fLO, through the turns of the slow bias loops. A grid even in log f samples that
-        # too coarsely, so it is seeded there on a log scale of the offset from m fLO.
-        offsets = np.geomspace(f_start, f_lo / 2, max(int(np.log10(f_lo / 2 / f_start) * points_per_decade / 2), 3))
+        # too coarsely, so it is seeded there on a log scale of the offset from m fLO; the
+        # seeds only set the scales, and the phase rates refine between them.
+        offsets = np.geomspace(f_start, f_lo / 2, max(int(np.log10(f_lo / 2 / f_start) * points_per_decade / 8), 3))
         seeds = [m * f_lo + sign * offsets for m in range(1, harmonics + 1) for sign in (-1, 1)]
         freqs = np.concatenate([freqs] + seeds)
         freqs = np.unique(freqs[(freqs >= f_start) & (freqs <= f_stop)])
@@ -1082,9 +1083,10 @@ class MarginResult:
         """The margin, negative whenever the whole ratio turns."""
         return -abs(self.margin) if encirclements != 0 else self.margin
 
-    def write_csv(self, path, name=""):
+    def write_csv(self, path, note=""):
+        """The least characteristic value at each frequency; NOTE ends the first line."""
         data = np.column_stack([self.frequencies, self.least.real, self.least.imag, np.abs(self.least)])
-        header = (f"{name} least characteristic value {self.margin:.6g} at {self.frequency:.6g} Hz\n"
+        header = (f"least characteristic value {self.margin:.6g} at {self.frequency:.6g} Hz; {note}\n"
                   "frequency_hz,re_value,im_value,abs_value")
         np.savetxt(path, data, delimiter=",", header=header, comments="# ")
 

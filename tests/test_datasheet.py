@@ -134,6 +134,21 @@ def test_locus_known_and_garbled(tmp_path):
         runs.read_locus(path)
 
 
+def test_margin_known_and_garbled(tmp_path):
+    margin = runs.read_margin(CASES / "margin.csv")
+    assert margin.margin == 0.4206 and margin.frequency == 1.2065e9
+    assert margin.encirclements == 0
+    assert margin.source.startswith("xdut.xbias.xqh (c xdut.xbias.helper")
+    assert margin.values[1] == 0.2 + 0.37j and margin.frequencies[2] == 1e12
+    path = tmp_path / "margin.csv"
+    path.write_text((CASES / "margin.csv").read_text().replace("0.2,0.37", "0.2;0.37"))
+    with pytest.raises(RunError):
+        runs.read_margin(path)
+    path.write_text((CASES / "margin.csv").read_text().replace("clockwise turns 0; ", ""))
+    with pytest.raises(RunError, match="first line"):
+        runs.read_margin(path)
+
+
 def compression_case():
     amplitudes = [0.02, 0.06, 0.12, 0.2, 0.3]
     return {"available_dbm": [-30, -20, -14, -10, -8], "source_amplitude_v": amplitudes,

@@ -51,6 +51,12 @@ def test_runs_end_to_end(results, variant):
     np.testing.assert_allclose(res.fte[::-1], np.conj(res.fte))
     assert res.csv.is_file()
     assert res.encirclements == 0          # both variants settle to a periodic LO steady state
+    # the margin is a least characteristic value, read with its weakest sources
+    assert 0 < res.margin.margin <= 1.05 and res.margin_figure == res.margin.margin
+    assert res.margin_csv.is_file() and len(res.loops) == 3
+    assert all(abs(value) > 0 for _, _, value in res.loops)
+    assert abs(res.loops[0][2]) <= abs(res.loops[-1][2])
+    assert any("xdut.xcore.xq" in source for source, _, _ in res.loops)
 
 
 def test_capacitor_less_stable_in_band(results):
