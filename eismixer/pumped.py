@@ -144,17 +144,10 @@ def lo_transient(lines, hbts, vccs, f_lo, settle, points, workdir, method="gear"
     vecs += [f"@{h.qname}[ic]" for h in hbts] + [f"@{h.qname}[ib]" for h in hbts]
     options = [f".options method={method}"] if method else []
     start = settle - period
-    # The internal step is held to a quarter of the output step over the two sampled periods
-    # (coarser steps leave interpolation noise of a few mV from one period to the next) by a
-    # free-standing pulse train, whose edges are breakpoints; the settling before them runs
-    # at the output step, three times faster and within 0.4 mV of the fine run (slow_hot).
-    # The train stops a step short of the end: a breakpoint at the stop time left ngspice
-    # a step of 1e-24 s.
-    fine = step / 4
-    ticks = [f"vtick_pumped tick_pumped 0 pulse(0 1 {start - step:.9e} {fine:.9e} {fine:.9e} {fine:.9e} "
-             f"{4 * fine:.9e} {2 * points})", "rtick_pumped tick_pumped 0 1k"]
-    deck = "\n".join([TITLE] + lines + ticks + options) + "\n" + _control(
-        _save_lines(vecs) + [f"tran {step:.9e} {settle + period:.9e} {start:.9e} {step:.9e}",
+    deck = "\n".join([TITLE] + lines + options) + "\n" + _control(
+        # the internal step is held to a quarter of the output step: coarser steps leave
+        # interpolation noise of a few mV from one period to the next
+        _save_lines(vecs) + [f"tran {step:.9e} {settle + period:.9e} {start:.9e} {step / 4:.9e}",
                              "linearize", f"write {name}.raw"], "binary")
     ngspice.run(deck, workdir, name)
     raw = Path(workdir) / f"{name}.raw"
