@@ -166,14 +166,19 @@ def read_locus(path):
     match = re.search(r"least distance (\S+), encirclements (-?\d+)", lines[0] if lines else "")
     if not match:
         raise RunError(f"{path}: no least distance in its first line")
+    freqs, values = _complex_columns(path)
+    return Locus(freqs, values, _number(match.group(1), str(path)), int(match.group(2)))
+
+
+def _complex_columns(path):
+    """Frequency and complex value from rows of frequency, re, im, abs."""
     try:
         data = np.loadtxt(path, delimiter=",", comments="#", ndmin=2)
     except ValueError as error:
         raise RunError(f"{path}: garbled ({error})") from None
     if data.shape[1] != 4 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise RunError(f"{path}: expected rows of frequency, re, im, abs")
-    return Locus(data[:, 0], data[:, 1] + 1j * data[:, 2], _number(match.group(1), str(path)),
-                 int(match.group(2)))
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
 # CHARACTERISTIC MARGIN
@@ -195,14 +200,9 @@ def read_margin(path):
                       r"weakest source (.+?), output sideband", lines[0] if lines else "")
     if not match:
         raise RunError(f"{path}: no least characteristic value, turns and weakest source in its first line")
-    try:
-        data = np.loadtxt(path, delimiter=",", comments="#", ndmin=2)
-    except ValueError as error:
-        raise RunError(f"{path}: garbled ({error})") from None
-    if data.shape[1] != 4 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise RunError(f"{path}: expected rows of frequency, re, im, abs")
-    return Margin(data[:, 0], data[:, 1] + 1j * data[:, 2], _number(match.group(1), str(path)),
-                  _number(match.group(2), str(path)), int(match.group(3)), match.group(4))
+    freqs, values = _complex_columns(path)
+    return Margin(freqs, values, _number(match.group(1), str(path)), _number(match.group(2), str(path)),
+                  int(match.group(3)), match.group(4))
 
 
 # COMPRESSION STAIRCASE OF THE MODEL BENCH

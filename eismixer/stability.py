@@ -117,6 +117,17 @@ def capacitance_conversion_matrix(samples, times, period, harmonics, omega):
 
 # DEVICES
 
+def interpolate(grid, table, freqs, name):
+    """TABLE (2F, ...) over the ascending GRID, linearly at FREQS; (len(freqs), ...)."""
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    if np.any(np.abs(freqs) > grid[-1] * (1 + 1e-9)):
+        raise StabilityInputError(
+            f"{name}: admittance needed at {np.abs(freqs).max():.4g} Hz, known to {grid[-1]:.4g} Hz")
+    i = np.clip(np.searchsorted(grid, freqs), 1, grid.size - 1)
+    w = ((freqs - grid[i - 1]) / (grid[i] - grid[i - 1])).reshape((-1,) + (1,) * (table.ndim - 1))
+    return (1 - w) * table[i - 1] + w * table[i]
+
+
 def reciprocal(matrices, out, inp, reference=None):
     """Switch the transconductance off: make the transfer OUT<-INP equal to INP<-OUT.
 
@@ -324,14 +335,7 @@ class DispersiveDevice:
         return self._cache[key]
 
     def _interpolate(self, grid, table, freqs):
-        """TABLE (2F, ...) over GRID, linearly at FREQS; (len(freqs), ...)."""
-        freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
-        if np.any(np.abs(freqs) > grid[-1] * (1 + 1e-9)):
-            raise StabilityInputError(
-                f"{self.name}: admittance needed at {np.abs(freqs).max():.4g} Hz, known to {grid[-1]:.4g} Hz")
-        i = np.clip(np.searchsorted(grid, freqs), 1, grid.size - 1)
-        w = ((freqs - grid[i - 1]) / (grid[i] - grid[i - 1])).reshape((-1,) + (1,) * (table.ndim - 1))
-        return (1 - w) * table[i - 1] + w * table[i]
+        return interpolate(grid, table, freqs, self.name)
 
     def blocks(self, f, harmonics, gm=True):
         grid, coef = self._coefficients(harmonics, gm)
@@ -485,14 +489,7 @@ class _DeviceStack:
         return self._tables[kind]
 
     def _at(self, kind, freqs):
-        grid, table = self._table(kind)
-        freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
-        if np.any(np.abs(freqs) > grid[-1] * (1 + 1e-9)):
-            raise StabilityInputError(
-                f"device admittance needed at {np.abs(freqs).max():.4g} Hz, known to {grid[-1]:.4g} Hz")
-        i = np.clip(np.searchsorted(grid, freqs), 1, grid.size - 1)
-        w = ((freqs - grid[i - 1]) / (grid[i] - grid[i - 1])).reshape((-1,) + (1,) * (table.ndim - 1))
-        return (1 - w) * table[i - 1] + w * table[i]
+        return interpolate(*self._table(kind), freqs, "stacked devices")
 
     @staticmethod
     def _sum(index, values, size):
