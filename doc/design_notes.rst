@@ -677,3 +677,17 @@ ends is split at the chord's nearest point. About each local minimum, the bound 
 taken from each step's own and its neighbours' slopes and stops at a resolution of
 1e-4 in ln f. The margin is also sampled at the frequencies where the whole ratio's
 phase turns fastest on its local scale, which finds the tank above threshold.
+
+LO transient of the stability check at a coarser settling step
+--------------------------------------------------------------
+
+The check's LO-only transient takes about 60 s of CPU time a run, a quarter of the
+bench, because its internal step is held to a quarter of the output step over the whole
+10 ns of settling. We tried settling at a 64th of the LO period and holding the fine
+step over the two sampled periods only, with a free-standing pulse train whose edges
+are breakpoints. On the mixer at slow_hot this ran three times faster and stayed within
+0.4 mV of the fine run. It failed twice: a breakpoint at the stop time left ngspice a
+step of 1e-24 s in the linearity range at slow_hot, and on the common-base test cell
+the two sampled periods then differed by 3.8 % of the swing, over the check's 2 %,
+because every step between breakpoints restarts the integration at first order. The
+fine step over the whole run was kept.

@@ -81,7 +81,9 @@ periodic noise analysis.
 | range change: largest V_CE while RANGE and TRIM change (mode) | <= 1.5 V (own row) | | 1.359, 1.376, 1.291, 1.490 V | yes |
 | control register: testbench failures, unknown outputs after reset (ctrl) | 0, 0 | | 0, 0 | yes |
 | control register routed: setup slack slow, hold slack fast (5 % derate), violations (flow) | >= 0, >= 0, 0 | | 13.35 ns, 0.201 ns, 0 | yes |
-| Nyquist distance, both ranges, LO 0 dBm (stab) | >= 0.2 | | 6e-11 to 7e-8, four turns at slow_hot in high gain, none elsewhere | no (see below) |
+| stability margin, least characteristic value of the pumped check, high gain (stab) | >= 0.2 (own row) | | 0.362, 0.367, 0.421, 0.359 | yes |
+| stability margin, linearity (stab) | >= 0.2 (own row) | | 0.379, 0.392, 0.448, 0.352 | yes |
+| Nyquist distance of the whole determinant ratio, both ranges, LO 0 dBm (stab) | >= 0.2 | | 6e-11 to 7e-8, no turn at any corner | no, out of reach as defined (see below) |
 
 The extracted and model figures come from the CI run of commit 982830e (`.ci/run` on a
 clean clone), and the schematic column from the `conv` runs that `make datasheet` makes.
@@ -114,32 +116,54 @@ schematic), the solved trim code spreads with a standard deviation of 0.99 codes
 high gain and 3.71 codes in the linearity range (10.1 to 25.9), no null falls outside
 0 to 31, and the worst trimmed leakage is -39.5 dBm.
 
-The stability check now compares the pumped circuit with a reference that is passive
-by construction (every HBT with its transconductance off, averaged over the LO
-period). In the sign-off run it counts four turns of the locus at slow_hot in high
-gain and none in the linearity range or at the other corners. The turns build up
-where the locus's modulus is below 1e-6, between 200 and 1000 GHz, and it is not
-settled whether they are a pumped mode or the check's precision there
-(`doc/design_notes.rst`, "Encirclement at slow_hot", review row G5). The sweeps below,
-run on an earlier state of the design, found no turn at any LO drive from -6 to
-+6 dBm at tt and slow_hot (`make stab`, schematic). Its least distance is
-tiny because every frozen HBT multiplies the determinant by a factor below one above
-about 400 GHz, and nine sidebands of about 90 HBTs compound it. The two Nyquist rows
-stay open with three recorded attempts (`doc/design_notes.rst`, "Nyquist rows, three
-attempts"). The sweeps gave:
+The stability check (`eismixer/stability.py`, bench `stab`) freezes every HBT along one
+LO period of an LO-only transient and compares the pumped conversion matrix Y with a
+reference Y0 that is passive by construction (every HBT with its transconductance off,
+averaged over the LO period). Any clockwise turn of det(Y)/det(Y0) about the origin is
+an unstable mode. The turns are counted from the phase rate at every frequency, so
+that no whole turn can fall between two grid points, and the contour is closed at
+both ends (1 Hz to 10 THz, nine sidebands). The figure of the own rows `stab_margin_hg`
+and `stab_margin_lin` is the least modulus, over frequency, of the characteristic
+values of Y0^-1 Y, negative whenever the ratio turns. It is a common-scale margin: at
+the critical phase, raising every active term of the circuit together by 1/(1 - m)
+brings a characteristic value to the origin. For one loop it equals the least
+|1 + T|, and on a ring of n sources it reads 1 - |T|^(1/n), so it errs safe on long
+loops. Beside it the bench prints Bode's return difference of the three weakest
+sources where the margin is least, instances on the same collector, base and emitter
+merged into one source.
 
-| `make stab` | LO -6 dBm | -3 dBm | 0 dBm | +3 dBm | +6 dBm |
+No corner turns in either range. The four turns that the earlier check counted at
+slow_hot in high gain were aliased: between 47 and 53 GHz the whole ratio's phase
+stepped by more than a turn between two points of its grid (`doc/design_notes.rst`,
+"Encirclement at slow_hot", review row G5). The weakest loop at every corner but one
+is the bias block's beta helper QH on IREF, between 1.1 and 2.0 GHz (seen on the
+sideband that carries it). In the linearity range at fast_cold it is the LO pair,
+near 74 MHz on the second sidebands. The whole ratio's least distance, the locked
+Nyquist figure, is the product of about 850 characteristic values and reads 6e-11 to
+7e-8 whatever the margin of each, so the two Nyquist rows stay open as out of reach.
+
+| stab, LO 0 dBm, extracted core | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| margin, high gain | 0.362 (1.85 GHz) | 0.367 | 0.421 (1.21 GHz) | 0.359 |
+| margin, linearity | 0.379 | 0.392 | 0.448 (1.10 GHz) | 0.352 (74 MHz) |
+| clockwise turns, both ranges | 0 | 0 | 0 | 0 |
+| whole-ratio distance, high gain / linearity | 5.6e-9 / 7.1e-10 | 1.2e-9 / 1.2e-10 | 6.9e-8 / 5.5e-9 | 2.0e-10 / 6.1e-11 |
+
+These figures come from `signoff sim signoff/eismixer.toml stab` at the four corners on
+the extracted core (commit 6de5b30, outside CI). The LO drive sweeps (`make stab`, schematic) gave:
+
+| `make stab`, schematic | LO -6 dBm | -3 dBm | 0 dBm | +3 dBm | +6 dBm |
 |---|---|---|---|---|---|
-| high gain, tt | 8.9e-9 | 9.3e-9 | 9.5e-9 | 9.8e-9 | 1.35e-8 |
-| linearity, tt | 1.9e-9 | 2.2e-9 | 2.3e-9 | 2.4e-9 | 3.4e-9 |
-| high gain, slow_hot | 9.1e-8 | 9.4e-8 | 9.7e-8 | 1.02e-7 | 1.32e-7 |
-| linearity, slow_hot | 9.8e-9 | 1.07e-8 | 1.14e-8 | 1.21e-8 | 1.54e-8 |
+| margin, high gain, tt | 0.362 | 0.362 | 0.362 | 0.362 | 0.362 |
+| margin, high gain, slow_hot | 0.421 | 0.421 | 0.420 | 0.420 | 0.418 |
+| margin, linearity, tt | 0.380 | 0.379 | 0.379 | 0.379 | 0.378 |
+| margin, linearity, slow_hot | 0.448 | 0.447 | 0.447 | 0.446 | 0.444 |
 
-Every entry of those sweeps has no encirclement, and the least distance lies between 400 and 620 GHz.
-The trim spread, the crossings and these stability sweeps were run before the DAC's
-translator cascodes and the faster tail line of this release (`doc/design_notes.rst`,
-"Translator overshoot on a trim-code step" and "Overload on the way back to high
-gain"), and were not rerun; `make lodrive` was.
+No entry of the sweeps turns. At every entry the weakest source is QH, with a return
+difference of 0.43 at tt and 0.51 to 0.52 at slow_hot, and the margin lies at 1.1 to
+1.9 GHz from the nearest LO harmonic. The gain of that loop does not follow the LO
+drive. Each sweep entry took 250 to 305 s of CPU time, with other runs on the machine.
+
 The model (`doc/model.rst`) gives both ranges' gain from block runs, the
 linearity range's IIP3 from a polynomial fitted to a compression staircase on the
 transistors, and its own SSB noise figure of the high-gain range with each source
@@ -176,7 +200,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make layout` | draws the mixer core into `build/layout/mixer_core.gds` |
-| `make stab MODE=hg\|lin STAB_CORNER=tt\|slow_hot\|...` | the pumped-stability check over LO drive from -6 to +6 dBm |
+| `make stab MODE=hg\|lin STAB_CORNER=tt\|slow_hot\|...` | the pumped-stability check over LO drive from -6 to +6 dBm on the schematic: margin, weakest sources and turns |
 | `make lodrive` | high-gain gain at -6, 0 and +6 dBm LO at tt and slow_hot |
 | `make datasheet` | `doc/datasheet.rst` and its plots from `build/signoff/eismixer` and `build/signoff/mixer_core`, after `signoff run` on both (`make signoff` is run first when there is no report); runs `conv` on the schematics at the four corners (kept in `build/datasheet/`) and `make lodrive` when its table is missing |
 | `make crossings` | `conv` at the crossings beyond the sign-off corners, and the linearity-range tail current at both ends of vddd |
