@@ -1089,7 +1089,7 @@ class MarginResult:
 
 
 def characteristic_margin(values_function, f_start, f_stop, points_per_decade=15, extra=(),
-                          f_dense=None, sparse_per_decade=5, window=0.15, tolerance=5e-3,
+                          f_dense=None, sparse_per_decade=5, window=0.1, tolerance=1e-2,
                           depth=1e-4, resolution=1e-4, max_points=800):
     """Least modulus over frequency of the characteristic values that VALUES_FUNCTION gives
     at one frequency (Hz), on a log grid from F_START to F_STOP and at the EXTRA frequencies
