@@ -13,8 +13,9 @@ CORNER ?= fast_cold
 JOBS ?= 4
 STAB_CORNER ?= tt
 ATTEMPT ?= baseline
+KICK_CORE ?= extracted
 
-.PHONY: all deps netlist layout typ stab trim trim-spread iip3 model lodrive noise-sweep datasheet crossings ctrl flow rfmatch check test signoff clean
+.PHONY: all deps netlist layout typ stab kick-fine trim trim-spread iip3 model lodrive noise-sweep datasheet crossings ctrl flow rfmatch check test signoff clean
 
 all: netlist
 
@@ -43,6 +44,11 @@ typ: netlist
 
 stab: netlist
 	$(PYTHON) benches/stab.py --mode $(MODE) --sweep --corner $(STAB_CORNER)
+
+# kicked transient at slow_hot with steps under 10 fs for 1 ns after the kick (KICK_CORE=schematic
+# for the schematic core)
+kick-fine: netlist layout
+	$(PYTHON) benches/kick_fine.py $(if $(filter schematic,$(KICK_CORE)),--schematic)
 
 trim: netlist
 	$(PYTHON) benches/trim.py --seed $(SEED)
