@@ -79,7 +79,7 @@ class BandFigures:
     envelope: np.ndarray     # V
     peaks: np.ndarray        # largest envelope of each window
     peak_times: np.ndarray   # s after the kick
-    growth: float            # largest ratio of a window's peak over the window before, after the first
+    growth: float            # largest ratio of a window's peak over the window before, after the first, above the floor
     growth_window: int       # the later window of that pair
 
     @property
@@ -145,14 +145,17 @@ def band_envelope(values, sample, band):
 
 
 def fine_window(quiet_time, quiet, kicked_time, kicked, kick_time, band, span=1e-9, window=0.1e-9,
-                guard=0.2e-9, sample=5e-15):
+                guard=0.2e-9, sample=5e-15, floor=1e-4):
     """Envelope of the kick's response (kicked minus quiet) in BAND, and its peak in each window
     of WINDOW over SPAN from the kick.
 
     The record must run GUARD past the span, because the band-pass spreads the record's
     abrupt end backwards by about the inverse of its narrowest edge. Up to one window
     before the kick is kept. The first window holds the kick itself, so growth is judged
-    from the second window on."""
+    from the second window on, and only in windows whose peak stands above FLOOR times the
+    largest difference of the two runs in the first window, whatever its band: under that
+    the runs differ by their own rounding, and the difference rises and falls at random
+    (96 to 162 dB under the kick at slow_hot)."""
     quiet_time, quiet = _record(quiet_time, quiet, "quiet run")
     kicked_time, kicked = _record(kicked_time, kicked, "kicked run")
     count = int(round(span / window))
@@ -174,7 +177,8 @@ def fine_window(quiet_time, quiet, kicked_time, kicked, kick_time, band, span=1e
     index = np.floor(after / window + 1e-9).astype(int)
     picks = [np.flatnonzero(index == number)[np.argmax(envelope[index == number])] for number in range(count)]
     peaks, peak_times = envelope[picks], after[picks]
-    ratios = peaks[2:] / np.maximum(peaks[1:-1], 1e-300)
+    kicked_part = np.abs(difference[(index == 0) & (after >= 0)]).max()
+    ratios = np.where(peaks[2:] > floor * kicked_part, peaks[2:] / np.maximum(peaks[1:-1], 1e-300), 0.0)
     worst = int(np.argmax(ratios))
     inside = (after >= 0) & (after < span)
     return BandFigures(tuple(band), after[inside], envelope[inside], peaks, peak_times, float(ratios[worst]),

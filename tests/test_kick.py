@@ -94,6 +94,14 @@ def test_fine_window_flags_growth_in_its_band_only():
     assert high.decay < 1
 
 
+def test_fine_window_growth_under_the_floor_is_not_counted():
+    # the same growing 500 GHz ringing at 1e-12 V, 150 dB under the 50 mV kick, and at 1e-5 V
+    time, quiet, kicked = two_tone(0.5e-9, -0.5e-9, high=1e-12)
+    assert not kick.fine_window(time, quiet, time, kicked, KICK, kick.BANDS[1]).grows
+    time, quiet, kicked = two_tone(0.5e-9, -0.5e-9, high=1e-5)
+    assert kick.fine_window(time, quiet, time, kicked, KICK, kick.BANDS[1]).grows
+
+
 def band(growth, decay):
     peaks = np.array([2.0, decay, 1.0])
     return kick.BandFigures(kick.BANDS[0], np.zeros(3), peaks, peaks, np.array([0, 0.1e-9, 0.9e-9]), growth, 2)

@@ -150,7 +150,8 @@ Nyquist figure, is the product of about 850 characteristic values and reads 6e-1
 | whole-ratio distance, high gain / linearity | 5.6e-9 / 7.1e-10 | 1.2e-9 / 1.2e-10 | 6.9e-8 / 5.5e-9 | 2.0e-10 / 6.1e-11 |
 
 These figures come from `signoff sim signoff/eismixer.toml stab` at the four corners on
-the extracted core (commit 6de5b30, outside CI). The LO drive sweeps (`make stab`, schematic) gave:
+the extracted core in the CI run of commit 7909779, and `signoff sim` of the stab bench
+on 6de5b30 gave the same. The LO drive sweeps (`make stab`, schematic) gave:
 
 | `make stab`, schematic | LO -6 dBm | -3 dBm | 0 dBm | +3 dBm | +6 dBm |
 |---|---|---|---|---|---|
@@ -186,14 +187,24 @@ make check        # installs pytest, runs the tests, draws the core, then signof
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
 `signoff/pending`, calls `make check` and prints its wall time and its CPU time (user
-plus system). On a clean clone with an empty HOME on an 8-core machine of this kind, `.ci/run`
-took 21 min 32 s of wall time and 147 min 23 s of CPU time on commit 982830e, with 178
-tests passed, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the whole
-mixer. On commit 77bf787, which changes only the datasheet and this file, it took
-23 min 48 s and 161 min 37 s with the same figures, and on commit 4844430 21 min 09 s
-and 144 min 25 s, so the CPU time moves by about 10 % from one run to the next on this
-machine and the 150-minute aim is not met with margin. The trim bench's 20 mismatch samples, the model bench and the stability check take
-the largest shares. A 2-core machine needs about 75 to 80 min. A sign-off run leaves about 15 GB of waveforms under `build/`.
+plus system). The last run that ended green was on commit 4844430 (21 min 09 s of wall
+time and 144 min 25 s of CPU time on a clean clone with an empty HOME, 8 cores; the CPU
+time moved by about 10 % between runs of the same code).
+
+The run on commit 7909779 (clean clone, empty HOME, with two other ngspice runs on the
+machine) does not end green. Its 190 tests pass and the core ends with SIGNOFF PASS, but
+`signoff run signoff/eismixer.toml` ends with SIGNOFF FAIL. The locked limits file now
+gives the two Nyquist rows an `out_of_reach` list of three records written as text,
+while the sign-off command (1.6c) reads each entry as the path of a record file. The
+first entry is 347 characters long, the file lookup fails with "File name too long",
+and the spec check stops after its fourth row, so the faults cannot run either. Every
+bench had run by then, and every figure in `build/signoff/eismixer/spec/values.csv`
+meets its row except the two Nyquist rows on the pending list. The lock cannot be
+left open in `signoff/pending`, so this stands until the locked file names record
+files. That run took 33 min 54 s of wall time and 172 min 04 s of CPU time, over the
+150-minute aim. The stability bench took 44 min of it (eight range runs of 270 to 405 s,
+against about 190 s before the margin), the trim bench's 20 mismatch samples about
+30 min. A sign-off run leaves about 15 GB of waveforms under `build/`.
 
 Other targets:
 
@@ -251,6 +262,12 @@ inductors stay lumped outside the cell, at LS1 and LS2.
 No test case of our own is a listed miss at present.
 
 Findings in tools the project cannot change:
+
+- The sign-off command reads a row's `out_of_reach` entries as paths of record files.
+  The locked limits file gives the Nyquist rows three records written as text, the
+  first longer than a file name may be, and the spec check stops with "File name too
+  long" (see above). Until the locked file names record files, `signoff run
+  signoff/eismixer.toml` ends with SIGNOFF FAIL.
 
 - ngspice's VBIC noise code places the thermal noise of rbp (the parasitic transistor's
   base resistance) across the nodes of r_e. In `.noise` of one npn13G2 it acts like
