@@ -691,3 +691,44 @@ step of 1e-24 s in the linearity range at slow_hot, and on the common-base test 
 the two sampled periods then differed by 3.8 % of the swing, over the check's 2 %,
 because every step between breakpoints restarts the integration at first order. The
 fine step over the whole run was kept.
+
+Fine-step kick at slow_hot
+--------------------------
+
+``make kick-fine`` runs the kick bench's fixture at slow_hot in high gain with the LO at
+0 dBm, on the capacitance-extracted core (``signoff extract``, 630 fF of wiring) with
+the other four blocks as schematics, or on the schematic core (``KICK_CORE=schematic``).
+Two pairs of runs are made, each a quiet run and a kicked run that are identical up to
+the kick at 7 ns. One pair puts 20 mA for 0.3 ps into tail1 and col3, as the kick bench
+does. The other puts 1 mA for 0.3 ps into IREF, the base of the beta helper QH, which
+the stability check names as its weakest loop. A 10 THz sine on 1 pF makes the
+truncation-error control keep every step under 10 fs (8.2 fs at most) for 1.2 ns after
+the kick, and the runs go on at 0.5 ps to 10 ns. The kicked-minus-quiet difference is
+band-passed by FFT with Gaussian edges into 1 to 100 GHz and 200 to 1000 GHz, and its
+envelope's peak is taken in each 0.1 ns window, and for the low band in 1 ns windows
+to 8 ns.
+
+Three L-C tanks at 30, 500 and 1000 GHz, set to grow at 2/ns, read 2.00, 2.00 and
+1.97/ns under the same step control, and the bench stops if one misses. A pulse train
+with an edge every 10 fs, tried first, made the 1 THz tank decay at 1.1/ns, because
+ngspice restarts at first order after each breakpoint. Under the kick bench's own steps
+the 500 GHz and 1 THz tanks were gone within 0.3 ns, so the sign-off kick row cannot
+show a growing mode above a few hundred GHz.
+
+On the extracted core, both pairs decay:
+
+- From the second to the last 0.1 ns window the low band falls by 28 to 39 dB at the
+  core nodes and the IF outputs after the emitter kick, and by 5.5 to 9.5 dB after the
+  IREF kick.
+- In 1 ns windows every node falls without a rise, at 0.8 to 1.7/ns, by 42 to 86 dB
+  over 8 ns. The slow part lies near 1 to 1.5 GHz, where the stability check puts its
+  least margin (0.42 at 1.21 GHz).
+- The high band falls by more than 100 dB within the first 0.1 ns. What is left rises
+  and falls at 96 to 162 dB under the kick, at the floor of the two runs' difference.
+
+The schematic core gives the same picture. The first version of the bench counted any
+rise from one window to the next and read "grows" on both cores because of that floor.
+Fix: a rise counts only in windows above 1e-4 of the kick's own difference in its first
+window, and both cores read "decays" (``--reuse`` on the same runs). Each run takes
+about 14 min of CPU time, 56 min for the four. Not run: the linearity range, the other
+corners and LO drives, and a second kick size.

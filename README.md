@@ -141,6 +141,10 @@ sideband that carries it). In the linearity range at fast_cold it is the LO pair
 near 74 MHz on the second sidebands. The whole ratio's least distance, the locked
 Nyquist figure, is the product of about 850 characteristic values and reads 6e-11 to
 7e-8 whatever the margin of each, so the two Nyquist rows stay open as out of reach.
+A kicked transient at slow_hot in high gain with steps under 10 fs agrees: kicked into
+the core's emitter nodes or into IREF, every node decays in both bands, at 0.8 to
+1.7/ns over 8 ns in 1 ns windows (`make kick-fine`, extracted core and schematic;
+`doc/design_notes.rst`, "Fine-step kick at slow_hot").
 
 | stab, LO 0 dBm, extracted core | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -213,6 +217,7 @@ Other targets:
 | `make layout` | draws the mixer core into `build/layout/mixer_core.gds` |
 | `make stab MODE=hg\|lin STAB_CORNER=tt\|slow_hot\|...` | the pumped-stability check over LO drive from -6 to +6 dBm on the schematic: margin, weakest sources and turns |
 | `make lodrive` | high-gain gain at -6, 0 and +6 dBm LO at tt and slow_hot |
+| `make kick-fine` | kicked transients at slow_hot, high gain, steps under 10 fs for 1.2 ns, into the core's emitter nodes and into IREF (the weakest loop); the decay in 1-100 GHz and 200-1000 GHz (`KICK_CORE=schematic` for the schematic core; about 56 CPU min) |
 | `make datasheet` | `doc/datasheet.rst` and its plots from `build/signoff/eismixer` and `build/signoff/mixer_core`, after `signoff run` on both (`make signoff` is run first when there is no report); runs `conv` on the schematics at the four corners (kept in `build/datasheet/`) and `make lodrive` when its table is missing |
 | `make crossings` | `conv` at the crossings beyond the sign-off corners, and the linearity-range tail current at both ends of vddd |
 | `make noise-sweep` | the noise bench at tt on the schematic over R_E of 4, 8 and 12 ohm and quad Nx of 4, 8 and 12, and its table `doc/noise_sweep.rst` |
