@@ -205,10 +205,13 @@ and the spec check stops after its fourth row, so the faults cannot run either. 
 bench had run by then, and every figure in `build/signoff/eismixer/spec/values.csv`
 meets its row except the two Nyquist rows on the pending list. The lock cannot be
 left open in `signoff/pending`, so this stands until the locked file names record
-files. That run took 33 min 54 s of wall time and 172 min 04 s of CPU time, over the
-150-minute aim. The stability bench took 44 min of it (eight range runs of 270 to 405 s,
-against about 190 s before the margin), the trim bench's 20 mismatch samples about
-30 min. A sign-off run leaves about 15 GB of waveforms under `build/`.
+files. That run took 33 min 54 s of wall time and 172 min 04 s of CPU time. The run on
+commit 8aaf06a, with nothing else on the machine, ended the same way with 196 tests
+passed, in 30 min 03 s of wall time and 187 min 06 s of CPU time, well over the
+150-minute aim. The stability bench took 47 min of it (eight range runs of 318 to 395 s,
+against about 190 s before the margin, most of the rise in the margin's eigenvalues),
+and the trim bench's 20 mismatch samples about 30 min. A sign-off run leaves about
+15 GB of waveforms under `build/`.
 
 Other targets:
 
