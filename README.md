@@ -202,8 +202,9 @@ gives the two Nyquist rows an `out_of_reach` list of three records written as te
 while the sign-off command (1.6c) reads each entry as the path of a record file. The
 first entry is 347 characters long, the file lookup fails with "File name too long",
 and the spec check stops after its fourth row, so the faults cannot run either. Every
-bench had run by then, and every figure in `build/signoff/eismixer/spec/values.csv`
-meets its row except the two Nyquist rows on the pending list. The lock cannot be
+bench had run by then. Read by eye in `build/signoff/eismixer/spec/values.csv`, the
+locked rows' figures meet their limits except the two Nyquist rows on the pending list,
+and the two margin rows are met; nothing after the stop was judged by the tool. The lock cannot be
 left open in `signoff/pending`, so this stands until the locked file names record
 files. That run took 33 min 54 s of wall time and 172 min 04 s of CPU time. The run on
 commit 8aaf06a, with nothing else on the machine, ended the same way with 196 tests
