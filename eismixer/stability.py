@@ -554,7 +554,6 @@ class PumpedNetwork:
                 if node is not None and not 0 <= node < self.ports:
                     raise StabilityInputError(f"{dev.name}: port {node} out of range")
         self.varying = [d for d in self.devices if not d.time_invariant]
-        self.steady = [d for d in self.devices if d.time_invariant]
         pumped = sorted({n for d in self.varying for n in d.nodes if n is not None})
         self.pumped_ports = pumped
         self.quiet_ports = [p for p in range(self.ports) if p not in set(pumped)]
