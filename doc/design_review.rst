@@ -432,3 +432,69 @@ IIP3 (S4 to S8, S12, S13) are taken with the matched input.
      - ``test_many_stable_cells_count_no_turn_and_one_negative_resistance_counts``
        (200 cells, fT near 300 GHz, the sweep closes above 100 THz);
        ``test_pumped_tank_margin_falls_to_its_threshold_and_turns_negative``.
+
+Review of the matched RF input
+------------------------------
+
+Before the RF match was built, the changed plan (a reactive match at the top level,
+beside the stabilising inductors) and the figures it starts from (the input
+impedance of the extracted core at the four corners, match C as recorded) were given
+with the specification alone to a reviewer who had no part in it. The reviewer
+worked a lumped half-circuit of each line (R_in/2 in parallel with 2 C_in) and a
+frozen common-mode half-circuit at fast_cold on the kit's models. The lumped model
+disagrees with the simulated return losses by 5 to 10 fF of input capacitance, so
+its return-loss figures are indicative. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The spread budget does not close with a Q = 10 inductor. The 10 dB window of
+       match C is about ±14 fF of differential input capacitance around 78 fF, while
+       C_in runs from 74 fF (fast_cold, high gain) to about 104 fF (slow_cold,
+       linearity range), and the cmim moves ±10 % in the same direction as the
+       core's own capacitance. The linearity range reads 5.6 to 7.4 dB with C.
+     - major
+     - The inductor is given a tolerance, and the loaded Q is lowered by rsil
+       padding on the core's input nodes, which carries no DC current (about 550 ohm
+       a half for ±5 %, at a cost of about 2.4 dB of C's 3.4 dB step-up).
+     - ``rl_rf`` and ``rl_rf_lin`` at every corner; the inductor swept over its
+       tolerance outside CI.
+   * - M2
+     - Two shunt halves to ground make the bases' common-mode impedance inductive
+       whenever the source leaves the common mode open. At fast_cold the frozen
+       common-mode half-circuit reads a Q up to 38 and a negative real part of -50
+       to -124 ohm at M1 near 37 to 39 GHz (four times the LO). The benches' two
+       50 ohm halves hide it.
+     - major
+     - One centre-tapped differential inductor, its tap to ground through rsil, so
+       the common mode sees a resistance while the differential match is unchanged
+       and the input nodes keep their DC path.
+     - ``stab`` and ``kick`` at fast_cold on the matched design.
+   * - M3
+     - With the match the frozen-phase noise estimate is optimistic by about 2.5 dB,
+       since the 118 fF cmim is -j900 ohm at 1.5 GHz against the 50 ohm source.
+     - minor
+     - The noise figure is the larger of the frozen-phase figure and one with every
+       folded band at its own frequency.
+     - ``noise`` at tt on the matched design.
+   * - M4
+     - IIP3 in the linearity range at fast_cold has the least margin (about
+       -4.3 dBm with C and the inductor at -5 %), and a model that applies the
+       high-gain step-up to the linearity range reads about 0.26 dB optimistic.
+     - minor
+     - The padding of M1 lowers the step-up and restores part of the intercept.
+     - ``make iip3`` at fast_cold on the matched design; the model's linear term
+       against the small-signal gain at every corner.
+
+The reviewer found sound: the operating points and the largest V_CE, which the
+match does not move because the cmims block DC; the trim's range, since δ is a DC
+offset across R_B; the differential and LO-mode loops, where the bases and M1, M2
+are virtual grounds; the gain step (at most 0.3 dB more spread). Not worked by the
+reviewer: the input capacitance over LO drive, the pumped margin and the trim on the
+matched design, and the pads' capacitance.
