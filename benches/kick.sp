@@ -50,18 +50,20 @@ rtick tick 0 1k
 
 .options method=gear reltol=1e-4
 
+* reset drops the save list, so it is given again after each one
 .control
 set num_threads=1
-save v(xdut.xcore.tail1) v(xdut.xcore.tail2) v(xdut.xcore.col3) v(xdut.xcore.col5)
 
 foreach rbit 0 1
   alterparam rangebit=$rbit
   alterparam kick=0
   reset
+  save v(xdut.xcore.tail1) v(xdut.xcore.tail2) v(xdut.xcore.col3) v(xdut.xcore.col5)
   tran 0.5p 12n 6n 0.5p
   write kick_r{$rbit}_quiet.raw
   alterparam kick=20m
   reset
+  save v(xdut.xcore.tail1) v(xdut.xcore.tail2) v(xdut.xcore.col3) v(xdut.xcore.col5)
   tran 0.5p 12n 6n 0.5p
   write kick_r{$rbit}_kicked.raw
 end

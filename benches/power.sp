@@ -42,15 +42,18 @@ cpadn ifn 0 80f
 * Power with the LO on: 8 ns, averaged over the last 2 ns (21 LO periods).
 * Start-up: LO off, coarse steps, 100 ns ramp then 900 ns.
 * IF return loss: small signal at 1.5 GHz with the LO off.
+* LO return loss: the LO port's phasors at 10.5 GHz over the same 2 ns.
+* reset drops the save list, so it is given again after each one.
 .control
 set num_threads=1
-save i(vcc)
+save i(vcc) v(lop) v(lon) i(vlop) i(vlon)
 
 tran 1p 8n 6n 1p
 write power_r0.raw
 
 alterparam rangebit=1
 reset
+save i(vcc) v(lop) v(lon) i(vlop) i(vlon)
 tran 1p 8n 6n 1p
 write power_r1.raw
 
@@ -58,6 +61,7 @@ alterparam rangebit=0
 alterparam loon=0
 alterparam ramp=1
 reset
+save i(vcc)
 tran 50p 1000n 0 50p
 write power_ramp.raw
 
