@@ -156,6 +156,8 @@ def main(argv=None):
             print(f"stand-in: signoff judged every row of {args.config}; nothing to stand in for")
             return 0
         statuses = table_statuses((out / "spec" / "table.md").read_text(), rows)
+        (root / args.work).mkdir(parents=True, exist_ok=True)
+        (root / args.work / "rows.csv").write_text("row,status\n" + "".join(f"{row},{status}\n" for row, status in statuses.items()))
         pending = pending_keys((root / "signoff" / "pending").read_text())
         failures, lines = judge_rows(name, rows, statuses, pending)
         for fault in faults:

@@ -453,8 +453,9 @@ def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=1.0, f_stop=3e12
     over frequency), or once when the LO leaves it still; the embedding with those HBTs
     replaced by their mean currents; conversion matrices; the turns of det(Y)/det(Y0), Y0
     the time-invariant, gm-off, passive reference; the least characteristic value of
-    Y0^-1 Y over frequency (MARGIN_PER_DECADE points a decade above F_DENSE), and the
-    LOOPS sources of least return difference where it is least.
+    Y0^-1 Y over frequency (MARGIN_PER_DECADE points a decade from F_DENSE to F_LO/2, where
+    the values repeat with F_LO, and a sparse check above), and the LOOPS sources of least
+    return difference where it is least.
 
     TOP_DECK: deck text (models, .include of the cells, sources; no .control, no .end);
     relative includes are taken from the option DECK_DIR. F_LO in Hz; SETTLE: transient
@@ -471,7 +472,8 @@ def analyse(top_deck, f_lo, workdir, settle, harmonics, f_start=1.0, f_stop=3e12
     locus.write_csv(csv)
     top = float(locus.frequencies[-1])
     margin = characteristic_margin(network.characteristic_values, f_start, top, margin_per_decade,
-                                   extra=locus.rate_peaks(count=12), f_dense=f_dense, sparse_per_decade=3)
+                                   extra=locus.rate_peaks(count=12), f_dense=f_dense, sparse_per_decade=3,
+                                   period=f_lo)
     weakest = [(describe(group, setup.ports), sideband, value)
                for group, sideband, value in network.return_differences(margin.frequency)[:loops]]
     margin_csv = Path(workdir) / f"{name}_margin.csv"

@@ -1089,7 +1089,7 @@ class MarginResult:
 
 def characteristic_margin(values_function, f_start, f_stop, points_per_decade=15, extra=(),
                           f_dense=None, sparse_per_decade=5, window=0.1, tolerance=1e-2,
-                          depth=1e-4, resolution=1e-4, max_points=800):
+                          depth=1e-4, resolution=1e-4, max_points=800, period=None, check_per_decade=3):
     """Least modulus over frequency of the characteristic values that VALUES_FUNCTION gives
     at one frequency (Hz), on a log grid from F_START to F_STOP and at the EXTRA frequencies
     (where the whole ratio's phase turns fastest: a characteristic value that runs round
@@ -1107,9 +1107,25 @@ def characteristic_margin(values_function, f_start, f_stop, points_per_decade=15
     under the least value found (a V-shaped dip is read at its tip, a rounded one at its
     bottom), or that step is narrower than RESOLUTION in ln f: where two characteristic
     values meet, their moduli have an infinite slope and no Lipschitz bound
-    holds. Limits go by count: past MAX_POINTS frequencies it raises."""
+    holds. Limits go by count: past MAX_POINTS frequencies it raises.
+
+    PERIOD: the pump frequency of a periodically pumped network. Its conversion matrix at
+    f + PERIOD is the one at f with the sidebands shifted by one, so the characteristic
+    values repeat with PERIOD but for the truncation, which is least about the centre
+    sideband. The grid and both refinements then cover F_START to PERIOD/2, the EXTRA
+    frequencies are folded into that band, and CHECK_PER_DECADE points a decade from there
+    to F_STOP join the least value unrefined."""
     if not 0 < f_start < f_stop:
         raise StabilityInputError("need 0 < f_start < f_stop")
+    checks = np.array([])
+    extra = np.asarray(extra, dtype=float)
+    if period is not None:
+        if not f_start < period / 2:
+            raise StabilityInputError("need f_start under half the period")
+        if f_stop > period / 2:
+            checks = _log_grid(period / 2, f_stop, check_per_decade)[1:]
+            f_stop = period / 2
+        extra = np.abs(extra - np.round(extra / period) * period)
 
     def least(f):
         values = np.asarray(values_function(f), dtype=complex)
@@ -1124,7 +1140,6 @@ def characteristic_margin(values_function, f_start, f_stop, points_per_decade=15
         f_dense = min(f_dense, f_stop)
         freqs = np.concatenate([_log_grid(f_start, f_dense, sparse_per_decade)[:-1],
                                 _log_grid(f_dense, f_stop, points_per_decade)])
-    extra = np.asarray(extra, dtype=float)
     freqs = np.unique(np.concatenate([freqs, extra[(extra > f_start) & (extra < f_stop)]]))
     lows = np.array([least(f) for f in freqs])
 
@@ -1177,6 +1192,8 @@ def characteristic_margin(values_function, f_start, f_stop, points_per_decade=15
                 raise StabilityInputError(f"margin did not settle between {bracket[0]:.6g} and {bracket[1]:.6g} Hz")
     else:
         raise StabilityInputError("margin refinement did not settle")
+    if checks.size:
+        insert(checks)
     best = int(np.argmin(np.abs(lows)))
     return MarginResult(float(abs(lows[best])), float(freqs[best]), complex(lows[best]), freqs, lows)
 

@@ -95,9 +95,10 @@ def test_mode_settling_known_and_one_direction_fails(tmp_path):
 # VERDICT AND PENDING LIST
 
 def test_row_status_known_and_garbled(tmp_path):
-    verdict, status = runs.row_status(CASES / "report.json")
+    verdict, status, stood_in = runs.row_status(CASES / "report.json")
     assert verdict == "OPEN"
     assert status == {"gain_hg": "pass", "rl_rf": "fail"}
+    assert stood_in == []
     path = tmp_path / "report.json"
     path.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
     with pytest.raises(RunError, match="unreadable"):
@@ -105,6 +106,26 @@ def test_row_status_known_and_garbled(tmp_path):
     path.write_text("{\"verdict\": ")
     with pytest.raises(RunError, match="unreadable"):
         runs.row_status(path)
+
+
+def test_row_status_after_a_stopped_spec_check(tmp_path):
+    report = json.loads((CASES / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "run", "status": "error", "text": "signoff itself failed"})
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    table = tmp_path / "rows.csv"
+    table.write_text("row,status\ngain_hg,missed\nrl_rf,missed\nrl_lo,met\n")
+    verdict, status, stood_in = runs.row_status(path, table)
+    assert status == {"gain_hg": "pass", "rl_rf": "fail", "rl_lo": "met"}
+    assert stood_in == ["rl_lo"]
+    with pytest.raises(RunError, match="no stand-in"):
+        runs.row_status(path)
+    table.write_text("row status\nrl_lo met\n")
+    with pytest.raises(RunError, match="header"):
+        runs.row_status(path, table)
+    table.write_text("row,status\nrl_lo met\n")
+    with pytest.raises(RunError, match="garbled"):
+        runs.row_status(path, table)
 
 
 def test_pending_rows(tmp_path):
@@ -249,3 +270,10 @@ def test_number_formats():
     assert datasheet.number(13.536, "dB") == "13.54 dB"
     assert datasheet.number(1.3516, "V") == "1.352 V"
     assert datasheet.number(1520.8, "ohm") == "1521 ohm"
+
+
+def test_open_row_sentence():
+    assert datasheet.first_sentence("0.81 to 1.00 dB with the voltage-driven input. Three matches are recorded.") == \
+        "0.81 to 1.00 dB with the voltage-driven input."
+    assert datasheet.first_sentence("out of reach as defined; best 6.9e-8 at slow_hot") == "out of reach as defined."
+    assert datasheet.first_sentence("no stop at all") == "no stop at all"

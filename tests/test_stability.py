@@ -705,3 +705,52 @@ def test_many_stable_cells_count_no_turn_and_one_negative_resistance_counts():
         nyquist(amplifier_cells(200).fte, 1e6, 1e13, 10, f_max=1e13, end_tolerance=1.0)
     res = nyquist(amplifier_cells(200, negative=3e-3).fte, 1e6, 1e13, 10, f_max=1e16, end_tolerance=0.5)
     assert res.encirclements == 1
+
+
+# MARGIN FOLDED INTO ONE PUMP PERIOD
+
+def _repeating_dip(period, at, depth, width):
+    """Values that repeat with PERIOD and mirror about each multiple, a dip of DEPTH at AT."""
+    def values(f):
+        offset = abs(f - round(f / period) * period)
+        dip = depth * np.exp(-((np.log(offset / at)) / width) ** 2) if offset > 0 else 0.0
+        return np.array([1.0 - dip, 0.9 + 0.05j])
+    return values
+
+
+def test_folded_margin_reads_a_repeating_dip_with_fewer_points():
+    period = 10e9
+    values = _repeating_dip(period, 1.8e9, 0.6, 0.05)
+    whole = characteristic_margin(values, 1e3, 1e12)
+    folded = characteristic_margin(values, 1e3, 1e12, period=period)
+    assert whole.margin == pytest.approx(0.4, abs=2e-3)
+    assert folded.margin == pytest.approx(whole.margin, abs=2e-3)
+    assert folded.frequency == pytest.approx(1.8e9, rel=0.02)
+    assert folded.frequencies.size < whole.frequencies.size
+
+
+def test_folded_margin_keeps_a_lower_value_above_the_band():
+    period = 10e9
+    repeating = _repeating_dip(period, 1.8e9, 0.6, 0.05)
+
+    def values(f):
+        broad = 0.8 * np.exp(-(np.log(f / 300e9) / 1.0) ** 2)
+        return np.append(repeating(f), 1.0 - broad)
+
+    folded = characteristic_margin(values, 1e3, 1e12, period=period)
+    assert folded.margin < 0.3
+    assert folded.frequency > period / 2
+
+
+def test_folded_margin_folds_the_extra_frequencies():
+    period = 10e9
+    values = _repeating_dip(period, 1.8e9, 0.6, 0.002)
+    plain = characteristic_margin(values, 1e3, 1e12, period=period)
+    helped = characteristic_margin(values, 1e3, 1e12, period=period, extra=[3 * period + 1.8e9, 5 * period - 1.8e9])
+    assert helped.margin == pytest.approx(0.4, abs=2e-3)
+    assert plain.margin > helped.margin + 0.05
+
+
+def test_folded_margin_needs_a_band_under_half_the_period():
+    with pytest.raises(StabilityInputError):
+        characteristic_margin(lambda f: np.array([1.0]), 6e9, 1e12, period=10e9)
