@@ -43,8 +43,10 @@ ikick2 0 xdut.xcore.col3 pulse(0 {kick} 7n 0.2p 0.2p 0.3p 1)
 
 * FINE WINDOW
 * A free-standing pulse train puts a breakpoint every 100 fs for 100 ps from the kick, so the
-* steps there resolve ringing up to about 1 THz (the check's least distance lies near 500 GHz);
-* the rest of the run keeps the 0.5 ps limit.
+* steps there resolve ringing up to about 1 THz (the check's least distance lies near 500 GHz).
+* The rest of the run keeps a 1 ps limit, 95 steps an LO period. 0.5 ps gave the same
+* residuals at tt for 1.6 times the CPU time; at fast_cold in the linearity range its quiet
+* and kicked runs parted by 0.2 mV after 10 ns (residual 0.021), where 1 ps stays under 5 uV.
 vtick tick 0 pulse(0 1 7n 100f 100f 100f 400f 250)
 rtick tick 0 1k
 
@@ -59,12 +61,12 @@ foreach rbit 0 1
   alterparam kick=0
   reset
   save v(xdut.xcore.tail1) v(xdut.xcore.tail2) v(xdut.xcore.col3) v(xdut.xcore.col5)
-  tran 0.5p 12n 6n 0.5p
+  tran 1p 12n 6n 1p
   write kick_r{$rbit}_quiet.raw
   alterparam kick=20m
   reset
   save v(xdut.xcore.tail1) v(xdut.xcore.tail2) v(xdut.xcore.col3) v(xdut.xcore.col5)
-  tran 0.5p 12n 6n 0.5p
+  tran 1p 12n 6n 1p
   write kick_r{$rbit}_kicked.raw
 end
 rusage time
