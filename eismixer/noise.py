@@ -113,21 +113,37 @@ def group_of(name, roles):
     return next((label for label, pattern in BLOCKS if re.search(pattern, bare)), "other")
 
 
-def device_densities(vectors):
-    """{source: density} from one frozen phase's noise vectors (V/sqrt(Hz)): the totals of
-    two-terminal parts and each HBT source once."""
+def source_names(vectors):
+    """Noise sources of one .noise run: the totals of two-terminal parts and each HBT source
+    once, as ngspice names them without onoise_."""
     names = {name[len("onoise_"):] for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
     if not names:
         raise MeasurementError("no per-device noise vectors")
-    parts = {}
+    chosen = set()
     for name in names:
         if name.endswith(SUFFIXES) and name.rsplit("_", 1)[0] in names:
             continue
         leaf = name.rsplit(".", 1)[-1]
         if name.startswith("q.") and "_" not in leaf and any(other.startswith(name + "_") for other in names):
             continue
-        parts[name] = float(np.asarray(vectors["onoise_" + name]).ravel()[0])
-    return parts
+        chosen.add(name)
+    return chosen
+
+
+def device_densities(vectors):
+    """{source: density} from one frozen phase's noise vectors (V/sqrt(Hz)) at its first frequency."""
+    return {name: float(np.asarray(vectors["onoise_" + name]).ravel()[0]) for name in source_names(vectors)}
+
+
+def device_spectra(vectors):
+    """{source: V^2/Hz at every frequency of the run} from one .noise run's vectors."""
+    spectra = {}
+    for name in source_names(vectors):
+        values = np.abs(np.asarray(vectors["onoise_" + name])).astype(float) ** 2
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"noise vector of {name} is not a finite spectrum")
+        spectra[name] = values
+    return spectra
 
 
 GROUP_ORDER = ("RF source", "R_B", "quad, ohmic", "quad, shot", "R_E", "LO pair and tail", "cascodes", "R_L",
@@ -153,6 +169,151 @@ def source_shares(phases, roles, total_key="onoise_spectrum", tolerance=0.02):
             sums[group_of(name, roles)] += value ** 2
         whole += total
     return {label: value / whole for label, value in sums.items()}
+
+
+# BANDS AT THEIR OWN FREQUENCY
+# Each frozen phase is a linear circuit: .noise at the quad's bases gives every source's noise
+# there at each band's frequency, and an AC run the quad's transfer from the bases to the IF.
+
+def lo_bands(f_lo, f_if, phases):
+    """(frequency, harmonic, conjugate, weight) of each band that PHASES frozen phases resolve.
+
+    The IF comes through harmonic 0, the band k f_LO + f_IF through harmonic -k, and the band
+    k f_LO - f_IF through harmonic +k with its transfer conjugated, because its negative-frequency
+    part is the one that lands on +f_IF. N phases resolve N harmonics, so the two bands of
+    k = N/2 share one and count half each."""
+    if int(phases) != phases or phases < 2 or phases % 2:
+        raise MeasurementError(f"need an even number of frozen phases, not {phases}")
+    if not (f_lo > 0 and 0 < f_if < f_lo / 2):
+        raise MeasurementError("the IF must lie above 0 and below half the LO frequency")
+    bands = [(f_if, 0, False, 1.0)]
+    for k in range(1, int(phases) // 2 + 1):
+        weight = 0.5 if 2 * k == phases else 1.0
+        bands += [(k * f_lo - f_if, k, True, weight), (k * f_lo + f_if, -k, False, weight)]
+    return bands
+
+
+def band_index(bands, frequency):
+    for index, band in enumerate(bands):
+        if abs(band[0] - frequency) <= 1e-6 * frequency:
+            return index
+    raise MeasurementError(f"no band at {frequency / 1e9:.4g} GHz")
+
+
+def at_bands(frequencies, values, bands, what):
+    """VALUES at the frequency of each band, from a sweep that must hold every one."""
+    frequencies = np.real(np.asarray(frequencies))
+    values = np.asarray(values)
+    if frequencies.ndim != 1 or values.shape[:1] != frequencies.shape:
+        raise MeasurementError(f"{what}: values and frequencies differ in length")
+    picked = []
+    for frequency, *_ in bands:
+        hits = np.flatnonzero(np.abs(frequencies - frequency) <= 1e-6 * frequency)
+        if hits.size != 1:
+            raise MeasurementError(f"{what} has no point at {frequency / 1e9:.4g} GHz")
+        picked.append(values[hits[0]])
+    return np.array(picked)
+
+
+def phase_harmonic(samples, order):
+    """Fourier coefficient of ORDER from samples at N phases spread evenly over one period:
+    the mean of x_j exp(-j 2 pi ORDER j / N), with the sign of eismixer.model.harmonic."""
+    samples = np.asarray(samples, dtype=complex)
+    if samples.ndim != 1 or samples.size < 2:
+        raise MeasurementError("need samples at two phases or more")
+    return complex(np.mean(samples * np.exp(-2j * math.pi * order * np.arange(samples.size) / samples.size)))
+
+
+def band_densities(quad, input_transfer, base_density, bands):
+    """Output density at the IF of one source through each of BANDS, V^2/Hz.
+
+    QUAD holds, a phase, the output over the differential base voltage at the IF. BASE_DENSITY
+    (phase x band) is the source's noise at the bases at each band's frequency, V^2/Hz, and
+    INPUT_TRANSFER (phase x band) the RF source's transfer to the bases there. The source is
+    taken to share that transfer's phase, because every source ahead of the quad reaches the
+    bases through the same divider against the pairs' input, which the LO changes."""
+    quad = np.asarray(quad, dtype=complex)
+    transfer = np.asarray(input_transfer, dtype=complex)
+    density = np.asarray(base_density, dtype=float)
+    shape = (quad.size, len(bands))
+    if quad.ndim != 1 or transfer.shape != shape or density.shape != shape:
+        raise MeasurementError(f"need {shape[0]} phases by {shape[1]} bands of transfer and density")
+    if not (np.all(np.isfinite(quad)) and np.all(np.isfinite(transfer)) and np.all(np.isfinite(density))):
+        raise MeasurementError("transfers and densities must be finite")
+    if np.any(transfer == 0) or np.any(density < 0):
+        raise MeasurementError("an input transfer is zero or a density negative")
+    amplitude = transfer / np.abs(transfer) * np.sqrt(density)
+    result = np.zeros(len(bands))
+    for index, (_, order, conjugate, weight) in enumerate(bands):
+        column = np.conj(amplitude[:, index]) if conjugate else amplitude[:, index]
+        result[index] = weight * abs(phase_harmonic(quad * column, order)) ** 2
+    return result
+
+
+def banded_budget(phases, bands, roles, signal_frequency, carried=0.5, agreement=0.05):
+    """Output noise of each group with every band at its own frequency, and the RF source's own
+    signal band, both V^2/Hz at the IF output.
+
+    PHASES holds a dict a frozen phase: "output" {source: V^2/Hz at the output at the IF},
+    "bases" {source: V^2/Hz at the bases at each of BANDS}, "quad" (output over base voltage at
+    the IF) and "input" (bases over the RF source at each band). A source is ahead of the quad
+    when its noise at the bases, times the quad, carries at least CARRIED of its output at the
+    IF; that part is then replaced by its band-by-band fold. Every other source keeps its output
+    at the IF. The RF source must be carried within AGREEMENT, or the runs do not belong together."""
+    if len(phases) < 2:
+        raise MeasurementError("need two frozen phases or more")
+    names = set(phases[0]["output"])
+    if not names:
+        raise MeasurementError("no noise sources")
+    for phase in phases:
+        if set(phase["output"]) != names or set(phase["bases"]) != names:
+            raise MeasurementError("the phases' output and base runs name different noise sources")
+    inputs = [np.asarray(phase["input"], dtype=complex) for phase in phases]
+    if any(row.shape != (len(bands),) for row in inputs):
+        raise MeasurementError("every phase needs the input transfer at each band")
+    quad = np.array([phase["quad"] for phase in phases], dtype=complex)
+    transfer = np.array(inputs)
+    at_if = [index for index, band in enumerate(bands) if band[1] == 0]
+    if len(at_if) != 1:
+        raise MeasurementError("the bands must hold the IF once")
+    at_if = at_if[0]
+    signal = band_index(bands, signal_frequency)
+
+    groups = dict.fromkeys(GROUP_ORDER, 0.0)
+    signal_band = 0.0
+    for name in names:
+        output = np.mean([float(phase["output"][name]) for phase in phases])
+        if not (np.isfinite(output) and output >= 0):
+            raise MeasurementError(f"{name}: output noise {output} is not a density")
+        rows = [np.asarray(phase["bases"][name], dtype=float) for phase in phases]
+        if any(row.shape != transfer.shape[1:] for row in rows):
+            raise MeasurementError(f"{name}: base noise does not cover every band at every phase")
+        density = np.array(rows)
+        through_bases = np.mean(np.abs(quad) ** 2 * density[:, at_if])
+        group = group_of(name, roles)
+        ahead = through_bases >= carried * output
+        if group == "RF source":
+            if not ahead or abs(through_bases - output) > agreement * output:
+                raise MeasurementError(f"{name}: its output noise at the IF ({output:.4g} V^2/Hz) is not "
+                                       f"its noise at the bases through the quad ({through_bases:.4g})")
+        if ahead:
+            folded = band_densities(quad, transfer, density, bands)
+            groups[group] += output - through_bases + folded.sum()
+            if group == "RF source":
+                signal_band += folded[signal]
+        else:
+            groups[group] += output
+    if not signal_band > 0:
+        raise MeasurementError("no RF source reaches the signal band")
+    return groups, signal_band
+
+
+def worse_figure(*figures):
+    """The larger noise figure, so that the row is judged by the less flattering estimate."""
+    values = [float(value) for value in figures]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"noise figures must be finite numbers, not {figures}")
+    return max(values)
 
 
 # BENCH REPORT
