@@ -48,7 +48,10 @@ cpadn ifn 0 80f
 .options method=gear reltol=1e-4
 
 * The pumped gain comes from a transient; each frozen phase gives the output noise
-* density at the IF through the LO-biased operating point of that instant.
+* density at the IF through the LO-biased operating point of that instant. The same
+* phase then gives every source's noise at the quad's bases and the AC transfers on a
+* 1.5 GHz grid to 43.5 GHz, which holds each band k*10.5G +- 1.5G up to k = 4, so that
+* the post script can take each band at its own frequency.
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(xdut.xcore.lobase1) v(xdut.xcore.lobase2)
@@ -68,6 +71,12 @@ foreach k 0 1 2 3 4 5 6 7
   noise v(ifp,ifn) vrfp lin 1 1.5G 1.5G 1
   wrdata noise_phase{$k}.txt onoise_spectrum
   write noise_sources{$k}.raw
+  noise v(xdut.trim_p,xdut.trim_n) vrfp lin 29 1.5G 43.5G 1
+  * a sweep of several points leaves the integrated noise as the current plot
+  setplot previous
+  write noise_bases{$k}.raw
+  ac lin 29 1.5G 43.5G
+  write noise_transfer{$k}.raw v(ifp) v(ifn) v(xdut.trim_p) v(xdut.trim_n)
 end
 .endc
 .end
