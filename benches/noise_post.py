@@ -64,15 +64,16 @@ for phase, output in enumerate(outputs):
         "input": base_voltage,
     })
 roles = noise.core_roles(netlist.read_files([run_dir / "run.sp"], root=run_dir))
-groups, signal_band = noise.banded_budget(phases, bands, roles, mixer.LO_FREQUENCY + mixer.IF_FREQUENCY)
-banded = 10 * math.log10(sum(groups.values()) / signal_band)
-set_gain = math.sqrt(signal_band / (4 * noise.BOLTZMANN * (temperature + 273.15) * SOURCE_RESISTANCE))
-print(f"conversion voltage gain of the frozen phases at 12 GHz {set_gain:.3f}")
+folded, direct, signal_band = noise.banded_budget(phases, bands, roles, mixer.LO_FREQUENCY + mixer.IF_FREQUENCY)
+pumped_signal = 4 * noise.BOLTZMANN * (temperature + 273.15) * SOURCE_RESISTANCE * gain ** 2
+parts = noise.banded_factor(folded, direct, signal_band, pumped_signal)
+banded = 10 * math.log10(sum(parts.values()))
+print(f"conversion voltage gain of the frozen phases at 12 GHz {math.sqrt(signal_band / pumped_signal) * gain:.3f}")
 
 print("SSB noise figures, estimates from .noise at eight frozen LO phases (ngspice has no periodic noise):")
 print("  frozen: every band at 1.5 GHz, over the transient's gain")
-print("  banded: the IF, 9 and 12 GHz and the bands of the LO harmonics 2 to 4, each at its own frequency, "
-      "over the frozen phases' own 12 GHz band")
+print("  banded: noise through the quad's bases from the IF, 9 and 12 GHz and the bands of the LO harmonics 2 to 4, "
+      "each at its own frequency, over the frozen phases' own 12 GHz band; other noise over the transient's gain")
 print(f"nf_ssb_frozen_db = {frozen:.3f}")
 print(f"nf_ssb_banded_db = {banded:.3f}")
 print(f"nf_ssb_db = {noise.worse_figure(frozen, banded):.3f}")
@@ -83,7 +84,7 @@ print("share of the phase-averaged output noise at 1.5 GHz, an estimate from .no
       "(a source's share counts its noise in every sideband):")
 for label, share in noise.source_shares(outputs, roles).items():
     print(f"share_{slug(label)}_pct = {100 * share:.2f}")
-print("share of the output noise with each band at its own frequency, an estimate from .noise at frozen LO phases:")
-whole = sum(groups.values())
-for label, value in groups.items():
+print("share of the banded noise factor, an estimate from .noise at frozen LO phases:")
+whole = sum(parts.values())
+for label, value in parts.items():
     print(f"banded_share_{slug(label)}_pct = {100 * value / whole:.2f}")

@@ -251,15 +251,15 @@ def band_densities(quad, input_transfer, base_density, bands):
 
 
 def banded_budget(phases, bands, roles, signal_frequency, carried=0.5, agreement=0.05):
-    """Output noise of each group with every band at its own frequency, and the RF source's own
-    signal band, both V^2/Hz at the IF output.
+    """({group: folded V^2/Hz}, {group: direct V^2/Hz}, signal band V^2/Hz) at the IF output.
 
     PHASES holds a dict a frozen phase: "output" {source: V^2/Hz at the output at the IF},
     "bases" {source: V^2/Hz at the bases at each of BANDS}, "quad" (output over base voltage at
     the IF) and "input" (bases over the RF source at each band). A source is ahead of the quad
     when its noise at the bases, times the quad, carries at least CARRIED of its output at the
-    IF; that part is then replaced by its band-by-band fold. Every other source keeps its output
-    at the IF. The RF source must be carried within AGREEMENT, or the runs do not belong together."""
+    IF. That part is folded band by band; the rest of its output, and the whole output of every
+    other source, is direct. The signal band is the RF source's own fold at SIGNAL_FREQUENCY.
+    The RF source must be carried within AGREEMENT, or the runs do not belong together."""
     if len(phases) < 2:
         raise MeasurementError("need two frozen phases or more")
     names = set(phases[0]["output"])
@@ -279,7 +279,7 @@ def banded_budget(phases, bands, roles, signal_frequency, carried=0.5, agreement
     at_if = at_if[0]
     signal = band_index(bands, signal_frequency)
 
-    groups = dict.fromkeys(GROUP_ORDER, 0.0)
+    folded, direct = dict.fromkeys(GROUP_ORDER, 0.0), dict.fromkeys(GROUP_ORDER, 0.0)
     signal_band = 0.0
     for name in names:
         output = np.mean([float(phase["output"][name]) for phase in phases])
@@ -297,15 +297,33 @@ def banded_budget(phases, bands, roles, signal_frequency, carried=0.5, agreement
                 raise MeasurementError(f"{name}: its output noise at the IF ({output:.4g} V^2/Hz) is not "
                                        f"its noise at the bases through the quad ({through_bases:.4g})")
         if ahead:
-            folded = band_densities(quad, transfer, density, bands)
-            groups[group] += output - through_bases + folded.sum()
+            bands_out = band_densities(quad, transfer, density, bands)
+            folded[group] += bands_out.sum()
+            direct[group] += max(output - through_bases, 0.0)
             if group == "RF source":
-                signal_band += folded[signal]
+                signal_band += bands_out[signal]
         else:
-            groups[group] += output
+            direct[group] += output
     if not signal_band > 0:
         raise MeasurementError("no RF source reaches the signal band")
-    return groups, signal_band
+    return folded, direct, signal_band
+
+
+def banded_factor(folded, direct, signal_band, pumped_signal):
+    """Each group's part of the SSB noise factor.
+
+    The frozen phases switch the pairs harder than the pumped circuit, so they overstate the
+    conversion. Noise folded through the bases is converted with the signal and is taken over
+    the frozen phases' own SIGNAL_BAND, which cancels that. Direct noise does not pass the
+    conversion and is taken over PUMPED_SIGNAL, the source's noise through the transient's gain."""
+    if not (signal_band > 0 and pumped_signal > 0 and math.isfinite(signal_band) and math.isfinite(pumped_signal)):
+        raise MeasurementError("both signal bands must be positive and finite")
+    if set(folded) != set(direct):
+        raise MeasurementError("folded and direct noise name different groups")
+    values = list(folded.values()) + list(direct.values())
+    if any(not (math.isfinite(value) and value >= 0) for value in values):
+        raise MeasurementError("every noise part must be a finite, non-negative density")
+    return {group: folded[group] / signal_band + direct[group] / pumped_signal for group in folded}
 
 
 def worse_figure(*figures):

@@ -106,13 +106,29 @@ def phase_set(source_output=2.0):
 
 
 def test_budget_of_known_sources():
-    groups, signal = noise.banded_budget(phase_set(), bands(), roles(), F_LO + F_IF)
+    folded, direct, signal = noise.banded_budget(phase_set(), bands(), roles(), F_LO + F_IF)
     assert signal == pytest.approx(0.5)
-    assert groups["RF source"] == pytest.approx(0.75)
-    assert groups["R_B"] == pytest.approx(0.2)
+    assert folded["RF source"] == pytest.approx(0.75)
+    assert folded["R_B"] == pytest.approx(0.2)
+    assert direct["RF source"] == pytest.approx(0.0, abs=1e-12)
     # not carried by the bases, so kept as it is at the IF
-    assert groups["quad, ohmic"] == pytest.approx(3.0)
-    assert sum(groups.values()) / signal == pytest.approx(7.9)
+    assert folded["quad, ohmic"] == 0.0
+    assert direct["quad, ohmic"] == pytest.approx(3.0)
+
+
+def test_factor_takes_folded_noise_over_its_own_band_and_direct_noise_over_the_pumped_one():
+    folded, direct, signal = noise.banded_budget(phase_set(), bands(), roles(), F_LO + F_IF)
+    parts = noise.banded_factor(folded, direct, signal, 0.4)
+    assert parts["RF source"] == pytest.approx(1.5)
+    assert parts["R_B"] == pytest.approx(0.4)
+    assert parts["quad, ohmic"] == pytest.approx(7.5)
+    assert sum(parts.values()) == pytest.approx(9.4)
+    with pytest.raises(MeasurementError):
+        noise.banded_factor(folded, direct, signal, 0.0)
+    with pytest.raises(MeasurementError):
+        noise.banded_factor(folded, {**direct, "R_B": float("nan")}, signal, 0.4)
+    with pytest.raises(MeasurementError):
+        noise.banded_factor(folded, {"RF source": 1.0}, signal, 0.4)
 
 
 def test_budget_refuses_runs_that_do_not_belong_together():
