@@ -179,7 +179,10 @@ The model gives the SSB noise figure of the high-gain range at 12 GHz RF and 1.5
 from a 100 ohm differential source, and each source group's share of the output noise,
 under the group names of the noise bench. ``nf_ssb_db`` and ``share_<group>_pct`` are the
 model's own estimate. ``nf_ssb_frozen_db`` and ``frozen_share_<group>_pct`` are the same
-equations evaluated the way the noise bench estimates (below), to compare like with like.
+equations evaluated the way the noise bench's frozen figure is made (below), to compare like
+with like. The noise bench itself prints that frozen figure and a second one with every band
+at its own frequency, and its ``nf_ssb_db`` is the larger of the two (below, "The noise
+bench's two estimates").
 
 Definition
 ~~~~~~~~~~
@@ -295,8 +298,9 @@ Like the noise bench
 ~~~~~~~~~~~~~~~~~~~~
 
 The noise bench holds the LO pair's bases at DC at eight LO phases (k/8), runs ``.noise``
-at 1.5 GHz at each, and divides the mean output noise by the source's noise through the
-pumped gain of a transient. ``nf_ssb_frozen_db`` does the same with the model's equations:
+at 1.5 GHz at each, and for its frozen figure divides the mean output noise by the source's
+noise through the pumped gain of a transient. ``nf_ssb_frozen_db`` of the model does the
+same with the model's equations:
 a DC sweep of a differential current into the LO bases gives the pairs' currents against
 the LO pair's base voltage held at DC, which the LO-only run's base voltage at the same
 eight phases picks; every source ahead of the quad takes its transfer at the IF; the
@@ -308,6 +312,103 @@ fundamental of 2.94 mA at tt against the 3.4 mA of a square wave of the same tai
 and the input network at 1.5 GHz passing more source voltage than at the RF bands, is
 why the frozen-phase estimate counts more noise than the model's.
 
+The noise bench's two estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench prints two SSB noise figures of the high-gain range, both estimates from
+``.noise`` at the eight frozen LO phases, because ngspice has no periodic noise analysis.
+``nf_ssb_db``, which the row ``nf_ssb`` reads, is the larger of the two, so that no input
+network can make the row read low:
+
+* ``nf_ssb_frozen_db`` is the figure the bench gave before. Every band is taken at 1.5 GHz,
+  and the mean output noise is divided by the source's noise through the transient's gain.
+  It cannot tell an input network that passes the IF from one that passes the RF. A
+  reactive match blocks 1.5 GHz and hides the source, and match C read 4.18 dB this way
+  (below).
+* ``nf_ssb_banded_db`` takes each band that the LO folds to the IF at its own frequency,
+  as the model does: the IF, the image at 9 GHz, the signal at 12 GHz and the bands
+  k f_LO +- f_IF for k = 2 to 4 (19.5, 22.5, 30, 33, 40.5 and 43.5 GHz).
+
+At each frozen phase j (j = 0 to 7, LO phase j/8) the circuit is linear, and the bench runs:
+
+* ``.noise`` to the output v(ifp, ifn) at 1.5 GHz, which gives each source's output
+  density A_n,j (the run of the frozen figure);
+* ``.noise`` to the quad's differential base voltage (``xdut.trim_p`` less
+  ``xdut.trim_n``) from 1.5 to 43.5 GHz in 1.5 GHz steps, which gives each source's
+  density B_n,j(f) at the bases, every band being on that grid;
+* AC over the same grid, driven by ``vrfp``, which gives the input transfer H_j(f) (base
+  voltage over source voltage) and the quad's transfer Q_j = V_out / V_b at 1.5 GHz.
+
+``.noise`` gives densities without phase. A source ahead of the quad is therefore given
+the phase of H_j(f): the source side of the bases is linear, and what the LO changes is the
+pairs' input admittance, a divider that every source ahead of the quad shares. With the
+harmonics of the frozen set, c_m[y] = (1/8) sum_j y_j exp(-j 2 pi m j / 8), such a
+source's output through the bands is::
+
+    x_n,j(f) = sqrt(B_n,j(f)) H_j(f) / |H_j(f)|
+
+    N_n = |c_0[Q x_n(f_IF)]|^2
+          + sum over k = 1..4 of w_k ( |c_+k[Q x_n*(k f_LO - f_IF)]|^2
+                                     + |c_-k[Q x_n(k f_LO + f_IF)]|^2 )
+
+with w_k = 1 for k = 1 to 3 and w_4 = 1/2. These are the model's folding equations, with Q
+in place of G k_load Z_T and the eight phases in place of the pumped period. Eight samples
+resolve the harmonics -3 to 4, so the two bands of k = 4 share one harmonic and count half
+each. The fifth and seventh harmonics of the frozen set alias onto the third and the first,
+so their noise is taken at 30 and 33 GHz or at 9 and 12 GHz. The present design's input
+passes less the higher the band (``|H|`` is 0.73 at 12 GHz, 0.46 at 33 GHz, 0.32 at 54 GHz
+and 0.24 at 75 GHz on the extracted core, from the sixteen-phase runs below), so there the
+alias errs high. Match C was not run above 43.5 GHz. For a flat, real input network the
+sum over the bands equals the mean of ``|Q_j x_n,j|^2`` over the phases, which is what the
+frozen figure takes.
+
+A source is ahead of the quad when its noise at the bases carries at least half of its
+output at the IF::
+
+    P_n = mean_j |Q_j|^2 B_n,j(f_IF) >= O_n / 2,   O_n = mean_j A_n,j
+
+The split is clear in every run below. The RF source, R_B, the trim DAC's steering pairs
+and resistors and the inductors of match C give P_n / O_n = 1.000. The quad's own base,
+emitter and R_E resistances and its collector shot noise give 0.002 or less, and only the
+quad's base shot noise lies between (0.78 on the present design, 0.87 with match C). The
+bench stops when the RF source's P_n and O_n differ by more than 5 %, because the runs then
+do not belong together.
+
+The signal band is the RF source's own fold at 12 GHz, summed over ``rrfp`` and ``rrfn``::
+
+    N_sig = sum over the RF source of |c_-1[Q x_n(12 GHz)]|^2
+
+The frozen phases switch the pairs harder than the pumped circuit, so their conversion at
+12 GHz, sqrt(N_sig / 4 k T R_s), is above the transient's gain g (tables below). Noise
+folded through the bases is converted with the signal, so it is referred to N_sig, which
+cancels that excess. The rest does not pass through the conversion (the part O_n - P_n of a
+source ahead of the quad, and the whole O_n of the quad's own devices, R_L, the buffer and
+the IF load), so it is referred to the source through g, as in the frozen figure::
+
+    F_banded = sum over n ahead of the quad of N_n / N_sig
+             + sum over every n of D_n / (4 k T R_s g^2)
+
+    D_n = O_n - P_n ahead of the quad, O_n otherwise
+
+    nf_ssb_db = max(nf_ssb_frozen_db, 10 log10 F_banded)
+
+``banded_share_<group>_pct`` is each group's part of F_banded in percent. The frozen
+figure's shares, ``share_<group>_pct``, are printed as before.
+
+The banded figure does not depend on where the eight phases fall in the LO period. A copy
+of the bench's deck with sixteen phases (the added ones half a step later) was run by
+ngspice outside the sign-off tool on the netlists of the runs below and read with the
+functions of ``eismixer/noise.py``. It gave 8.48 dB on the extracted core and 8.55 dB on
+the schematic, and either set of eight of those phases gave 8.46 to 8.49 dB and 8.54 to
+8.56 dB. The frozen figure moved from 9.48 to 9.92 dB between the two sets on the
+extracted core, because one set holds two phases at the pairs' crossing and the other
+none.
+
+The added runs take 1 to 2.5 s of CPU time a phase. The bench took 73.3 and 74.9 s of
+CPU time before the change and 92.3 and 83.5 s after it (user plus system time of
+``signoff sim`` at tt, extraction and post script included, with other sessions' runs on
+the machine).
+
 Comparison with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -318,7 +419,9 @@ column of the model was made while the linearity range's block run still failed 
 converge there, from the high-gain range's runs alone (the bench's ``range_model`` on
 the noise bench's extracted netlist, called from a script outside the sign-off tool).
 The bench run at tt after the convergence fix gives 8.17 dB, and 9.16 dB held at the
-frozen phases, on the design with the faster dump line.
+frozen phases, on the design with the faster dump line. The first table and the shares
+below were made before the noise bench had its banded figure, so its row there is the
+frozen figure.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +430,7 @@ frozen phases, on the design with the faster dump line.
      - tt, schematic
      - tt, extracted core
      - slow_hot, extracted core
-   * - noise bench, ``.noise`` at eight frozen LO phases
+   * - noise bench, ``.noise`` at eight frozen LO phases, every band at the IF
      - 10.07 dB
      - 9.50 dB
      - 10.78 dB
@@ -418,17 +521,81 @@ quad's ohmic share and R_E, which differ for two reasons that partly cancel:
   ``.noise`` figures (tt, schematic), while the shot noise agrees
   within 2 %.
 
-The model's own estimate is 1.3 to 1.7 dB below the noise bench. That is worse than the
-1 dB that would make the two agree, and the model does not settle which is right, because
-ngspice has no periodic noise analysis. The difference is in the method, not in a
-missing source: holding the LO at DC switches the pairs harder than the pumped circuit
-does, worth 0.4 to 0.9 dB (the held and the pumped rows of the first table), and taking
-every band at the IF's transfer, where the input passes more of the source's and R_B's
-noise than at 9, 12 or 33 GHz, worth another 0.5 to 0.7 dB (the pumped row against the
-estimate). It shows in the shares: in the estimate R_B and the trim DAC fall from 6 and
-2.5 % to under 1 %, because at the RF bands the source side loads the bases more. The
-model's figure rests on the same pumped quad and input network whose gain agrees with the
-transistors within 0.15 dB. The specification's noise row is judged by the noise bench.
+The model's own estimate is 1.3 to 1.7 dB below the noise bench's frozen figure. The
+difference is in the method, not in a missing source: holding the LO at DC switches the
+pairs harder than the pumped circuit does, worth 0.4 to 0.9 dB (the held and the pumped
+rows of the first table), and taking every band at the IF's transfer, where the input
+passes more of the source's and R_B's noise than at 9, 12 or 33 GHz, worth another 0.5 to
+0.7 dB (the pumped row against the estimate). It shows in the shares: in the estimate R_B
+and the trim DAC fall from 6 and 2.5 % to under 1 %, because at the RF bands the source
+side loads the bases more.
+
+The noise bench's banded figure removes both parts: each band is taken at its own
+frequency, and the noise that passes the conversion is referred to the frozen phases' own
+signal band. It comes within 0.5 dB of the model at tt on both netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SSB noise figure, high gain, tt
+     - present design, extracted core
+     - present design, schematic
+     - match C, extracted core
+   * - noise bench, every band at the IF (``nf_ssb_frozen_db``)
+     - 9.475 dB
+     - 10.055 dB
+     - 4.184 dB
+   * - noise bench, each band at its own frequency (``nf_ssb_banded_db``)
+     - 8.494 dB
+     - 8.537 dB
+     - 6.468 dB
+   * - noise bench, the row's figure (``nf_ssb_db``, the larger)
+     - 9.475 dB
+     - 10.055 dB
+     - 6.468 dB
+   * - model's estimate (``nf_ssb_db`` of the model bench)
+     - 8.165 dB
+     - 8.347 dB
+     - not run
+   * - model held like the frozen figure (``nf_ssb_frozen_db`` of the model bench)
+     - 9.164 dB
+     - 9.812 dB
+     - not run
+   * - banded figure less the model's estimate
+     - +0.33 dB
+     - +0.19 dB
+     -
+   * - transient's gain, frozen phases' conversion at 12 GHz (voltage ratios)
+     - 2.389, 2.667
+     - 2.332, 2.977
+     - 3.529, 4.037
+
+The noise bench columns come from ``signoff sim signoff/eismixer.toml noise --corner tt``
+(``--schematic`` for the schematic) on commit f3484ed, and match C from the noise run of
+``make rfmatch ATTEMPT=c_reactive_match`` (``benches/rf_match.py c_reactive_match --runs
+noise_tt``) on the same commit. The model's extracted column comes from ``signoff sim
+signoff/eismixer.toml model --corner tt``, and its schematic column from
+``python3 benches/model.py --corner tt --jobs 1`` outside the sign-off tool, both on this
+branch, whose model code is that of commit 46e9214. The model was not run on match C,
+because it has no group for the match inductors' loss, a fifth of C's noise factor.
+
+Group by group, on the schematic, the banded shares of the noise factor (noise bench
+against model, in percent) are 30.4 against 31.7 for the RF source, 0.9 against 0.9 for
+R_B, 35.2 against 30.1 for the quad's ohmic noise, 13.8 against 16.7 for its shot noise,
+13.8 against 15.0 for R_E, 3.5 against 3.5 for R_L and 0.4 against 0.4 for the trim DAC.
+The quad's ohmic share holds the rbp term of ngspice's VBIC noise code (above), which
+the model leaves out. It is worth about 0.3 dB of either bench figure, most of the 0.19 to
+0.33 dB by which the banded figure stands above the model.
+
+Match C shows why the row takes the larger figure. Its series cmims and shunt inductor
+pass 0.008 of the source voltage to the bases at 1.5 GHz against 1.1 at 12 GHz, so the
+frozen figure sees almost none of the source (0.01 % of its output noise) and reads
+4.18 dB. With each band at its own frequency the source is 26 % of the noise factor and
+the inductors' loss 19 %, and the figure is 6.47 dB. Over the transient's gain instead of
+the frozen phases' own signal band, the whole banded noise would read 7.10 dB on C, near
+the hand estimate of about 7 dB in ``doc/design_notes.rst``, but 8.83 and 9.34 dB on the
+present design, 0.7 and 1.0 dB above the model (``doc/design_notes.rst``, "Banded noise
+estimate, first forms").
 
 CPU
 ~~~
@@ -463,11 +630,12 @@ the mean, which the row ``pair_balance`` holds under 2 %. At tt the clean design
 What was not done
 -----------------
 
-* The noise estimate's own figure was not checked against a periodic noise analysis,
-  which ngspice lacks; it is 1.3 to 1.7 dB below the noise bench (the pending row
-  ``model_noise``). The noise bench was run at tt (schematic and extracted) and
-  slow_hot only. The base loading of the quad devices' loop noise is left out (12 to
-  14 % on those terms at 1.5 GHz). No planted fault aims at the estimate.
+* Neither the model's estimate nor the noise bench's banded figure was checked against a
+  periodic noise analysis, which ngspice lacks. The two agree within 0.33 dB at tt. The
+  banded figure was run at tt only (schematic, extracted core and match C), and the
+  model at the other corners was not compared with it. The base loading of the quad
+  devices' loop noise is left out of the model (12 to 14 % on those terms at 1.5 GHz).
+  No planted fault aims at either estimate.
 * ``signoff run`` was not run, neither were the fault entries through it. The fault was
   checked with ``signoff sim`` on a patched copy at tt only.
 * ``make model`` was run before the staircase reached -2 dBm and before the pair tables
