@@ -349,11 +349,18 @@ same as those of the split inductor.
      - not run
      - not run
      - 10.40 / 10.45
-   * - SSB noise figure, dB, tt (``noise``, extracted core, estimate from ``.noise``)
+   * - SSB noise figure, dB, tt (``noise``, extracted core, estimate from ``.noise``, every
+       band at the IF)
      - 9.51
      - 13.54
      - 21.89
      - 4.22
+   * - SSB noise figure, dB, tt (``noise`` on commit f3484ed, extracted core, estimate from
+       ``.noise``, each band at its own frequency)
+     - 8.49
+     - not run
+     - not run
+     - 6.47
    * - linearity-range IIP3, dBm, fast_cold, at -25 / -20 / -15 dBm a tone
        (two tones, schematic)
      - -3.21 / -1.26 / -0.60
@@ -385,14 +392,19 @@ IIP3 is given at three levels, and the lowest level is the one judged, because i
 is furthest from compression. The row itself asks for the model's IIP3 at the worst
 corner, and the model is not built, so these two-tone runs stand in for it.
 
-The noise figure is an estimate from ``.noise`` at eight frozen LO phases, and it
-counts noise at 1.5 GHz only, where the input networks of B and C differ most from
-a 50 ohm source. The series cmims and the shunt inductor of C keep the source and
-the inductor's loss away from the bases at 1.5 GHz, so its 4.2 dB is optimistic.
+The first noise row is the frozen figure, an estimate from ``.noise`` at eight frozen
+LO phases that counts noise at 1.5 GHz only, where the input networks of B and C differ
+most from a 50 ohm source. The series cmims and the shunt inductor of C keep the source
+and the inductor's loss away from the bases at 1.5 GHz, so its 4.2 dB is optimistic.
 B's collector load sits on the bases at 1.5 GHz, so its 21.9 dB is pessimistic. A
 hand estimate at 12 GHz (the source, the inductor's loss or the stage's shot and
 load noise, and the core's own share scaled from the baseline by the measured gain)
-gives about 7 dB for C and about 12 dB for B.
+gives about 7 dB for C and about 12 dB for B. The second noise row takes each band at
+its own frequency (``doc/model.rst``, "The noise bench's two estimates"). It gives
+6.47 dB for C, of which the source is 26 % of the noise factor and the inductors' loss
+19 %. The hand estimate stands higher because it referred the core's frozen-phase
+noise to the source through the pumped gain, which the frozen phases exceed (see
+"Banded noise estimate, first forms" below). B was not run again.
 
 Two further runs were made on C. The kicked transient at tt decays (``kick``,
 extracted core), with residuals of 0.00077 in high gain and 0.00027 in the
@@ -413,10 +425,9 @@ also needs the tuning centred. ``rl_rf`` stays open in ``signoff/pending``.
 
 C was not taken in this release either, for three reasons. Its return loss at
 fast_cold (9.87 dB) misses the ``rl_rf`` row that it is meant to meet, so the
-tuning must be centred first. The noise row is judged by an estimate from
-``.noise`` at frozen LO phases at 1.5 GHz, which C's band-pass input makes
-optimistic, so that estimate can no longer show the row for C. The stability
-check and the trim were not run on it. With these open and the change of
+tuning must be centred first. The noise row now takes the larger of the frozen
+figure and the banded one, which reads 6.47 dB on C at tt, under the 12 dB limit.
+The stability check and the trim were not run on it. With these open and the change of
 architecture still to be reviewed, ``rl_rf`` stays open in ``signoff/pending``;
 its best figure is C's 9.87 dB at the worst corner, and the design keeps the
 voltage-driven input (0.81 dB at fast_cold).
@@ -732,3 +743,55 @@ Fix: a rise counts only in windows above 1e-4 of the kick's own difference in it
 window, and both cores read "decays" (``--reuse`` on the same runs). Each run takes
 about 14 min of CPU time, 56 min for the four. Not run: the linearity range, the other
 corners and LO drives, and a second kick size.
+
+Frozen-phase noise figure blind to a band-pass input
+----------------------------------------------------
+
+The noise bench took every band that the LO folds to the IF at 1.5 GHz, because
+``.noise`` of a frozen phase runs at one frequency and the circuit there has no LO.
+That is close for an input that passes the IF and the RF alike. Reactive match C
+passes 0.008 of the source voltage to the quad's bases at 1.5 GHz and 1.1 at 12 GHz,
+so the bench saw 0.01 % of the source's noise and read 4.18 dB, while a hand estimate
+gave about 7 dB.
+
+Fix: at each frozen phase the bench also runs ``.noise`` to the quad's bases and an AC
+sweep on a 1.5 GHz grid to 43.5 GHz, and folds every source ahead of the quad band by
+band through the frozen phases' harmonics (``nf_ssb_banded_db``, ``doc/model.rst``).
+The row reads the larger of that and the old figure, now ``nf_ssb_frozen_db``. C reads
+6.47 dB, and the present design 9.475 dB (frozen, the larger) and 8.494 dB (banded) on
+the extracted core at tt (``signoff sim`` of ``noise`` on commit f3484ed).
+
+Banded noise estimate, first forms
+----------------------------------
+
+Three forms were tried before the one in ``doc/model.rst``, all on the noise runs of
+the present design at tt and of match C. The figures come from the functions of
+``eismixer/noise.py`` run on the same raw files.
+
+- Every source folded through the bases. The quad's own resistances put a small
+  voltage on the bases through the base divider, tied to their direct path to the
+  output. Folded as a separate source it counted twice, and C's resonant base
+  impedance at 12 GHz made it about 6 % of C's output noise (0.6 % on the present
+  design). Fix: a source is folded only when its noise at the bases carries at least
+  half of its output at the IF.
+  The sources split cleanly at that line (1.000 against 0.002 or less, the quad's base
+  shot noise at 0.78 to 0.87).
+- Everything over the frozen phases' own 12 GHz band. This read 7.87 dB on the
+  extracted core and 7.22 dB on the schematic against the model's 8.17 and 8.35 dB,
+  and 5.93 dB on C. The frozen phases' conversion exceeds the transient's gain by
+  0.95 dB on the extracted core and 2.1 dB on the schematic, and the quad's own noise
+  and the noise after the quad do not grow with it, so the larger signal band made
+  them look small.
+- Everything over the transient's gain. This read 8.83 and 9.34 dB, 0.7 and 1.0 dB
+  above the model, and 7.10 dB on C, because the source's noise then passes the frozen
+  phases' larger conversion while the signal does not.
+
+Fix: the noise folded through the bases is referred to the frozen phases' own signal
+band, and every other part to the transient's gain. That gives 8.49 and 8.54 dB, 0.33
+and 0.19 dB above the model, and moves by less than 0.03 dB with the placement of the
+eight phases, where the whole-set forms moved with the pairs' crossing.
+
+The first deck wrote the wrong plot for the base noise. A ``.noise`` sweep of more than
+one point leaves the integrated noise as the current plot, so ``write`` stored totals
+and no spectra. Fix: ``setplot previous`` before the ``write``, and the post script
+stops when a base-noise file has no frequency sweep.
