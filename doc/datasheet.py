@@ -386,8 +386,8 @@ def build(run, schematic, lodrive, out, run_name):
         f"(verdict {run.verdict}), which simulates the drawn mixer core with its extracted capacitance and the "
         "other four blocks as schematics. Model figures come from the model bench of that run. Schematic "
         "figures come from the ``conv`` deck run by ``make datasheet`` on the schematic netlists at the same "
-        "corners, outside the sign-off tool. The noise figure is an estimate from ``.noise`` at eight frozen LO "
-        "phases, because ngspice has no periodic noise analysis.\n")
+        "corners, outside the sign-off tool. The noise figure is the larger of two estimates from ``.noise`` at "
+        "eight frozen LO phases, because ngspice has no periodic noise analysis.\n")
     add(list_table(["Corner", "Process", "VCC", "Temperature", "vddd"],
                    [[c, run.corners[c]["process"], f"{run.corners[c]['vdd']} V", f"{run.corners[c]['temp']} C",
                      f"{run.corners[c]['params']['vddd']} V"] for c in corners]))
@@ -482,9 +482,11 @@ def build(run, schematic, lodrive, out, run_name):
 
     # NOISE
     add("Noise\n-----\n")
-    add(f"The SSB noise figure at tt in the high-gain range is {values.get('nf_ssb', 'tt'):.2f} dB, an estimate "
-        "from ``.noise`` averaged over eight frozen LO phases (extracted core). Each source group's share of "
-        "the phase-averaged output noise at 1.5 GHz counts its noise in every sideband.\n")
+    add(f"The SSB noise figure at tt in the high-gain range is {values.get('nf_ssb', 'tt'):.2f} dB (extracted "
+        "core). It is the larger of the noise bench's two estimates from ``.noise`` at eight frozen LO phases, "
+        "one with every band that the LO folds to the IF taken at 1.5 GHz and one with each band taken at its "
+        "own frequency (``doc/model.rst``). The shares below are those of the first: each source group's share "
+        "of the phase-averaged output noise at 1.5 GHz counts its noise in every sideband.\n")
     labels = {slug(label): label for label in noise.GROUP_ORDER}
     add(list_table(["Source group", "Share"],
                    [[labels.get(key, key), f"{share:.1f} %"] for key, share in noise_shares.items()]))
