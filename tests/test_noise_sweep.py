@@ -92,6 +92,13 @@ def test_read_report_known_figures():
     assert len(shares) == len(noise.GROUP_ORDER)
 
 
+def test_read_report_takes_the_row_figure_beside_both_estimates():
+    text = report_text() + "nf_ssb_frozen_db = 10.070\nnf_ssb_banded_db = 8.537\nbanded_share_rf_source_pct = 30.43\n"
+    figure, _, _, shares = noise.read_report(text)
+    assert figure == 10.07
+    assert shares["rf_source"] == 42.92
+
+
 def test_read_report_refuses_a_missing_or_garbled_report():
     text = report_text()
     with pytest.raises(MeasurementError, match="0 noise figures"):
