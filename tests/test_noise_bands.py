@@ -148,7 +148,9 @@ def test_budget_refuses_runs_that_do_not_belong_together():
 
 def test_row_takes_the_larger_figure_either_way_round():
     assert noise.worse_figure(9.47, 7.87) == 9.47
+    assert noise.worse_figure(7.87, 9.47) == 9.47
     assert noise.worse_figure(4.18, 5.93) == 5.93
+    assert noise.worse_figure(5.93, 4.18) == 5.93
     with pytest.raises(MeasurementError):
         noise.worse_figure(9.47, float("nan"))
     with pytest.raises(MeasurementError):
