@@ -3,11 +3,12 @@
 .param prf=-30 plo=0
 .include benches/fixture.spice
 
-* 10 ns to settle from the operating point, then four IF periods
+* 10 ns to settle from the operating point, then four IF periods; 1 ps steps read the gain of
+* 0.5 ps within 0.01 dB at tt and fast_cold
 .control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 0.5p 12.7n 10n 0.5p
+tran 1p 12.7n 10n 1p
 write core_r0_c16.raw
 .endc
 .end
