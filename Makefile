@@ -14,6 +14,7 @@ JOBS ?= 4
 STAB_CORNER ?= tt
 ATTEMPT ?= baseline
 KICK_CORE ?= extracted
+POWERS ?=
 
 .PHONY: all deps netlist layout typ stab kick-fine trim trim-spread iip3 model lodrive noise-sweep datasheet crossings ctrl flow rfmatch check test signoff clean
 
@@ -57,7 +58,7 @@ trim-spread: netlist
 	$(PYTHON) benches/trim.py --seeds $(SEEDS)
 
 iip3: netlist
-	$(PYTHON) benches/iip3.py --corner $(CORNER)
+	$(PYTHON) benches/iip3.py --corner $(CORNER) $(if $(POWERS),--powers $(POWERS))
 
 model: netlist
 	$(PYTHON) benches/model.py --table --jobs $(JOBS)

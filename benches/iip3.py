@@ -18,6 +18,7 @@ CORNERS = {
 SPACING = 0.25e9             # tones at 12.0 and 12.25 GHz, every product on a 250 MHz grid
 WINDOW = 1 / SPACING
 SETTLE = 8e-9
+LEVELS = (-25.0, -20.0, -15.0)   # dBm available, each tone
 
 
 def run(corner, power, workdir):
@@ -46,22 +47,21 @@ write tone.raw
     def level(frequency):
         return tones.power_dbm(tones.tone_phasor(record["time"], signal, frequency, SETTLE, WINDOW), 100.0)
 
-    fundamental = (level(1.5e9) + level(1.75e9)) / 2
-    third = max(level(1.25e9), level(2.0e9))
-    return fundamental, third
+    return (level(1.5e9), level(1.75e9)), (level(1.25e9), level(2.0e9))
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="fast_cold", choices=sorted(CORNERS))
+    parser.add_argument("--powers", type=float, nargs="+", default=LEVELS, help="dBm available, each tone")
     args = parser.parse_args()
-    for power in (-25.0, -20.0, -15.0):
+    for power in args.powers:
         workdir = ROOT / "build" / "iip3" / f"{args.corner}_{power:+.0f}dbm"
         workdir.mkdir(parents=True, exist_ok=True)
-        fundamental, third = run(args.corner, power, workdir)
-        iip3 = power + (fundamental - third) / 2
-        print(f"{args.corner} {power:+.0f} dBm a tone: IF {fundamental:.2f} dBm, IM3 {third:.2f} dBm, "
-              f"IIP3 {iip3:.2f} dBm (transistors, schematic)")
+        fundamentals, thirds = run(args.corner, power, workdir)
+        iip3 = tones.two_tone_iip3(power, fundamentals, thirds)
+        print(f"{args.corner} {power:+.0f} dBm a tone: IF {fundamentals[0]:.2f} and {fundamentals[1]:.2f} dBm, "
+              f"IM3 {thirds[0]:.2f} and {thirds[1]:.2f} dBm, IIP3 {iip3:.2f} dBm (transistors, schematic)")
 
 
 if __name__ == "__main__":

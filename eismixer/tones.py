@@ -50,3 +50,22 @@ def power_dbm(amplitude, resistance):
 def available_amplitude(power_dbm_value, resistance):
     """Open-circuit peak voltage of a source of RESISTANCE that makes POWER_DBM available."""
     return math.sqrt(8.0 * resistance * 1e-3 * 10.0 ** (power_dbm_value / 10.0))
+
+
+def two_tone_iip3(power_dbm_value, fundamentals_dbm, thirds_dbm):
+    """Input intercept of one tone, in dBm, from a two-tone run at POWER_DBM_VALUE a tone.
+
+    FUNDAMENTALS_DBM are the two wanted outputs and THIRDS_DBM the two third-order products
+    (2 f1 - f2 and 2 f2 - f1), all at the output. The fundamentals are averaged and the
+    larger product is taken, so that the figure is the worse side's."""
+    values = [np.asarray(v, dtype=float) for v in (power_dbm_value, fundamentals_dbm, thirds_dbm)]
+    power, fundamentals, thirds = values
+    if power.ndim != 0 or fundamentals.shape != (2,) or thirds.shape != (2,):
+        raise MeasurementError("a two-tone run needs one input level, two fundamentals and two products")
+    if not all(np.all(np.isfinite(v)) for v in values):
+        raise MeasurementError("two-tone levels hold NaN or infinity")
+    fundamental, third = float(np.mean(fundamentals)), float(np.max(thirds))
+    if third >= fundamental:
+        raise MeasurementError(f"third-order product {third:.2f} dBm is not below the fundamental "
+                               f"{fundamental:.2f} dBm")
+    return float(power) + (fundamental - third) / 2

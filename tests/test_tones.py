@@ -66,3 +66,31 @@ def test_garbled_records_fail():
         tones.tone_phasor(time[::-1], values, 1.5e9, 0.0, 2 / 1.5e9)
     with pytest.raises(tones.MeasurementError):
         tones.tone_phasor(time[:-1], values, 1.5e9, 0.0, 2 / 1.5e9)
+
+
+# TWO-TONE INTERCEPT
+
+def test_two_tone_intercept_by_hand():
+    # 40 dB between fundamental and product at -25 dBm a tone: intercept 20 dB above
+    assert tones.two_tone_iip3(-25.0, (-19.0, -19.0), (-59.0, -59.0)) == pytest.approx(-5.0)
+    assert tones.two_tone_iip3(-20.0, (-14.0, -14.0), (-44.0, -44.0)) == pytest.approx(-5.0)
+
+
+def test_two_tone_takes_the_larger_product_either_way_round():
+    assert tones.two_tone_iip3(-25.0, (-19.0, -19.0), (-59.0, -69.0)) == pytest.approx(-5.0)
+    assert tones.two_tone_iip3(-25.0, (-19.0, -19.0), (-69.0, -59.0)) == pytest.approx(-5.0)
+    assert tones.two_tone_iip3(-25.0, (-18.0, -20.0), (-59.0, -61.0)) == pytest.approx(-5.0)
+    assert tones.two_tone_iip3(-25.0, (-20.0, -18.0), (-61.0, -59.0)) == pytest.approx(-5.0)
+
+
+def test_two_tone_missing_or_garbled_levels_fail():
+    with pytest.raises(tones.MeasurementError):
+        tones.two_tone_iip3(-25.0, (-19.0, -19.0), (-59.0,))
+    with pytest.raises(tones.MeasurementError):
+        tones.two_tone_iip3(-25.0, (-19.0, math.nan), (-59.0, -60.0))
+    with pytest.raises(tones.MeasurementError):
+        tones.two_tone_iip3(-25.0, (-19.0, -19.0), (-math.inf, -60.0))
+    with pytest.raises(tones.MeasurementError):
+        tones.two_tone_iip3(-25.0, (-19.0, -19.0), (-10.0, -60.0))
+    with pytest.raises(tones.MeasurementError):
+        tones.two_tone_iip3((-25.0, -20.0), (-19.0, -19.0), (-59.0, -60.0))
