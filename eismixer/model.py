@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .tones import MeasurementError
+from .tones import MeasurementError, power_dbm, two_tone_iip3
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -151,55 +151,99 @@ class LeakageLine:
 
 # IIP3 FROM A COMPRESSION RUN
 
+FIT_ORDER = 9            # highest odd power of the staircase fit
+
+
+def describing_factor(power):
+    """Fundamental that x^POWER gives for x = A cos, over A^POWER: C(n, (n-1)/2) / 2^(n-1)."""
+    if power < 1 or power % 2 == 0:
+        raise MeasurementError(f"no describing factor for the power {power}, which is not odd")
+    return math.comb(power, (power - 1) // 2) / 2 ** (power - 1)
+
+
 @dataclass
 class CompressionFit:
-    coefficients: tuple    # c1, c3, c5 of the fundamental: y = c1 x + c3 x^3 + c5 x^5
+    coefficients: tuple    # c1, c3, c5, ... of the fundamental: y = c1 x + c3 x^3 + c5 x^5 + ...
     residual: float        # RMS misfit over RMS output
     points: int
 
     @property
     def odd_polynomial(self):
-        """a1, a3, a5 of the memoryless polynomial behind the describing function."""
-        c1, c3, c5 = self.coefficients
-        return c1, c3 * 4 / 3, c5 * 8 / 5
+        """a1, a3, a5, ... of the memoryless polynomial behind the describing function."""
+        return tuple(c / describing_factor(2 * k + 1) for k, c in enumerate(self.coefficients))
+
+    def __call__(self, amplitudes):
+        x = np.asarray(amplitudes, dtype=float)
+        return sum(c * x ** (2 * k + 1) for k, c in enumerate(self.coefficients))
 
 
-def fit_compression(amplitudes, outputs, least_points=5):
-    """Fit the fundamental output of a single-tone staircase with c1 x + c3 x^3 + c5 x^5.
+def fit_compression(amplitudes, outputs, order=FIT_ORDER):
+    """Fit the fundamental output of a single-tone staircase with c1 x + c3 x^3 + ... up to x^ORDER.
 
-    AMPLITUDES are the RF source's open-circuit amplitudes, OUTPUTS the IF amplitudes
-    in phase with the small-signal output (negative where the output has turned over)."""
+    AMPLITUDES are the RF source's open-circuit amplitudes, OUTPUTS the IF amplitudes in
+    phase with the small-signal output (negative where the output has turned over). The
+    fit passes exactly through the smallest step, so that c1 is the small-signal gain and
+    the higher terms share out the rest of the staircase."""
     x, y = _finite_record(np.asarray(amplitudes, dtype=float), np.asarray(outputs, dtype=float))
-    if x.size < least_points:
-        raise MeasurementError(f"{x.size} points cannot carry a fifth-order fit with a residual "
-                               f"(at least {least_points})")
+    powers = np.arange(3, order + 1, 2)
+    if order < 3 or order % 2 == 0:
+        raise MeasurementError(f"fit order {order} is not an odd number of at least 3")
+    if x.size < powers.size + 2:
+        raise MeasurementError(f"{x.size} points cannot carry a fit to x^{order} with a residual "
+                               f"(at least {powers.size + 2})")
     if np.any(x <= 0):
         raise MeasurementError("input amplitudes must be positive")
     if np.unique(x).size != x.size:
         raise MeasurementError("input amplitudes repeat")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
+    order_of = np.argsort(x)
+    x, y = x[order_of], y[order_of]
+
+    # through the smallest step: c1 = (y0 - sum c_k x0^k) / x0
     scale = x[-1]
-    basis = np.column_stack([x / scale, (x / scale) ** 3, (x / scale) ** 5])
-    solution, *_ = np.linalg.lstsq(basis, y, rcond=None)
-    misfit = y - basis @ solution
-    residual = float(np.sqrt(np.mean(misfit ** 2)) / np.sqrt(np.mean(y ** 2)))
-    c1, c3, c5 = solution[0] / scale, solution[1] / scale ** 3, solution[2] / scale ** 5
-    return CompressionFit((float(c1), float(c3), float(c5)), residual, int(x.size))
+    u, u0 = x / scale, x[0] / scale
+    basis = np.column_stack([u ** k - u0 ** (k - 1) * u for k in powers])[1:]
+    solution, *_ = np.linalg.lstsq(basis, (y - y[0] * x / x[0])[1:], rcond=None)
+    higher = solution / scale ** powers
+    c1 = (y[0] - np.sum(higher * x[0] ** powers)) / x[0]
+    fit = CompressionFit((float(c1), *(float(c) for c in higher)), 0.0, int(x.size))
+    misfit = y - fit(x)
+    fit.residual = float(np.sqrt(np.mean(misfit ** 2)) / np.sqrt(np.mean(y ** 2)))
+    return fit
 
 
 def iip3_dbm(fit, source_resistance=SOURCE_RESISTANCE):
-    """Two-tone input intercept (available power per tone) from a1 and a3 of the fit.
+    """Small-signal input intercept of one tone (available power) from a1 and a3 of the fit.
 
-    Each tone's open-circuit amplitude at the intercept is sqrt(4/3 |a1/a3|). An expansive
-    a3 (same sign as a1) has no compressive intercept and fails."""
-    a1, a3, _ = fit.odd_polynomial
+    Each tone's open-circuit amplitude at the intercept is sqrt(4/3 |a1/a3|). Two tones
+    give third-order products of that size whatever the sign of a3, so an expansive a3
+    has an intercept too."""
+    a1, a3 = fit.odd_polynomial[:2]
     if not a1 > 0:
         raise MeasurementError("the fit's linear term is not positive")
-    if a3 >= 0:
-        raise MeasurementError(f"expansive third-order term (a3/a1 = {a3 / a1:.3g} V^-2): no intercept")
+    if a3 == 0:
+        raise MeasurementError("the fit has no third-order term: no intercept")
     amplitude = math.sqrt(4 / 3 * abs(a1 / a3))
     return 10 * math.log10(amplitude ** 2 / (8 * source_resistance) / 1e-3)
+
+
+def two_tone_iip3_dbm(fit, tone_dbm, source_resistance=SOURCE_RESISTANCE):
+    """Input intercept that a two-tone run at TONE_DBM a tone would read on the fit's
+    polynomial, every odd term counted, as tones.two_tone_iip3 reads the transistors."""
+    a1 = fit.odd_polynomial[0]
+    if not a1 > 0:
+        raise MeasurementError("the fit's linear term is not positive")
+    amplitude = math.sqrt(8 * source_resistance * 1e-3 * 10 ** (tone_dbm / 10))
+
+    # tones on bins 20 and 21, products on 19 and 22, no alias up to x^45
+    count = 1024
+    phase = 2 * math.pi * np.arange(count) / count
+    x = amplitude * (np.cos(20 * phase) + np.cos(21 * phase))
+    y = sum(a * x ** (2 * k + 1) for k, a in enumerate(fit.odd_polynomial))
+    spectrum = 2 * np.fft.rfft(y) / count
+    if max(abs(spectrum[19]), abs(spectrum[22])) < 1e-12 * abs(spectrum[20]):
+        raise MeasurementError("the fit makes no third-order product: no intercept")
+    level = {index: power_dbm(spectrum[index], LOAD_RESISTANCE) for index in (19, 20, 21, 22)}
+    return two_tone_iip3(tone_dbm, (level[20], level[21]), (level[19], level[22]))
 
 
 # PAIR BALANCE

@@ -221,16 +221,15 @@ def read_compression(path):
     if missing:
         raise RunError(f"{path} lacks {', '.join(missing)}")
     lengths = {len(data[key]) for key in COMPRESSION_KEYS[:4]}
-    if len(lengths) != 1 or lengths.pop() < 5 or len(data["coefficients"]) != 3:
+    if len(lengths) != 1 or lengths.pop() < 5 or len(data["coefficients"]) < 2:
         raise RunError(f"{path}: staircase columns of unequal or short length")
     return data
 
 
 def fitted_output(coefficients, amplitudes):
-    """The fit's fundamental at source amplitudes (V): c1 x + c3 x^3 + c5 x^5."""
-    c1, c3, c5 = coefficients
+    """The fit's fundamental at source amplitudes (V): c1 x + c3 x^3 + c5 x^5 + ..."""
     x = np.asarray(amplitudes, dtype=float)
-    return c1 * x + c3 * x ** 3 + c5 * x ** 5
+    return sum(float(c) * x ** (2 * k + 1) for k, c in enumerate(coefficients))
 
 
 # LO-DRIVE TABLE

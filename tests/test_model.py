@@ -45,10 +45,56 @@ def test_fifth_order_term_does_not_move_the_intercept():
     assert model.iip3_dbm(model.fit_compression(sources, outputs)) == pytest.approx(0.0, abs=0.1)
 
 
-def test_expansive_third_order_fails():
+def test_expansive_third_order_has_the_same_intercept():
+    # two tones give products of |a3| either way
     sources, outputs = staircase(1.0, +4 / 3 / 0.8)
-    with pytest.raises(MeasurementError, match="expansive"):
-        model.iip3_dbm(model.fit_compression(sources, outputs))
+    fit = model.fit_compression(sources, outputs)
+    assert fit.odd_polynomial[1] > 0
+    assert model.iip3_dbm(fit) == pytest.approx(0.0, abs=0.1)
+    assert model.two_tone_iip3_dbm(fit, -25.0) == pytest.approx(0.0, abs=0.1)
+
+
+def test_linear_term_is_the_small_signal_gain_under_hard_compression():
+    # a limiter: flat, then hard compression within a few dB, which three odd terms could not follow
+    powers = np.array([-30.0, -20, -14, -10, -8, -6, -4, -2])
+    sources = np.sqrt(8 * 100 * 1e-3 * 10 ** (powers / 10))
+    phase = 2 * math.pi * np.arange(256) / 256
+    outputs = np.array([2 * np.mean(0.5 * np.tanh(4 * a * np.cos(phase)) * np.cos(phase)) for a in sources])
+    fit = model.fit_compression(sources, outputs)
+    assert 20 * math.log10(fit.coefficients[0] / 2.0) == pytest.approx(0.0, abs=0.05)
+    assert fit(sources) == pytest.approx(outputs, rel=0.03)
+    assert fit.residual < 0.01
+
+
+def test_describing_factors():
+    assert [model.describing_factor(n) for n in (1, 3, 5, 7)] == pytest.approx([1, 3 / 4, 5 / 8, 35 / 64])
+    with pytest.raises(MeasurementError):
+        model.describing_factor(4)
+
+
+def test_two_tone_intercept_of_a_known_quintic():
+    # closed form for x = A cos w1 t + A cos w2 t: fundamental a1 A + 9/4 a3 A^3 + 25/4 a5 A^5,
+    # product 2 w1 - w2 3/4 a3 A^3 + 25/8 a5 A^5
+    a1, a3, a5 = 2.0, -2.5, 4.0
+    fit = model.CompressionFit((a1, 3 / 4 * a3, 5 / 8 * a5), 0.0, 8)
+    for level in (-25.0, -15.0):
+        amplitude = math.sqrt(8 * 100 * 1e-3 * 10 ** (level / 10))
+        fundamental = a1 * amplitude + 9 / 4 * a3 * amplitude ** 3 + 25 / 4 * a5 * amplitude ** 5
+        product = 3 / 4 * a3 * amplitude ** 3 + 25 / 8 * a5 * amplitude ** 5
+        expected = level + 10 * math.log10(abs(fundamental / product))
+        assert model.two_tone_iip3_dbm(fit, level) == pytest.approx(expected, abs=1e-6)
+
+
+def test_two_tone_intercept_moves_with_a3():
+    a1 = 1.5
+    fit = model.CompressionFit((a1, 3 / 4 * (-4 / 3 * a1 / 0.8)), 0.0, 8)
+    doubled = model.CompressionFit((a1, 3 / 4 * (-8 / 3 * a1 / 0.8)), 0.0, 8)
+    assert model.two_tone_iip3_dbm(fit, -30.0) == pytest.approx(0.0, abs=0.05)
+    assert model.two_tone_iip3_dbm(doubled, -30.0) == pytest.approx(-3.01, abs=0.05)
+    with pytest.raises(MeasurementError):
+        model.two_tone_iip3_dbm(model.CompressionFit((-a1, 3 / 4 * (4 / 3 * a1 / 0.8)), 0.0, 8), -30.0)
+    with pytest.raises(MeasurementError):
+        model.two_tone_iip3_dbm(model.CompressionFit((a1, 0.0), 0.0, 8), -30.0)
 
 
 def test_inverted_output_fails():
@@ -75,6 +121,8 @@ def test_garbled_points_fail():
         model.fit_compression(np.r_[sources[:-1], -sources[-1]], outputs)
     with pytest.raises(MeasurementError):
         model.fit_compression(np.r_[sources[:-1], sources[0]], outputs)
+    with pytest.raises(MeasurementError):
+        model.fit_compression(sources, outputs, order=8)
 
 
 # GAIN EQUATION
