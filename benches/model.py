@@ -32,7 +32,8 @@ STEP = 1e-12                   # 1 ps held the trim bench's phasors within 0.03 
 SETTLE = 10e-9                 # as conv: LO and self-heating from the operating point
 LO_SETTLE = 3e-9               # LO-only run; 8 ns moved the pumping current's harmonics by 0.3 %
 SMALL_POWER = -30.0            # dBm available, as conv
-STAIRCASE = (-30, -20, -14, -10, -8, -6, -4, -2)      # dBm available, linearity range; the fit needs the compression past -6 dBm at slow_cold
+STAIRCASE = (-30, -25, -20, -17, -14, -12, -10, -8, -6, -4, -2)   # dBm available, linearity range; the steps to -12 dBm carry a3, and the fit needs the compression past -6 dBm at slow_cold
+TWO_TONE_LEVELS = (-25.0, -20.0)   # dBm a tone at which the fit's intercept is read, as make iip3 runs them
 STAIR_SETTLE = 1e-9
 STAIR_LENGTH = STAIR_SETTLE + IF_PERIOD
 DELTA_CURRENT = 0.5e-6         # differential base offset of the DC run, through R_B
@@ -843,8 +844,12 @@ class Figures:
     gain_lin: float
     errors: dict
     fit: model.CompressionFit
-    iip3: float
+    iip3: dict               # tone level in dBm -> the fit's two-tone intercept
     seconds: float
+
+    @property
+    def linear_db(self):
+        return model.available_gain_db(self.fit.coefficients[0])
 
 
 def figures(models, gain_hg, sources, phasors, seconds):
@@ -853,7 +858,8 @@ def figures(models, gain_hg, sources, phasors, seconds):
     in_phase = (phasors * np.conj(small) / abs(small)).real
     fit = model.fit_compression(sources, in_phase)
     errors = {"hg": models["hg"].gain_db - gain_hg, "lin": models["lin"].gain_db - gain_lin}
-    return Figures(models, gain_hg, gain_lin, errors, fit, model.iip3_dbm(fit), seconds)
+    intercepts = {level: model.two_tone_iip3_dbm(fit, level) for level in TWO_TONE_LEVELS}
+    return Figures(models, gain_hg, gain_lin, errors, fit, intercepts, seconds)
 
 
 def report(result, phasors):
@@ -873,8 +879,12 @@ def report(result, phasors):
     for power, value in zip(STAIRCASE, phasors):
         print(f"transistors lin staircase {power:+d} dBm: IF {tones.power_dbm(value, 100.0):.2f} dBm, "
               f"gain {tones.power_dbm(value, 100.0) - power:.2f} dB")
-    a1, a3, a5 = result.fit.odd_polynomial
-    print(f"model fit to the staircase: a1 {a1:.4g}, a3 {a3:.4g} 1/V^2, a5 {a5:.4g} 1/V^4 on {result.fit.points} points")
+    terms = ", ".join(f"a{2 * k + 1} {a:.4g}" for k, a in enumerate(result.fit.odd_polynomial))
+    print(f"model fit to the staircase: {terms} (V^1-n) on {result.fit.points} points, through the first step")
+    a1, a3 = result.fit.odd_polynomial[:2]
+    print(f"model fit: a3/a1 {a3 / a1:+.3f} 1/V^2 ({'compressive' if a3 < 0 else 'expansive'}), "
+          f"small-signal intercept {model.iip3_dbm(result.fit):.2f} dBm; two tones on the fit "
+          + ", ".join(f"{value:.2f} dBm at {level:+.0f} dBm a tone" for level, value in result.iip3.items()))
     hg = result.models["hg"]
     if hg.noise:
         report_noise(hg)
@@ -885,7 +895,11 @@ def report(result, phasors):
     print(f"gain_error_hg_db = {result.errors['hg']:.3f}")
     print(f"gain_error_lin_db = {result.errors['lin']:.3f}")
     print(f"gain_error_db = {max(abs(e) for e in result.errors.values()):.3f}")
-    print(f"iip3_lin_dbm = {result.iip3:.3f}")
+    print(f"iip3_lin_dbm = {result.iip3[TWO_TONE_LEVELS[0]]:.3f}")
+    print(f"iip3_lin_m{-TWO_TONE_LEVELS[1]:.0f}_dbm = {result.iip3[TWO_TONE_LEVELS[1]]:.3f}")
+    print(f"iip3_lin_small_signal_dbm = {model.iip3_dbm(result.fit):.3f}")
+    print(f"fit_linear_db = {result.linear_db:.3f}")
+    print(f"fit_linear_error_db = {result.linear_db - result.gain_lin:.3f}")
     print(f"fit_residual = {result.fit.residual:.5f}")
     if hg.noise:
         print_noise_figures(hg.noise)
@@ -956,7 +970,7 @@ def write_compression(path, result, sources, phasors):
         "output_dbm": [tones.power_dbm(value, 100.0) for value in phasors],
         "coefficients": list(result.fit.coefficients),
         "residual": result.fit.residual,
-        "iip3_dbm": result.iip3,
+        "iip3_dbm": result.iip3[TWO_TONE_LEVELS[0]],
         "gain_lin_model_db": result.models["lin"].gain_db,
         "gain_lin_transistors_db": result.gain_lin,
     }
@@ -979,12 +993,12 @@ def table(corners, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(zip(corners, pool.map(one, corners)))
     print("| corner | hg, model | hg, transistors | lin, model | lin, transistors | gain error | "
-          "IIP3 lin, model | fit residual | NF SSB hg, model | NF held at frozen phases, model | CPU |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
+          "IIP3 lin, model | fit linear term over lin, transistors | fit residual | NF SSB hg, model | NF held at frozen phases, model | CPU |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for corner, r in results.items():
         print(f"| {corner} | {r['gain_hg_db']:.2f} dB | {r['gain_hg_transistors_db']:.2f} dB | "
               f"{r['gain_lin_db']:.2f} dB | {r['gain_lin_transistors_db']:.2f} dB | {r['gain_error_db']:.2f} dB | "
-              f"{r['iip3_lin_dbm']:.2f} dBm | {r['fit_residual']:.4f} | {r['nf_ssb_db']:.2f} dB | "
+              f"{r['iip3_lin_dbm']:.2f} dBm | {r['fit_linear_error_db']:+.2f} dB | {r['fit_residual']:.4f} | {r['nf_ssb_db']:.2f} dB | "
               f"{r['nf_ssb_frozen_db']:.2f} dB | {r['cpu_s'] / 60:.1f} min |")
     print(f"each corner's whole output: {ROOT / 'build' / 'model'}/CORNER/report.txt")
 

@@ -66,6 +66,14 @@ def test_linear_term_is_the_small_signal_gain_under_hard_compression():
     assert fit.residual < 0.01
 
 
+def test_fit_takes_the_smallest_step_in_any_order():
+    sources, outputs = staircase(1.2, -1.5, a5=0.8)
+    forward = model.fit_compression(sources, outputs)
+    backward = model.fit_compression(sources[::-1], outputs[::-1])
+    assert backward.coefficients == pytest.approx(forward.coefficients, rel=1e-9)
+    assert forward.coefficients[0] == pytest.approx(1.2, rel=1e-6)
+
+
 def test_describing_factors():
     assert [model.describing_factor(n) for n in (1, 3, 5, 7)] == pytest.approx([1, 3 / 4, 5 / 8, 35 / 64])
     with pytest.raises(MeasurementError):
