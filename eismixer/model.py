@@ -151,7 +151,7 @@ class LeakageLine:
 
 # IIP3 FROM A COMPRESSION RUN
 
-FIT_ORDER = 9            # highest odd power of the staircase fit
+FIT_ORDER = 11           # highest odd power of the staircase fit
 
 
 def describing_factor(power):
@@ -164,7 +164,7 @@ def describing_factor(power):
 @dataclass
 class CompressionFit:
     coefficients: tuple    # c1, c3, c5, ... of the fundamental: y = c1 x + c3 x^3 + c5 x^5 + ...
-    residual: float        # RMS misfit over RMS output
+    residual: float        # RMS of the steps' relative misfit
     points: int
 
     @property
@@ -182,8 +182,10 @@ def fit_compression(amplitudes, outputs, order=FIT_ORDER):
 
     AMPLITUDES are the RF source's open-circuit amplitudes, OUTPUTS the IF amplitudes in
     phase with the small-signal output (negative where the output has turned over). The
-    fit passes exactly through the smallest step, so that c1 is the small-signal gain and
-    the higher terms share out the rest of the staircase."""
+    fit passes exactly through the smallest step, so that c1 is the small-signal gain, and
+    the higher terms take the other steps by their relative misfit. The small steps'
+    gain moves by hundredths of a dB, which a fit of the absolute output gives away to
+    the large steps, and that is where a3 shows."""
     x, y = _finite_record(np.asarray(amplitudes, dtype=float), np.asarray(outputs, dtype=float))
     powers = np.arange(3, order + 1, 2)
     if order < 3 or order % 2 == 0:
@@ -195,6 +197,8 @@ def fit_compression(amplitudes, outputs, order=FIT_ORDER):
         raise MeasurementError("input amplitudes must be positive")
     if np.unique(x).size != x.size:
         raise MeasurementError("input amplitudes repeat")
+    if np.any(y == 0):
+        raise MeasurementError("an output of zero has no relative misfit")
     order_of = np.argsort(x)
     x, y = x[order_of], y[order_of]
 
@@ -202,12 +206,12 @@ def fit_compression(amplitudes, outputs, order=FIT_ORDER):
     scale = x[-1]
     u, u0 = x / scale, x[0] / scale
     basis = np.column_stack([u ** k - u0 ** (k - 1) * u for k in powers])[1:]
-    solution, *_ = np.linalg.lstsq(basis, (y - y[0] * x / x[0])[1:], rcond=None)
+    weight = 1 / np.abs(y[1:])
+    solution, *_ = np.linalg.lstsq(basis * weight[:, None], (y - y[0] * x / x[0])[1:] * weight, rcond=None)
     higher = solution / scale ** powers
     c1 = (y[0] - np.sum(higher * x[0] ** powers)) / x[0]
     fit = CompressionFit((float(c1), *(float(c) for c in higher)), 0.0, int(x.size))
-    misfit = y - fit(x)
-    fit.residual = float(np.sqrt(np.mean(misfit ** 2)) / np.sqrt(np.mean(y ** 2)))
+    fit.residual = float(np.sqrt(np.mean((fit(x) / y - 1) ** 2)))
     return fit
 
 

@@ -54,16 +54,17 @@ def test_expansive_third_order_has_the_same_intercept():
     assert model.two_tone_iip3_dbm(fit, -25.0) == pytest.approx(0.0, abs=0.1)
 
 
-def test_linear_term_is_the_small_signal_gain_under_hard_compression():
-    # a limiter: flat, then hard compression within a few dB, which three odd terms could not follow
-    powers = np.array([-30.0, -20, -14, -10, -8, -6, -4, -2])
+def test_limiter_small_signal_terms_under_hard_compression():
+    # 0.5 tanh(4 x) on the bench's steps: a1 = 2, a3 = -32/3, so sqrt(4/3 |a1/a3|) = 0.5 V, -5.05 dBm
+    powers = np.array([-30.0, -25, -20, -17, -14, -12, -10, -8, -6, -4, -2])
     sources = np.sqrt(8 * 100 * 1e-3 * 10 ** (powers / 10))
     phase = 2 * math.pi * np.arange(256) / 256
     outputs = np.array([2 * np.mean(0.5 * np.tanh(4 * a * np.cos(phase)) * np.cos(phase)) for a in sources])
     fit = model.fit_compression(sources, outputs)
-    assert 20 * math.log10(fit.coefficients[0] / 2.0) == pytest.approx(0.0, abs=0.05)
-    assert fit(sources) == pytest.approx(outputs, rel=0.03)
-    assert fit.residual < 0.01
+    assert 20 * math.log10(fit.coefficients[0] / 2.0) == pytest.approx(0.0, abs=0.01)
+    assert model.iip3_dbm(fit) == pytest.approx(10 * math.log10(0.25 / 0.8), abs=0.15)
+    assert fit(sources) / outputs == pytest.approx(np.ones(sources.size), abs=1e-3)
+    assert fit.residual < 1e-3
 
 
 def test_fit_takes_the_smallest_step_in_any_order():
