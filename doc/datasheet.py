@@ -448,7 +448,9 @@ def build(run, schematic, lodrive, out, run_name):
     add("Linearity\n---------\n")
     add(f"The model bench steps the RF power of a single tone from {compression['available_dbm'][0]} to "
         f"{compression['available_dbm'][-1]} dBm in the linearity range on the transistors and fits the "
-        "fundamental with an odd fifth-order polynomial, from which IIP3 follows. The plot shows the worst "
+        f"fundamental with an odd polynomial to x^{2 * len(compression['coefficients']) - 1} through the "
+        "smallest step. IIP3 is the intercept that two tones at -25 dBm each give on that polynomial, "
+        "which a two-tone run on the transistors reads lower (doc/model.rst). The plot shows the worst "
         f"corner, {worst_iip3}. The high-gain range is not plotted, because the model bench runs no staircase "
         "in that range.\n")
     caption("compression.png", f"IF output power and gain against RF power, linearity range, {worst_iip3}, "

@@ -732,3 +732,48 @@ Fix: a rise counts only in windows above 1e-4 of the kick's own difference in it
 window, and both cores read "decays" (``--reuse`` on the same runs). Each run takes
 about 14 min of CPU time, 56 min for the four. Not run: the linearity range, the other
 corners and LO drives, and a second kick size.
+
+Model IIP3 fit above the small-signal gain
+------------------------------------------
+
+The model's intercept came from c1 x + c3 x^3 + c5 x^5 fitted freely to the eight
+steps of the single-tone staircase. Its linear term stood 0.98 dB above the
+staircase's first step at fast_cold (``signoff sim signoff/eismixer.toml model
+--corner fast_cold`` on 46e9214, extracted core), because three odd terms cannot
+follow a gain that rises by 0.1 to 0.2 dB up to -14 dBm and then falls by 6 dB
+within 12 dB of drive. The fit made up for the high c1 with a compressive c3, and
+the intercept of -1.54 dBm rested on that misfit.
+
+Fix: the fit passes exactly through the smallest step, and the staircase has three
+more steps (-25, -17 and -12 dBm) where the third-order term shows. A first version
+of the fix carried odd terms to x^9 and fitted the absolute output (666265b). Its
+linear term lay within 0.02 dB of the first step at every corner, but the large
+steps outweighed the small ones. At -25 to -14 dBm it missed the staircase by 0.01
+to 0.11 dB, about as much as the gain moves there, and it put the model's intercept
+at -25 dBm a tone 3.0 to 7.5 dB above the two-tone runs on the schematic (tt 7.29,
+slow_cold -0.24, slow_hot 7.37, fast_cold 2.07 dBm, ``signoff sim ... --schematic``).
+Fitted by each step's relative misfit and to x^11 (9e576a5), the same staircases are
+followed within 0.035 dB, and a fit to x^13 or one with any single step left out
+moves the intercept at -25 dBm a tone by 0.6 dB or less (re-fits of the runs'
+``compression.json`` outside the bench). The figures after the fix are in
+``doc/model.rst`` (IIP3).
+
+Intercept of a fit without a third-order term
+---------------------------------------------
+
+The first version of ``model.two_tone_iip3_dbm`` read the products of the fit's
+polynomial from an FFT and returned a finite intercept for a fit with a3 and
+every higher term at zero, because rounding leaves the product bins near 1e-17 of
+the fundamental. ``test_two_tone_intercept_moves_with_a3`` caught it. Fix:
+products under 1e-12 of the fundamental fail as "no intercept".
+
+Model bench runs in one output folder
+-------------------------------------
+
+The model bench was run at tt and then at fast_cold with the same ``--out``
+folder to measure its CPU time before the change. ``signoff sim`` clears the
+folder's runs, so the tt staircase was gone when the two fits were compared.
+Each corner now gets an output folder of its own. A first run in the fresh
+worktree also stopped at once with "there is no file
+build/layout/mixer_core.gds", because the extracted core needs ``make layout``
+first.

@@ -68,15 +68,18 @@ Transistor comparison
 The bench runs the high-gain range as ``conv`` does (-30 dBm, a 10 ns start, the last
 four IF periods, TRIM 10000b). The linearity range is a single transient whose RF
 amplitude steps up at zero crossings of the 12 GHz tone: -30 dBm for 10 ns and two IF
-periods, then -20, -14, -10, -8, -6, -4 and -2 dBm, each settled for 1 ns and measured
-over one IF period. The first step is the linearity-range gain of the comparison, and
+periods, then -25, -20, -17, -14, -12, -10, -8, -6, -4 and -2 dBm, each settled for 1 ns
+and measured over one IF period. The first step is the linearity-range gain of the comparison, and
 the whole staircase is the compression run of the IIP3 fit. ``gain_error_db`` is the
 larger absolute difference of the two ranges.
 
-The table comes from the model bench of ``.ci/run`` on a clean clone of commit 4844430
-(``signoff run signoff/eismixer.toml``), so the transistor gains come from the extracted
-core with the other four blocks as schematics.
-CPU is the bench's whole CPU time, simulators included, with the sign-off run's other benches beside it.
+The table comes from ``signoff sim signoff/eismixer.toml model --corner CORNER`` on
+commit 9e576a5, one corner at a time, so the transistor gains come from the extracted
+core with the other four blocks as schematics. CPU is the bench's whole CPU time
+(``cpu_s``), simulators included, with runs of other work on the same machine. The
+model bench took 182 s at tt and 223 s at fast_cold before the fit changed (46e9214,
+``signoff sim``), and 158 s and 202 s after it. The fit residual is the RMS of the
+steps' relative misfit.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +90,7 @@ CPU is the bench's whole CPU time, simulators included, with the sign-off run's 
      - linearity, model
      - linearity, extracted
      - gain error
-     - IIP3, model fit
+     - IIP3, model at -25 dBm a tone
      - fit residual
      - CPU
    * - tt
@@ -96,81 +99,211 @@ CPU is the bench's whole CPU time, simulators included, with the sign-off run's 
      - 3.95 dB
      - 3.86 dB
      - 0.15 dB
-     - -1.45 dBm
-     - 0.015
-     - 176 s
+     - 0.46 dBm
+     - 0.00054
+     - 158 s
    * - slow_cold
      - 14.02 dB
      - 13.98 dB
      - 2.93 dB
      - 3.13 dB
      - 0.19 dB
-     - -0.99 dBm
-     - 0.020
-     - 180 s
+     - -3.53 dBm
+     - 0.0020
+     - 173 s
    * - slow_hot
      - 10.13 dB
      - 10.01 dB
      - 0.62 dB
      - 0.52 dB
      - 0.12 dB
-     - -1.52 dBm
-     - 0.012
-     - 208 s
+     - 0.90 dBm
+     - 0.00049
+     - 198 s
    * - fast_cold
      - 16.92 dB
      - 16.75 dB
      - 6.30 dB
      - 6.27 dB
      - 0.17 dB
-     - -1.54 dBm
-     - 0.017
-     - 189 s
+     - -0.37 dBm
+     - 0.00071
+     - 202 s
 
 IIP3
 ----
 
-The fundamental of the staircase is projected on the phase of its smallest step and
-fitted with y = c1 x + c3 x^3 + c5 x^5, x being the source's open-circuit amplitude.
-The memoryless polynomial behind it has a1 = c1, a3 = 4 c3 / 3 and a5 = 8 c5 / 5, and the
-intercept is the available power of a tone of open-circuit amplitude sqrt(4/3 |a1/a3|).
-A fit with a3 of the same sign as a1 fails, because such a curve has no compressive
-intercept. The residual printed is the RMS misfit over the RMS output.
+The fundamental of the staircase is projected on the phase of its smallest step (the
+phase moves by under 2 degrees up to -2 dBm) and fitted with
 
-The linearity range compresses late and hard. Its gain rises by 0.05 to 0.3 dB up to
--14 dBm before it falls, so a fit that stops at -6 dBm found an expansive a3 at
-slow_cold (a3/a1 = +0.34 V^-2, extracted) and the bench failed there. The staircase
-therefore reaches -2 dBm, where every corner is compressed by several dB, and the fit
-residual is 1.3 to 2.1 %. Two tones on the transistors (``make iip3``, schematic, 12.0
-and 12.25 GHz, IIP3 from each level) compare as follows:
+    y = c1 x + c3 x^3 + c5 x^5 + ... + c11 x^11
+
+x being the source's open-circuit amplitude. The fit passes exactly through the
+smallest step (-30 dBm), so c1 is the small-signal gain. The five higher terms are fitted
+to the other ten steps by each step's relative misfit, so that every step's gain counts
+alike. The memoryless polynomial behind it has a_n = c_n / f_n, where f_n is the
+fundamental that cos^n gives (3/4, 5/8, 35/64, 63/128 and 231/512 for n = 3 to 11).
+
+The intercept is read on that polynomial the way the two-tone bench reads the
+transistors. Two tones of equal level drive it, the third-order products (2 f1 - f2
+and 2 f2 - f1) are taken from an FFT of one common period with every term counted, and
+the intercept follows from the mean fundamental and the larger product. A memoryless
+polynomial makes both products equal. An expansive a3 (of the same sign as a1) makes
+products as large as a compressive one of the same size, so it has an intercept too,
+and the bench prints the sign. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``iip3_lin_dbm``
+     - intercept of two tones at -25 dBm each on the fit, read by the rows ``iip3_lin``
+       and ``iip3_lin_stretch``
+   * - ``iip3_lin_m20_dbm``
+     - the same at -20 dBm each
+   * - ``iip3_lin_small_signal_dbm``
+     - from a1 and a3 alone, a tone of open-circuit amplitude sqrt(4/3 |a1/a3|)
+   * - ``fit_linear_db``
+     - c1 as an available gain
+   * - ``fit_linear_error_db``
+     - ``fit_linear_db`` less the staircase's first step (``gain_lin_transistors_db``)
+   * - ``fit_residual``
+     - RMS of the steps' relative misfit
+
+The linearity range compresses late and hard. Its gain rises by 0.03 to 0.5 dB up to
+-14 dBm, then falls by 6 dB within 12 dB of drive. The third-order term shows only in
+the small steps, where an intercept near 0 dBm moves the gain by 0.03 dB at -25 dBm
+and 0.09 dB at -20 dBm, so the fit has to follow those steps to a few hundredths of a
+dB. The fit before this one (c1, c3 and c5 free over eight steps) put its linear term
+0.98 dB above the first step at fast_cold, and a fit to x^9 of the absolute output
+missed the small steps by up to 0.11 dB and read the intercept 3 to 7.5 dB high
+(``doc/design_notes.rst``, "Model IIP3 fit above the small-signal gain"). The present
+fit follows every staircase within 0.035 dB. a3 comes out expansive at every corner
+(a3/a1 = +1.0 to +4.7 V^-2), and a5 is compressive, so the intercept at -25 dBm a tone
+lies 1.0 to 3.4 dB above the small-signal one.
+
+Linear term of the fit against the staircase's first step (``signoff sim
+signoff/eismixer.toml model --corner CORNER`` on 9e576a5, the extracted core and, with
+``--schematic``, the schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - two tones, -25 dBm each
-     - -20 dBm each
-     - -15 dBm each
-     - model fit, extracted
-   * - fast_cold
-     - -3.21 dBm
-     - -1.26 dBm
-     - -0.60 dBm
-     - -1.47 dBm
+     - first step, extracted
+     - linear term, extracted
+     - first step, schematic
+     - linear term, schematic
+     - fit residual, extracted / schematic
+   * - tt
+     - 3.864 dB
+     - 3.854 dB
+     - 4.273 dB
+     - 4.265 dB
+     - 0.054 / 0.056 %
+   * - slow_cold
+     - 3.125 dB
+     - 3.101 dB
+     - 3.897 dB
+     - 3.878 dB
+     - 0.199 / 0.056 %
    * - slow_hot
-     - 2.55 dBm
-     - 3.59 dBm
-     - -1.34 dBm
-     - -1.40 dBm
+     - 0.517 dB
+     - 0.507 dB
+     - 1.405 dB
+     - 1.400 dB
+     - 0.049 / 0.007 %
+   * - fast_cold
+     - 6.269 dB
+     - 6.257 dB
+     - 6.271 dB
+     - 6.259 dB
+     - 0.071 / 0.134 %
 
-The fit's linear term stands above the small-signal gain (7.2 dB against 6.3 dB at
-fast_cold, the compression plot of the datasheet), because three odd terms cannot
-follow a gain that stays flat to -10 dBm and then falls by 6 dB within 8 dB of drive.
-The intercept carries an uncertainty of that order. The two-tone figure itself moves by
-2 to 5 dB with the tone level, because the third order product does not grow at 3 dB
-per dB. The fit lies within that spread at both
-corners, and every figure is above the -5 dBm row. The worst fit over the four corners
-is -1.47 dBm at fast_cold, so the 0 dBm stretch row is missed.
+Two tones against the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make iip3 CORNER=... POWERS="-25 -20"`` runs two tones on the transistors (12.0 and
+12.25 GHz, schematic, 4 ns window after 8 ns) and takes the larger of the two
+products. Beside it are the model's figures from the runs of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - two tones, -25 dBm each (schematic)
+     - two tones, -20 dBm each (schematic)
+     - model, -25 dBm each, schematic / extracted
+     - model, -20 dBm each, schematic / extracted
+     - model small-signal, schematic / extracted
+     - model less two tones at -25 dBm, schematic / extracted
+   * - tt
+     - -0.25 dBm
+     - 2.19 dBm
+     - 2.67 / 0.46 dBm
+     - 13.46 / 4.94 dBm
+     - 0.62 / -0.87 dBm
+     - +2.92 / +0.71 dB
+   * - slow_cold
+     - -3.26 dBm
+     - -0.31 dBm
+     - -2.24 / -3.53 dBm
+     - 1.29 / -1.08 dBm
+     - -3.46 / -4.51 dBm
+     - +1.02 / -0.27 dB
+   * - slow_hot
+     - 3.10 dBm
+     - 2.98 dBm
+     - 5.66 / 0.90 dBm
+     - 5.12 / 7.06 dBm
+     - 2.24 / -0.65 dBm
+     - +2.56 / -2.20 dB
+   * - fast_cold
+     - -3.13 dBm
+     - -1.08 dBm
+     - -0.13 / -0.37 dBm
+     - 5.10 / 3.20 dBm
+     - -1.58 / -1.55 dBm
+     - +3.00 / +2.76 dB
+
+On the schematic, where both come from the same netlist, the model's intercept at
+-25 dBm a tone stands 1.0 to 3.0 dB above the two-tone figure. On the extracted core it lies
+within 2 dB of it at tt and slow_cold, 2.20 dB below it at slow_hot and 2.76 dB above
+it at fast_cold. The two differ because the transistors' third-order products depend
+on the tone spacing, which a fit to a single-tone staircase cannot see:
+
+* At tt, -25 dBm a tone, the two-tone intercept is -0.25 dBm with 250 MHz between the
+  tones, 1.24 dBm with 62.5 MHz and 1.62 dBm with 31.25 MHz (``benches/iip3.py
+  --spacing``, schematic). The staircase holds each level for 1.7 ns at a constant
+  envelope, so the fit stands for the limit of zero spacing, 2.67 dBm on the same
+  schematic, 1.05 dB above the 31.25 MHz run.
+* With 250 MHz between the tones the lower product is up to 8.6 dB above the upper
+  one (tt), and at slow_hot -20 dBm the upper one is the larger. A memoryless
+  circuit makes the two equal. With 62.5 MHz they lie 1.4 dB apart at tt, and with
+  31.25 MHz 0.5 dB.
+* The staircase itself is settled. Within each step the gain moves by under 0.01 dB
+  from 0.2 ns to 1 ns after the edge (fast_cold, the bench's staircase on 46e9214,
+  extracted core, read in windows of one IF period).
+
+So the circuit has memory at the tone spacing. The second-order products at the
+spacing meet an impedance that differs from the one at DC, and they mix back into the
+third-order product. The series L-C on the RF pairs' emitter nodes (resonant at 4 GHz)
+fits: it is open at DC and about 300 ohm at 250 MHz, so the emitter nodes see a
+different impedance at the spacing than under a constant envelope. No run has
+isolated that path.
+
+The wiring of the extracted core (630 fF) moves the model's intercept at -25 dBm a
+tone by 0.2 to 4.8 dB (2.67 to 0.46 dBm at tt), more than it moves the gain, because
+a3 and a5 cancel in part. From -25 to -20 dBm a tone the model's figure moves by 0.5
+to 10.8 dB, while the two-tone figure moves by 3.0 dB or less.
+
+The rows ``iip3_lin`` and ``iip3_lin_stretch`` read the model on the extracted core,
+whose worst corner is slow_cold at -3.53 dBm, so the -5 dBm row is met and the 0 dBm
+stretch is missed. The two-tone runs on the schematic agree on both: -3.26 dBm at
+slow_cold is their worst, and they miss the stretch at three corners of four. The
+model can err by 3 dB either way against them, so a model figure within 3 dB of
+either limit must be checked with ``make iip3``.
 
 Noise figure
 ------------
@@ -468,6 +601,12 @@ What was not done
   ``model_noise``). The noise bench was run at tt (schematic and extracted) and
   slow_hot only. The base loading of the quad devices' loop noise is left out (12 to
   14 % on those terms at 1.5 GHz). No planted fault aims at the estimate.
+* The two-tone bench was run on the schematic only, so the model's extracted column is
+  set beside schematic two-tone figures. The spacing runs were made at tt and -25 dBm a
+  tone only, and no run has isolated the node that holds the envelope (for example
+  with the emitter L-C shorted). The model bench has no way to see the envelope. A
+  two-tone staircase on the transistors would give it, at about the staircase's own
+  CPU time again.
 * ``signoff run`` was not run, neither were the fault entries through it. The fault was
   checked with ``signoff sim`` on a patched copy at tt only.
 * ``make model`` was run before the staircase reached -2 dBm and before the pair tables
