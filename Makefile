@@ -52,7 +52,7 @@ kick-fine: netlist layout
 	$(PYTHON) benches/kick_fine.py $(if $(filter schematic,$(KICK_CORE)),--schematic)
 
 trim: netlist
-	$(PYTHON) benches/trim.py --seed $(SEED)
+	$(PYTHON) benches/trim.py --seed $(SEED) --cross
 
 trim-spread: netlist
 	$(PYTHON) benches/trim.py --seeds $(SEEDS)

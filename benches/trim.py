@@ -50,9 +50,9 @@ def trim_range(measure, rangebit):
     return code, exact, untrimmed, checked
 
 
-def sample(header, netlist, workdir):
+def sample(header, netlist, workdir, cross=True):
     """Both ranges of one mismatch sample: {range: (code, solved, untrimmed, checked)}, and the
-    linearity range's leakage at the high-gain code."""
+    linearity range's leakage at the high-gain code (None unless CROSS)."""
     # a solved code can repeat one already run (an end code, or the high-gain code in the
     # linearity range), so each range and code is simulated once
     phasors = {}
@@ -63,7 +63,7 @@ def sample(header, netlist, workdir):
         return phasors[rangebit, code]
 
     results = {label: trim_range(measure, rangebit) for rangebit, label in ((0, "hg"), (1, "lin"))}
-    return results, measure(1, results["hg"][0])
+    return results, measure(1, results["hg"][0]) if cross else None
 
 
 def report(results, cross):
@@ -71,7 +71,8 @@ def report(results, cross):
         flag = "" if 0 <= exact <= trim.LAST_CODE else " (null outside the DAC range)"
         print(f"{label}: code {code} (solved {exact:.2f}){flag}, leakage {tones.power_dbm(untrimmed, 100):.1f} dBm "
               f"untrimmed, {tones.power_dbm(checked, 100):.1f} dBm at the code")
-    print(f"linearity range at the high-gain code {results['hg'][0]}: {tones.power_dbm(cross, 100):.1f} dBm")
+    if cross is not None:
+        print(f"linearity range at the high-gain code {results['hg'][0]}: {tones.power_dbm(cross, 100):.1f} dBm")
 
 
 def mismatch_header(seed):
@@ -105,6 +106,8 @@ def main():
     parser.add_argument("--seed", type=int, help="mismatch seed, outside the sign-off tool")
     parser.add_argument("--seeds", help="FIRST-LAST: each range's solved-code spread over these seeds")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--cross", action="store_true",
+                        help="also the linearity range at the high-gain code (one more run; make trim)")
     args = parser.parse_args()
 
     if args.seeds:
@@ -114,7 +117,7 @@ def main():
 
     seed = 7 if args.seed is None else args.seed
     header, netlist, workdir = testbench.setting(mismatch_header(seed), ROOT / "build" / "trim" / f"seed{seed}")
-    results, cross = sample(header, netlist, workdir)
+    results, cross = sample(header, netlist, workdir, cross=args.cross)
     report(results, cross)
 
     trimmed = max(tones.power_dbm(results[label][3], 100) for label in results)

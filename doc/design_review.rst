@@ -70,8 +70,9 @@ added cases 9 to 11.
      - major
      - Full scale of 14 mV with a 0.9 mV step, quad Nx = 8, and a code solved and
        checked in each range.
-     - ``trim`` on the 20 seeds flags a null outside 0 to 31 and prints the
-       linearity-range leakage at the high-gain code.
+     - ``trim`` on the 20 seeds flags a null outside 0 to 31; ``make trim`` and
+       ``make trim-spread`` also print the linearity-range leakage at the high-gain
+       code (one more run a sample, left out of CI).
    * - 8
      - CI time: a start-up ramp with the LO on and four trim runs for each of 20
        samples take about 46 minutes on 8 cores.
