@@ -840,3 +840,72 @@ Each corner now gets an output folder of its own. A first run in the fresh
 worktree also stopped at once with "there is no file
 build/layout/mixer_core.gds", because the extracted core needs ``make layout``
 first.
+
+Decks that lost their save lists
+--------------------------------
+
+The power and kick decks gave ``save`` once, ahead of a ``reset``. ngspice drops the
+save list on ``reset``, so every run after the first kept every vector: 143 MB for
+each kick record and 176 MB for the power bench's start-up ramp, at every corner.
+Fix: each deck gives its save list again after every ``reset``. The kick bench at tt
+then leaves 3.4 MB instead of 571 MB with the same residuals, in 0.96 of the CPU time.
+
+Kick runs parting at 0.5 ps steps
+---------------------------------
+
+At fast_cold in the linearity range the kick's residual read 0.021, against 0.0002
+or less elsewhere. The kicked run's difference from the quiet one fell to 4 uV by
+8 ns and then rose to 0.2 mV after 10 ns, where the two runs' steps had parted. No
+mode of the circuit rises after it has decayed by 67 dB. With steps held to 1 ps
+the difference stays under 5 uV to the end of the run and the residual reads
+0.00016, while tt reads the same as before (0.00024 and 0.00042 against 0.00024 and
+0.00041). Both sets come from ``signoff sim signoff/eismixer.toml kick`` on the
+extracted core. The 1 ps limit is kept, which also takes 0.62 of the CPU time.
+
+Run cost of the sign-off
+------------------------
+
+CI took 187 CPU minutes on 8aaf06a, against the 150-minute aim. The single-corner
+timings below come from ``signoff sim`` at tt on the extracted core, one bench at a
+time, with other runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before, CPU s
+     - After, CPU s
+     - Change
+   * - ``conv``
+     - 239
+     - 132
+     - steps held to 1 ps instead of 0.5 ps (gains within 0.01 dB, V_CE within
+       1 mV at tt and fast_cold)
+   * - ``kick``
+     - 278
+     - 166
+     - save lists given after each reset, 1 ps steps (above)
+   * - ``stab``, one range
+     - 335
+     - about 240
+     - the margin over one LO period (below)
+   * - ``core`` (core configuration), two corners
+     - not timed
+     - 76
+     - 1 ps steps, gain within 0.01 dB at tt and fast_cold
+   * - ``trim``, one sample
+     - 76
+     - about 65
+     - the linearity range at the high-gain code is left to ``make trim``
+
+The conversion matrix of a network pumped at fLO, taken at f + fLO, is the one at f
+with its sidebands shifted by one, so its characteristic values repeat with fLO but
+for the truncation, which is least about the centre sideband. The margin's grid and
+its refinement now cover 1 Hz to fLO/2, the fastest-turning frequencies of the whole
+ratio are folded into that band, and three points a decade above it join the least
+value unrefined. At tt in high gain the margin reads 0.3618 at 1.852 GHz from 95
+frequencies, against 0.3617 at 1.848 GHz from 227 over the whole axis, in 55 s of
+CPU time instead of 151 s (the network pickled from one ``stab`` run).
+Tried first and dropped: the least characteristic value by subspace iteration on
+(Y0^-1 Y)^-1, which had to fall back to the whole eigenvalue solve at 188 of the 227
+frequencies, where the least values crowd together, and took longer in all.
