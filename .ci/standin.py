@@ -59,7 +59,7 @@ def table_statuses(text, rows):
             raise StandInError(f"garbled line in the spec table: {line}")
         if cells[0] != (row.get("about") or row["name"]):
             raise StandInError(f"the spec table's line {cells[0]!r} is not row {row['name']}")
-        statuses[row["name"]] = cells[7].removesuffix(" (stretch)")
+        statuses[row["name"]] = cells[7].removesuffix(" (stretch)").removesuffix(" on the schematic")
     return statuses
 
 
