@@ -887,7 +887,7 @@ time, with other runs on the machine.
      - save lists given after each reset, 1 ps steps (above)
    * - ``stab``, one range
      - 335
-     - about 240
+     - 242
      - the margin over one LO period (below)
    * - ``core`` (core configuration), two corners
      - not timed
@@ -905,7 +905,12 @@ its refinement now cover 1 Hz to fLO/2, the fastest-turning frequencies of the w
 ratio are folded into that band, and three points a decade above it join the least
 value unrefined. At tt in high gain the margin reads 0.3618 at 1.852 GHz from 95
 frequencies, against 0.3617 at 1.848 GHz from 227 over the whole axis, in 55 s of
-CPU time instead of 151 s (the network pickled from one ``stab`` run).
+CPU time instead of 151 s (the network pickled from one ``stab`` run, without the
+extra frequencies). The whole ``stab`` run at tt in high gain (``python3
+benches/stab.py --mode hg --corner tt``, schematic) reads 0.363 at 1.802 GHz from 103
+frequencies in 242 CPU s, against 0.3617 and 335 s before. The refinement stops once
+no bound lies 0.01 under the least value found, so the two readings agree as far as
+it is asked to.
 Tried first and dropped: the least characteristic value by subspace iteration on
 (Y0^-1 Y)^-1, which had to fall back to the whole eigenvalue solve at 188 of the 227
 frequencies, where the least values crowd together, and took longer in all.
