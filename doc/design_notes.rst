@@ -894,9 +894,10 @@ time, with other runs on the machine.
      - 76
      - 1 ps steps, gain within 0.01 dB at tt and fast_cold
    * - ``trim``, one sample
-     - 76
-     - about 65
-     - the linearity range at the high-gain code is left to ``make trim``
+     - 76 (seed 7)
+     - not timed alone
+     - one run less for each sample whose high-gain code is not 10000b: the linearity
+       range at the high-gain code is left to ``make trim``
 
 The conversion matrix of a network pumped at fLO, taken at f + fLO, is the one at f
 with its sidebands shifted by one, so its characteristic values repeat with fLO but
