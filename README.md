@@ -253,7 +253,21 @@ machine, together with ngspice, xschem, KLayout and the IHP SG13G2 kit under
 (`signoff/eismixer.limits.toml` and `signoff/mixer_core.limits.toml`, equal copies of
 the locked files). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 While rows are open it ends with SIGNOFF OPEN, and `signoff/pending` says why each one
-is open. The drawn core's own configuration (`signoff/mixer_core.toml`) ends with
+is open.
+
+signoff 1.6c cannot judge the whole of `signoff/eismixer.toml` at present. It opens
+each `out_of_reach` entry of the locked Nyquist rows as a file name, the first entry is
+longer than a file name may be, and its spec check stops at that row with "File name
+too long" (OSError 36). The rows after it are not judged, and the faults check, which
+compares each planted fault with a clean spec check, cannot run. These items stand in
+`signoff/pending` with reasons that start with `tool:`, so the mixer's verdict is
+SIGNOFF OPEN and nothing of it is signed off. `make signoff` then runs the stand-in,
+`.ci/standin.py`, which fails unless the tool stopped for exactly this reason, every
+binding row reads met in the table that the spec check writes before it stops
+(`build/signoff/eismixer/spec/table.md`) or stands on the pending list, and each
+planted fault's row reads missed when `signoff sim` measures it on a built and patched
+copy of the tracked files. Its last line is STAND-IN PASS or STAND-IN FAIL. It is to
+be removed with its `tool:` rows once the spec check runs whole. The drawn core's own configuration (`signoff/mixer_core.toml`) ends with
 SIGNOFF PASS: DRC clean, LVS matched (64 devices, 18 ports), 630 fF of extracted wiring,
 and its planted layout fault caught by LVS.
 
@@ -286,11 +300,10 @@ No test case of our own is a listed miss at present.
 
 Findings in tools the project cannot change:
 
-- The sign-off command reads a row's `out_of_reach` entries as paths of record files.
-  The locked limits file gives the Nyquist rows three records written as text, the
-  first longer than a file name may be, and the spec check stops with "File name too
-  long" (see above). Until the locked file names record files, `signoff run
-  signoff/eismixer.toml` ends with SIGNOFF FAIL.
+- The sign-off command reads a row's `out_of_reach` entries as paths of record files,
+  and stops its whole spec check with an uncaught OSError when an entry is longer than
+  a file name may be. The locked limits file gives the Nyquist rows three records
+  written as text, so the stand-in described above judges what the tool leaves out.
 
 - ngspice's VBIC noise code places the thermal noise of rbp (the parasitic transistor's
   base resistance) across the nodes of r_e. In `.noise` of one npn13G2 it acts like
