@@ -200,7 +200,7 @@ Two commands set up a fresh machine of this kind and run the work:
 
 ```
 make typ          # netlists, then both ranges' conversion gain at tt from a transient FFT (41 s, the two runs side by side)
-make check        # installs pytest, runs the tests, draws the core, then signoff run on both configurations
+make check        # installs pytest, runs the tests, draws the core, then signoff run on both configurations and the stand-in
 ```
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
@@ -294,6 +294,7 @@ inductors stay lumped outside the cell, at LS1 and LS2.
 | `eismixer/` | measurement code: tone phasors, supply figures, kick decay, noise figure and its source shares, settling after a clock edge, trim solve, the netlist reader, the pumped-stability check, the model, and the readers of the flow's and the sign-off run's reports |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits copies and the pending list |
+| `.ci/` | the CI script `run` and the stand-in `standin.py` for what signoff 1.6c leaves unjudged |
 | `doc/` | the datasheet and its generator (`datasheet.py`), the model and control-logic notes, design notes, the design review tables, the crossings, the noise sweep, the RF match attempts (`rf_match/`) and the layout picture |
 
 No test case of our own is a listed miss at present.
