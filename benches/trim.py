@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from eismixer import mixer, ngspice, testbench, tones, trim  # noqa: E402
 
-SETTLE = 5e-9          # LO start and self-heating from the operating point; 8 ns gave the same codes and leakage within 0.2 dB (seed 3)
+SETTLE = 4e-9          # LO start from the operating point; 5 ns gave the same codes and leakage within 0.1 dB (seeds 7, 11), 8 ns within 0.2 dB of 5 ns (seed 3)
 WINDOW = 4 / 3 * 1e-9  # two 1.5 GHz periods
 # 1 ps steps gave the codes and leakage of 0.5 ps steps within 0.03 dB (seed 3) at 57 % of the CPU time
 
