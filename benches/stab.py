@@ -18,7 +18,7 @@ from eismixer import ngspice, pumped, stability, testbench  # noqa: E402
 
 F_LO = 10.5e9
 HARMONICS = 4
-SETTLE = 10e-9           # as conv: the operating point already holds the self-heating
+SETTLE = 6e-9            # the op holds the self-heating; 10 ns moved the margin by under 0.001 (tt, slow_cold hg, fast_cold lin)
 F_STOP = 10e12          # the locus must come back near 1; the devices stop mattering only past 3 THz
 
 

@@ -1114,7 +1114,9 @@ def characteristic_margin(values_function, f_start, f_stop, points_per_decade=15
     values repeat with PERIOD but for the truncation, which is least about the centre
     sideband. The grid and both refinements then cover F_START to PERIOD/2, the EXTRA
     frequencies are folded into that band, and CHECK_PER_DECADE points a decade from there
-    to F_STOP join the least value unrefined."""
+    to F_STOP join it. Where one of those reads under the band's least value (the
+    truncation can differ away from the centre), both refinements run again over the
+    whole grid."""
     if not 0 < f_start < f_stop:
         raise StabilityInputError("need 0 < f_start < f_stop")
     checks = np.array([])
@@ -1155,45 +1157,52 @@ def characteristic_margin(values_function, f_start, f_stop, points_per_decade=15
         return points.size
 
     settled = set()
-    for _ in range(100):
-        moduli = np.abs(lows)
-        wide = freqs[1:] / freqs[:-1] > 1 + 1e-6
-        a, b = lows[:-1], lows[1:]
-        chord = b - a
-        span = np.abs(chord) ** 2
-        where = np.clip(-(np.conj(chord) * a).real / np.where(span > 0, span, 1), 0.1, 0.9)
-        nearest = segment_distance(a, b)
-        dips = wide & (nearest < np.minimum(moduli[:-1], moduli[1:]) - tolerance) & (nearest < moduli.min() + window)
-        if dips.any() and insert(freqs[:-1][dips] * (freqs[1:][dips] / freqs[:-1][dips]) ** where[dips]):
-            continue
-        minima = [(freqs[i - 1], freqs[i + 1]) for i in range(1, freqs.size - 1)
-                  if min(moduli[i - 1], moduli[i + 1]) - moduli[i] > depth * moduli[i]
-                  and moduli[i] < moduli.min() + window
-                  and (freqs[i - 1], freqs[i + 1]) not in settled]
-        if not minima:
-            break
-        for bracket in minima:
-            settled.add(bracket)
-            for _ in range(80):
-                inside = np.flatnonzero((freqs >= bracket[0]) & (freqs <= bracket[1]))
-                x, m = np.log(freqs[inside]), np.abs(lows[inside])
-                dx = np.diff(x)
-                slope = np.abs(np.diff(m)) / dx
-                lipschitz = 1.5 * np.maximum(slope, np.maximum(np.r_[0, slope[:-1]], np.r_[slope[1:], 0]))
-                bound = (m[:-1] + m[1:]) / 2 - lipschitz * dx / 2
-                bound[dx < resolution] = np.inf
-                j = int(np.argmin(bound))
-                if bound[j] >= m.min() - tolerance:
-                    break
-                tip = (x[j] + x[j + 1]) / 2 + (m[j] - m[j + 1]) / (2 * lipschitz[j])
-                tip = np.clip(tip, x[j] + 0.1 * dx[j], x[j + 1] - 0.1 * dx[j])
-                insert(np.exp(tip))
-            else:
-                raise StabilityInputError(f"margin did not settle between {bracket[0]:.6g} and {bracket[1]:.6g} Hz")
-    else:
-        raise StabilityInputError("margin refinement did not settle")
+
+    def refine():
+        for _ in range(100):
+            moduli = np.abs(lows)
+            wide = freqs[1:] / freqs[:-1] > 1 + 1e-6
+            a, b = lows[:-1], lows[1:]
+            chord = b - a
+            span = np.abs(chord) ** 2
+            where = np.clip(-(np.conj(chord) * a).real / np.where(span > 0, span, 1), 0.1, 0.9)
+            nearest = segment_distance(a, b)
+            dips = wide & (nearest < np.minimum(moduli[:-1], moduli[1:]) - tolerance) & (nearest < moduli.min() + window)
+            if dips.any() and insert(freqs[:-1][dips] * (freqs[1:][dips] / freqs[:-1][dips]) ** where[dips]):
+                continue
+            minima = [(freqs[i - 1], freqs[i + 1]) for i in range(1, freqs.size - 1)
+                      if min(moduli[i - 1], moduli[i + 1]) - moduli[i] > depth * moduli[i]
+                      and moduli[i] < moduli.min() + window
+                      and (freqs[i - 1], freqs[i + 1]) not in settled]
+            if not minima:
+                break
+            for bracket in minima:
+                settled.add(bracket)
+                for _ in range(80):
+                    inside = np.flatnonzero((freqs >= bracket[0]) & (freqs <= bracket[1]))
+                    x, m = np.log(freqs[inside]), np.abs(lows[inside])
+                    dx = np.diff(x)
+                    slope = np.abs(np.diff(m)) / dx
+                    lipschitz = 1.5 * np.maximum(slope, np.maximum(np.r_[0, slope[:-1]], np.r_[slope[1:], 0]))
+                    bound = (m[:-1] + m[1:]) / 2 - lipschitz * dx / 2
+                    bound[dx < resolution] = np.inf
+                    j = int(np.argmin(bound))
+                    if bound[j] >= m.min() - tolerance:
+                        break
+                    tip = (x[j] + x[j + 1]) / 2 + (m[j] - m[j + 1]) / (2 * lipschitz[j])
+                    tip = np.clip(tip, x[j] + 0.1 * dx[j], x[j + 1] - 0.1 * dx[j])
+                    insert(np.exp(tip))
+                else:
+                    raise StabilityInputError(f"margin did not settle between {bracket[0]:.6g} and {bracket[1]:.6g} Hz")
+        else:
+            raise StabilityInputError("margin refinement did not settle")
+
+    refine()
     if checks.size:
+        band = np.abs(lows).min()
         insert(checks)
+        if np.abs(lows).min() < band:
+            refine()
     best = int(np.argmin(np.abs(lows)))
     return MarginResult(float(abs(lows[best])), float(freqs[best]), complex(lows[best]), freqs, lows)
 

@@ -738,8 +738,8 @@ def test_folded_margin_keeps_a_lower_value_above_the_band():
         return np.append(repeating(f), 1.0 - broad)
 
     folded = characteristic_margin(values, 1e3, 1e12, period=period)
-    assert folded.margin < 0.3
-    assert folded.frequency > period / 2
+    assert folded.margin == pytest.approx(0.2, abs=0.01)
+    assert folded.frequency == pytest.approx(300e9, rel=0.1)
 
 
 def test_folded_margin_folds_the_extra_frequencies():
