@@ -15,7 +15,7 @@ STAB_CORNER ?= tt
 ATTEMPT ?= baseline
 KICK_CORE ?= extracted
 
-.PHONY: all deps netlist layout typ stab kick-fine trim trim-spread iip3 model lodrive noise-sweep datasheet crossings ctrl flow rfmatch check test signoff clean
+.PHONY: all deps netlist layout typ stab kick-fine trim trim-spread iip3 model lodrive noise-sweep datasheet crossings ctrl flow rfmatch rfport rfport-bare rfbudget check test signoff clean
 
 all: netlist
 
@@ -93,6 +93,18 @@ flow:
 # one RF input match of doc/rf_match, applied to a copy under build/rf_match
 rfmatch:
 	$(PYTHON) benches/rf_match.py $(ATTEMPT)
+
+# RF port return loss at 11.7, 12 and 12.75 GHz over LO drive and the matching inductor's
+# tolerance, extracted core, at every corner in both ranges (about 40 CPU min, 2 jobs)
+rfport: netlist layout
+	$(PYTHON) benches/rf_port.py --jobs 2
+
+# the core on the pins without the match, over LO drive: the impedance the match is centred on
+rfport-bare: netlist layout
+	$(PYTHON) benches/rf_port.py --bare --shifts=0 --jobs 2
+
+rfbudget:
+	$(PYTHON) benches/rf_budget.py
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib

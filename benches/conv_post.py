@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eismixer import mixer, ngspice, ports, tones  # noqa: E402
+from eismixer import mixer, ngspice, ports  # noqa: E402
 
 run_dir = Path(os.environ["SIGNOFF_DIR"])
 deck = (run_dir / "run.sp").read_text()
@@ -15,7 +15,16 @@ cases = sorted(run_dir.glob("conv_r*_c*.raw"))
 if len(cases) != 4:
     sys.exit(f"conv: expected 4 records, found {len(cases)}")
 
+
+def rf_port(record):
+    """Return loss into 100 ohm and the port as R in parallel with C, at 12 GHz."""
+    start, length = mixer.whole_window(record["time"])
+    return ports.tone_port(record["time"], mixer.differential(record, "rfp", "rfn"),
+                           (record["i(vrfn)"] - record["i(vrfp)"]) / 2, 12e9, start, length, 100.0)
+
+
 gains = {}
+rf = {}
 worst = (-1.0, "", "")
 least = (9.0, "", "")
 for path in cases:
@@ -23,12 +32,7 @@ for path in cases:
     case = path.stem
     if case.endswith("_c16"):
         gains[case] = mixer.output_power_dbm(record, mixer.IF_FREQUENCY) - rf_power
-        if case == "conv_r0_c16":
-            start, length = mixer.whole_window(record["time"])
-            voltage = tones.tone_phasor(record["time"], mixer.differential(record, "rfp", "rfn"), 12e9, start, length)
-            current = tones.tone_phasor(record["time"], (record["i(vrfn)"] - record["i(vrfp)"]) / 2, 12e9, start, length)
-            rf_return_loss = ports.return_loss_db(voltage, current, 100.0)
-            rf_resistance, rf_capacitance = ports.parallel_rc(voltage, current, 12e9)
+        rf[case] = rf_port(record)
         common = (record["v(ifp)"] + record["v(ifn)"]).mean() / 2
         print(f"{case}: IF common mode {common:.3f} V")
     high, high_device, low, low_device = mixer.vce_extremes(record, devices)
@@ -43,6 +47,8 @@ print(f"gain_hg_db = {gains['conv_r0_c16']:.3f}")
 print(f"gain_lin_db = {gains['conv_r1_c16']:.3f}")
 print(f"gain_step_db = {gains['conv_r0_c16'] - gains['conv_r1_c16']:.3f}")
 print(f"vce_max_v = {worst[0]:.4f}")
-print(f"rl_rf_db = {rf_return_loss:.2f}")
-print(f"rin_rf_ohm = {rf_resistance:.1f}")
-print(f"cin_rf_ff = {rf_capacitance * 1e15:.1f}")
+for case, suffix in (("conv_r0_c16", ""), ("conv_r1_c16", "_lin")):
+    return_loss, resistance, capacitance = rf[case]
+    print(f"rl_rf{suffix}_db = {return_loss:.2f}")
+    print(f"rin_rf{suffix}_ohm = {resistance:.1f}")
+    print(f"cin_rf{suffix}_ff = {capacitance * 1e15:.1f}")

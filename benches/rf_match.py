@@ -9,6 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 ATTEMPTS = ROOT / "doc" / "rf_match"
+sys.path.insert(0, str(ROOT))
+
+from eismixer import match  # noqa: E402
 
 
 def bench(name, corner):
@@ -52,7 +55,13 @@ def copy_tree(folder):
 
 def prepare(attempt, folder):
     copy_tree(folder)
-    if attempt != "baseline":
+
+    # the three attempts were made on the voltage-driven input, before the match was taken
+    if attempt != "matched":
+        top = folder / "spice" / "eismixer.spice"
+        top.write_text(match.without_match(top.read_text()))
+
+    if attempt not in ("baseline", "matched"):
         patch = ATTEMPTS / f"{attempt}.patch"
         subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=folder, check=True)
     subprocess.run(["make", "netlist", "layout"], cwd=folder, check=True, capture_output=True)
@@ -72,7 +81,7 @@ def run(folder, name, again):
 
 
 def main():
-    choices = ["baseline"] + sorted(path.stem for path in ATTEMPTS.glob("*.patch"))
+    choices = ["baseline", "matched"] + sorted(path.stem for path in ATTEMPTS.glob("*.patch"))
     parser = argparse.ArgumentParser()
     parser.add_argument("attempt", choices=choices)
     parser.add_argument("--runs", default=",".join(RUNS), help="comma-separated, of " + ", ".join({**RUNS, **FURTHER}))

@@ -2,6 +2,7 @@
 
 import math
 
+from . import tones
 from .tones import MeasurementError
 
 
@@ -37,3 +38,12 @@ def parallel_rc(voltage, current, frequency):
     if admittance.real == 0:
         raise MeasurementError("port has no conductance")
     return 1.0 / admittance.real, admittance.imag / (2.0 * math.pi * frequency)
+
+
+def tone_port(time, voltage, current, frequency, start, length, reference):
+    """Return loss into REFERENCE and the port as (R, C) in parallel, from the VOLTAGE across
+    and the CURRENT into a port, at FREQUENCY over a window of whole periods."""
+    voltage = tones.tone_phasor(time, voltage, frequency, start, length)
+    current = tones.tone_phasor(time, current, frequency, start, length)
+    resistance, capacitance = parallel_rc(voltage, current, frequency)
+    return return_loss_db(voltage, current, reference), resistance, capacitance

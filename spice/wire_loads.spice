@@ -15,3 +15,9 @@ cls2 ls2 gnd 30f
 ctrimp trim_p gnd 5f
 ctrimn trim_n gnd 5f
 .ends
+
+* RF match beside the core: cmim bottom plate, the run to the core's RF pin and the inductor's taps
+.subckt match_wires rf_bp rf_bn gnd
+cnodep rf_bp gnd 10f
+cnoden rf_bn gnd 10f
+.ends

@@ -176,6 +176,33 @@ def test_parallel_rc_keeps_the_sign_of_the_reactance():
     assert capacitance == pytest.approx(-80e-15, rel=0.01)
 
 
+def test_tone_port_of_a_known_port():
+    from eismixer import ports
+    # 300 ohm || 80 fF at 12 GHz: z = 300 / (1 + j 1.81), about 46.6 - j84.4 ohm
+    time, voltage, current = rc_port_waveforms(300.0, 80e-15, 12e9)
+    impedance = 1 / (1 / 300.0 + 2j * math.pi * 12e9 * 80e-15)
+    expected = -20 * math.log10(abs((impedance - 100) / (impedance + 100)))
+    loss, resistance, capacitance = ports.tone_port(time, voltage, current, 12e9, 0.5e-9, 16 / 12e9, 100.0)
+    assert loss == pytest.approx(expected, abs=0.05)
+    assert resistance == pytest.approx(300.0, rel=0.01)
+    assert capacitance == pytest.approx(80e-15, rel=0.01)
+    # 50 ohm into 100 ohm: 9.54 dB
+    time, voltage, current = rc_port_waveforms(50.0, 1e-21, 12e9)
+    loss, _, _ = ports.tone_port(time, voltage, current, 12e9, 0.5e-9, 16 / 12e9, 100.0)
+    assert loss == pytest.approx(9.542, abs=0.01)
+
+
+def test_tone_port_of_a_garbled_record_fails():
+    from eismixer import ports
+    time, voltage, current = rc_port_waveforms(300.0, 80e-15, 12e9)
+    with pytest.raises(MeasurementError):
+        ports.tone_port(time, voltage[:-5], current, 12e9, 0.5e-9, 16 / 12e9, 100.0)
+    with pytest.raises(MeasurementError):
+        ports.tone_port(time, voltage, current, 12e9, 0.5e-9, 15.5 / 12e9, 100.0)
+    with pytest.raises(MeasurementError):
+        ports.tone_port(time, voltage, 0 * current, 12e9, 0.5e-9, 16 / 12e9, 100.0)
+
+
 def test_parallel_rc_of_a_missing_port_fails():
     from eismixer import ports
     for voltage, current in ((None, 1e-3), (1.0 + 0j, None), (1.0 + 0j, 0j), (math.nan, 1e-3), (0j, 1e-3)):
