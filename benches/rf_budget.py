@@ -19,6 +19,40 @@ CMIM_SCALE = {"tt": 1.0, "slow_cold": 1.1, "slow_hot": 1.1, "fast_cold": 0.9}   
 PIN_C = 10e-15                # crfp of the wire loads, on the pin side of the cmim, in the bare table too
 
 
+# NOISE ESTIMATE
+# The bare design's SSB noise figure at tt in high gain and the shares of its output noise
+# (noise bench, extracted core, as the datasheet gives them). R_B and the quad's shot noise
+# are taken as current noise into the core's node, which the match's higher node impedance
+# raises; the rest as voltage noise at the node.
+BARE_NF_DB = 9.47
+SOURCE_SHARE = 0.378
+CURRENT_SHARE = 0.052 + 0.119
+
+
+def noise_figure_bounds(core, frequency, series_c, inductance, padding, node_c, q=10.0):
+    """SSB noise figure estimate with the match, counting the core's current-type share as
+    voltage noise (low) and as current noise (high)."""
+    omega = 2 * math.pi * frequency
+    half = core / 2
+    source = match.SOURCE + 1 / (1j * omega * series_c)
+    loss = omega * inductance / q
+    inductor = loss + 1j * omega * inductance
+    node = 1 / (1 / half + 1 / inductor + 1 / padding + 1j * omega * node_c + 1 / source)
+    source_noise = match.SOURCE * abs(node / source) ** 2
+    passive_noise = abs(node) ** 2 / padding + loss * abs(node / inductor) ** 2
+    bare_node = 1 / (1 / half + 1 / match.SOURCE)
+    bare_source_noise = match.SOURCE * abs(half / (half + match.SOURCE)) ** 2
+    voltage = bare_source_noise / source_noise
+    current = voltage * abs(node) ** 2 / abs(bare_node) ** 2
+
+    total = 10 ** (BARE_NF_DB / 10)
+    source_all = SOURCE_SHARE * total
+    core_current = CURRENT_SHARE * total
+    core_voltage = total - source_all - core_current
+    base = source_all * (1 + passive_noise / source_noise) + core_voltage * voltage
+    return 10 * math.log10(base + core_current * voltage), 10 * math.log10(base + core_current * current)
+
+
 # MATCH VALUES
 # Read from the top level so that the budget follows the netlist.
 
@@ -106,15 +140,43 @@ def window(core, frequency, series_c, inductances, padding, node_c):
     return (min(kept), max(kept)) if kept else None
 
 
+# PADDING SWEEP
+# For each padding the cmim and L that give the best worst case at 12 GHz, with the padding
+# scaled to each corner as the top level's rsil and L at +-TOLERANCE.
+
+def sweep(cores, paddings, node_c, tolerance):
+    typical = cores[("tt", "hg", 0, 12e9)]
+    scale = {corner: value / paddings["tt"] for corner, value in paddings.items()}
+    cases = [(key, core) for key, core in cores.items() if key[3] == 12e9]
+    for padding in (300, 400, 500, 600, 700, 800, 1000, 1300, 1e15):
+        best = None
+        for series_c in [step * 2e-15 for step in range(50, 126)]:
+            for inductance in [step * 5e-12 for step in range(100, 160)]:
+                worst = min(port_loss(core, 12e9, series_c * CMIM_SCALE[key[0]], inductance * (1 + shift * tolerance),
+                                      padding * scale[key[0]], node_c)
+                            for key, core in cases for shift in (-1, 0, 1))
+                if best is None or worst > best[0]:
+                    best = (worst, series_c, inductance)
+        worst, series_c, inductance = best
+        step = match.step_up_db(typical, 12e9, series_c, inductance, padding, node_c=node_c)
+        label = "none" if padding >= 1e15 else f"{padding:.0f} ohm"
+        print(f"  padding {label:>8} at tt: worst {worst:5.2f} dB with cmim {series_c * 1e15:.0f} fF, "
+              f"L {inductance * 1e12:.0f} pH a half; step-up at tt {step:.2f} dB")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", default=str(BARE_TABLE), help="bare-core table of make rfport-bare")
+    parser.add_argument("--sweep", action="store_true", help="best cmim and L for a set of paddings")
     args = parser.parse_args()
     values = top_values(TOP.read_text())
     cores = read_bare(Path(args.table))
     paddings = padding_values(values["padding"], ROOT / "build" / "rf_budget")
     node_c = values["node_c"]
     tolerance = 0.05
+    if args.sweep:
+        sweep(cores, paddings, node_c, tolerance)
+        return
 
     print("bare core, differential R || C at 12 GHz (pins' wire load removed)")
     for key, core in sorted(cores.items()):
@@ -162,6 +224,8 @@ def main():
     lossless = 10 * math.log10(abs(half + match.SOURCE) ** 2 / (4 * match.SOURCE * core_g * abs(half) ** 2))
     print(f"tt, high gain: step-up {step:.2f} dB over the bare core, {lossless:.2f} dB for a lossless match; "
           f"loaded Q {quality:.2f}")
+    low, high = noise_figure_bounds(typical, 12e9, series_c, values["inductance"], paddings["tt"], node_c)
+    print(f"  SSB noise figure estimate {low:.1f} to {high:.1f} dB against {BARE_NF_DB} dB bare")
     total = core_g + inductor_g + padding_g
     print(f"  node conductance: core {core_g * 1e3:.2f} mS, inductor loss {inductor_g * 1e3:.2f} mS, "
           f"padding {padding_g * 1e3:.2f} mS; core's share {core_g / total:.2f} "
