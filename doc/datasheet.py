@@ -27,7 +27,7 @@ PLOT_SIZE = (6.4, 4.0)
 PLOT_DPI = 100
 
 PORTS = {
-    "RFP": ("in", "RF input, 12 GHz, from a 100 ohm differential source, AC-coupled in the core"),
+    "RFP": ("in", "RF input, 12 GHz, matched to a 100 ohm differential source, AC-coupled by the match"),
     "RFN": ("in", "RF input, complement of RFP"),
     "LOP": ("in", "LO input, 10.5 GHz, 0 dBm into 100 ohm differential, AC-coupled"),
     "LON": ("in", "LO input, complement of LOP"),
@@ -53,6 +53,7 @@ CORNER_ROWS = [
     ("model_agreement", "model gain against the transistors, worse range", None, "gain_error_db"),
     ("vce_max", "largest V_CE of any HBT, both ranges", "vce_max_v", None),
     ("rl_rf", "RF input return loss, 12 GHz, LO on", "rl_rf_db", None),
+    ("rl_rf_lin", "RF input return loss, 12 GHz, LO on, linearity range", "rl_rf_lin_db", None),
     ("rl_if", "IF output return loss, 1.5 GHz, LO off", None, None),
     ("startup", "start-up after a 100 ns supply ramp", None, None),
     ("kick_hg", "kicked transient residual, high gain", None, None),
@@ -396,8 +397,10 @@ def build(run, schematic, lodrive, out, run_name):
     add("Ports\n-----\n")
     add(list_table(["Pin", "Direction", "Function"],
                    [[f"``{pin}``", *PORTS[pin]] for pin in subcircuit_ports()], widths=(12, 12, 76)))
-    add("The RF input is driven in voltage mode. At 12 GHz with the LO on it looks like a resistance in "
-        "parallel with a capacitance (differential, high-gain range, extracted core, ``conv``):\n")
+    add("The RF input is matched to 100 ohm differential at the top level by a series cmim in each line, a "
+        "centre-tapped shunt inductor and rsil padding. At 12 GHz with the LO on the port looks like a "
+        "resistance in parallel with a capacitance, negative where the port is inductive (differential, "
+        "high-gain range, extracted core, ``conv``):\n")
     add(list_table(["Corner", "R", "C", "Return loss into 100 ohm"],
                    [[c, f"{rin[c]:.0f} ohm", f"{cin[c]:.1f} fF", f"{values.get('rl_rf', c):.2f} dB"]
                     for c in corners]))
