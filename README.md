@@ -21,12 +21,20 @@ and splits each collector current between a load device and a dump device, which
 range switch: in the linearity range a second tail device raises the tail 2.5 times and
 the dump cascodes take three quarters of each quad current to VCC.
 
+The RF pins reach the core through a reactive match at the top level, outside the drawn
+core: a 172 fF cmim in each line, a centre-tapped shunt inductor of 1.26 nH (Q = 10)
+across the core's RF pins with its tap to ground through 300 ohm, and 597 ohm of rsil from
+each core pin to ground. The padding lowers the loaded Q to 2.1, so the return loss holds
+over the core's spread (71 to 84 fF over corner, range and LO drive), the cmim's 10 % and
+the inductor's 5 % (`doc/design_notes.rst`, "Matched RF input").
+
 ```
  LOP/LON ─► [lo_balun] ─► LO pair Q1,Q2 ─► emitters of RF pairs ─► RF quad Q3..Q6 ─► cascode row ─► R_L ─► [if_buffer] ─► IFP/IFN
-            limiting pair,  R_EL = 10 ohm    │                      bases RFP/RFN      load Q7..Q10 (3 x Nx=1 each)
+            limiting pair,  R_EL = 10 ohm    │                      bases from RF match load Q7..Q10 (3 x Nx=1 each)
             mirrored sink,  to a common      ▼                      (R_B = 2 kohm)     dump Q11..Q14 (4 x Nx=2 + Nx=1 each) ─► VCC
             R_mc 60 ohm     tail QT1 (+QT2 in the linearity range)
                                    series C (core) + 0.75 nH, Q = 10 (top level) to GND
+ RFP/RFN ─► RF match (top level): series cmim 172 fF a line, shunt 1.26 nH centre-tapped (tap 300 ohm to GND), rsil 597 ohm a line to GND ─► core RF pins
  IREF ─► [bias] ─► VB_MIRROR (every current sink), VB_TAILX (linearity range), VB_LO, VB_RF, VB_CAS, VB_DUMP, VB_BAL, VB_DAC
  RANGE ─►┘
  TRIM[4:0] ─► [trim_dac] ─► RF base bias nodes (offset between RFP and RFN)
@@ -36,7 +44,7 @@ the dump cascodes take three quarters of each quad current to VCC.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| RFP, RFN | in | AC-coupled | RF input, 12 GHz, 100 ohm differential source |
+| RFP, RFN | in | matched to 100 ohm differential, AC-coupled by the match's cmims | RF input, 12 GHz, 100 ohm differential source |
 | LOP, LON | in | AC-coupled, 100 ohm terminated | LO input, 10.5 GHz, 0 dBm |
 | IFP, IFN | out | DC 1.35 to 1.95 V in high gain, 0.3 V higher in the linearity range | IF output, 1.5 GHz, into 100 ohm differential |
 | IREF | in | pin near 1.85 V at tt (a cascoded master under a beta helper) | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm; every block current is a copy of it |
@@ -231,7 +239,10 @@ Other targets:
 | `make ctrl` | the control register's self-checking Icarus testbench and its reset test |
 | `make flow` | the control register through the kit's OpenROAD flow, routed, timed at the slow and fast corners with a 5 % derate, and checked by KLayout DRC |
 | `make model JOBS=4` | the model bench at the four sign-off corners, one process a corner, and its table |
-| `make rfmatch ATTEMPT=a_shunt_termination` | applies one RF input match of `doc/rf_match/` to a copy under `build/rf_match/` and runs conv (tt, slow_hot), noise, power and the two-tone test on it (`baseline` runs the copy unchanged) |
+| `make rfmatch ATTEMPT=a_shunt_termination` | applies one earlier RF input match of `doc/rf_match/` to a copy under `build/rf_match/` with the RF MATCH block taken out, and runs conv (tt, slow_hot), noise, power and the two-tone test on it (`baseline` runs the voltage-driven input, `matched` the copy as it stands) |
+| `make rfport` | the RF port's return loss at 11.7, 12 and 12.75 GHz with the LO at -6, 0 and +6 dBm and the matching inductor at -5 %, 0 and +5 %, extracted core, every corner in both ranges (`benches/rf_port.py`, 40 runs, about 50 CPU min, table in `build/rf_port/`) |
+| `make rfport-bare` | the same runs with the core on the pins and no match, over LO drive: the impedance the match is centred on (`build/rf_port_bare/`) |
+| `make rfbudget` | the match's spread budget from the bare-core table: return loss and 10 dB window per corner and range with the parts at their corner values, loaded Q, step-up and a noise figure estimate (`--sweep` for the padding sweep) |
 
 The project needs the sign-off command `signoff`, which is installed on this kind of
 machine, together with ngspice, xschem, KLayout and the IHP SG13G2 kit under
