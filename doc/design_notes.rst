@@ -234,10 +234,367 @@ kept differing by about 0.1 mV at the LO's harmonics for the rest of the run, ne
 growing nor decaying. The residual row read 0.102 against 0.1. Fix: 20 mA for the same
 0.3 ps (6 fC), which lifts the response ten times over that floor.
 
+Matched RF input
+----------------
+
+The RF pins reach the core through a reactive match at the top level
+(``spice/eismixer.spice``, block RF MATCH), outside the drawn core and beside the
+stabilising inductors. A series cmim in each line and a centre-tapped shunt
+inductor across the core's RF pins step the core's input, about 1.5 kohm in
+parallel with 75 fF, down to 100 ohm differential at 12 GHz. An rsil from each
+core pin to ground lowers the loaded Q, so that the return loss holds over the
+core's spread and the parts' tolerances. The centre tap goes to ground through a
+second rsil.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Instance
+     - Value at tt
+     - Reason
+   * - series cmim, a line
+     - ``xcmatchp``, ``xcmatchn``
+     - 10.66 x 10.66 um, 172 fF (155 fF at cap_bcs, 189 fF at cap_wcs)
+     - steps the padded node down to 50 ohm a half
+   * - shunt inductor
+     - ``xlmatchp``, ``xlmatchn`` (``ind_q10``, Q = 10 at 12 GHz)
+     - 0.63 nH a half, 1.26 nH across the lines, +-5 %
+     - tunes out the core's capacitance and leaves the node inductive
+   * - padding rsil, a line
+     - ``xrpadp``, ``xrpadn``
+     - w 0.5 um, l 43 um: 597 ohm (409 ohm at fast_cold, 800 ohm at slow_hot)
+     - loaded Q of 2.1 instead of 3.0
+   * - centre-tap rsil
+     - ``xrtap``
+     - w 0.5 um, l 21.5 um: 300 ohm
+     - common mode resistive, DC path for the nodes between the cmims
+   * - wiring of the match
+     - ``match_wires`` in ``spice/wire_loads.spice``
+     - 10 fF a core pin
+     - cmim bottom plate, run to the core and the inductor's taps (estimate)
+
+The two lumped inductor halves carry no mutual coupling. A drawn centre-tapped
+spiral couples its halves, so it must be sized for 1.26 nH between its ends, not
+for 0.63 nH a half. The padding carries no DC current, because the core's 1 pF
+block CRF sits between the node and the bases.
+
+With the source's common mode left open, two shunt halves to ground would make
+the bases' common-mode impedance inductive. The centre-tap rsil and the padding
+make it about 290 + j35 ohm a line at 37.5 GHz (4 f_LO), by hand from the part
+values. No stability run was made with an open common mode, because every bench
+terminates the RF source in 50 ohm a side.
+
+Spread budget
+~~~~~~~~~~~~~
+
+We centred the match on the impedance of the bare core (the core on the pins, no
+match) against frequency, taken from ``make rfport-bare`` on the extracted core.
+That run puts three tones of -30 dBm at 11.7, 12 and 12.75 GHz on the RF port
+with the LO on, and takes each tone's voltage and current phasors over 6.67 ns
+(whole periods of every tone and the LO) after 4 ns. At tt in high gain it reads
+1537 ohm with 78.1 fF, against 1532 ohm with 78.2 fF from ``conv``, which takes
+the same phasors at 12 GHz over four IF periods after 10 ns. ``conv`` now prints
+the figures of both ranges (``rin_rf_ohm``, ``cin_rf_ff``, ``rin_rf_lin_ohm``,
+``cin_rf_lin_ff``).
+
+.. list-table:: Bare core at 12 GHz, differential R in parallel with C, pins' 10 fF wire loads included (``make rfport-bare``, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - High gain, LO 0 dBm
+     - C over LO -6 to +6 dBm
+     - Linearity, LO 0 dBm
+     - C over LO -6 to +6 dBm
+   * - tt
+     - 1537 ohm, 78.1 fF
+     - 78.0 to 78.2 fF
+     - 1825 ohm, 76.0 fF
+     - 75.7 to 76.5 fF
+   * - slow_cold
+     - 1337 ohm, 83.9 fF
+     - 83.8 to 84.0 fF
+     - 1664 ohm, 80.7 fF
+     - 80.2 to 81.4 fF
+   * - slow_hot
+     - 1271 ohm, 82.3 fF
+     - 82.1 to 82.5 fF
+     - 1587 ohm, 81.0 fF
+     - 80.4 to 81.5 fF
+   * - fast_cold
+     - 1633 ohm, 73.9 fF
+     - 73.9 fF
+     - 1806 ohm, 71.4 fF
+     - 71.3 to 71.8 fF
+
+The core's capacitance spans 71.3 to 84.0 fF over corner, range and LO drive.
+The linearity range lowers it by 2 to 3 fF and raises the resistance by 15 to
+25 %. It does not add 40 fF a line, as a hand estimate of the plan assumed. The
+LO drive moves the capacitance by 1.2 fF at most. Between 11.7 and 12.75 GHz the
+bare return loss moves by under 0.05 dB, so the core is close to a constant R
+in parallel with C over the band.
+
+The parts move as follows:
+
+- cap_cmim scales its area capacitance by 0.9 at cap_bcs (fast_cold) and 1.1 at
+  cap_wcs (slow corners). The cmim and the core's capacitance move the same way
+  with the corner, but their effects partly cancel: a larger cmim leaves the port
+  inductive, a larger core capacitance leaves it capacitive.
+- ``ind_q10`` has a tolerance of +-5 % (``ind_tol`` in ``spice/ind_q10.spice``),
+  the figure for an EM-modelled spiral. ``ind_shift`` = -1 or +1 moves every
+  ``ind_q10`` by that many tolerances, and the loss stays at its nominal.
+- The padding rsil follows the sheet resistance and 3100 ppm/K: 597 ohm at tt,
+  538 ohm at slow_cold, 800 ohm at slow_hot and 409 ohm at fast_cold (DC runs of
+  the same geometry, ``make rfbudget``).
+
+``make rfbudget`` (``benches/rf_budget.py``) puts the match's lumped parts, the
+pins' and the node's wire loads and the corner values above on the bare core's
+measured impedance. On the values of attempt C it gives 18.2, 21.0, 25.2 and
+9.8 dB at the four corners in high gain, against 18.6, 20.7, 24.4 and 9.9 dB
+simulated for that attempt, so the lumped half-circuit on the measured impedance
+is good to about 0.8 dB. It also gives, for each case, the window: how much
+differential capacitance may be added to or taken from the core with 10 dB kept
+at L - 5 %, nominal and + 5 %.
+
+Without padding the best centring (140 fF, 0.665 nH) reaches only 9.5 dB at the
+worst case, so the budget does not close with the Q = 10 inductor alone. The
+padding sweep of ``make rfbudget`` (``--sweep``) sets the best cmim and L for
+each padding and gives the worst case at 12 GHz over the 24 cases and L at +-5 %:
+
+.. list-table:: Padding sweep (``benches/rf_budget.py --sweep``, lumped match on the bare core's measured impedance)
+   :header-rows: 1
+
+   * - Padding at tt
+     - Worst return loss
+     - cmim, L a half
+     - Step-up at tt
+   * - none
+     - 9.50 dB
+     - 140 fF, 0.665 nH
+     - 3.32 dB
+   * - 1300 ohm
+     - 11.04 dB
+     - 146 fF, 0.660 nH
+     - 2.46 dB
+   * - 800 ohm
+     - 11.74 dB
+     - 162 fF, 0.640 nH
+     - 1.91 dB
+   * - 600 ohm
+     - 12.21 dB
+     - 166 fF, 0.640 nH
+     - 1.54 dB
+   * - 400 ohm
+     - 12.99 dB
+     - 186 fF, 0.625 nH
+     - 0.84 dB
+   * - 300 ohm
+     - 13.55 dB
+     - 212 fF, 0.605 nH
+     - 0.22 dB
+
+We took 600 ohm, which keeps 2 dB over the row at the worst case in the lumped
+budget and costs 1.9 dB of the 3.4 dB step-up of the unpadded match. The cmim was
+rounded to a 10.66 um square (172 fF) and L to 0.63 nH, which give 12.2 dB at the
+worst case, nearly the sweep's best.
+
+.. list-table:: Budget of the chosen match at 12 GHz, LO 0 dBm (``make rfbudget``)
+   :header-rows: 1
+
+   * - Corner, range
+     - Return loss, L nominal
+     - L - 5 % / + 5 %
+     - Window on the core's C
+   * - tt, high gain
+     - 24.2 dB
+     - 18.9 / 18.8 dB
+     - -16.3 to +16.5 fF
+   * - tt, linearity
+     - 21.1 dB
+     - 16.5 / 19.1 dB
+     - -13.5 to +17.7 fF
+   * - slow_cold, high gain
+     - 17.5 dB
+     - 22.0 / 13.8 dB
+     - -26.3 to +10.4 fF
+   * - slow_cold, linearity
+     - 17.6 dB
+     - 19.1 / 14.3 dB
+     - -21.8 to +12.1 fF
+   * - slow_hot, high gain
+     - 15.8 dB
+     - 17.7 / 13.0 dB
+     - -22.2 to +9.1 fF
+   * - slow_hot, linearity
+     - 14.7 dB
+     - 15.7 / 12.4 dB
+     - -19.0 to +8.2 fF
+   * - fast_cold, high gain
+     - 18.0 dB
+     - 13.4 / 23.3 dB
+     - -8.5 to +23.3 fF
+   * - fast_cold, linearity
+     - 16.4 dB
+     - 12.3 / 22.8 dB
+     - -6.0 to +25.7 fF
+
+The budget closes: every case keeps 10 dB with L at either end of its tolerance
+and the cmim and padding at their corner values, and the core's capacitance may
+still fall by 6.0 fF at fast_cold or rise by 8.2 fF at slow_hot. LO drive from -6
+to +6 dBm moves no return loss of the budget by more than 0.63 dB (tt, linearity).
+
+Loaded Q, gain and noise
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We give the loaded Q as the shunt inductor's susceptance over the node's whole
+conductance (core, inductor loss and padding, doubled for the matched source). It
+is 2.06 at tt in high gain, against 2.98 for attempt C. At the matched node the
+available power splits between the core (1.30 mS), the inductor's loss
+(2.08 mS) and the padding (1.68 mS), so the core takes 26 % of it. A lossless
+match would raise the bases' voltage by 7.4 dB over the bare core, the match with
+its losses by 1.5 dB (budget), and ``conv`` at tt reads 15.10 dB high-gain gain
+against 13.58 dB for the bare design, +1.52 dB.
+
+The noise figure was estimated from the shares of the bare design's output noise
+at tt (noise bench, extracted core: 9.47 dB, 37.8 % RF source, 5.2 % R_B, 11.9 %
+quad shot noise). The source's noise keeps its share, the padding and the
+inductor's loss add 0.63 of it at the node, and the core's own noise is scaled by
+the source's noise voltage at the node with and without the match. R_B and the
+quad's shot noise act as currents into the node, whose impedance rises from
+42 ohm to 91 ohm. Counted as voltage noise they give 9.7 dB, counted as current
+noise 11.3 dB (``make rfbudget``). The same estimate gives 8.9 to 12.1 dB for
+the unpadded attempt C, because its node impedance is higher. The row asks for at
+most 12 dB. The noise bench itself was not run on the match: its frozen-phase
+estimate counts every band at 1.5 GHz, where the series cmims and the shunt
+inductor keep the source and the padding away from the bases, so it errs low for
+this input.
+
+Results on the matched design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run below is ``signoff sim signoff/eismixer.toml BENCH --corner C`` on the
+extracted core with the other blocks as schematics, on commit 42e4907, except the
+two-tone test (``make iip3 CORNER=fast_cold``), which takes the schematic netlists.
+The bare column repeats the CI run of commit 982830e (extracted core), and for the
+two-tone test ``make iip3`` before the match.
+
+.. list-table:: ``conv`` on the matched design (extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - ``rl_rf_db``, high gain
+     - >= 10 dB (own row ``rl_rf``)
+     - 23.94
+     - 16.78
+     - 15.34
+     - 18.91
+   * - ``rl_rf_lin_db``, linearity
+     - >= 10 dB (own row ``rl_rf_lin``)
+     - 21.60
+     - 17.16
+     - 14.41
+     - 17.30
+   * - port R, C, high gain
+     - printed
+     - 99.4 ohm, -16.9 fF
+     - 124.4 ohm, -23.2 fF
+     - 120.9 ohm, -35.0 fF
+     - 95.9 ohm, 30.4 fF
+   * - port R, C, linearity
+     - printed
+     - 92.6 ohm, -20.4 fF
+     - 114.3 ohm, -30.5 fF
+     - 117.3 ohm, -43.3 fF
+     - 90.8 ohm, 35.9 fF
+   * - high-gain gain (bare)
+     - >= 6 dB
+     - 15.10 (13.58)
+     - 15.33 (13.97)
+     - 11.78 (10.01)
+     - 17.53 (16.74)
+   * - linearity gain (bare)
+     - >= -6 dB
+     - 5.48 (3.87)
+     - 4.64 (3.13)
+     - 2.45 (0.52)
+     - 7.05 (6.27)
+   * - gain step (bare)
+     - 8 to 12 dB
+     - 9.62 (9.72)
+     - 10.69 (10.84)
+     - 9.32 (9.49)
+     - 10.48 (10.47)
+   * - largest V_CE (bare)
+     - <= 1.5 V
+     - 1.337 (1.334)
+     - 1.382 (1.379)
+     - 1.284 (1.282)
+     - 1.409 (1.405)
+
+The lumped budget came within 0.9 dB of these return losses (24.2, 17.5, 15.8 and
+18.0 dB in high gain, 21.1, 17.6, 14.7 and 16.4 dB in the linearity range). A
+negative C means that the port is inductive. The step-up is 1.5 dB at tt, 1.4 dB
+at slow_cold, 1.8 dB at slow_hot and 0.8 dB at fast_cold, where the padding rsil is
+lowest.
+
+.. list-table:: Other benches on the matched design
+   :header-rows: 1
+
+   * - Figure (bench, corner, source)
+     - Limit
+     - Matched
+     - Bare
+   * - supply power, high gain / linearity (``power``, tt, extracted core)
+     - <= 100 mW
+     - 58.1 / 82.9 mW
+     - 58.1 / 82.9 mW
+   * - start-up, IF return loss (``power``, tt, extracted core)
+     - <= 1000 ns, >= 10 dB
+     - 0 ns, 24.86 dB
+     - 0 ns, 24.9 dB
+   * - kicked transient residual, high gain / linearity (``kick``, fast_cold, extracted core)
+     - <= 0.1
+     - 0.00015 / 0.0165
+     - 0.0001 / 0.0207
+   * - stability margin, high gain / linearity (``stab``, fast_cold, extracted core)
+     - >= 0.2 (own rows)
+     - 0.359 / 0.352 (74 MHz), no clockwise turn
+     - 0.359 / 0.352, no turn
+   * - whole-ratio Nyquist distance, high gain / linearity (``stab``, fast_cold)
+     - >= 0.2 (out of reach, pending)
+     - 2.0e-10 / 6.0e-11
+     - 2.0e-10 / 6.1e-11
+   * - RF pairs' transconductance difference (``pairs``, tt, extracted core)
+     - <= 2 %
+     - 0 %
+     - 0 %
+   * - IIP3, linearity range, at -25 / -20 / -15 dBm a tone (two tones, fast_cold, schematic)
+     - >= -5 dBm (row on the model)
+     - -3.27 / -1.21 / -1.13 dBm
+     - -3.21 / -1.26 / -0.60 dBm
+
+The stability check names the same weakest loops as before the match: the bias
+block's beta helper QH in high gain (return difference 0.41) and the LO pair at
+74 MHz in the linearity range. The stab run took 11 min 16 s of CPU time. IIP3 at
+-25 dBm a tone, the level judged, is 0.06 dB under the bare design's, against
+0.88 dB under it for the unpadded attempt C.
+
+Not run on the matched design: ``conv`` on the schematic, ``noise`` (see above),
+``model`` (the IIP3 and model-agreement rows), ``trim``, ``mode``, ``stab``,
+``kick``, ``power`` and ``pairs`` at the other corners, ``make stab`` over LO drive,
+the crossings, and a stability run with the RF source's common mode left open. The
+match changes the RF port at 10.5 GHz, so the LO leakage after trim is not known for
+it until the trim bench runs.
+
 RF input match, three attempts
 ------------------------------
 
-The RF input is voltage-driven. Each pin reaches two quad bases (Nx = 8) through
+The RF input was voltage-driven when these attempts were made. Each pin reaches two quad bases (Nx = 8) through
 the 1 pF block CRF, and R_B of 2 kohm ties each base to VB_RF, so nothing in the
 core looks like 50 ohm a side. ``conv`` takes the differential input impedance at
 12 GHz from the same voltage and current phasors as ``rl_rf_db`` and prints it as a
@@ -420,6 +777,11 @@ check and the trim were not run on it. With these open and the change of
 architecture still to be reviewed, ``rl_rf`` stays open in ``signoff/pending``;
 its best figure is C's 9.87 dB at the worst corner, and the design keeps the
 voltage-driven input (0.81 dB at fast_cold).
+
+The match that was taken after these attempts (Matched RF input, above) answers the
+first reason with a spread budget, a padded node and a centre-tapped inductor, and
+was put through the stability check at fast_cold. The noise estimate and the trim
+are still open for it, as that section says.
 
 Translator overshoot on a trim-code step
 ----------------------------------------

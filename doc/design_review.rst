@@ -432,3 +432,56 @@ IIP3 (S4 to S8, S12, S13) are taken with the matched input.
      - ``test_many_stable_cells_count_no_turn_and_one_negative_resistance_counts``
        (200 cells, fT near 300 GHz, the sweep closes above 100 THz);
        ``test_pumped_tank_margin_falls_to_its_threshold_and_turns_negative``.
+
+Review of the RF input match
+----------------------------
+
+Before the reactive match was taken into the top level, its plan (a Q = 10 shunt
+inductor in two halves to ground and a series cmim a line, centred so that the return
+loss holds at every corner in both ranges) was reviewed afresh. Its findings and what
+became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With the Q = 10 inductor alone the 10 dB window is about +-14 fF of
+       differential capacitance, while the core's capacitance, the cmim's +-10 % and
+       the inductor's tolerance spread further. The linearity range was taken to add
+       about 40 fF a line.
+     - major
+     - The spread was measured on the bare core: 71.3 to 84.0 fF over corner, range
+       and LO drive, the linearity range 2 to 3 fF lower than high gain. ``ind_q10``
+       has a tolerance of +-5 %. An rsil of 597 ohm from each core pin to ground
+       lowers the loaded Q from 3.0 to 2.1, with a 172 fF cmim and 0.63 nH a half.
+     - ``make rfport-bare`` and ``make rfbudget`` (worst case 12.2 dB in the lumped
+       budget); ``conv`` rows ``rl_rf`` and ``rl_rf_lin`` at the four corners;
+       ``make rfport`` over band, LO drive and inductor tolerance.
+   * - M2
+     - Two shunt halves to ground make the bases' common mode inductive when the
+       source leaves it open; a frozen half-circuit at fast_cold showed a negative
+       real part near 4 f_LO.
+     - major
+     - One centre-tapped inductor across the lines, its tap to ground through a
+       300 ohm rsil, so the common mode sees a resistance and the nodes keep their DC
+       path. The lumped halves have no mutual coupling, which the top level says.
+     - ``stab`` at fast_cold on the matched design. Every bench terminates the RF
+       source in 50 ohm a side, so no run was made with an open common mode.
+   * - M3
+     - The frozen-phase noise estimate is optimistic for a band-pass input.
+     - minor
+     - The noise bench was not run on the match. ``make rfbudget`` estimates the
+       noise figure from the bare design's source shares (9.7 to 11.3 dB at tt).
+     - Not covered by a noise run on this design.
+   * - M4
+     - IIP3 at fast_cold in the linearity range is the thinnest, and a step-up at the
+       bases lowers it.
+     - minor
+     - The padding keeps the step-up to about 1.5 dB at tt.
+     - ``make iip3 CORNER=fast_cold`` (two tones, schematic).
