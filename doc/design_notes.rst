@@ -584,6 +584,67 @@ block's beta helper QH in high gain (return difference 0.41) and the LO pair at
 -25 dBm a tone, the level judged, is 0.06 dB under the bare design's, against
 0.88 dB under it for the unpadded attempt C.
 
+``make rfport`` (``benches/rf_port.py``, extracted core, commit 42e4907) gives the
+return loss over the band, over LO drive and with every ``ind_q10`` moved by its
+tolerance (``ind_shift``), at each corner in both ranges. At 12 GHz it agrees with
+``conv`` within 0.1 dB.
+
+=========  =========  ======  =======  ========  ======  =========
+Corner     Range      LO      L        11.7 GHz  12 GHz  12.75 GHz
+=========  =========  ======  =======  ========  ======  =========
+tt         high gain  -6 dBm  nominal  21.99     23.94   12.65
+tt         high gain  +0 dBm  nominal  21.86     23.94   12.67
+tt         high gain  +6 dBm  nominal  21.66     23.89   12.70
+tt         high gain  +0 dBm  -5 %     15.54     20.77   16.47
+tt         high gain  +0 dBm  +5 %     24.35     17.67   10.22
+tt         linearity  -6 dBm  nominal  19.20     21.74   12.76
+tt         linearity  +0 dBm  nominal  18.72     21.53   12.92
+tt         linearity  +6 dBm  nominal  18.34     21.25   13.01
+tt         linearity  +0 dBm  -5 %     13.99     17.89   16.54
+tt         linearity  +0 dBm  +5 %     22.25     17.90   10.41
+slow_cold  high gain  -6 dBm  nominal  22.31     16.82   10.26
+slow_cold  high gain  +0 dBm  nominal  22.38     16.88   10.29
+slow_cold  high gain  +6 dBm  nominal  22.40     16.92   10.31
+slow_cold  high gain  +0 dBm  -5 %     23.08     22.64   12.72
+slow_cold  high gain  +0 dBm  +5 %     16.64     13.18   8.59
+slow_cold  linearity  -6 dBm  nominal  20.68     16.89   10.42
+slow_cold  linearity  +0 dBm  nominal  20.68     17.17   10.59
+slow_cold  linearity  +6 dBm  nominal  20.47     17.29   10.69
+slow_cold  linearity  +0 dBm  -5 %     18.53     20.23   13.08
+slow_cold  linearity  +0 dBm  +5 %     17.10     13.66   8.81
+slow_hot   high gain  -6 dBm  nominal  18.51     15.35   9.80
+slow_hot   high gain  +0 dBm  nominal  18.46     15.36   9.82
+slow_hot   high gain  +6 dBm  nominal  18.36     15.35   9.83
+slow_hot   high gain  +0 dBm  -5 %     18.42     18.55   12.06
+slow_hot   high gain  +0 dBm  +5 %     15.15     12.37   8.19
+slow_hot   linearity  -6 dBm  nominal  16.58     14.29   9.34
+slow_hot   linearity  +0 dBm  nominal  16.56     14.40   9.44
+slow_hot   linearity  +6 dBm  nominal  16.41     14.43   9.51
+slow_hot   linearity  +0 dBm  -5 %     16.09     16.47   11.51
+slow_hot   linearity  +0 dBm  +5 %     14.31     11.88   7.89
+fast_cold  high gain  -6 dBm  nominal  14.14     18.88   18.82
+fast_cold  high gain  +0 dBm  nominal  14.11     18.83   18.90
+fast_cold  high gain  +6 dBm  nominal  14.12     18.84   18.86
+fast_cold  high gain  +0 dBm  -5 %     10.93     13.95   27.83
+fast_cold  high gain  +0 dBm  +5 %     18.62     24.37   14.22
+fast_cold  linearity  -6 dBm  nominal  13.21     17.53   21.55
+fast_cold  linearity  +0 dBm  nominal  13.02     17.24   22.17
+fast_cold  linearity  +6 dBm  nominal  12.97     17.16   22.34
+fast_cold  linearity  +0 dBm  -5 %     10.14     12.83   31.34
+fast_cold  linearity  +0 dBm  +5 %     17.22     24.69   15.76
+=========  =========  ======  =======  ========  ======  =========
+
+At 12 GHz every case keeps 10 dB. The least is 11.88 dB (slow_hot, linearity range,
+L + 5 %), against 12.4 dB in the lumped budget, and LO drive from -6 to +6 dBm moves
+no case by more than 0.5 dB. At 11.7 GHz the least is 10.14 dB (fast_cold,
+linearity range, L - 5 %). At 12.75 GHz the slow corners fall under 10 dB: 9.34 to
+9.83 dB at slow_hot with L nominal, and with L + 5 % from 8.59 dB (slow_cold, high
+gain) down to 7.89 dB (slow_hot, linearity range). The slow corners' larger cmim and core capacitance tune the port
+below 12 GHz (the port is inductive there at 12 GHz), so the upper band edge loses
+first. The own rows judge 12 GHz only, and the band edges are recorded here without
+a limit. The 40 runs took 38 min of CPU time on 2 jobs, so ``make rfport`` stays
+out of CI.
+
 Not run on the matched design: ``conv`` on the schematic, ``noise`` (see above),
 ``model`` (the IIP3 and model-agreement rows), ``trim``, ``mode``, ``stab``,
 ``kick``, ``power`` and ``pairs`` at the other corners, ``make stab`` over LO drive,
