@@ -115,7 +115,9 @@ on the matched design were:
 | RF pairs' transconductance difference (pairs, tt) | <= 2 % | 0 % | 0 % |
 | IIP3, linearity range, -25 dBm a tone (`make iip3 CORNER=fast_cold`, schematic) | >= -5 dBm (row on the model) | -3.27 dBm | -3.21 dBm |
 
-The match raises the high-gain gain by 0.8 to 1.8 dB. Not run on it: the schematic
+The match raises the high-gain gain by 0.8 to 1.8 dB. At 12 GHz the return loss stays
+above 11.8 dB with LO drive from -6 to +6 dBm and the matching inductor at +-5 %, but at
+12.75 GHz the slow corners fall to 7.9 to 9.8 dB (`make rfport`); only 12 GHz is a row. Not run on it: the schematic
 `conv`, the noise, model, trim and mode benches, and the other benches at their other
 corners. The noise figure with the match is estimated at 9.7 to 11.3 dB at tt by
 `make rfbudget` (`doc/design_notes.rst`, "Matched RF input").
