@@ -32,6 +32,7 @@ CURRENT_SHARE = 0.052 + 0.119
 def noise_figure_bounds(core, frequency, series_c, inductance, padding, node_c, q=10.0):
     """SSB noise figure estimate with the match, counting the core's current-type share as
     voltage noise (low) and as current noise (high)."""
+    core = match.check_inputs(core, frequency, dict(series_c=series_c, inductance=inductance, padding=padding))
     omega = 2 * math.pi * frequency
     half = core / 2
     source = match.SOURCE + 1 / (1j * omega * series_c)

@@ -8,7 +8,7 @@ from .tones import MeasurementError
 SOURCE = 50.0                 # a half of the 100 ohm differential source
 
 
-def _check(core, frequency, values):
+def check_inputs(core, frequency, values):
     try:
         core = complex(core)
     except TypeError as exc:
@@ -27,7 +27,7 @@ def half_impedance(core, frequency, series_c, shunt_l, padding, q=10.0, q_freque
     """Impedance of one half at the pin: SERIES_C in the line, then at the core's node SHUNT_L
     (series loss 2 pi q_frequency L / q, as ind_q10) and PADDING to ground, NODE_C of wiring,
     and half of the differential CORE impedance."""
-    core = _check(core, frequency, dict(series_c=series_c, shunt_l=shunt_l, padding=padding, q=q))
+    core = check_inputs(core, frequency, dict(series_c=series_c, shunt_l=shunt_l, padding=padding, q=q))
     omega = 2 * math.pi * frequency
     inductor = 2 * math.pi * q_frequency * shunt_l / q + 1j * omega * shunt_l
     node = 2 / core + 1 / inductor + 1 / padding + 1j * omega * node_c
@@ -43,7 +43,7 @@ def return_loss_db(core, frequency, series_c, shunt_l, padding, **options):
 
 def step_up_db(core, frequency, series_c, shunt_l, padding, **options):
     """Voltage at the core's node with the match over that of the core on the source directly."""
-    core = _check(core, frequency, {})
+    core = check_inputs(core, frequency, {})
     impedance = half_impedance(core, frequency, series_c, shunt_l, padding, **options)
     omega = 2 * math.pi * frequency
     node = impedance - 1 / (1j * omega * series_c)
@@ -55,7 +55,7 @@ def step_up_db(core, frequency, series_c, shunt_l, padding, **options):
 def loaded_q(core, frequency, shunt_l, padding, q=10.0, q_frequency=12e9, node_c=0.0):
     """Q of the node with the source's share matched in: susceptance of the core's capacitance
     and the inductor over the node's whole conductance, twice the unloaded."""
-    core = _check(core, frequency, dict(shunt_l=shunt_l, padding=padding, q=q))
+    core = check_inputs(core, frequency, dict(shunt_l=shunt_l, padding=padding, q=q))
     omega = 2 * math.pi * frequency
     inductor = 2 * math.pi * q_frequency * shunt_l / q + 1j * omega * shunt_l
     conductance = (2 / core).real + (1 / inductor).real + 1 / padding
