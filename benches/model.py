@@ -930,8 +930,14 @@ def report_noise(item):
           f"band at the IF, as the noise bench estimates it")
     between = model.frozen_budget(pumped, estimate.signal_band)
     print(f"model hg noise: SSB NF {estimate.nf_db:.2f} dB with the pumped quad and each band at its frequency, "
-          f"{between.nf_db:.2f} dB with the pumped quad and every band at the IF, "
-          f"{item.noise['frozen'].nf_db:.2f} dB held at the frozen phases with every band at the IF")
+          f"{figure_text(between)} with the pumped quad and every band at the IF, "
+          f"{figure_text(item.noise['frozen'])} held at the frozen phases with every band at the IF")
+
+
+# The matched RF input passes 12 GHz and blocks the IF, so a budget with every band at the IF
+# can hold less source noise than the signal band; it is then reported as not defined.
+def figure_text(budget):
+    return f"{budget.nf_db:.2f} dB" if budget.defined else "not defined (band-pass input)"
 
 
 def print_noise_figures(budgets):
@@ -939,6 +945,10 @@ def print_noise_figures(budgets):
     print(f"nf_ssb_db = {estimate.nf_db:.3f}")
     for group, share in estimate.shares.items():
         print(f"share_{slug(group)}_pct = {100 * share:.2f}")
+    if not frozen.defined:
+        print("no nf_ssb_frozen_db: held at the frozen phases with every band at the IF, the source puts less "
+              "noise at the output than its own signal band (band-pass input)")
+        return
     print(f"nf_ssb_frozen_db = {frozen.nf_db:.3f}")
     for group, share in frozen.shares.items():
         print(f"frozen_share_{slug(group)}_pct = {100 * share:.2f}")
@@ -985,7 +995,8 @@ def table(corners, jobs):
         print(f"| {corner} | {r['gain_hg_db']:.2f} dB | {r['gain_hg_transistors_db']:.2f} dB | "
               f"{r['gain_lin_db']:.2f} dB | {r['gain_lin_transistors_db']:.2f} dB | {r['gain_error_db']:.2f} dB | "
               f"{r['iip3_lin_dbm']:.2f} dBm | {r['fit_residual']:.4f} | {r['nf_ssb_db']:.2f} dB | "
-              f"{r['nf_ssb_frozen_db']:.2f} dB | {r['cpu_s'] / 60:.1f} min |")
+              + (f"{r['nf_ssb_frozen_db']:.2f} dB" if "nf_ssb_frozen_db" in r else "not defined")
+              + f" | {r['cpu_s'] / 60:.1f} min |")
     print(f"each corner's whole output: {ROOT / 'build' / 'model'}/CORNER/report.txt")
 
 

@@ -493,6 +493,12 @@ class NoiseBudget:
         return noise_factor(self.contributions, self.signal_band)
 
     @property
+    def defined(self):
+        """False where the source puts less noise at the output than its own signal band does,
+        as a band-pass input held with every band at the IF: no SSB figure exists there."""
+        return self.contributions.get("RF source", 0.0) >= self.signal_band * (1 - 1e-9)
+
+    @property
     def nf_db(self):
         return 10 * math.log10(self.factor)
 

@@ -420,3 +420,14 @@ def test_garbled_noise_inputs_fail():
     p = mixer(quad, uneven)
     with pytest.raises(MeasurementError):
         model.frozen_budget(p, model.signal_band_density(mixer(quad, times)))
+
+
+def test_budget_with_less_source_noise_than_its_signal_band_is_not_defined():
+    # a band-pass input held at the IF: the source reaches the output at a tenth of its signal band
+    held = model.NoiseBudget({"RF source": 1e-19, "R_L": 3e-18}, 1e-18, "frozen")
+    assert not held.defined
+    with pytest.raises(MeasurementError):
+        held.nf_db
+    folded = model.NoiseBudget({"RF source": 2e-18, "R_L": 2e-18}, 1e-18, "sidebands")
+    assert folded.defined
+    assert folded.nf_db == pytest.approx(10 * math.log10(4.0))
