@@ -464,7 +464,11 @@ quad's shot noise act as currents into the node, whose impedance rises from
 42 ohm to 91 ohm. Counted as voltage noise they give 9.7 dB, counted as current
 noise 11.3 dB (``make rfbudget``). The same estimate gives 8.9 to 12.1 dB for
 the unpadded attempt C, because its node impedance is higher. The row asks for at
-most 12 dB. The noise bench itself was not run on the match: its frozen-phase
+most 12 dB. The model's own estimate, which takes every band that the LO folds at its
+own frequency through the measured input network, reads 6.51 dB at tt and 5.94 dB at
+fast_cold with the match, against 8.17 and 7.14 dB before it (``signoff sim`` of the
+model bench, extracted core), so the step-up outweighs the padding's noise there and
+the hand bounds above err high. The noise bench itself was not run on the match: its frozen-phase
 estimate counts every band at 1.5 GHz, where the series cmims and the shunt
 inductor keep the source and the padding away from the bases, so it errs low for
 this input.
@@ -473,8 +477,8 @@ Results on the matched design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every run below is ``signoff sim signoff/eismixer.toml BENCH --corner C`` on the
-extracted core with the other blocks as schematics, on commit 42e4907, except the
-two-tone test (``make iip3 CORNER=fast_cold``), which takes the schematic netlists.
+extracted core with the other blocks as schematics, on commit 42e4907 (``model`` on
+9c53458, which has the same circuit), except the two-tone test (``make iip3 CORNER=fast_cold``), which takes the schematic netlists.
 The bare column repeats the CI run of commit 982830e (extracted core), and for the
 two-tone test ``make iip3`` before the match.
 
@@ -573,6 +577,14 @@ lowest.
      - <= 2 %
      - 0 %
      - 0 %
+   * - IIP3, linearity range, model fitted to a compression run (``model``, tt / fast_cold, extracted core)
+     - >= -5 dBm
+     - -2.58 / -2.15 dBm
+     - -1.45 / -1.54 dBm
+   * - model gain against the transistors, worse range (``model``, tt / fast_cold)
+     - <= 1 dB
+     - 0.17 / 0.03 dB
+     - 0.15 / 0.17 dB
    * - IIP3, linearity range, at -25 / -20 / -15 dBm a tone (two tones, fast_cold, schematic)
      - >= -5 dBm (row on the model)
      - -3.27 / -1.21 / -1.13 dBm
@@ -646,11 +658,25 @@ a limit. The 40 runs took 38 min of CPU time on 2 jobs, so ``make rfport`` stays
 out of CI.
 
 Not run on the matched design: ``conv`` on the schematic, ``noise`` (see above),
-``model`` (the IIP3 and model-agreement rows), ``trim``, ``mode``, ``stab``,
-``kick``, ``power`` and ``pairs`` at the other corners, ``make stab`` over LO drive,
+``trim``, ``mode``, ``model`` at slow_cold and slow_hot, ``stab``, ``kick``,
+``power`` and ``pairs`` at the other corners, ``make stab`` over LO drive,
 the crossings, and a stability run with the RF source's common mode left open. The
 match changes the RF port at 10.5 GHz, so the LO leakage after trim is not known for
 it until the trim bench runs.
+
+Model bench stopped on the matched input
+----------------------------------------
+
+The first ``model`` run on the matched design (fast_cold) stopped after its fit and
+gave no IIP3 and no gain agreement, both rows of the specification. Its report
+prints, beside its own noise estimate, the figure with every band held at the IF,
+and that figure asks for the source's output noise to be at least that of its
+signal band. The series cmims pass 12 GHz and block 1.5 GHz (source to bases 0.009
+at the IF against 0.78 at 12 GHz), so held at the IF the source puts far less noise
+at the output than its own signal band, and the SSB figure does not exist. Fix: the
+model's noise budget says whether it is defined, and the bench prints the held
+figures as not defined for a band-pass input instead of stopping. The rerun gave
+-2.15 dBm IIP3 and 0.03 dB gain error at fast_cold.
 
 RF input match, three attempts
 ------------------------------

@@ -477,8 +477,10 @@ became of them:
      - The frozen-phase noise estimate is optimistic for a band-pass input.
      - minor
      - The noise bench was not run on the match. ``make rfbudget`` estimates the
-       noise figure from the bare design's source shares (9.7 to 11.3 dB at tt).
-     - Not covered by a noise run on this design.
+       noise figure from the bare design's source shares (9.7 to 11.3 dB at tt), and
+       the model, with each band at its own frequency, gives 6.51 dB at tt. The
+       model's figure held at the IF is reported as not defined for this input.
+     - ``model`` at tt and fast_cold; no noise bench run on this design.
    * - M4
      - IIP3 at fast_cold in the linearity range is the thinnest, and a step-up at the
        bases lowers it.
