@@ -327,6 +327,10 @@ the figures of both ranges (``rin_rf_ohm``, ``cin_rf_ff``, ``rin_rf_lin_ohm``,
      - 1806 ohm, 71.4 fF
      - 71.3 to 71.8 fF
 
+The table was run with ``benches/rf_port.py`` on the top level before the match went
+in. ``--bare`` on the matched top level, which takes the RF MATCH block out again,
+gave the same 1537.3 ohm and 78.1 fF at tt in high gain.
+
 The core's capacitance spans 71.3 to 84.0 fF over corner, range and LO drive.
 The linearity range lowers it by 2 to 3 fF and raises the resistance by 15 to
 25 %. It does not add 40 fF a line, as a hand estimate of the plan assumed. The
