@@ -281,8 +281,9 @@ block CRF sits between the node and the bases.
 
 With the source's common mode left open, two shunt halves to ground would make
 the bases' common-mode impedance inductive. The centre-tap rsil and the padding
-make it about 290 + j35 ohm a line at 37.5 GHz (4 f_LO), by hand from the part
-values. No stability run was made with an open common mode, because every bench
+make it about 305 + j37 ohm a line at 38 GHz, where the review found a negative
+real part at the emitter nodes, by hand from the part values (the core and the
+source's cmims left out). No stability run was made with an open common mode, because every bench
 terminates the RF source in 50 ohm a side.
 
 Spread budget
