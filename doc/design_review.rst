@@ -448,6 +448,7 @@ its return-loss figures are indicative. Its findings and what became of them:
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 30 8 30 27
 
    * - Case
      - Failing case
@@ -457,15 +458,18 @@ its return-loss figures are indicative. Its findings and what became of them:
    * - M1
      - The spread budget does not close with a Q = 10 inductor. The 10 dB window of
        match C is about ±14 fF of differential input capacitance around 78 fF, while
-       C_in runs from 74 fF (fast_cold, high gain) to about 104 fF (slow_cold,
-       linearity range), and the cmim moves ±10 % in the same direction as the
-       core's own capacitance. The linearity range reads 5.6 to 7.4 dB with C.
+       C_in was taken to run from 74 fF (fast_cold, high gain) to about 104 fF
+       (slow_cold, linearity range, by a hand estimate of 40 fF a line), and the cmim
+       moves ±10 % in the same direction as the core's own capacitance.
      - major
-     - The inductor is given a tolerance, and the loaded Q is lowered by rsil
-       padding on the core's input nodes, which carries no DC current (about 550 ohm
-       a half for ±5 %, at a cost of about 2.4 dB of C's 3.4 dB step-up).
-     - ``rl_rf`` and ``rl_rf_lin`` at every corner; the inductor swept over its
-       tolerance outside CI.
+     - The spread was measured on the bare core: 71.3 to 84.0 fF over corner, range
+       and LO drive, the linearity range 2 to 3 fF below high gain. ``ind_q10`` has a
+       tolerance of ±5 %. An rsil of 597 ohm from each core pin to ground, which
+       carries no DC, lowers the loaded Q from 3.0 to 2.1, with a 172 fF cmim and
+       0.63 nH a half.
+     - ``make rfport-bare`` and ``make rfbudget`` (worst case 12.2 dB in the lumped
+       budget); rows ``rl_rf`` and ``rl_rf_lin`` at the four corners; ``make rfport``
+       over band, LO drive and inductor tolerance.
    * - M2
      - Two shunt halves to ground make the bases' common-mode impedance inductive
        whenever the source leaves the common mode open. At fast_cold the frozen
@@ -473,25 +477,31 @@ its return-loss figures are indicative. Its findings and what became of them:
        to -124 ohm at M1 near 37 to 39 GHz (four times the LO). The benches' two
        50 ohm halves hide it.
      - major
-     - One centre-tapped differential inductor, its tap to ground through rsil, so
-       the common mode sees a resistance while the differential match is unchanged
-       and the input nodes keep their DC path.
-     - ``stab`` and ``kick`` at fast_cold on the matched design.
+     - One centre-tapped inductor across the lines, its tap to ground through a
+       300 ohm rsil, so the common mode sees a resistance while the differential
+       match is unchanged and the input nodes keep their DC path. The lumped halves
+       have no mutual coupling, which the top level says.
+     - ``stab`` and ``kick`` at every corner on the matched design. Every bench
+       terminates the RF source in 50 ohm a side, so no run was made with an open
+       common mode.
    * - M3
      - With the match the frozen-phase noise estimate is optimistic by about 2.5 dB,
        since the 118 fF cmim is -j900 ohm at 1.5 GHz against the 50 ohm source.
      - minor
      - The noise figure is the larger of the frozen-phase figure and one with every
-       folded band at its own frequency.
-     - ``noise`` at tt on the matched design.
+       folded band at its own frequency. The model's figure held at the IF is
+       reported as not defined for this input.
+     - ``noise`` at tt on the matched design (the sign-off run); the model at every
+       corner.
    * - M4
      - IIP3 in the linearity range at fast_cold has the least margin (about
        -4.3 dBm with C and the inductor at -5 %), and a model that applies the
        high-gain step-up to the linearity range reads about 0.26 dB optimistic.
      - minor
-     - The padding of M1 lowers the step-up and restores part of the intercept.
-     - ``make iip3`` at fast_cold on the matched design; the model's linear term
-       against the small-signal gain at every corner.
+     - The padding keeps the step-up to about 1.5 dB at tt, which restores part of
+       the intercept. The model takes the linearity range's own transistor runs.
+     - ``make iip3 CORNER=fast_cold`` (two tones, schematic, -3.27 dBm at -25 dBm a
+       tone); ``model`` at every corner.
 
 The reviewer found sound: the operating points and the largest V_CE, which the
 match does not move because the cmims block DC; the trim's range, since δ is a DC

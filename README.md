@@ -21,12 +21,20 @@ and splits each collector current between a load device and a dump device, which
 range switch: in the linearity range a second tail device raises the tail 2.5 times and
 the dump cascodes take three quarters of each quad current to VCC.
 
+The RF pins reach the core through a reactive match at the top level, outside the drawn
+core: a 172 fF cmim in each line, a centre-tapped shunt inductor of 1.26 nH (Q = 10)
+across the core's RF pins with its tap to ground through 300 ohm, and 597 ohm of rsil from
+each core pin to ground. The padding lowers the loaded Q to 2.1, so the return loss holds
+over the core's spread (71 to 84 fF over corner, range and LO drive), the cmim's 10 % and
+the inductor's 5 % (`doc/design_notes.rst`, "Matched RF input").
+
 ```
  LOP/LON ─► [lo_balun] ─► LO pair Q1,Q2 ─► emitters of RF pairs ─► RF quad Q3..Q6 ─► cascode row ─► R_L ─► [if_buffer] ─► IFP/IFN
-            limiting pair,  R_EL = 10 ohm    │                      bases RFP/RFN      load Q7..Q10 (3 x Nx=1 each)
+            limiting pair,  R_EL = 10 ohm    │                      bases from RF match load Q7..Q10 (3 x Nx=1 each)
             mirrored sink,  to a common      ▼                      (R_B = 2 kohm)     dump Q11..Q14 (4 x Nx=2 + Nx=1 each) ─► VCC
             R_mc 60 ohm     tail QT1 (+QT2 in the linearity range)
                                    series C (core) + 0.75 nH, Q = 10 (top level) to GND
+ RFP/RFN ─► RF match (top level): series cmim 172 fF a line, shunt 1.26 nH centre-tapped (tap 300 ohm to GND), rsil 597 ohm a line to GND ─► core RF pins
  IREF ─► [bias] ─► VB_MIRROR (every current sink), VB_TAILX (linearity range), VB_LO, VB_RF, VB_CAS, VB_DUMP, VB_BAL, VB_DAC
  RANGE ─►┘
  TRIM[4:0] ─► [trim_dac] ─► RF base bias nodes (offset between RFP and RFN)
@@ -36,7 +44,7 @@ the dump cascodes take three quarters of each quad current to VCC.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| RFP, RFN | in | AC-coupled | RF input, 12 GHz, 100 ohm differential source |
+| RFP, RFN | in | matched to 100 ohm differential, AC-coupled by the match's cmims | RF input, 12 GHz, 100 ohm differential source |
 | LOP, LON | in | AC-coupled, 100 ohm terminated | LO input, 10.5 GHz, 0 dBm |
 | IFP, IFN | out | DC 1.35 to 1.95 V in high gain, 0.3 V higher in the linearity range | IF output, 1.5 GHz, into 100 ohm differential |
 | IREF | in | pin near 1.85 V at tt (a cascoded master under a beta helper) | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm; every block current is a copy of it |
@@ -64,8 +72,9 @@ taken at 1.5 GHz, and one with each band at its own frequency (`doc/model.rst`).
 | conversion gain, linearity range (conv) | >= -6 dB | 4.26, 3.90, 1.40, 6.26 dB | 3.87, 3.13, 0.52, 6.27 dB | yes |
 | largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.336, 1.380, 1.283, 1.402 V | 1.334, 1.379, 1.282, 1.405 V | yes |
 | high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 13.58, 13.97, 10.01, 16.74 dB | yes |
-| RF input return loss, 12 GHz, LO on (conv) | >= 10 dB (own row) | 0.87 to 1.05 dB | 0.81 to 0.99 dB | no |
-| RF input, 12 GHz, LO on, differential R in parallel with C (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | 1618, 1399, 1315, 1671 ohm with 62.9, 68.8, 67.7, 58.5 fF | 1532, 1328, 1265, 1642 ohm with 78.2, 84.1, 82.5, 73.9 fF | |
+| RF input return loss, 12 GHz, LO on, high gain, matched (conv) | >= 10 dB (own row) | not run | 23.94, 16.78, 15.34, 18.91 dB | yes |
+| RF input return loss, 12 GHz, LO on, linearity range, matched (conv) | >= 10 dB (own row) | not run | 21.60, 17.16, 14.41, 17.30 dB | yes |
+| RF input, 12 GHz, LO on, high gain, matched, differential R in parallel with C, negative C inductive (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | not run | 99.4, 124.4, 120.9, 95.9 ohm with -16.9, -23.2, -35.0, 30.4 fF | |
 | IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.9, 20.5, 19.3, 12.0 dB | yes |
 | supply power, high gain / linearity, tt (power) | <= 100 mW | | 58.1 / 82.9 mW | yes |
 | start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.2, 7.1 ns | yes |
@@ -99,6 +108,35 @@ within 2.8 dB of the two tones either way, and on the schematic 1.0 to 3.0 dB ab
 them, because the transistors' third-order products follow the tone spacing, which a
 single-tone fit cannot see (`doc/model.rst`, IIP3).
 The datasheet was generated from that CI run.
+
+The RF input was voltage-driven in that run (0.81 to 0.99 dB of return loss). The three
+RF rows above come from `signoff sim signoff/eismixer.toml conv --corner C` on commit
+42e4907, which has the match. Every other row of the table predates the match. The runs
+on the matched design were:
+
+| figure (bench, corner), extracted core unless named | limit | matched | before the match |
+|---|---|---|---|
+| conversion gain, high gain (conv) | >= 6 dB | 15.10, 15.33, 11.78, 17.53 dB | 13.58, 13.97, 10.01, 16.74 dB |
+| gain step (conv) | 8 to 12 dB | 9.62, 10.69, 9.32, 10.48 dB | 9.72, 10.84, 9.49, 10.47 dB |
+| conversion gain, linearity range (conv) | >= -6 dB | 5.48, 4.64, 2.45, 7.05 dB | 3.87, 3.13, 0.52, 6.27 dB |
+| largest V_CE (conv) | <= 1.5 V | 1.337, 1.382, 1.284, 1.409 V | 1.334, 1.379, 1.282, 1.405 V |
+| supply power, high gain / linearity (power, tt) | <= 100 mW | 58.1 / 82.9 mW | 58.1 / 82.9 mW |
+| kicked transient residual, high gain / linearity (kick, fast_cold) | <= 0.1 | 0.00015 / 0.0165 | 0.0001 / 0.0207 |
+| stability margin, high gain / linearity (stab, fast_cold) | >= 0.2 (own rows) | 0.359 / 0.352, no turn | 0.359 / 0.352, no turn |
+| RF pairs' transconductance difference (pairs, tt) | <= 2 % | 0 % | 0 % |
+| IIP3, linearity range, -25 dBm a tone (`make iip3 CORNER=fast_cold`, schematic) | >= -5 dBm (row on the model) | -3.27 dBm | -3.21 dBm |
+| IIP3, linearity range, model (model, tt / fast_cold, on 9c53458) | >= -5 dBm | -2.58 / -2.15 dBm | -1.45 / -1.54 dBm |
+| model gain against the transistors, worse range (model, tt / fast_cold) | <= 1 dB | 0.17 / 0.03 dB | 0.15 / 0.17 dB |
+| SSB noise figure, high gain, the model's own estimate (model, tt / fast_cold) | printed | 6.51 / 5.94 dB | 8.17 / 7.14 dB |
+
+The match raises the high-gain gain by 0.8 to 1.8 dB. At 12 GHz the return loss stays
+above 11.8 dB with LO drive from -6 to +6 dBm and the matching inductor at +-5 %, but at
+12.75 GHz the slow corners fall to 7.9 to 9.8 dB (`make rfport`); only 12 GHz is a row. Not run on it: the schematic
+`conv`, the noise, trim and mode benches, and the other benches at their other corners.
+The noise bench's frozen-phase estimate, which takes every band at 1.5 GHz, errs low for
+a band-pass input, and the model's figure held that way is not defined with the match.
+A cruder estimate from the bare design's noise shares (`make rfbudget`) gives 9.7 to
+11.3 dB at tt (`doc/design_notes.rst`, "Matched RF input").
 
 The datasheet, `doc/datasheet.rst` with its plots in `doc/datasheet/`, is generated by
 `make datasheet` from the last sign-off run. It gives every row at the four corners from
@@ -245,7 +283,10 @@ Other targets:
 | `make ctrl` | the control register's self-checking Icarus testbench and its reset test |
 | `make flow` | the control register through the kit's OpenROAD flow, routed, timed at the slow and fast corners with a 5 % derate, and checked by KLayout DRC |
 | `make model JOBS=4` | the model bench at the four sign-off corners, one process a corner, and its table |
-| `make rfmatch ATTEMPT=a_shunt_termination` | applies one RF input match of `doc/rf_match/` to a copy under `build/rf_match/` and runs conv (tt, slow_hot), noise, power and the two-tone test on it (`baseline` runs the copy unchanged) |
+| `make rfmatch ATTEMPT=a_shunt_termination` | applies one earlier RF input match of `doc/rf_match/` to a copy under `build/rf_match/` with the RF MATCH block taken out, and runs conv (tt, slow_hot), noise, power and the two-tone test on it (`baseline` runs the voltage-driven input, `matched` the copy as it stands) |
+| `make rfport` | the RF port's return loss at 11.7, 12 and 12.75 GHz with the LO at -6, 0 and +6 dBm and the matching inductor at -5 %, 0 and +5 %, extracted core, every corner in both ranges (`benches/rf_port.py`, 40 runs, about 50 CPU min, table in `build/rf_port/`) |
+| `make rfport-bare` | the same runs with the core on the pins and no match, over LO drive: the impedance the match is centred on (`build/rf_port_bare/`) |
+| `make rfbudget` | the match's spread budget from the bare-core table: return loss and 10 dB window per corner and range with the parts at their corner values, loaded Q, step-up and a noise figure estimate (`--sweep` for the padding sweep) |
 
 The project needs the sign-off command `signoff`, which is installed on this kind of
 machine, together with ngspice, xschem, KLayout and the IHP SG13G2 kit under
