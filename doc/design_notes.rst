@@ -1350,8 +1350,15 @@ time, with other runs on the machine.
    * - ``trim``, one sample
      - 76 (seed 7)
      - not timed alone
-     - one run less for each sample whose high-gain code is not 10000b: the linearity
-       range at the high-gain code is left to ``make trim``
+     - one run less for each sample whose high-gain code is not 10000b (the linearity
+       range at the high-gain code is left to ``make trim``), and 4 ns from the
+       operating point to the window instead of 5 ns (same codes, leakage within
+       0.1 dB on seeds 7 and 11, schematic)
+   * - ``stab``, LO transient
+     - 10 ns settle
+     - 6 ns settle
+     - margin within 0.001 at tt and slow_cold in high gain and fast_cold in the
+       linearity range (schematic), about 0.8 of the range run's CPU time
 
 The conversion matrix of a network pumped at fLO, taken at f + fLO, is the one at f
 with its sidebands shifted by one, so its characteristic values repeat with fLO but
@@ -1366,6 +1373,10 @@ benches/stab.py --mode hg --corner tt``, schematic) reads 0.363 at 1.802 GHz fro
 frequencies in 242 CPU s, against 0.3617 and 335 s before. The refinement stops once
 no bound lies 0.01 under the least value found, so the two readings agree as far as
 it is asked to.
+A check point above the band that reads under the band's least value is refined as
+the band is: at fast_cold in the linearity range (schematic) the point at 11.17 GHz
+read 0.3285 against 0.3615 in the band, the truncation differing away from the centre
+sideband.
 Tried first and dropped: the least characteristic value by subspace iteration on
 (Y0^-1 Y)^-1, which had to fall back to the whole eigenvalue solve at 188 of the 227
 frequencies, where the least values crowd together, and took longer in all.
