@@ -1316,6 +1316,16 @@ the difference stays under 5 uV to the end of the run and the residual reads
 0.00041). Both sets come from ``signoff sim signoff/eismixer.toml kick`` on the
 extracted core. The 1 ps limit is kept, which also takes 0.62 of the CPU time.
 
+The parting is not cured by the step. In the CI run of c3ea8d4 (matched input, 1 ps)
+the two runs part by 0.2 to 0.45 mV at fast_cold in the linearity range after 10 ns
+(having fallen to 6 uV by 9 ns) and at slow_cold in high gain from 7.5 ns on, and
+the residuals read 0.046 and 0.033 there, against 0.0003 to 0.0004 at tt. The
+residual divides each node's late deviation by that node's own peak, and the tail2
+and col5 nodes peak at only 6 to 10 mV, so a floor of 0.3 mV reads 0.03 to 0.05.
+The rows (at most 0.1) are met, but the bench cannot show a decay below that floor
+at those corners. Not yet mended: a larger kick on those nodes, or a residual taken
+against the quiet run's own step-to-step spread.
+
 Run cost of the sign-off
 ------------------------
 
