@@ -67,93 +67,80 @@ taken at 1.5 GHz, and one with each band at its own frequency (`doc/model.rst`).
 
 | figure | limit | schematic | extracted core | met |
 |---|---|---|---|---|
-| conversion gain, high-gain range (conv) | >= 6 dB | 13.38, 13.86, 9.86, 16.30 dB | 13.58, 13.97, 10.01, 16.74 dB | yes, stretch 9 dB too |
-| gain step between ranges (conv) | 8 to 12 dB | 9.11, 9.97, 8.46, 10.04 dB | 9.72, 10.84, 9.49, 10.47 dB | yes |
-| conversion gain, linearity range (conv) | >= -6 dB | 4.26, 3.90, 1.40, 6.26 dB | 3.87, 3.13, 0.52, 6.27 dB | yes |
-| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.336, 1.380, 1.283, 1.402 V | 1.334, 1.379, 1.282, 1.405 V | yes |
-| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 13.58, 13.97, 10.01, 16.74 dB | yes |
-| RF input return loss, 12 GHz, LO on, high gain, matched (conv) | >= 10 dB (own row) | not run | 23.94, 16.78, 15.34, 18.91 dB | yes |
-| RF input return loss, 12 GHz, LO on, linearity range, matched (conv) | >= 10 dB (own row) | not run | 21.60, 17.16, 14.41, 17.30 dB | yes |
-| RF input, 12 GHz, LO on, high gain, matched, differential R in parallel with C, negative C inductive (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | not run | 99.4, 124.4, 120.9, 95.9 ohm with -16.9, -23.2, -35.0, 30.4 fF | |
-| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.9, 20.5, 19.3, 12.0 dB | yes |
+| conversion gain, high-gain range (conv) | >= 6 dB | 14.39, 14.88, 11.27, 16.42 dB | 15.11, 15.33, 11.78, 17.54 dB | yes, stretch 9 dB too |
+| gain step between ranges (conv) | 8 to 12 dB | 9.18, 9.98, 8.41, 10.21 dB | 9.63, 10.70, 9.33, 10.48 dB | yes |
+| conversion gain, linearity range (conv) | >= -6 dB | 5.21, 4.90, 2.86, 6.21 dB | 5.48, 4.63, 2.45, 7.06 dB | yes |
+| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.337, 1.381, 1.286, 1.402 V | 1.337, 1.382, 1.284, 1.409 V | yes |
+| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 15.11, 15.33, 11.78, 17.54 dB | yes |
+| RF input return loss, 12 GHz, LO on, high gain (conv) | >= 10 dB (own row) | 13.87, 18.36, 15.30, 10.63 dB | 23.63, 16.55, 15.18, 19.24 dB | yes |
+| RF input return loss, 12 GHz, LO on, linearity range (conv) | >= 10 dB (own row) | 11.97, 14.88, 13.07, 9.49 dB | 21.55, 16.96, 14.28, 17.58 dB | yes (extracted) |
+| RF input, 12 GHz, LO on, high gain, differential R in parallel with C, negative C inductive (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | | 96.3, 125.6, 122.2, 100.4 ohm with 29.2, -23.2, -35.0, -17.5 fF | |
+| LO input return loss, 10.5 GHz, LO on, worse range (power) | >= 10 dB (own row) | | 25.07, 19.77, 18.95, 13.23 dB | yes |
+| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.86, 20.48, 19.27, 12.03 dB | yes |
 | supply power, high gain / linearity, tt (power) | <= 100 mW | | 58.1 / 82.9 mW | yes |
-| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.2, 7.1 ns | yes |
-| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0002, 0.0002, 0.0015, 0.0001 | yes |
-| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0004, 0.0004, 0.0011, 0.0207 | yes |
-| SSB noise figure, high gain, tt, estimate from `.noise`, the larger of the two (noise) | <= 12 dB | 10.07 dB (`make noise-sweep`) | 9.5 dB | yes |
-| SSB noise figure, high gain, tt, estimate from `.noise`, each band at its own frequency (noise, `nf_ssb_banded_db`) | printed | 8.54 dB | 8.49 dB | |
-| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -57.5 to -41.5 dBm | yes |
-| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -47.2 to -24.7 dBm | |
-| model gain against the transistors, worse range (model) | <= 1 dB | | 0.15, 0.19, 0.12, 0.17 dB | yes |
-| SSB noise figure, high gain, the model's own estimate (model, `nf_ssb_db`) | printed | 8.34 dB at tt | 8.17, 8.23, 9.42, 7.14 dB | |
-| IIP3, linearity range, two tones at -25 dBm each read on the model fitted to a compression run on the transistors (model), in the schematic column two tones on the transistors (`make iip3`) | >= -5 dBm | -0.25, -3.26, 3.10, -3.13 dBm | 0.46, -3.53, 0.90, -0.37 dBm | yes, stretch 0 dBm no |
+| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.18, 7.13 ns | yes |
+| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0003, 0.0328, 0.0016, 0.0003 | yes (see below) |
+| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0004, 0.0006, 0.0011, 0.0460 | yes (see below) |
+| SSB noise figure, high gain, tt, estimate from `.noise`, the larger of the two (noise) | <= 12 dB | | 7.78 dB | yes |
+| SSB noise figure, high gain, tt, the frozen-phase estimate with every band at 1.5 GHz (noise, `nf_ssb_frozen_db`) | printed | | 6.04 dB | |
+| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -59.1 to -41.2 dBm | yes |
+| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -46.8 to -24.6 dBm | |
+| model gain against the transistors, worse range (model) | <= 1 dB | | 0.17, 0.26, 0.41, 0.03 dB | yes |
+| SSB noise figure, high gain, the model's own estimate, each band at its own frequency (model, `nf_ssb_db`) | printed | | 6.51, 6.79, 7.61, 5.94 dB | |
+| IIP3, linearity range, two tones at -25 dBm each read on the model fitted to a compression run on the transistors (model) | >= -5 dBm | | 0.02, -4.18, 1.36, -0.83 dBm | yes, stretch 0 dBm no |
 | RF pairs' transconductance difference, LO off (pairs) | <= 2 % | | 0 % at every corner | yes |
-| range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 3.67, 3.33, 4.67, 2.42 ns | yes |
-| range change: largest V_CE while RANGE and TRIM change (mode) | <= 1.5 V (own row) | | 1.359, 1.376, 1.291, 1.490 V | yes |
+| range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 3.58, 3.25, 4.67, 2.33 ns | yes |
+| range change: largest V_CE while RANGE and TRIM change (mode) | <= 1.5 V (own row) | | 1.389, 1.376, 1.293, 1.482 V | yes |
 | control register: testbench failures, unknown outputs after reset (ctrl) | 0, 0 | | 0, 0 | yes |
 | control register routed: setup slack slow, hold slack fast (5 % derate), violations (flow) | >= 0, >= 0, 0 | | 13.35 ns, 0.201 ns, 0 | yes |
-| stability margin, least characteristic value of the pumped check, high gain (stab) | >= 0.2 (own row) | | 0.362, 0.367, 0.421, 0.359 | yes |
-| stability margin, linearity (stab) | >= 0.2 (own row) | | 0.379, 0.392, 0.448, 0.352 | yes |
-| Nyquist distance of the whole determinant ratio, both ranges, LO 0 dBm (stab) | >= 0.2 | | 6e-11 to 7e-8, no turn at any corner | no, out of reach as defined (see below) |
+| stability margin, least characteristic value of the pumped check, high gain (stab) | >= 0.2 (own row) | | 0.364, 0.368, 0.421, 0.360 | yes |
+| stability margin, linearity (stab) | >= 0.2 (own row) | | 0.380, 0.393, 0.448, 0.354 | yes |
+| Nyquist distance of the whole determinant ratio, both ranges, LO 0 dBm (stab) | >= 0.2 | | 6e-11 to 6.8e-8, no turn at any corner | no, out of reach as defined (see below) |
 
-The extracted and model figures come from the CI run of commit 982830e (`.ci/run` on a
-clean clone), and the schematic column from the `conv` runs that `make datasheet` makes.
-The banded noise row comes from `signoff sim signoff/eismixer.toml noise --corner tt`
-(with `--schematic` for the schematic) on commit f3484ed, whose frozen figures are
-10.055 and 9.475 dB, so the row's figure is the frozen one on both netlists.
-The IIP3 row is another exception: its model figures come from `signoff sim
-signoff/eismixer.toml model` at each corner on 9e576a5, after the fit changed, and its
-two-tone figures from `make iip3` on the schematic. The model on the extracted core lies
-within 2.8 dB of the two tones either way, and on the schematic 1.0 to 3.0 dB above
-them, because the transistors' third-order products follow the tone spacing, which a
-single-tone fit cannot see (`doc/model.rst`, IIP3).
-The datasheet was generated from that CI run.
+The extracted and model figures come from the CI run of commit c3ea8d4 (`.ci/run` on a
+clean clone with an empty HOME), and the schematic column from the `conv` runs that
+`make datasheet` made from that run, which also generated the datasheet. The tool
+judged the first four rows, and the stand-in read every row's status from the tool's
+own spec table (see "Setting up and running"). The RF input is matched at the top
+level by a series cmim in each line, a centre-tapped shunt inductor whose tap goes to
+ground through rsil, and rsil padding from each core pin to ground
+(`doc/design_notes.rst`, "Matched RF input"). The match is centred on the extracted
+core, whose input carries its wiring capacitance. On the schematic netlists the
+linearity range's return loss reads 9.49 dB at fast_cold, under the row's 10 dB,
+which is judged on the extracted core only.
 
-The RF input was voltage-driven in that run (0.81 to 0.99 dB of return loss). The three
-RF rows above come from `signoff sim signoff/eismixer.toml conv --corner C` on commit
-42e4907, which has the match. Every other row of the table predates the match. The runs
-on the matched design were:
+The match raises the high-gain gain by 0.8 to 1.8 dB over the voltage-driven input. At
+12 GHz the return loss stays above 11.8 dB with LO drive from -6 to +6 dBm and the
+matching inductor at ±5 %, but at 12.75 GHz the slow corners fall to 7.9 to 9.8 dB
+(`make rfport`); only 12 GHz is a row. The two-tone IIP3 at fast_cold in the linearity
+range is -3.27 dBm at -25 dBm a tone with the match (`make iip3`, schematic), and the
+model lies within 2.8 dB of the two-tone runs either way (`doc/model.rst`, IIP3),
+because the transistors' third-order products follow the tone spacing, which a
+single-tone fit cannot see.
 
-| figure (bench, corner), extracted core unless named | limit | matched | before the match |
-|---|---|---|---|
-| conversion gain, high gain (conv) | >= 6 dB | 15.10, 15.33, 11.78, 17.53 dB | 13.58, 13.97, 10.01, 16.74 dB |
-| gain step (conv) | 8 to 12 dB | 9.62, 10.69, 9.32, 10.48 dB | 9.72, 10.84, 9.49, 10.47 dB |
-| conversion gain, linearity range (conv) | >= -6 dB | 5.48, 4.64, 2.45, 7.05 dB | 3.87, 3.13, 0.52, 6.27 dB |
-| largest V_CE (conv) | <= 1.5 V | 1.337, 1.382, 1.284, 1.409 V | 1.334, 1.379, 1.282, 1.405 V |
-| supply power, high gain / linearity (power, tt) | <= 100 mW | 58.1 / 82.9 mW | 58.1 / 82.9 mW |
-| kicked transient residual, high gain / linearity (kick, fast_cold) | <= 0.1 | 0.00015 / 0.0165 | 0.0001 / 0.0207 |
-| stability margin, high gain / linearity (stab, fast_cold) | >= 0.2 (own rows) | 0.359 / 0.352, no turn | 0.359 / 0.352, no turn |
-| RF pairs' transconductance difference (pairs, tt) | <= 2 % | 0 % | 0 % |
-| IIP3, linearity range, -25 dBm a tone (`make iip3 CORNER=fast_cold`, schematic) | >= -5 dBm (row on the model) | -3.27 dBm | -3.21 dBm |
-| IIP3, linearity range, model (model, tt / fast_cold, on 9c53458) | >= -5 dBm | -2.58 / -2.15 dBm | -1.45 / -1.54 dBm |
-| model gain against the transistors, worse range (model, tt / fast_cold) | <= 1 dB | 0.17 / 0.03 dB | 0.15 / 0.17 dB |
-| SSB noise figure, high gain, the model's own estimate (model, tt / fast_cold) | printed | 6.51 / 5.94 dB | 8.17 / 7.14 dB |
-
-The match raises the high-gain gain by 0.8 to 1.8 dB. At 12 GHz the return loss stays
-above 11.8 dB with LO drive from -6 to +6 dBm and the matching inductor at +-5 %, but at
-12.75 GHz the slow corners fall to 7.9 to 9.8 dB (`make rfport`); only 12 GHz is a row. Not run on it: the schematic
-`conv`, the noise, trim and mode benches, and the other benches at their other corners.
-The noise bench's frozen-phase estimate, which takes every band at 1.5 GHz, errs low for
-a band-pass input, and the model's figure held that way is not defined with the match.
-A cruder estimate from the bare design's noise shares (`make rfbudget`) gives 9.7 to
-11.3 dB at tt (`doc/design_notes.rst`, "Matched RF input").
+The kick residuals at slow_cold in high gain (0.033) and fast_cold in the linearity
+range (0.046) are the runs' numerical floor rather than a slow mode. The quiet and
+kicked runs part by 0.2 to 0.45 mV once their steps differ, and the tail2 and col5
+nodes peak at only 6 to 10 mV, so the bench cannot show a decay below about 0.05 there
+(`doc/design_notes.rst`, "Kick runs parting at 0.5 ps steps"). The rows are met.
 
 The datasheet, `doc/datasheet.rst` with its plots in `doc/datasheet/`, is generated by
 `make datasheet` from the last sign-off run. It gives every row at the four corners from
 the schematic, the extracted core and the model side by side, with the ports, the
 register map, the supply current, the leakage trim, the noise shares and the open rows.
 
-The gain does not follow the LO drive: at -6, 0 and +6 dBm it is 13.38, 13.36 and
-13.32 dB at tt and 9.80, 9.82 and 9.83 dB at slow_hot (`make lodrive`, schematic).
+The gain does not follow the LO drive: at -6, 0 and +6 dBm it is 14.43, 14.39 and
+14.35 dB at tt and 11.25, 11.27 and 11.27 dB at slow_hot (`make lodrive`, schematic,
+matched input, run by `make datasheet` on c3ea8d4).
 The linearity-range tail current is 13.320 mA at tt with vddd at 1.08 V and at 1.32 V
 (`make crossings`, schematic), so RANGE only selects. The crossings beyond the four
 corners are in `doc/crossings.rst`.
 
-The noise bench was run on the schematic at tt with R_E of 4, 8 and 12 ohm and the
+Before the match, the noise bench was run on the schematic at tt with R_E of 4, 8 and 12 ohm and the
 quad (Q3 to Q6) at Nx of 4, 8 and 12, every other size kept (`make noise-sweep`, table in
 `doc/noise_sweep.rst`). The estimated SSB noise figure spans 9.56 to 11.49 dB, under
 the 12 dB limit for every variant. The design point gives 10.07 dB with 13.36 dB of
-high-gain gain on the schematic (the 9.5 dB above is the extracted core's). At Nx = 4
+high-gain gain on the schematic (the extracted core then read 9.5 dB). At Nx = 4
 the figure rises by 1.0 dB, because the quad's ohmic noise (its base and emitter resistances) becomes the largest
 source, and Nx = 12 lowers it by only 0.1 dB. Each 4 ohm step of R_E moves the figure by
 about 0.45 dB and the gain by 1.4 to 1.8 dB. The nine runs took 4 min 36 s of wall time
@@ -185,11 +172,11 @@ No corner turns in either range. The four turns that the earlier check counted a
 slow_hot in high gain were aliased: between 47 and 53 GHz the whole ratio's phase
 stepped by more than a turn between two points of its grid (`doc/design_notes.rst`,
 "Encirclement at slow_hot", review row G5). The weakest loop at every corner but one
-is the bias block's beta helper QH on IREF, between 1.1 and 2.0 GHz (seen on the
+is the bias block's beta helper QH on IREF, between 1.1 and 3.3 GHz (seen on the
 sideband that carries it). In the linearity range at fast_cold it is the LO pair,
 near 74 MHz on the second sidebands. The whole ratio's least distance, the locked
 Nyquist figure, is the product of about 850 characteristic values and reads 6e-11 to
-7e-8 whatever the margin of each, so the two Nyquist rows stay open as out of reach.
+6.8e-8 whatever the margin of each, so the two Nyquist rows stay open as out of reach.
 A kicked transient at slow_hot in high gain with steps under 10 fs agrees: kicked into
 the core's emitter nodes or into IREF, every node decays in both bands, at 0.8 to
 1.7/ns over 8 ns in 1 ns windows (`make kick-fine`, extracted core and schematic;
@@ -197,14 +184,16 @@ the core's emitter nodes or into IREF, every node decays in both bands, at 0.8 t
 
 | stab, LO 0 dBm, extracted core | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| margin, high gain | 0.362 (1.85 GHz) | 0.367 | 0.421 (1.21 GHz) | 0.359 |
-| margin, linearity | 0.379 | 0.392 | 0.448 (1.10 GHz) | 0.352 (74 MHz) |
+| margin, high gain | 0.364 (1.80 GHz) | 0.368 (1.99 GHz) | 0.421 (1.22 GHz) | 0.360 (3.23 GHz) |
+| margin, linearity | 0.380 (1.60 GHz) | 0.393 (1.80 GHz) | 0.448 (1.09 GHz) | 0.354 (73 MHz) |
 | clockwise turns, both ranges | 0 | 0 | 0 | 0 |
-| whole-ratio distance, high gain / linearity | 5.6e-9 / 7.1e-10 | 1.2e-9 / 1.2e-10 | 6.9e-8 / 5.5e-9 | 2.0e-10 / 6.1e-11 |
+| whole-ratio distance, high gain / linearity | 5.6e-9 / 7.0e-10 | 1.2e-9 / 1.2e-10 | 6.8e-8 / 5.4e-9 | 2.0e-10 / 6.0e-11 |
 
-These figures come from `signoff sim signoff/eismixer.toml stab` at the four corners on
-the extracted core in the CI run of commit 7909779, and `signoff sim` of the stab bench
-on 6de5b30 gave the same. The LO drive sweeps (`make stab`, schematic) gave:
+These figures come from the stab bench at the four corners on the extracted core,
+matched RF input, in the CI run of commit c3ea8d4. The margin's grid and refinement
+cover 1 Hz to fLO/2, where the characteristic values repeat with the LO, with a sparse
+check above (`doc/design_notes.rst`, "Run cost of the sign-off"). The LO drive sweeps
+(`make stab`, schematic, before the match and before that change) gave:
 
 | `make stab`, schematic | LO -6 dBm | -3 dBm | 0 dBm | +3 dBm | +6 dBm |
 |---|---|---|---|---|---|
@@ -242,29 +231,20 @@ make check        # installs pytest, runs the tests, draws the core, then signof
 ```
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
-`signoff/pending`, calls `make check` and prints its wall time and its CPU time (user
-plus system). The last run that ended green was on commit 4844430 (21 min 09 s of wall
-time and 144 min 25 s of CPU time on a clean clone with an empty HOME, 8 cores; the CPU
-time moved by about 10 % between runs of the same code).
-
-The run on commit 7909779 (clean clone, empty HOME, with two other ngspice runs on the
-machine) does not end green. Its 190 tests pass and the core ends with SIGNOFF PASS, but
-`signoff run signoff/eismixer.toml` ends with SIGNOFF FAIL. The locked limits file now
-gives the two Nyquist rows an `out_of_reach` list of three records written as text,
-while the sign-off command (1.6c) reads each entry as the path of a record file. The
-first entry is 347 characters long, the file lookup fails with "File name too long",
-and the spec check stops after its fourth row, so the faults cannot run either. Every
-bench had run by then. Read by eye in `build/signoff/eismixer/spec/values.csv`, the
-locked rows' figures meet their limits except the two Nyquist rows on the pending list,
-and the two margin rows are met; nothing after the stop was judged by the tool. The lock cannot be
-left open in `signoff/pending`, so this stands until the locked file names record
-files. That run took 33 min 54 s of wall time and 172 min 04 s of CPU time. The run on
-commit 8aaf06a, with nothing else on the machine, ended the same way with 196 tests
-passed, in 30 min 03 s of wall time and 187 min 06 s of CPU time, well over the
-150-minute aim. The stability bench took 47 min of it (eight range runs of 318 to 395 s,
-against about 190 s before the margin, most of the rise in the margin's eigenvalues),
-and the trim bench's 20 mismatch samples about 30 min. A sign-off run leaves about
-15 GB of waveforms under `build/`.
+`signoff/pending`, calls `make check` and prints what the runs leave on disk, its wall
+time and its CPU time (user plus system). The run on commit c3ea8d4 (clean clone,
+empty HOME, 8 cores, nothing else running) ended green: 246 tests passed,
+`signoff/mixer_core.toml` SIGNOFF PASS, `signoff/eismixer.toml` SIGNOFF OPEN (the spec
+check's stop and the three faults on the pending list as `tool:` items, the two Nyquist
+rows open), and the stand-in STAND-IN PASS with every other binding row met and the
+three planted faults caught. It took 23 min 14 s of wall time and 130 min 47 s of CPU
+time, and left 7.3 GB under `build/signoff`. The CPU time moved by about 10 % between
+runs of the same code on this machine in the past. The runs of 7909779 and 8aaf06a
+(172 and 187 CPU minutes) ended with SIGNOFF FAIL, because the stop described below was
+not then on the pending list. The cuts since then are in `doc/design_notes.rst`, "Run
+cost of the sign-off". Of the disk, the `conv` and `mode` decks still keep every node,
+because their V_CE figures read every HBT, and the stability check keeps its frozen-device
+AC records.
 
 Other targets:
 
