@@ -362,8 +362,8 @@ Review of the third landing
 
 The landed design of the third landing was run from a clean clone and its stability
 check was probed outside CI. These rows take in the faults that concern the stability
-check. The RF and LO ports, the noise estimate on a band-pass input and the model's
-IIP3 (S4 to S8, S12, S13) are taken with the matched input.
+check, and S4 to S8, S12 and S13 the RF and LO ports, the noise estimate on a
+band-pass input, the model's IIP3, the run cost and the trim DAC's source.
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +433,65 @@ IIP3 (S4 to S8, S12, S13) are taken with the matched input.
      - ``test_many_stable_cells_count_no_turn_and_one_negative_resistance_counts``
        (200 cells, fT near 300 GHz, the sweep closes above 100 THz);
        ``test_pumped_tank_margin_falls_to_its_threshold_and_turns_negative``.
+   * - S4
+     - The RF return loss was 0.81 to 1.0 dB. Match C kept every row run but reached
+       9.87 dB at fast_cold, not centred, and never went through the trim or the
+       stability check. The noise bench read C at an optimistic 4.2 dB because it took
+       every band at 1.5 GHz, where C's cmims hide the source.
+     - major
+     - A centre-tapped, padded match at the top level, reviewed afresh (M1 to M4
+       below). The noise row takes the larger of the frozen-phase figure and one with
+       every folded band at its own frequency.
+     - Rows ``rl_rf`` and ``rl_rf_lin`` and every binding row at the four corners in
+       the CI run of c3ea8d4 (return loss 15.2 to 23.6 dB, noise 7.78 dB at tt, trim
+       -41.2 dBm at worst, margin 0.354 or more); ``test_noise_bands.py``.
+   * - S5
+     - The LO port's return loss was never printed.
+     - minor
+     - Own row ``rl_lo`` at 10.5 GHz, at least 10 dB, from the ``power`` bench's LO-on
+       transients, the worse range.
+     - ``rl_lo`` at the four corners: 25.07, 19.77, 18.95, 13.23 dB (CI run of
+       c3ea8d4). The rsil terminations needed no change.
+   * - S6
+     - The model's IIP3 fit had its linear term 0.9 dB above the small-signal gain
+       and lay 1.7 dB over and 4 dB under the two-tone runs.
+     - minor
+     - The fit passes through the smallest step, goes to x^11 and weighs each step by
+       its relative misfit, and the intercept is read for two tones on the fitted
+       polynomial. The linear term now lies within 0.024 dB of the first step.
+     - ``make iip3`` at the four corners (``doc/model.rst``, IIP3), which differ from
+       the model by up to 3 dB because the products follow the tone spacing;
+       ``test_fit_takes_the_smallest_step_in_any_order``,
+       ``test_two_tone_intercept_moves_with_a3``.
+   * - S7
+     - A sign-off run left about 15 GB of waveforms, and CI took 141 to 187 CPU
+       minutes against the 150-minute aim.
+     - minor
+     - Save lists given again after each ``reset``, 1 ps steps in ``conv``, ``kick``
+       and ``core``, the margin over one LO period, shorter settles in ``stab`` and
+       ``trim`` (``doc/design_notes.rst``, "Run cost of the sign-off").
+     - ``.ci/run`` prints both: 130 min 47 s and 7.3 GB under ``build/signoff`` on
+       c3ea8d4. ``conv`` and ``mode`` still keep every node for their V_CE figures.
+   * - S8
+     - ``trim_dac.sch`` was written by a script, unlike the other leaves.
+     - minor
+     - The schematic is the source, with its sizing notes beside the devices, and the
+       generator is removed.
+     - Read: ``make netlist`` builds it as before.
+   * - S12
+     - One centring was thought unable to hold both ranges, the linearity range
+       adding about 40 fF a line.
+     - major
+     - The spread was measured instead: 71.3 to 84.0 fF over corner, range and LO
+       drive, the linearity range 2 to 3 fF below high gain. The padding lowers the
+       loaded Q to 2.1, and ``ind_q10`` has a tolerance of ±5 %.
+     - ``rl_rf_lin`` at the four corners (14.3 to 21.6 dB); ``make rfport`` over LO
+       drive and the inductor's tolerance (11.8 dB or more at 12 GHz).
+   * - S13
+     - The revised plan budgeted the LO port's return loss at 12 GHz.
+     - minor
+     - Read at 10.5 GHz.
+     - Row ``rl_lo``.
 
 Review of the matched RF input
 ------------------------------
