@@ -129,7 +129,8 @@ def try_fault(root, config, fault, rows, work):
     steps.append(["signoff", "sim", config, bench, *corners, "--out", str(copy / "build" / "standin")])
     for step in steps:
         done = subprocess.run(step, cwd=copy, capture_output=True, text=True)
-        (work / f"{name}.log").open("a").write(f"$ {' '.join(step)}\n{done.stdout}{done.stderr}")
+        with (work / f"{name}.log").open("a") as log:
+            log.write(f"$ {' '.join(step)}\n{done.stdout}{done.stderr}")
         if done.returncode and step[0] != "signoff":
             raise StandInError(f"fault {name}: {' '.join(step)} exited with {done.returncode}")
     status = sim_statuses(done.stdout).get(row_name)
