@@ -113,11 +113,9 @@ deps:
 test:
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
-# the stand-in judges what signoff 1.6c leaves unjudged on the mixer (signoff/pending, tool: rows)
 signoff: netlist layout
 	signoff run signoff/mixer_core.toml
 	signoff run signoff/eismixer.toml
-	$(PYTHON) .ci/standin.py signoff/eismixer.toml
 
 check: deps netlist test signoff
 

@@ -22,7 +22,6 @@ from eismixer.runs import (RunError, Values, fitted_output, leakage_dbm, leakage
                            read_lodrive, read_margin, row_status, shares)
 
 GENERATOR = "doc/datasheet.py"
-STAND_IN = ROOT / "build" / "standin" / "rows.csv"   # written by .ci/standin.py
 TRIM_WINDOW = 4 / 3 * 1e-9      # the trim bench's two IF periods at the end of each record
 PLOT_SIZE = (6.4, 4.0)
 PLOT_DPI = 100
@@ -133,7 +132,7 @@ class Run:
         self.spec = self.folder / "spec"
         self.values = Values(self.spec / "values.csv")
         self.core_values = Values(Path(core_folder) / "spec" / "values.csv")
-        self.verdict, self.status, self.stood_in = row_status(self.folder / "report.json", STAND_IN)
+        self.verdict, self.status = row_status(self.folder / "report.json")
         limits = tomllib.loads((ROOT / "signoff" / "eismixer.limits.toml").read_text())
         self.corners = {corner["name"]: corner for corner in limits["corner"]}
         if corners:
@@ -387,8 +386,6 @@ def build(run, schematic, lodrive, out, run_name):
     add(f"Every figure names its source. Extracted figures come from the sign-off run in ``{run_name}`` "
         f"(verdict {run.verdict}), which simulates the drawn mixer core with its extracted capacitance and the "
         "other four blocks as schematics. "
-        + (f"The tool's spec check stopped before it judged {len(run.stood_in)} rows, whose status comes from "
-           "the tool's own spec table by way of the stand-in (``.ci/standin.py``). " if run.stood_in else "")
         + "Model figures come from the model bench of that run. Schematic "
         "figures come from the ``conv`` deck run by ``make datasheet`` on the schematic netlists at the same "
         "corners, outside the sign-off tool. The noise figure is the larger of two estimates from ``.noise`` at "
@@ -559,8 +556,8 @@ def build(run, schematic, lodrive, out, run_name):
     tool = [key for key, reason in rows if reason.startswith("tool:")]
     if tool:
         add(f"These items of the sign-off tool stand open for a fault of the tool, not of the design: "
-            f"{', '.join(f'``{key}``' for key in tool)}. The stand-in that judges them instead is described "
-            "in the README.\n")
+            f"{', '.join(f'``{key}``' for key in tool)}. The pending list gives what was seen and the own check "
+            "that stands in.\n")
 
     (out / "datasheet.rst").write_text("\n".join(text))
 

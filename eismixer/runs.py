@@ -139,12 +139,8 @@ def pending(path):
     return rows
 
 
-def row_status(report_path, stand_in=None):
-    """(verdict, {row: status}, stood_in) of the spec check in the sign-off tool's report.json.
-
-    Where the spec check stopped (an item named run in error), the rows it did not reach
-    take their status from STAND_IN, the row,status table that .ci/standin.py writes from
-    the tool's own spec table, and stood_in names them."""
+def row_status(report_path):
+    """(verdict, {row: status}) of the spec check in the sign-off tool's report.json."""
     path = _existing(report_path)
     try:
         report = json.loads(path.read_text())
@@ -152,22 +148,9 @@ def row_status(report_path, stand_in=None):
         verdict, status = report["verdict"], {item["name"]: item["status"] for item in items}
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise RunError(f"{path}: unreadable report ({error})") from None
-    if status.pop("run", "pass") != "error":
-        return verdict, status, []
-    if stand_in is None:
-        raise RunError(f"{path}: the spec check stopped, and no stand-in table is given")
-    table = _existing(stand_in).read_text().splitlines()
-    if not table or table[0] != "row,status":
-        raise RunError(f"{stand_in}: no row,status header")
-    stood_in = []
-    for line in table[1:]:
-        row, _, word = line.partition(",")
-        if not word:
-            raise RunError(f"{stand_in}: garbled line '{line}'")
-        if row not in status:
-            status[row] = word
-            stood_in.append(row)
-    return verdict, status, stood_in
+    if status.pop("run", "pass") == "error":
+        raise RunError(f"{path}: the spec check stopped before it judged every row")
+    return verdict, status
 
 
 # NYQUIST LOCUS

@@ -95,10 +95,9 @@ def test_mode_settling_known_and_one_direction_fails(tmp_path):
 # VERDICT AND PENDING LIST
 
 def test_row_status_known_and_garbled(tmp_path):
-    verdict, status, stood_in = runs.row_status(CASES / "report.json")
+    verdict, status = runs.row_status(CASES / "report.json")
     assert verdict == "OPEN"
     assert status == {"gain_hg": "pass", "rl_rf": "fail"}
-    assert stood_in == []
     path = tmp_path / "report.json"
     path.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
     with pytest.raises(RunError, match="unreadable"):
@@ -113,19 +112,8 @@ def test_row_status_after_a_stopped_spec_check(tmp_path):
     report["checks"]["spec"]["items"].append({"name": "run", "status": "error", "text": "signoff itself failed"})
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report))
-    table = tmp_path / "rows.csv"
-    table.write_text("row,status\ngain_hg,missed\nrl_rf,missed\nrl_lo,met\n")
-    verdict, status, stood_in = runs.row_status(path, table)
-    assert status == {"gain_hg": "pass", "rl_rf": "fail", "rl_lo": "met"}
-    assert stood_in == ["rl_lo"]
-    with pytest.raises(RunError, match="no stand-in"):
+    with pytest.raises(RunError, match="stopped"):
         runs.row_status(path)
-    table.write_text("row status\nrl_lo met\n")
-    with pytest.raises(RunError, match="header"):
-        runs.row_status(path, table)
-    table.write_text("row,status\nrl_lo met\n")
-    with pytest.raises(RunError, match="garbled"):
-        runs.row_status(path, table)
 
 
 def test_pending_rows(tmp_path):
