@@ -9,7 +9,6 @@ PYTHON ?= python3
 MODE ?= hg
 SEED ?= 7
 SEEDS ?= 101-120
-CORNER ?= fast_cold
 JOBS ?= 4
 STAB_CORNER ?= tt
 ATTEMPT ?= baseline
@@ -57,8 +56,10 @@ trim: netlist
 trim-spread: netlist
 	$(PYTHON) benches/trim.py --seeds $(SEEDS)
 
-iip3: netlist
-	$(PYTHON) benches/iip3.py --corner $(CORNER) $(if $(POWERS),--powers $(POWERS))
+# two tones at the four corners on the extracted core (IIP3_CORE=schematic for the schematic)
+iip3: netlist layout
+	signoff extract signoff/mixer_core.toml
+	$(PYTHON) benches/iip3.py $(if $(POWERS),--powers $(POWERS)) $(if $(filter schematic,$(IIP3_CORE)),--schematic) --jobs $(JOBS)
 
 model: netlist
 	$(PYTHON) benches/model.py --table --jobs $(JOBS)

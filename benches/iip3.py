@@ -1,7 +1,8 @@
-"""Two-tone IIP3 of the linearity range on the transistors, outside CI (make iip3 CORNER=...)."""
+"""Two-tone IIP3 of the linearity range on the transistors, outside CI (make iip3)."""
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,11 +20,13 @@ F_RF = 12e9
 F_LO = 10.5e9
 SPACING = 0.25e9             # tones at 12.0 and 12.25 GHz, every product on a 250 MHz grid
 SETTLE = 8e-9
-LEVELS = (-25.0, -20.0, -15.0)   # dBm available, each tone
+LEVELS = (-35.0, -30.0)      # dBm available, each tone; the products rise 3 dB/dB only this low
+SLOPE_WINDOW = (2.8, 3.2)    # dB/dB where the two levels measure a third-order intercept
+EXTRACTED = ROOT / "build" / "extracted" / "mixer_core.spice"   # signoff extract signoff/mixer_core.toml
 
 
-def run(corner, power, workdir, spacing=SPACING):
-    netlist = testbench.cells_file(workdir)
+def run(corner, power, workdir, spacing=SPACING, netlists=None):
+    netlist = testbench.cells_file(workdir, netlists)
     amplitude = tones.available_amplitude(power, 100.0) / 2
     window = 1 / spacing
     upper = F_RF + spacing
@@ -57,22 +60,60 @@ write tone.raw
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="fast_cold", choices=sorted(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=sorted(CORNERS))
     parser.add_argument("--powers", type=float, nargs="+", default=LEVELS, help="dBm available, each tone")
     parser.add_argument("--spacing", type=float, default=SPACING, help="Hz between the tones")
+    parser.add_argument("--schematic", action="store_true", help="the core's schematic in place of its extraction")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
-    for power in args.powers:
-        name = f"{args.corner}_{power:+.0f}dbm"
+
+    core = "schematic" if args.schematic else "extracted"
+    netlists = None
+    if not args.schematic:
+        if not EXTRACTED.is_file():
+            sys.exit(f"no extracted core at {EXTRACTED}: run signoff extract signoff/mixer_core.toml")
+        netlists = {"mixer_core": EXTRACTED}
+
+    def one(corner, power):
+        name = f"{core}_{corner}_{power:+.0f}dbm"
         if args.spacing != SPACING:
             name += f"_{args.spacing / 1e6:.4g}mhz"
         workdir = ROOT / "build" / "iip3" / name
         workdir.mkdir(parents=True, exist_ok=True)
-        fundamentals, thirds = run(args.corner, power, workdir, args.spacing)
-        iip3 = tones.two_tone_iip3(power, fundamentals, thirds)
-        sides = [tones.two_tone_iip3(power, fundamentals, (third, third)) for third in thirds]
-        print(f"{args.corner} {power:+.0f} dBm a tone: IF {fundamentals[0]:.2f} and {fundamentals[1]:.2f} dBm, "
-              f"IM3 {thirds[0]:.2f} and {thirds[1]:.2f} dBm, IIP3 {iip3:.2f} dBm (transistors, schematic); "
-              f"{sides[0]:.2f} dBm from the lower product alone, {sides[1]:.2f} dBm from the upper")
+        return run(corner, power, workdir, args.spacing, netlists)
+
+    cases = [(corner, power) for corner in args.corners for power in args.powers]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(zip(cases, pool.map(lambda case: one(*case), cases)))
+
+    rows = ["| corner | " + " | ".join(f"IIP3 at {p:+.0f} dBm a tone" for p in args.powers)
+            + " | products' slope | IF a tone at the first level |",
+            "|---|" + "---|" * len(args.powers) + "---|---|"]
+    for corner in args.corners:
+        cells = []
+        for power in args.powers:
+            fundamentals, thirds = results[corner, power]
+            iip3 = tones.two_tone_iip3(power, fundamentals, thirds)
+            print(f"{corner} {power:+.0f} dBm a tone: IF {fundamentals[0]:.2f} and {fundamentals[1]:.2f} dBm, "
+                  f"IM3 {thirds[0]:.2f} and {thirds[1]:.2f} dBm, IIP3 {iip3:.2f} dBm (transistors, {core} core)")
+            cells.append(f"{iip3:.2f} dBm")
+        slope = "n/a"
+        if len(args.powers) >= 2:
+            low, high = args.powers[:2]
+            value = tones.product_slope((low, high), (results[corner, low][1], results[corner, high][1]))
+            slope = f"{value:.2f} dB/dB"
+            if not SLOPE_WINDOW[0] <= value <= SLOPE_WINDOW[1]:
+                slope += " (outside 2.8 to 3.2)"
+                print(f"warning: {corner}: the products rise {value:.2f} dB/dB from {low:+.0f} to {high:+.0f} dBm "
+                      f"a tone, so these levels do not read a third-order intercept")
+        first = results[corner, args.powers[0]][0]
+        rows.append(f"| {corner} | " + " | ".join(cells) + f" | {slope} | {sum(first) / 2:.2f} dBm |")
+    table = "\n".join(rows)
+    print(table)
+    out = ROOT / "build" / "iip3" / f"table_{core}.md"
+    out.write_text(f"Two tones {args.spacing / 1e6:.0f} MHz apart at 12 GHz, linearity range, {core} core "
+                   f"(benches/iip3.py)\n\n{table}\n")
+    print(f"wrote {out}")
 
 
 if __name__ == "__main__":

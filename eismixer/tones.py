@@ -69,3 +69,21 @@ def two_tone_iip3(power_dbm_value, fundamentals_dbm, thirds_dbm):
         raise MeasurementError(f"third-order product {third:.2f} dBm is not below the fundamental "
                                f"{fundamental:.2f} dBm")
     return float(power) + (fundamental - third) / 2
+
+
+def product_slope(powers_dbm, thirds_dbm):
+    """Rise of the third-order products in dB per dB of input between two two-tone runs.
+
+    POWERS_DBM are the two input levels a tone and THIRDS_DBM the two runs' pairs of
+    products; each run's larger product is taken, as two_tone_iip3 takes it. A true
+    third-order intercept reads 3."""
+    powers = np.asarray(powers_dbm, dtype=float)
+    thirds = np.asarray(thirds_dbm, dtype=float)
+    if powers.shape != (2,) or thirds.shape != (2, 2):
+        raise MeasurementError("a slope needs two input levels, each with two products")
+    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(thirds))):
+        raise MeasurementError("two-tone levels hold NaN or infinity")
+    if powers[0] == powers[1]:
+        raise MeasurementError("the two runs share one input level")
+    worst = thirds.max(axis=1)
+    return float((worst[1] - worst[0]) / (powers[1] - powers[0]))

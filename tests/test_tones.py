@@ -94,3 +94,31 @@ def test_two_tone_missing_or_garbled_levels_fail():
         tones.two_tone_iip3(-25.0, (-19.0, -19.0), (-10.0, -60.0))
     with pytest.raises(tones.MeasurementError):
         tones.two_tone_iip3((-25.0, -20.0), (-19.0, -19.0), (-59.0, -60.0))
+
+
+# SLOPE OF THE PRODUCTS
+
+def test_product_slope_by_hand():
+    # products 15 dB up for 5 dB more drive: a true third-order product
+    assert tones.product_slope((-35.0, -30.0), ((-95.0, -96.0), (-80.0, -81.0))) == pytest.approx(3.0)
+    # 1.5 dB/dB is half of it, and a falling product reads negative
+    assert tones.product_slope((-35.0, -30.0), ((-95.0, -95.0), (-87.5, -88.0))) == pytest.approx(1.5)
+    assert tones.product_slope((-35.0, -30.0), ((-80.0, -80.0), (-95.0, -95.0))) == pytest.approx(-3.0)
+
+
+def test_product_slope_either_order_and_larger_product():
+    forward = tones.product_slope((-35.0, -30.0), ((-95.0, -99.0), (-80.0, -90.0)))
+    backward = tones.product_slope((-30.0, -35.0), ((-90.0, -80.0), (-99.0, -95.0)))
+    assert forward == pytest.approx(3.0)
+    assert backward == pytest.approx(3.0)
+
+
+def test_product_slope_missing_or_garbled_fails():
+    with pytest.raises(tones.MeasurementError):
+        tones.product_slope((-35.0,), ((-95.0, -96.0),))
+    with pytest.raises(tones.MeasurementError):
+        tones.product_slope((-35.0, -30.0), ((-95.0, math.nan), (-80.0, -81.0)))
+    with pytest.raises(tones.MeasurementError):
+        tones.product_slope((-35.0, -35.0), ((-95.0, -96.0), (-80.0, -81.0)))
+    with pytest.raises(tones.MeasurementError):
+        tones.product_slope((-35.0, -30.0), (-95.0, -80.0))
