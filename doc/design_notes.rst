@@ -1390,3 +1390,109 @@ sideband.
 Tried first and dropped: the least characteristic value by subspace iteration on
 (Y0^-1 Y)^-1, which had to fall back to the whole eigenvalue solve at 188 of the 227
 frequencies, where the least values crowd together, and took longer in all.
+
+IF follower V_CE in the range change
+------------------------------------
+
+The ``mode`` bench read a largest V_CE of 1.482 V at fast_cold (extracted core),
+18 mV under the 1.5 V of the ``range_change_vce`` row, and we want 1.45 V at every
+corner. The device was the IF buffer's follower XQ1 (``xdut.xbuffer.xq1``) at
+12.03 ns, 1.02 ns after the clock edge that writes RANGE = 1. Its collector stood
+at 3.011 V, its base (if_p) at 2.445 V and its emitter at 1.529 V. The same device
+reached 1.478 V 1.65 ns after the edge back to high gain, and XQ2 reached 1.451 V
+1.23 ns after it.
+
+On entering the linearity range the tail current (VB_TAILX) is fully on 1.4 ns
+after the edge, while VB_DUMP, which rises through RDD into the core's 1.4 pF, is
+still 60 mV under VB_CAS, so R_L carries part of the extra current for about a
+nanosecond. Averaged over one IF
+period, if_p fell from 2.72 V to 2.50 V 1.2 ns after the edge before rising to the
+linearity range's 3.15 V. On the way back the dump cascodes turn off before the tail
+current has decayed, and if_p undershoots to 2.52 V in the same way. The follower's
+emitter follows its base, while its collector is held at VCC - I*RC by the 1 pF
+bypass, because the follower's current is set by its sink. The whole dip, with the IF
+swing and the LO ripple on top, therefore adds to the follower's static 1.12 V.
+
+The timing of the tail and dump lines belongs to the bias block, which is being
+changed for the linearity range's IIP3, so the fix was kept in the buffer. RC1 and
+RC2 are 220 ohm (l = 62.19 um) instead of 200 ohm, which sets each follower's
+collector about 0.07 V lower at fast_cold. The sinks still set the followers'
+current, so gain, power and the IF match do not move. The cost is the same 0.07 V
+in the linearity range, where the followers' V_CE is least. In the ``mode`` bench
+it now falls to 0.47 V at slow_hot against 0.54 V before.
+
+Moving CC1 and CC2 from ground to the followers' emitters was tried first. Without
+the bypass the load current through RC moves the collector against the emitter, so
+the peak rose to 1.537 V at fast_cold and the high-gain gain fell by 0.5 dB there and
+by 3.4 dB at slow_hot. It was reverted.
+
+With the buffer mended the largest V_CE of the range change is on the dump cascodes
+(Q11 to Q14 of the core) at every corner, at the instant the dump line rises. At
+fast_cold this is 1.434 V 1.15 ns after the edge, on devices whose static V_CE in
+``conv`` is 1.404 V. It is the margin left to 1.45 V, and it follows the core and
+the bias lines, not the buffer.
+
+The runs are ``signoff sim signoff/eismixer.toml BENCH --corner CORNER -j 1`` with
+the extracted core. The baseline is d964977.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Corner
+     - RC 200 ohm
+     - RC 220 ohm
+   * - largest V_CE in the range change, V (``mode``)
+     - tt / slow_cold
+     - 1.389 / 1.376
+     - 1.361 / 1.376
+   * - largest V_CE in the range change, V (``mode``)
+     - slow_hot / fast_cold
+     - 1.293 / 1.482
+     - 1.293 / 1.434
+   * - the followers' own largest V_CE, V (``mode``)
+     - tt / slow_cold
+     - 1.389 / 1.184
+     - 1.320 / 1.114
+   * - the followers' own largest V_CE, V (``mode``)
+     - slow_hot / fast_cold
+     - 1.118 / 1.482
+     - 1.052 / 1.414
+   * - settle time, ns (``mode``)
+     - tt / slow_cold
+     - 3.583 / 3.250
+     - 3.583 / 3.250
+   * - settle time, ns (``mode``)
+     - slow_hot / fast_cold
+     - 4.667 / 2.333
+     - 4.667 / 2.333
+   * - high-gain gain / linearity gain / step, dB (``conv``)
+     - fast_cold
+     - 17.544 / 7.060 / 10.484
+     - 17.538 / 7.052 / 10.487
+   * - high-gain gain / linearity gain / step, dB (``conv``)
+     - slow_hot
+     - 11.779 / 2.447 / 9.332
+     - 11.776 / 2.431 / 9.345
+   * - largest V_CE, V (``conv``)
+     - fast_cold / slow_hot
+     - 1.409 / 1.284
+     - 1.404 / 1.284
+   * - supply power, high gain / linearity, mW (``power``)
+     - tt
+     - 58.12 / 82.93
+     - 58.12 / 82.93
+   * - IF return loss, dB (``power``)
+     - tt
+     - 24.86
+     - 24.90
+   * - LO leakage after trim, the worse of two samples, dBm (``trim --samples 2``)
+     - tt
+     - -41.98
+     - -41.99
+
+Before the change the followers also held the largest V_CE at tt (1.389 V), and at
+slow_cold and slow_hot it was already on the dump cascodes. In ``conv`` at fast_cold
+the largest V_CE moved from XQ1 (1.409 V) to the dump cascodes (1.404 V). The
+``stab``, ``kick``, ``noise``, model and ``pairs`` benches were not run on the change.
+The core is unchanged, so the core configuration was not run again.

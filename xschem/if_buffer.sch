@@ -14,11 +14,11 @@ C {iopin.sym} -300 -790 0 0 {name=p6 lab=VCC sim_pinnumber=6}
 C {iopin.sym} -300 -760 0 0 {name=p7 lab=GND sim_pinnumber=7}
 
 T {COLLECTOR DROP} 0 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 -740 0 0 {name=RC1 w=2e-06 l=55.86e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -740 0 0 {name=RC1 w=2e-06 l=62.19e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -770 0 0 {name=l1 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 -710 0 0 {name=l2 sig_type=std_logic lab=colp}
-T {200 ohm: holds V_CE under 1.4 V at 3.6 V and -40 C} 20 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 -740 0 0 {name=RC2 w=2e-06 l=55.86e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {220 ohm: holds V_CE under 1.45 V at 3.6 V and -40 C, range changes included} 20 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 -740 0 0 {name=RC2 w=2e-06 l=62.19e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -770 0 0 {name=l3 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 200 -710 0 0 {name=l4 sig_type=std_logic lab=coln}
 C {sg13g2_pr/cap_cmim.sym} 400 -740 0 0 {name=CC1 model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
