@@ -152,7 +152,7 @@ def sweep(cores, paddings, node_c, tolerance):
     for padding in (300, 400, 500, 600, 700, 800, 1000, 1300, 1e15):
         best = None
         for series_c in [step * 2e-15 for step in range(50, 126)]:
-            for inductance in [step * 5e-12 for step in range(100, 160)]:
+            for inductance in [step * 5e-12 for step in range(60, 160)]:
                 worst = min(port_loss(core, 12e9, series_c * CMIM_SCALE[key[0]], inductance * (1 + shift * tolerance),
                                       padding * scale[key[0]], node_c)
                             for key, core in cases for shift in (-1, 0, 1))

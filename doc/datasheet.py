@@ -5,6 +5,7 @@ import hashlib
 import os
 import re
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -264,7 +265,8 @@ def plot_leakage(pyplot, phasors, sample, path, source):
 def plot_margin(pyplot, margin, title, path, source):
     figure, (plane, magnitude) = plot_start(pyplot, 2)
     values = np.r_[margin.values, np.conj(margin.values[::-1])]
-    plane.plot(values.real, values.imag, ".-", linewidth=0.6, markersize=2, antialiased=False)
+    # points only: the least value of each frequency is not one branch of the locus
+    plane.plot(values.real, values.imag, ".", markersize=2, linestyle="none")
     circle = np.exp(2j * np.pi * np.linspace(0, 1, 181))
     plane.plot(0.2 * circle.real, 0.2 * circle.imag, "r--", linewidth=0.6, label="0.2")
     plane.plot([0], [0], "rx")
@@ -275,12 +277,13 @@ def plot_margin(pyplot, margin, title, path, source):
     plane.set_aspect("equal", adjustable="datalim")
     plane.legend(fontsize=7)
     plane.grid(True, alpha=0.3)
-    magnitude.semilogx(margin.frequencies, np.abs(margin.values))
+    magnitude.semilogx(margin.frequencies, np.abs(margin.values), ".", markersize=2, linestyle="none")
     magnitude.axhline(0.2, color="r", linestyle="--", linewidth=0.6)
     magnitude.set_xlabel("frequency (Hz)")
     magnitude.set_ylabel("least |characteristic value|")
     magnitude.grid(True, alpha=0.3)
-    figure.suptitle(title, fontsize=9)
+    lines = [textwrap.fill(line, 80) for line in title.split("\n")]
+    figure.suptitle("\n".join(lines), fontsize=9)
     plot_end(figure, path, source)
 
 
@@ -347,7 +350,7 @@ def build(run, schematic, lodrive, out, run_name):
     corner, mode = worst_margin
     least = margins[worst_margin]
     plot_margin(pyplot, least, f"Least characteristic value, {'high gain' if mode == 'hg' else 'linearity'}, "
-                f"{corner}, LO 0 dBm: {least.margin:.3f} at {least.frequency / 1e9:.3g} GHz, "
+                f"{corner}, LO 0 dBm: {least.margin:.3f} at {least.frequency / 1e9:.3g} GHz\n"
                 f"weakest source {least.source.split(' (')[0]}\nwhole ratio det(Y)/det(Y0): "
                 f"{loci[worst_margin].encirclements} clockwise turns", plots / "nyquist.png", f"{run_name}, stab bench")
     plot_shares(pyplot, noise_shares, plots / "noise_shares.png", f"{run_name}, noise bench")

@@ -1496,3 +1496,17 @@ slow_cold and slow_hot it was already on the dump cascodes. In ``conv`` at fast_
 the largest V_CE moved from XQ1 (1.409 V) to the dump cascodes (1.404 V). The
 ``stab``, ``kick``, ``noise``, model and ``pairs`` benches were not run on the change.
 The core is unchanged, so the core configuration was not run again.
+
+Spec check stopped at the Nyquist rows
+--------------------------------------
+
+The locked limits file gave each Nyquist row's three attempt records as text, in
+the row's ``out_of_reach`` list. ``signoff`` reads every entry of that list as the
+path of a record file, so its spec check stopped at the first Nyquist row and judged
+none of the rows after it. The project then judged the rest with a stand-in script
+and four ``tool:`` rows in ``signoff/pending``.
+
+Fix: the lock now names six record files (``signoff/out_of_reach/nyquist_hg_1.txt``
+to ``nyquist_lin_3.txt``), locked beside the limits file and copied with it. The
+stand-in, its tests, its Makefile line and the four ``tool:`` rows were removed, and
+``signoff run signoff/eismixer.toml`` judges every row itself.
