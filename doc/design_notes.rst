@@ -1510,3 +1510,129 @@ Fix: the lock now names six record files (``signoff/out_of_reach/nyquist_hg_1.tx
 to ``nyquist_lin_3.txt``), locked beside the limits file and copied with it. The
 stand-in, its tests, its Makefile line and the four ``tool:`` rows were removed, and
 ``signoff run signoff/eismixer.toml`` judges every row itself.
+
+Linearity-range intercept at slow_cold
+--------------------------------------
+
+The linearity range's IIP3 row reads the small-signal intercept of the model's fit.
+On d964977 it read -5.48 dBm at slow_cold against -5 dBm, and -1.25 to -2.30 dBm at
+the other corners. Two tones 250 MHz apart at -35 dBm a tone on the extracted core
+read -3.24, -6.60, -3.62 and -3.13 dBm (tt, slow_cold, slow_hot, fast_cold).
+
+The runs below were made outside the Makefile on copies of the tree: the core's
+schematic edited, then ``make netlist layout`` and ``signoff extract
+signoff/mixer_core.toml``. Two tones are ``run`` of ``benches/iip3.py`` at -35 dBm a
+tone, 250 MHz apart, and the small-signal intercept is ``staircase_run`` of
+``benches/model.py`` with the model's own fit. Every run is on the extracted core.
+
+Cause
+~~~~~
+
+In the linearity range at slow_cold the staircase's gain rises by 0.6 dB up to
+-14 dBm before it compresses, so a3 is expansive there and at no other corner. The
+IF current of the quad already carries the expansion, so it arises at the quad or
+the LO pair, not in the cascodes or the load. The operating point showed the LO pair
+carrying the whole 13.5 mA tail through Nx=4 (3.4 mA a Nx, past the current of peak
+fT) at 0.48 V of V_CE, and each RF pair 6.75 mA through Nx=8 at 0.45 to 0.52 V. The
+cascodes had 0.75 to 0.86 V and the tail 0.35 to 0.42 V. Turning self-heating off
+moved neither the staircase nor two tones, so the effect is not thermal.
+
+Levers compared
+~~~~~~~~~~~~~~~
+
+Small-signal intercept at slow_cold from the staircase, one lever at a time on the
+landed design (-5.48 dBm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Intercept
+   * - cascode bases 0.1 or 0.2 V up, 0.1 V down
+     - within 0.2 dB (0.2 V down gains only by pushing the quad into saturation)
+   * - VB_RF 0.1 V up (the LO pair's V_CE)
+     - -4.63 dBm
+   * - VB_LO 0.1 V up
+     - -7.27 dBm
+   * - linearity tail about 30 % larger (RT2 9 um)
+     - -8.58 dBm
+   * - R_E 1.5 times larger
+     - -6.05 dBm
+   * - LO pair Nx 6, 8, 12
+     - -3.99, -3.81, -3.88 dBm
+   * - LO pair Nx 8 with quad Nx 12, 16
+     - -3.07, -2.33 dBm
+
+More current and more degeneration make slow_cold worse, and headroom alone gains
+0.85 dB. Lowering the current density gains most: the LO pair at Nx=8 gives 1.7 dB
+and the quad at Nx=16 another 1.5 dB, with every V_CE left where it was. We took the
+density lever. The expansive term grows with current density near the
+high-injection knee, and at -40 C in the slow corner the devices sit closest to it.
+
+With the density halved, R_E sets how far the pair's own compressive a3 offsets what
+is left of the expansion. Two tones at slow_cold (LO pair Nx=8, quad Nx=16) read
+-0.91, -2.12, -3.09, -4.04 and -4.59 dBm for R_E of 3.1, 4.0, 5.1, 6.4 and 8 ohm. At
+3.1 ohm the products rose 3.66 dB/dB from -35 to -30 dBm a tone, which is not a
+third-order intercept. At the four corners:
+
+.. list-table:: Two tones at -35 dBm a tone, LO pair Nx=8, quad Nx=16, RF match of d964977
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - R_E 5.1 ohm
+     - -0.82 dBm
+     - -3.09 dBm
+     - -1.53 dBm
+     - +0.19 dBm
+   * - R_E 4.0 ohm
+     - -1.35 dBm
+     - -2.16 dBm
+     - -2.22 dBm
+     - -0.33 dBm
+   * - R_E 4.0 ohm, linearity tail 6.5 mA over the 5.4 mA instead of 8.1 mA
+     - -2.53 dBm
+     - -1.53 dBm
+     - -3.27 dBm
+     - -2.09 dBm
+   * - R_E 4.0 ohm, quad Nx=8 / Nx=12 (slow_cold only)
+     -
+     - -4.37 / -3.52 dBm
+     -
+     -
+
+R_E of 4 ohm gives the best worst corner, and there the worst corner moves from
+slow_cold to slow_hot. The quad is 16 and not larger, because its input capacitance
+already rises from 71 to 84 fF to 102 to 126 fF and the RF match has to follow.
+
+Checks of the measurement
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Numerical floor: reltol 1e-5 instead of 1e-4 moved two tones at slow_cold by
+  0.02 dB (landed design, -6.59 and -6.61 dBm) and 0.02 dB (LO pair Nx=8, quad
+  Nx=16, R_E 5.1 ohm).
+- Tone spacing: on the last design the intercept at slow_cold reads -3.09, -2.59
+  and -2.22 dBm at 250, 100 and 50 MHz, and on the landed design -6.59 and -7.17 dBm
+  at 250 and 50 MHz. The two products differ by up to 19 dB at slow_cold, the mark
+  of a memory effect on the tones' difference frequency. We keep 250 MHz, the worse
+  reading on the new design.
+
+What followed from the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The RF match was centred again on the new core (``make rfport-bare`` and ``make
+  rfbudget`` with ``--sweep``, whose inductor range now reaches 300 pH): cmim 218 fF
+  (12 um square), 0.49 nH a half and 400 ohm of padding at tt. The lumped budget gives
+  a worst case of 12.5 dB at 12 GHz over corners, ranges, LO drive and L at +-5 %,
+  with a step-up of 1.18 dB at tt against 1.54 dB before.
+- The linearity range gained about 1.3 dB more than high gain, and the step fell to
+  8.10 dB at slow_hot (``conv``). Each dump branch's last cascode went from Nx=1 to
+  Nx=3, so the load share is 3/14 instead of 3/12. The step is then 9.59, 9.90, 9.23
+  and 10.69 dB (``conv``, tt, slow_cold, slow_hot, fast_cold).
+- The smaller load share raises the linearity range's IF level by about 0.04 V. The
+  buffer's sink reached 1.448 V of V_CE at fast_cold in ``conv``, so RX1 and RX2 are
+  210 ohm instead of 200 ohm (1.418 V after). In ``mode`` the follower XQ1 reached
+  1.446 V at fast_cold, so RC1 and RC2 are 230 ohm instead of 220 ohm.

@@ -15,19 +15,19 @@ xlstab1 ls1 GND ind_q10 l=0.75n f0=4e9
 xlstab2 ls2 GND ind_q10 l=0.75n f0=4e9
 
 * RF MATCH
-* The shunt L tunes out the core's 71 to 84 fF (corner, range and LO drive) and the series
-* cmim steps its 1.3 to 1.9 kohm down to 100 ohm differential. The padding rsil lowers the
+* The shunt L tunes out the core's 102 to 126 fF (corner, range and LO drive) and the series
+* cmim steps its 0.8 to 1.5 kohm down to 100 ohm differential. The padding rsil lowers the
 * loaded Q so that the 10 dB window spans that spread with cmim at +-10 % and L at +-5 %.
-xcmatchp RFP rf_bp cap_cmim w=10.66e-6 l=10.66e-6 m=1
-xcmatchn RFN rf_bn cap_cmim w=10.66e-6 l=10.66e-6 m=1
-xrpadp rf_bp GND GND rsil w=0.5e-6 l=43e-6 m=1 b=0
-xrpadn rf_bn GND GND rsil w=0.5e-6 l=43e-6 m=1 b=0
-* Centre-tapped shunt L, 1.26 nH across the lines. The lumped halves carry no mutual
-* coupling, so a drawn spiral must give 1.26 nH differential with its own coupling. The
+xcmatchp RFP rf_bp cap_cmim w=12.0e-6 l=12.0e-6 m=1
+xcmatchn RFN rf_bn cap_cmim w=12.0e-6 l=12.0e-6 m=1
+xrpadp rf_bp GND GND rsil w=0.5e-6 l=28.4e-6 m=1 b=0
+xrpadn rf_bn GND GND rsil w=0.5e-6 l=28.4e-6 m=1 b=0
+* Centre-tapped shunt L, 0.98 nH across the lines. The lumped halves carry no mutual
+* coupling, so a drawn spiral must give 0.98 nH differential with its own coupling. The
 * tap's rsil makes the common mode resistive for a source that leaves it open, and gives
 * the nodes between the cmims their DC path.
-xlmatchp rf_bp rf_ct ind_q10 l=0.63n f0=12e9
-xlmatchn rf_bn rf_ct ind_q10 l=0.63n f0=12e9
+xlmatchp rf_bp rf_ct ind_q10 l=0.49n f0=12e9
+xlmatchn rf_bn rf_ct ind_q10 l=0.49n f0=12e9
 xrtap rf_ct GND GND rsil w=0.5e-6 l=21.5e-6 m=1 b=0
 xmatchwires rf_bp rf_bn GND match_wires
 

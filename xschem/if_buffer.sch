@@ -14,11 +14,11 @@ C {iopin.sym} -300 -790 0 0 {name=p6 lab=VCC sim_pinnumber=6}
 C {iopin.sym} -300 -760 0 0 {name=p7 lab=GND sim_pinnumber=7}
 
 T {COLLECTOR DROP} 0 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 -740 0 0 {name=RC1 w=2e-06 l=62.19e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -740 0 0 {name=RC1 w=2e-06 l=64.75e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -770 0 0 {name=l1 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 -710 0 0 {name=l2 sig_type=std_logic lab=colp}
-T {220 ohm: holds V_CE under 1.45 V at 3.6 V and -40 C, range changes included} 20 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 -740 0 0 {name=RC2 w=2e-06 l=62.19e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {230 ohm: holds V_CE under 1.45 V at 3.6 V and -40 C, range changes included} 20 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 -740 0 0 {name=RC2 w=2e-06 l=64.75e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -770 0 0 {name=l3 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 200 -710 0 0 {name=l4 sig_type=std_logic lab=coln}
 C {sg13g2_pr/cap_cmim.sym} 400 -740 0 0 {name=CC1 model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
@@ -50,11 +50,11 @@ C {lab_pin.sym} 600 -610 0 0 {name=l19 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 600 -550 0 0 {name=l20 sig_type=std_logic lab=OUTN}
 
 T {CURRENT SINKS, mirrored from IREF} 0 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 -420 0 0 {name=RX1 w=2e-06 l=55.86e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -420 0 0 {name=RX1 w=2e-06 l=59.0e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 0 {name=l21 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 0 -390 0 0 {name=l22 sig_type=std_logic lab=dsp}
-T {200 ohm: 0.68 V off the sink, whose base is only 0.25 V over its emitter} 20 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 -420 0 0 {name=RX2 w=2e-06 l=55.86e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {210 ohm: 0.71 V off the sink, whose V_CE rises with the linearity range IF level} 20 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 -420 0 0 {name=RX2 w=2e-06 l=59.0e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -450 0 0 {name=l23 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 200 -390 0 0 {name=l24 sig_type=std_logic lab=dsn}
 C {sg13g2_pr/npn13G2.sym} 400 -420 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}

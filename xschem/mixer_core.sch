@@ -122,7 +122,7 @@ C {lab_pin.sym} 3500 -1110 0 0 {name=l261 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 3460 -1080 0 0 {name=l262 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 3500 -1050 0 0 {name=l263 sig_type=std_logic lab=col3}
 C {lab_pin.sym} 3500 -1080 0 0 {name=l264 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 3640 -1080 0 0 {name=Q11E model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3640 -1080 0 0 {name=Q11E model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 3660 -1110 0 0 {name=l265 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 3620 -1080 0 0 {name=l266 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 3660 -1050 0 0 {name=l267 sig_type=std_logic lab=col3}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 4300 -1110 0 0 {name=l281 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4260 -1080 0 0 {name=l282 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 4300 -1050 0 0 {name=l283 sig_type=std_logic lab=col4}
 C {lab_pin.sym} 4300 -1080 0 0 {name=l284 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 4440 -1080 0 0 {name=Q12E model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 4440 -1080 0 0 {name=Q12E model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 4460 -1110 0 0 {name=l285 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4420 -1080 0 0 {name=l286 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 4460 -1050 0 0 {name=l287 sig_type=std_logic lab=col4}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 5100 -1110 0 0 {name=l301 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 5060 -1080 0 0 {name=l302 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 5100 -1050 0 0 {name=l303 sig_type=std_logic lab=col5}
 C {lab_pin.sym} 5100 -1080 0 0 {name=l304 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 5240 -1080 0 0 {name=Q13E model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 5240 -1080 0 0 {name=Q13E model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 5260 -1110 0 0 {name=l305 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 5220 -1080 0 0 {name=l306 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 5260 -1050 0 0 {name=l307 sig_type=std_logic lab=col5}
@@ -197,12 +197,12 @@ C {lab_pin.sym} 5900 -1110 0 0 {name=l321 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 5860 -1080 0 0 {name=l322 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 5900 -1050 0 0 {name=l323 sig_type=std_logic lab=col6}
 C {lab_pin.sym} 5900 -1080 0 0 {name=l324 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 6040 -1080 0 0 {name=Q14E model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 6040 -1080 0 0 {name=Q14E model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 6060 -1110 0 0 {name=l325 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 6020 -1080 0 0 {name=l326 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 6060 -1050 0 0 {name=l327 sig_type=std_logic lab=col6}
 C {lab_pin.sym} 6060 -1080 0 0 {name=l328 sig_type=std_logic lab=GND}
-T {load 3 x Nx=1, dump 4 x Nx=2 and 1 x Nx=1 a branch: 0.25 load share, a 9.5 to 10.5 dB step with the 2.5 times tail. Each branch is split into instances, so the area draws average and the linearity range's split matches better} 40 -680 0 0 0.2 0.2 {}
+T {load 3 x Nx=1, dump 4 x Nx=2 and 1 x Nx=3 a branch: 0.21 load share, a 9.4 to 10.8 dB step with the 2.5 times tail. Each branch is split into instances, so the area draws average and the linearity range's split matches better} 40 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -620 0 0 {name=CCAS model=cap_cmim w=30e-6 l=30e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1600 -650 0 0 {name=l41 sig_type=std_logic lab=VB_CAS}
 C {lab_pin.sym} 1600 -590 0 0 {name=l42 sig_type=std_logic lab=GND}
@@ -212,38 +212,38 @@ C {lab_pin.sym} 1800 -650 0 0 {name=l43 sig_type=std_logic lab=VB_DUMP}
 C {lab_pin.sym} 1800 -590 0 0 {name=l44 sig_type=std_logic lab=GND}
 
 T {RF QUAD (Q3-Q6)} 0 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 -420 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 0 -420 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=16}
 C {lab_pin.sym} 20 -450 0 0 {name=l45 sig_type=std_logic lab=col3}
 C {lab_pin.sym} -20 -420 0 0 {name=l46 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 20 -390 0 0 {name=l47 sig_type=std_logic lab=em3}
 C {lab_pin.sym} 20 -420 0 0 {name=l48 sig_type=std_logic lab=GND}
-T {Nx=8: low rb for noise, area for the offset draw} 40 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -420 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8}
+T {Nx=16: 0.42 mA per Nx in the linearity range, under the knee where IM3 grows at slow_cold} 40 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -420 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=16}
 C {lab_pin.sym} 220 -450 0 0 {name=l49 sig_type=std_logic lab=col4}
 C {lab_pin.sym} 180 -420 0 0 {name=l50 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 220 -390 0 0 {name=l51 sig_type=std_logic lab=em4}
 C {lab_pin.sym} 220 -420 0 0 {name=l52 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 400 -420 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 400 -420 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=16}
 C {lab_pin.sym} 420 -450 0 0 {name=l53 sig_type=std_logic lab=col5}
 C {lab_pin.sym} 380 -420 0 0 {name=l54 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 420 -390 0 0 {name=l55 sig_type=std_logic lab=em5}
 C {lab_pin.sym} 420 -420 0 0 {name=l56 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 600 -420 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 600 -420 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=16}
 C {lab_pin.sym} 620 -450 0 0 {name=l57 sig_type=std_logic lab=col6}
 C {lab_pin.sym} 580 -420 0 0 {name=l58 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 620 -390 0 0 {name=l59 sig_type=std_logic lab=em6}
 C {lab_pin.sym} 620 -420 0 0 {name=l60 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rsil.sym} 800 -420 0 0 {name=RE3 w=4e-6 l=3.286e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 -420 0 0 {name=RE3 w=4e-6 l=1.0e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -450 0 0 {name=l61 sig_type=std_logic lab=em3}
 C {lab_pin.sym} 800 -390 0 0 {name=l62 sig_type=std_logic lab=tail1}
-T {R_E 8 ohm: gain at slow_hot against linearity} 820 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1000 -420 0 0 {name=RE4 w=4e-6 l=3.286e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+T {R_E 4 ohm: best worst-corner two-tone IIP3, 5 ohm loses 1 dB at slow_cold} 820 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1000 -420 0 0 {name=RE4 w=4e-6 l=1.0e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -450 0 0 {name=l63 sig_type=std_logic lab=em4}
 C {lab_pin.sym} 1000 -390 0 0 {name=l64 sig_type=std_logic lab=tail1}
-C {sg13g2_pr/rsil.sym} 1200 -420 0 0 {name=RE5 w=4e-6 l=3.286e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 -420 0 0 {name=RE5 w=4e-6 l=1.0e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -450 0 0 {name=l65 sig_type=std_logic lab=em5}
 C {lab_pin.sym} 1200 -390 0 0 {name=l66 sig_type=std_logic lab=tail2}
-C {sg13g2_pr/rsil.sym} 1400 -420 0 0 {name=RE6 w=4e-6 l=3.286e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1400 -420 0 0 {name=RE6 w=4e-6 l=1.0e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -450 0 0 {name=l67 sig_type=std_logic lab=em6}
 C {lab_pin.sym} 1400 -390 0 0 {name=l68 sig_type=std_logic lab=tail2}
 
@@ -278,13 +278,13 @@ T {2 kohm: isolates the LO from the bias} 420 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 -20 0 0 {name=RBL2 w=0.5e-6 l=141.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -50 0 0 {name=l83 sig_type=std_logic lab=VB_LO}
 C {lab_pin.sym} 600 10 0 0 {name=l84 sig_type=std_logic lab=lobase2}
-C {sg13g2_pr/npn13G2.sym} 800 -20 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 800 -20 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 820 -50 0 0 {name=l85 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 780 -20 0 0 {name=l86 sig_type=std_logic lab=lobase1}
 C {lab_pin.sym} 820 10 0 0 {name=l87 sig_type=std_logic lab=emlo1}
 C {lab_pin.sym} 820 -20 0 0 {name=l88 sig_type=std_logic lab=GND}
-T {Nx=4: limits at 0.3 V a side and carries the 13 mA linearity-range tail} 840 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1000 -20 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+T {Nx=8: the 13.5 mA linearity-range tail at the quad density} 840 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1000 -20 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 1020 -50 0 0 {name=l89 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 980 -20 0 0 {name=l90 sig_type=std_logic lab=lobase2}
 C {lab_pin.sym} 1020 10 0 0 {name=l91 sig_type=std_logic lab=emlo2}
