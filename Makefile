@@ -75,8 +75,11 @@ $(BUILD)/lodrive/gain.csv: $(NETLISTS) benches/lodrive.py
 $(BUILD)/signoff/eismixer/report.json:
 	$(MAKE) signoff
 
-datasheet: netlist $(BUILD)/lodrive/gain.csv $(BUILD)/signoff/eismixer/report.json
+datasheet: netlist $(BUILD)/lodrive/gain.csv $(BUILD)/iip3/table_extracted.md $(BUILD)/signoff/eismixer/report.json
 	$(PYTHON) doc/datasheet.py --jobs $(JOBS)
+
+$(BUILD)/iip3/table_extracted.md:
+	$(MAKE) iip3
 
 crossings: netlist
 	$(PYTHON) benches/crossings.py

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from eismixer import ngspice, noise, testbench, tones  # noqa: E402
 from eismixer.runs import (RunError, Values, fitted_output, leakage_dbm, leakage_line, leakage_phasors,  # noqa: E402
-                           log_figure, log_figures, mode_settling, pending, read_compression, read_locus,
+                           log_figure, log_figures, mode_settling, pending, read_compression, read_iip3_table, read_locus,
                            read_lodrive, read_margin, row_status, shares)
 
 GENERATOR = "doc/datasheet.py"
@@ -50,7 +50,7 @@ CORNER_ROWS = [
     ("gain_hg", "conversion gain, high-gain range", "gain_hg_db", "gain_hg_db"),
     ("gain_step", "gain step between the ranges", "gain_step_db", "gain_step_db"),
     ("function", "conversion gain, linearity range", "gain_lin_db", "gain_lin_db"),
-    ("iip3_lin", "IIP3, linearity range", None, "iip3_lin_dbm"),
+    ("iip3_lin", "IIP3, linearity range, small-signal", None, "iip3_lin_small_signal_dbm"),
     ("model_agreement", "model gain against the transistors, worse range", None, "gain_error_db"),
     ("vce_max", "largest V_CE of any HBT, both ranges", "vce_max_v", None),
     ("rl_rf", "RF input return loss, 12 GHz, LO on", "rl_rf_db", None),
@@ -303,7 +303,7 @@ def plot_shares(pyplot, found, path, source):
 
 # THE DOCUMENT
 
-def build(run, schematic, lodrive, out, run_name):
+def build(run, schematic, lodrive, two_tones, out, run_name):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -456,12 +456,16 @@ def build(run, schematic, lodrive, out, run_name):
     add(f"The model bench steps the RF power of a single tone from {compression['available_dbm'][0]} to "
         f"{compression['available_dbm'][-1]} dBm in the linearity range on the transistors and fits the "
         f"fundamental with an odd polynomial to x^{2 * len(compression['coefficients']) - 1} through the "
-        "smallest step. IIP3 is the intercept that two tones at -25 dBm each give on that polynomial, "
-        "which a two-tone run on the transistors reads lower (doc/model.rst). The plot shows the worst "
+        "smallest step. IIP3 is the small-signal intercept of the polynomial's first- and third-order "
+        "terms (doc/model.rst). The plot shows the worst "
         f"corner, {worst_iip3}. The high-gain range is not plotted, because the model bench runs no staircase "
         "in that range.\n")
     caption("compression.png", f"IF output power and gain against RF power, linearity range, {worst_iip3}, "
             f"transistor points (extracted core) and the model's fit, from {run_name}.")
+    title, header, rows = two_tones
+    add("Two tones 250 MHz apart on the transistors (``make iip3``, run on the commit of this datasheet's "
+        f"sign-off run) read the intercept where the products rise about 3 dB/dB. {title}:\n")
+    add(list_table(header, rows))
 
     # LO DRIVE
     add("LO drive\n--------\n")
@@ -601,6 +605,7 @@ def main():
     parser.add_argument("--run", default="build/signoff/eismixer", help="sign-off run of signoff/eismixer.toml")
     parser.add_argument("--core-run", default="build/signoff/mixer_core", help="sign-off run of the core")
     parser.add_argument("--lodrive", default="build/lodrive/gain.csv", help="make lodrive's table")
+    parser.add_argument("--iip3", default="build/iip3/table_extracted.md", help="make iip3's table")
     parser.add_argument("--cache", default="build/datasheet", help="schematic runs, kept between calls")
     parser.add_argument("--out", default="doc", help="folder of datasheet.rst and datasheet/*.png")
     parser.add_argument("--jobs", type=int, default=2)
@@ -612,11 +617,12 @@ def main():
         run_folder = (ROOT / args.run).resolve()
         run = Run(run_folder, ROOT / args.core_run, args.corners.split(",") if args.corners else None)
         lodrive = read_lodrive(ROOT / args.lodrive)
+        two_tones = read_iip3_table(ROOT / args.iip3)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             schematic = dict(zip(run.corners, pool.map(lambda c: schematic_conv(c, ROOT / args.cache), run.corners)))
         out = (ROOT / args.out).resolve()
         run_name = args.run_name or os.path.relpath(run_folder, ROOT)
-        build(run, schematic, lodrive, out, run_name)
+        build(run, schematic, lodrive, two_tones, out, run_name)
     except (RunError, ngspice.SimulationError, tones.MeasurementError) as error:
         sys.exit(f"datasheet: {error}")
     print(f"datasheet: {out / 'datasheet.rst'} from {run_name}")

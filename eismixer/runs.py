@@ -300,3 +300,24 @@ def mode_settling(path):
     if set(found) != {"hg", "lin"}:
         raise RunError(f"{path} gives the settling of {sorted(found) or 'no'} direction, not both")
     return found
+
+def read_iip3_table(path):
+    """(title, header, rows) of the table that make iip3 writes (benches/iip3.py)."""
+    path = _existing(path)
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 4 or not lines[1].startswith("|"):
+        raise RunError(f"{path}: no title and table")
+    title, table = lines[0], lines[1:]
+
+    def cells(line):
+        if not (line.startswith("|") and line.endswith("|")):
+            raise RunError(f"{path}: garbled table line '{line}'")
+        return [cell.strip() for cell in line[1:-1].split("|")]
+
+    header = cells(table[0])
+    if header[0] != "corner" or set(table[1]) - set("|-"):
+        raise RunError(f"{path}: header {header}")
+    rows = [cells(line) for line in table[2:]]
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise RunError(f"{path}: rows do not match the header")
+    return title, header, rows

@@ -13,8 +13,9 @@ def tone_phasor(time, values, frequency, start, length, points_per_period=64):
     """Complex peak amplitude of the tone at FREQUENCY in a window of LENGTH from START.
 
     The window must hold a whole number of periods of the tone and lie inside the
-    record. The waveform is resampled uniformly (the simulator's steps are not) and
-    projected on exp(j w t), so a cosine of amplitude A at phase 0 gives A."""
+    record. The waveform is resampled uniformly (the simulator's steps are not), at
+    POINTS_PER_PERIOD or the record's median step if that is finer, and projected on
+    exp(j w t), so a cosine of amplitude A at phase 0 gives A."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 4:
@@ -33,7 +34,13 @@ def tone_phasor(time, values, frequency, start, length, points_per_period=64):
     if start < time[0] - slack or stop > time[-1] + slack:
         raise MeasurementError(f"window {start:g}..{stop:g} s lies outside the record {time[0]:g}..{time[-1]:g} s")
 
-    count = int(round(periods)) * points_per_period
+    # Resample at least as finely as the record itself: a grid tied to the tone alone
+    # aliases the LO's harmonics onto it (the 12th of 10.5 GHz onto 2 GHz at 64 points
+    # a period of 2 GHz).
+    inside = time[(time >= start - slack) & (time <= stop + slack)]
+    record_step = float(np.median(np.diff(inside))) if inside.size > 1 else length
+    per_period = max(points_per_period, math.ceil(1.0 / (frequency * record_step)))
+    count = int(round(periods)) * per_period
     grid = start + length * np.arange(count) / count
     samples = np.interp(grid, time, values)
     return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * (grid - start)))

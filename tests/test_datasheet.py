@@ -265,3 +265,21 @@ def test_open_row_sentence():
         "0.81 to 1.00 dB with the voltage-driven input."
     assert datasheet.first_sentence("out of reach as defined; best 6.9e-8 at slow_hot") == "out of reach as defined."
     assert datasheet.first_sentence("no stop at all") == "no stop at all"
+
+
+def test_iip3_table_known_and_garbled(tmp_path):
+    path = tmp_path / "table_extracted.md"
+    path.write_text("Two tones, extracted core\n\n| corner | IIP3 at -35 dBm a tone | products' slope |\n"
+                    "|---|---|---|\n| tt | -1.38 dBm | 2.92 dB/dB |\n| slow_hot | -2.38 dBm | 3.03 dB/dB |\n")
+    title, header, rows = runs.read_iip3_table(path)
+    assert title == "Two tones, extracted core"
+    assert header == ["corner", "IIP3 at -35 dBm a tone", "products' slope"]
+    assert rows == [["tt", "-1.38 dBm", "2.92 dB/dB"], ["slow_hot", "-2.38 dBm", "3.03 dB/dB"]]
+    path.write_text("Two tones\n\n| corner | IIP3 |\n|---|---|\n| tt | -1.38 dBm | 2.92 |\n")
+    with pytest.raises(RunError, match="match the header"):
+        runs.read_iip3_table(path)
+    path.write_text("Two tones\n\n| corner | IIP3 |\n|---|---|\n| tt -1.38 dBm\n")
+    with pytest.raises(RunError, match="garbled"):
+        runs.read_iip3_table(path)
+    with pytest.raises(RunError, match="missing"):
+        runs.read_iip3_table(tmp_path / "none.md")

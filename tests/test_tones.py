@@ -25,6 +25,14 @@ def test_neighbour_tone_on_the_grid_does_not_leak():
     assert abs(phasor) == pytest.approx(0.01, rel=1e-2)
 
 
+def test_high_lo_harmonic_does_not_alias_onto_the_tone():
+    # 126 GHz is the 12th harmonic of 10.5 GHz, and 2 GHz its alias at 64 points a period of 2 GHz
+    time, values = record(1e-3, 126e9, step=0.25e-12)
+    _, wanted = record(1e-5, 2e9, step=0.25e-12)
+    phasor = tones.tone_phasor(time, values + wanted, 2e9, 0.0, 4e-9)
+    assert abs(phasor) == pytest.approx(1e-5, rel=2e-2)
+
+
 def test_sign_of_a_negated_tone():
     time, values = record(0.1, 12e9)
     positive = tones.tone_phasor(time, values, 12e9, 1e-9, 2 / 1.5e9)

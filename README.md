@@ -19,22 +19,23 @@ at 4 GHz between the IF and the RF, keeps the pumped cell stable (same thesis, c
 §III.4). A cascode row over the RF quad holds every HBT under 1.5 V collector to emitter
 and splits each collector current between a load device and a dump device, which is the
 range switch: in the linearity range a second tail device raises the tail 2.5 times and
-the dump cascodes take three quarters of each quad current to VCC.
+the dump cascodes take eleven fourteenths of each quad current to VCC.
 
 The RF pins reach the core through a reactive match at the top level, outside the drawn
-core: a 172 fF cmim in each line, a centre-tapped shunt inductor of 1.26 nH (Q = 10)
-across the core's RF pins with its tap to ground through 300 ohm, and 597 ohm of rsil from
-each core pin to ground. The padding lowers the loaded Q to 2.1, so the return loss holds
-over the core's spread (71 to 84 fF over corner, range and LO drive), the cmim's 10 % and
-the inductor's 5 % (`doc/design_notes.rst`, "Matched RF input").
+core: a 218 fF cmim in each line, a centre-tapped shunt inductor of 0.98 nH (Q = 10)
+across the core's RF pins with its tap to ground through 300 ohm, and 400 ohm of rsil (at tt)
+from each core pin to ground. The padding lowers the loaded Q, so the return loss holds
+over the core's spread (102 to 126 fF over corner, range and LO drive), the cmim's 10 % and
+the inductor's 5 % (`doc/design_notes.rst`, "Matched RF input" and "Linearity-range
+intercept at slow_cold").
 
 ```
  LOP/LON ─► [lo_balun] ─► LO pair Q1,Q2 ─► emitters of RF pairs ─► RF quad Q3..Q6 ─► cascode row ─► R_L ─► [if_buffer] ─► IFP/IFN
-            limiting pair,  R_EL = 10 ohm    │                      bases from RF match load Q7..Q10 (3 x Nx=1 each)
-            mirrored sink,  to a common      ▼                      (R_B = 2 kohm)     dump Q11..Q14 (4 x Nx=2 + Nx=1 each) ─► VCC
+            limiting pair,  Nx=8, R_EL 10 ohm │                     Nx=16, R_E 4 ohm   load Q7..Q10 (3 x Nx=1 each)
+            mirrored sink,  to a common      ▼                      (R_B = 2 kohm)     dump Q11..Q14 (4 x Nx=2 + Nx=3 each) ─► VCC
             R_mc 60 ohm     tail QT1 (+QT2 in the linearity range)
                                    series C (core) + 0.75 nH, Q = 10 (top level) to GND
- RFP/RFN ─► RF match (top level): series cmim 172 fF a line, shunt 1.26 nH centre-tapped (tap 300 ohm to GND), rsil 597 ohm a line to GND ─► core RF pins
+ RFP/RFN ─► RF match (top level): series cmim 218 fF a line, shunt 0.98 nH centre-tapped (tap 300 ohm to GND), rsil 400 ohm a line to GND ─► core RF pins
  IREF ─► [bias] ─► VB_MIRROR (every current sink), VB_TAILX (linearity range), VB_LO, VB_RF, VB_CAS, VB_DUMP, VB_BAL, VB_DAC
  RANGE ─►┘
  TRIM[4:0] ─► [trim_dac] ─► RF base bias nodes (offset between RFP and RFN)
@@ -227,7 +228,7 @@ Two commands set up a fresh machine of this kind and run the work:
 
 ```
 make typ          # netlists, then both ranges' conversion gain at tt from a transient FFT (41 s, the two runs side by side)
-make check        # installs pytest, runs the tests, draws the core, then signoff run on both configurations and the stand-in
+make check        # installs pytest, runs the tests, draws the core, then signoff run on both configurations
 ```
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
@@ -259,7 +260,7 @@ Other targets:
 | `make noise-sweep` | the noise bench at tt on the schematic over R_E of 4, 8 and 12 ohm and quad Nx of 4, 8 and 12, and its table `doc/noise_sweep.rst` |
 | `make trim SEED=7` | trims one mismatch sample in both ranges |
 | `make trim-spread SEEDS=101-120` | each range's solved-code spread over a set of seeds the trim bench never uses |
-| `make iip3 CORNER=fast_cold POWERS="-25 -20"` | two tones 250 MHz apart on the transistors in the linearity range (schematic), at -25, -20 and -15 dBm a tone unless POWERS is given (`benches/iip3.py --spacing` sets another spacing) |
+| `make iip3` | two tones 250 MHz apart in the linearity range on the extracted core at the four corners, -35 and -30 dBm a tone, with the products' slope between the two levels and a warning outside 2.8 to 3.2 dB/dB (`POWERS="-35 -30 -25"` for other levels, `IIP3_CORE=schematic` for the schematic, `benches/iip3.py --spacing` for another spacing; table in `build/iip3/`) |
 | `make ctrl` | the control register's self-checking Icarus testbench and its reset test |
 | `make flow` | the control register through the kit's OpenROAD flow, routed, timed at the slow and fast corners with a 5 % derate, and checked by KLayout DRC |
 | `make model JOBS=4` | the model bench at the four sign-off corners, one process a corner, and its table |
@@ -276,19 +277,10 @@ the locked files). Its last line is the verdict, and only SIGNOFF PASS is signed
 While rows are open it ends with SIGNOFF OPEN, and `signoff/pending` says why each one
 is open.
 
-signoff 1.6c cannot judge the whole of `signoff/eismixer.toml` at present. It opens
-each `out_of_reach` entry of the locked Nyquist rows as a file name, the first entry is
-longer than a file name may be, and its spec check stops at that row with "File name
-too long" (OSError 36). The rows after it are not judged, and the faults check, which
-compares each planted fault with a clean spec check, cannot run. These items stand in
-`signoff/pending` with reasons that start with `tool:`, so the mixer's verdict is
-SIGNOFF OPEN and nothing of it is signed off. `make signoff` then runs the stand-in,
-`.ci/standin.py`, which fails unless the tool stopped for exactly this reason, every
-binding row reads met in the table that the spec check writes before it stops
-(`build/signoff/eismixer/spec/table.md`) or stands on the pending list, and each
-planted fault's row reads missed when `signoff sim` measures it on a built and patched
-copy of the tracked files. Its last line is STAND-IN PASS or STAND-IN FAIL. It is to
-be removed with its `tool:` rows once the spec check runs whole. The drawn core's own configuration (`signoff/mixer_core.toml`) ends with
+`signoff run signoff/eismixer.toml` judges every row, the faults check included.
+The two Nyquist rows stand in `signoff/pending`, recorded out of reach in the locked
+limits file with three attempts each (`signoff/out_of_reach/`), so the mixer's verdict
+is SIGNOFF OPEN. The drawn core's own configuration (`signoff/mixer_core.toml`) ends with
 SIGNOFF PASS: DRC clean, LVS matched (64 devices, 18 ports), 630 fF of extracted wiring,
 and its planted layout fault caught by LVS.
 
@@ -315,7 +307,7 @@ inductors stay lumped outside the cell, at LS1 and LS2.
 | `eismixer/` | measurement code: tone phasors, supply figures, kick decay, noise figure and its source shares, settling after a clock edge, trim solve, the netlist reader, the pumped-stability check, the model, and the readers of the flow's and the sign-off run's reports |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits copies and the pending list |
-| `.ci/` | the CI script `run` and the stand-in `standin.py` for what signoff 1.6c leaves unjudged |
+| `.ci/` | the CI script `run` |
 | `doc/` | the datasheet and its generator (`datasheet.py`), the model and control-logic notes, design notes, the design review tables, the crossings, the noise sweep, the RF match attempts (`rf_match/`) and the layout picture |
 
 No test case of our own is a listed miss at present.
@@ -324,8 +316,9 @@ Findings in tools the project cannot change:
 
 - The sign-off command reads a row's `out_of_reach` entries as paths of record files,
   and stops its whole spec check with an uncaught OSError when an entry is longer than
-  a file name may be. The locked limits file gives the Nyquist rows three records
-  written as text, so the stand-in described above judges what the tool leaves out.
+  a file name may be, instead of failing that row with a message. The locked limits
+  file once gave the Nyquist rows' records as text and met this; it now names record
+  files (`signoff/out_of_reach/`), so the spec check runs whole.
 
 - ngspice's VBIC noise code places the thermal noise of rbp (the parasitic transistor's
   base resistance) across the nodes of r_e. In `.noise` of one npn13G2 it acts like
