@@ -12,21 +12,23 @@ sys.path.insert(0, str(ROOT))
 
 from eismixer import mixer, ngspice, testbench, tones, trim  # noqa: E402
 
-SETTLE = 4e-9          # LO start from the operating point; 5 ns gave the same codes and leakage within 0.1 dB (seeds 7, 11), 8 ns within 0.2 dB of 5 ns (seed 3)
-WINDOW = 4 / 3 * 1e-9  # two 1.5 GHz periods
+SETTLE = 3.5e-9        # LO start to the window's end; within 0.05 dB of 4 ns over two IF periods (samples 1, 5, 18)
+LINE_SETTLE = 3e-9     # end codes only place the line; solved codes within 0.013 of 4 ns (samples 1, 3, 18)
+WINDOW = 2 / 3 * 1e-9  # one 1.5 GHz period, seven LO periods
 # 1 ps steps gave the codes and leakage of 0.5 ps steps within 0.03 dB (seed 3) at 57 % of the CPU time
 
 
-def leakage(header, netlist, rangebit, code, workdir):
-    """LO phasor at the IF output with CODE applied from the operating point on."""
-    name = f"range{rangebit}_code{code}"
+def leakage(header, netlist, rangebit, code, workdir, settle=SETTLE, suffix=""):
+    """LO phasor at the IF output with CODE applied from the operating point on, over the
+    window that ends SETTLE after the LO starts."""
+    name = f"range{rangebit}_code{code}{suffix}"
     raw = f"{name}.raw"
-    start = SETTLE - WINDOW
+    start = settle - WINDOW
     deck = testbench.deck(header, netlist, rangebit, trim_code=code, title="eismixer LO leakage at one trim code")
     deck += f""".control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 1p {SETTLE:.8g} {start - 20e-12:.8g} 1p
+tran 1p {settle:.8g} {start - 20e-12:.8g} 1p
 write {raw}
 .endc
 .end
@@ -37,11 +39,13 @@ write {raw}
     return tones.tone_phasor(record["time"], signal, mixer.LO_FREQUENCY, start, WINDOW)
 
 
-def trim_range(measure, rangebit):
+def trim_range(measure, line, rangebit):
+    """(code, solved, untrimmed, checked) of one range. MEASURE gives the leakage phasor that
+    is reported at a code, LINE the shorter run's phasor at an end code."""
     # Each code starts from its own operating point: the DAC's translators take
     # about 10 ns to settle after a code step, longer than a window in one run.
-    untrimmed, low, high = (measure(rangebit, code) for code in (trim.MIDSCALE, 0, trim.LAST_CODE))
-    code, exact = trim.solve(low, high)
+    untrimmed = measure(rangebit, trim.MIDSCALE)
+    code, exact = trim.solve(line(rangebit, 0), line(rangebit, trim.LAST_CODE))
     checked = measure(rangebit, code)
     # a sample that leaks little at midscale can round to a neighbour that leaks more;
     # the register then keeps 10000b, whose leakage is already simulated
@@ -62,7 +66,10 @@ def sample(header, netlist, workdir, cross=True):
             phasors[rangebit, code] = leakage(header, netlist, rangebit, code, workdir)
         return phasors[rangebit, code]
 
-    results = {label: trim_range(measure, rangebit) for rangebit, label in ((0, "hg"), (1, "lin"))}
+    def line(rangebit, code):
+        return leakage(header, netlist, rangebit, code, workdir, LINE_SETTLE, "_line")
+
+    results = {label: trim_range(measure, line, rangebit) for rangebit, label in ((0, "hg"), (1, "lin"))}
     return results, measure(1, results["hg"][0]) if cross else None
 
 
