@@ -468,6 +468,7 @@ class _DeviceStack:
         self.row_port = np.array([self.devices[d].nodes[i] for d, i, _ in pairs], dtype=int)
         self.column_port = np.array([self.devices[d].nodes[j] for d, _, j in pairs], dtype=int)
         self._tables = {}
+        self._maps = {}
 
     def _table(self, kind):
         """(grid, table) over the kept terminal pairs: (2F, pairs) for 'lti' and 'reference',
@@ -491,11 +492,18 @@ class _DeviceStack:
     def _at(self, kind, freqs):
         return interpolate(*self._table(kind), freqs, "stacked devices")
 
-    @staticmethod
-    def _sum(index, values, size):
+    def _scatter(self, target, key, index, values):
+        """Add VALUES into the flat TARGET at INDEX, summing repeats. The entries reached
+        and the map onto them are kept under KEY, so that each call sums over those only."""
+        if key not in self._maps:
+            self._maps[key] = np.unique(index.ravel(), return_inverse=True)
+        reached, inverse = self._maps[key]
+        if not target.flags.c_contiguous:
+            raise StabilityInputError("the port matrices must be one contiguous array")
         values = values.ravel()
-        return (np.bincount(index.ravel(), values.real, size)
-                + 1j * np.bincount(index.ravel(), values.imag, size))
+        flat = target.reshape(-1)
+        flat[reached] += (np.bincount(inverse, values.real, reached.size)
+                          + 1j * np.bincount(inverse, values.imag, reached.size))
 
     def add_lti(self, target, f_side, kind):
         """Add each device's time-invariant ('lti') or reference admittance at the sideband
@@ -504,8 +512,10 @@ class _DeviceStack:
             return
         sides, ports = target.shape[0], target.shape[1]
         values = self._at(kind, f_side)                                  # (S, pairs)
-        index = (np.arange(sides)[:, None] * ports + self.row_port[None]) * ports + self.column_port[None]
-        target += self._sum(index, values, sides * ports * ports).reshape(target.shape)
+        key = ("lti", sides, ports)
+        index = None if key in self._maps else \
+            (np.arange(sides)[:, None] * ports + self.row_port[None]) * ports + self.column_port[None]
+        self._scatter(target, key, index, values)
 
     def add_blocks(self, target, f, period, port_index):
         """Add the conversion matrices at F into TARGET (S, A, S, A), the ports mapped to
@@ -517,12 +527,15 @@ class _DeviceStack:
         values = self._at("blocks", f + sides / period)                  # (S, pairs, 4K+1)
         order = sides[:, None] - sides[None, :] + 2 * self.harmonics     # k - l
         blocks = values[np.arange(size)[:, None], :, order]              # (S, S, pairs)
-        rows, columns = port_index[self.row_port], port_index[self.column_port]
-        if np.any(rows < 0) or np.any(columns < 0):
-            raise StabilityInputError("a pumped device reaches a port outside the matrix")
-        index = ((np.arange(size)[:, None, None] * ports + rows[None, None]) * size
-                 + np.arange(size)[None, :, None]) * ports + columns[None, None]
-        target += self._sum(index, blocks, target.size).reshape(target.shape)
+        key = ("blocks", size, ports, port_index.tobytes())
+        index = None
+        if key not in self._maps:
+            rows, columns = port_index[self.row_port], port_index[self.column_port]
+            if np.any(rows < 0) or np.any(columns < 0):
+                raise StabilityInputError("a pumped device reaches a port outside the matrix")
+            index = ((np.arange(size)[:, None, None] * ports + rows[None, None]) * size
+                     + np.arange(size)[None, :, None]) * ports + columns[None, None]
+        self._scatter(target, key, index, blocks)
 
 
 class PumpedNetwork:
@@ -649,31 +662,32 @@ class PumpedNetwork:
         pumped ports)."""
         size = 2 * self.harmonics + 1
         y = self._steady_lti(self._sidebands(f))
-        a, q = self.pumped_ports, self.quiet_ports
+        a, q = np.array(self.pumped_ports, dtype=int), np.array(self.quiet_ports, dtype=int)
         sign, log = 1.0 + 0j, 0.0
-        schur = np.zeros((size, len(a), size, len(a)), dtype=complex)
-        for s in range(size):
-            block = y[s][np.ix_(a, a)]
-            if q:
-                yqq = y[s][np.ix_(q, q)]
-                s_q, l_q = np.linalg.slogdet(yqq)
-                if s_q == 0:
-                    raise StabilityInputError("the quiet part of Y is singular")
-                sign, log = sign * s_q, log + l_q
-                block = block - y[s][np.ix_(a, q)] @ np.linalg.solve(yqq, y[s][np.ix_(q, a)])
-            schur[s, :, s, :] = block
-        self._add_varying(schur, a, f)
-        if a:
+        blocks = y[:, a[:, None], a[None, :]]
+        if q.size:
+            yqq = y[:, q[:, None], q[None, :]]
+            s_q, l_q = np.linalg.slogdet(yqq)
+            if np.any(s_q == 0):
+                raise StabilityInputError("the quiet part of Y is singular")
+            for s in range(size):
+                sign, log = sign * s_q[s], log + l_q[s]
+            blocks = blocks - y[:, a[:, None], q[None, :]] @ np.linalg.solve(yqq, y[:, q[:, None], a[None, :]])
+        schur = np.zeros((size, a.size, size, a.size), dtype=complex)
+        sides = np.arange(size)
+        schur[sides, :, sides, :] = blocks
+        self._add_varying(schur, list(a), f)
+        if a.size:
             s_a, l_a = np.linalg.slogdet(schur.reshape(size * len(a), size * len(a)))
             sign, log = sign * s_a, log + l_a
         return sign, log
 
     def log_det_reference(self, f):
         sign, log = 1.0 + 0j, 0.0
-        for block in self.reference_lti(self._sidebands(f)):
-            s0, l0 = np.linalg.slogdet(block)
-            if s0 == 0:
-                raise StabilityInputError("the reference Y0 is singular")
+        signs, logs = np.linalg.slogdet(self.reference_lti(self._sidebands(f)))
+        if np.any(signs == 0):
+            raise StabilityInputError("the reference Y0 is singular")
+        for s0, l0 in zip(signs, logs):
             sign, log = sign * s0, log + l0
         return sign, log
 
