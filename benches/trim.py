@@ -12,10 +12,10 @@ sys.path.insert(0, str(ROOT))
 
 from eismixer import mixer, ngspice, testbench, tones, trim  # noqa: E402
 
-SETTLE = 3.5e-9        # LO start to the window's end; within 0.05 dB of 4 ns over two IF periods (samples 1, 5, 18)
-LINE_SETTLE = 3e-9     # end codes only place the line; solved codes within 0.013 of 4 ns (samples 1, 3, 18)
-WINDOW = 2 / 3 * 1e-9  # one 1.5 GHz period, seven LO periods
-# 1 ps steps gave the codes and leakage of 0.5 ps steps within 0.03 dB (seed 3) at 57 % of the CPU time
+SETTLE = 3.25e-9       # LO start to the window's end; the design notes give the settling runs
+LINE_SETTLE = 2e-9     # end codes only place the line, and their phasors settle together
+WINDOW = 2 / mixer.LO_FREQUENCY   # two LO periods; no RF, so nothing at the IF to average out
+STEP = "1.5p"          # the step is held by the truncation error near 1.2 ps; a 1 ps cap cost 15 % more iterations
 
 
 def leakage(header, netlist, rangebit, code, workdir, settle=SETTLE, suffix=""):
@@ -28,7 +28,7 @@ def leakage(header, netlist, rangebit, code, workdir, settle=SETTLE, suffix=""):
     deck += f""".control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 1p {settle:.8g} {start - 20e-12:.8g} 1p
+tran 1p {settle:.8g} {start - 20e-12:.8g} {STEP}
 write {raw}
 .endc
 .end
