@@ -7,20 +7,20 @@
 * four IF periods, a whole number of periods of every tone on the 1.5 GHz grid.
 * TRIM 00000 runs in high gain and 11111 in the linearity range: each DAC bit is seen in
 * both states, and the DAC's devices do not depend on the range. These two runs only give
-* V_CE, so they keep 6 to 8.7 ns. Steps are held to 1 ps, 95 an LO period: 0.5 ps moved the
-* gains by under 0.01 dB and V_CE by under 1 mV at tt and fast_cold for 1.8 times the CPU time.
+* V_CE, so they keep 6 to 8.7 ns. Steps are held to 1.5 ps, 63 an LO period, where the truncation
+* error already holds most of them; the design notes compare 1 ps at every corner.
 .control
 set num_threads=1
 save all
 
 alterparam rangebit=0
 reset
-tran 1p 12.7n 10n 1p
+tran 1p 12.7n 10n 1.5p
 write conv_r0_c16.raw
 
 alterparam rangebit=1
 reset
-tran 1p 12.7n 10n 1p
+tran 1p 12.7n 10n 1.5p
 write conv_r1_c16.raw
 
 alterparam trim0=1
@@ -29,7 +29,7 @@ alterparam trim2=1
 alterparam trim3=1
 alterparam trim4=1
 reset
-tran 1p 8.7n 6n 1p
+tran 1p 8.7n 6n 1.5p
 write conv_r1_c31.raw
 
 alterparam rangebit=0
@@ -39,7 +39,7 @@ alterparam trim2=0
 alterparam trim3=0
 alterparam trim4=0
 reset
-tran 1p 8.7n 6n 1p
+tran 1p 8.7n 6n 1.5p
 write conv_r0_c0.raw
 .endc
 .end

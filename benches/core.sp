@@ -3,12 +3,11 @@
 .param prf=-30 plo=0
 .include benches/fixture.spice
 
-* 10 ns to settle from the operating point, then four IF periods; 1 ps steps read the gain of
-* 0.5 ps within 0.01 dB at tt and fast_cold
+* 10 ns to settle from the operating point, then four IF periods; steps held to 1.5 ps as in conv
 .control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 1p 12.7n 10n 1p
+tran 1p 12.7n 10n 1.5p
 write core_r0_c16.raw
 .endc
 .end

@@ -55,7 +55,7 @@ cpadn ifn 0 80f
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(xdut.xcore.lobase1) v(xdut.xcore.lobase2)
-tran 0.5p 12.7n 10n 0.5p
+tran 1p 12.7n 10n 1.5p
 write noise_gain.raw v(ifp) v(ifn) v(xdut.xcore.lobase1) v(xdut.xcore.lobase2)
 set pumped = $curplot
 
