@@ -39,7 +39,7 @@ cpadn ifn 0 80f
 
 .options method=gear reltol=1e-4
 
-* Power with the LO on: 8 ns, averaged over the last 2 ns (21 LO periods).
+* Power with the LO on: 8 ns, averaged over the last 2 ns (21 LO periods), steps held to 1.5 ps.
 * Start-up: LO off, coarse steps, 100 ns ramp then 900 ns.
 * IF return loss: small signal at 1.5 GHz with the LO off.
 * LO return loss: the LO port's phasors at 10.5 GHz over the same 2 ns.
@@ -48,13 +48,13 @@ cpadn ifn 0 80f
 set num_threads=1
 save i(vcc) v(lop) v(lon) i(vlop) i(vlon)
 
-tran 1p 8n 6n 1p
+tran 1p 8n 6n 1.5p
 write power_r0.raw
 
 alterparam rangebit=1
 reset
 save i(vcc) v(lop) v(lon) i(vlop) i(vlon)
-tran 1p 8n 6n 1p
+tran 1p 8n 6n 1.5p
 write power_r1.raw
 
 alterparam rangebit=0
