@@ -21,7 +21,6 @@ HARMONICS = 4
 SETTLE = 4e-9            # the op holds the self-heating; the design notes give the settling runs
 POINTS = 32              # samples an LO period, four times the highest harmonic that the matrices need
 DEVICE_DENSITY = 20      # frozen-device AC points a decade
-EMBEDDING_DENSITY = 25   # embedding AC points a decade
 F_STOP = 10e12          # the locus must come back near 1; the devices stop mattering only past 3 THz
 
 
@@ -31,7 +30,7 @@ def analyse(header, netlist, rangebit, plo, workdir, lo_scale=None):
                           title="eismixer LO-only deck for the pumped-stability check")
     return pumped.analyse(deck, F_LO, workdir, settle=SETTLE, harmonics=HARMONICS, deck_dir=str(ROOT),
                           f_stop=F_STOP, name=f"range{rangebit}_lo{plo:+.0f}dbm", points=POINTS,
-                          device_points_per_decade=DEVICE_DENSITY, emb_points_per_decade=EMBEDDING_DENSITY)
+                          device_points_per_decade=DEVICE_DENSITY)
 
 
 def lo_off(header, netlist, rangebit, workdir):
@@ -39,7 +38,7 @@ def lo_off(header, netlist, rangebit, workdir):
     deck = testbench.deck(header, netlist, rangebit, lo_scale="1e-10", title="eismixer with the LO off")
     setup = pumped.build(deck, F_LO, workdir, settle=SETTLE, harmonics=HARMONICS, deck_dir=str(ROOT),
                          f_stop=F_STOP, name=f"range{rangebit}_lo_off", points=POINTS,
-                         device_points_per_decade=DEVICE_DENSITY, emb_points_per_decade=EMBEDDING_DENSITY)
+                         device_points_per_decade=DEVICE_DENSITY)
     freqs, ratio, spice_fte = pumped.lti_agreement(setup, workdir)
     worst = np.argmax(np.abs(np.log(ratio)))
     spice = stability.locus_result(freqs, spice_fte / abs(spice_fte[-1]))
