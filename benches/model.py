@@ -29,6 +29,7 @@ F_IF = mixer.IF_FREQUENCY
 IF_PERIOD = 1 / F_IF
 LO_PERIOD = 1 / F_LO
 STEP = 1e-12                   # 1 ps held the trim bench's phasors within 0.03 dB of 0.5 ps
+LONG_STEP = 1.5e-12            # the RF runs, as conv
 SETTLE = 10e-9                 # as conv: LO and self-heating from the operating point
 LO_SETTLE = 3e-9               # LO-only run; 8 ns moved the pumping current's harmonics by 0.3 %
 SMALL_POWER = -30.0            # dBm available, as conv
@@ -699,7 +700,7 @@ def conv_run(header, cells, workdir):
 set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn)
-tran {STEP:g} {stop:.6g} {SETTLE - 20e-12:.6g} {STEP:g}
+tran {STEP:g} {stop:.6g} {SETTLE - 20e-12:.6g} {LONG_STEP:g}
 write conv_hg.raw
 .endc
 .end
@@ -736,7 +737,7 @@ def staircase_run(header, cells, workdir):
 set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn)
-tran {STEP:g} {stop:.6g} {SETTLE - 20e-12:.6g} {STEP:g}
+tran {STEP:g} {stop:.6g} {SETTLE - 20e-12:.6g} {LONG_STEP:g}
 write staircase.raw
 .endc
 .end
