@@ -1369,6 +1369,44 @@ time, with other runs on the machine.
      - 6 ns settle
      - margin within 0.001 at tt and slow_cold in high gain and fast_cold in the
        linearity range (schematic), about 0.8 of the range run's CPU time
+   * - ``trim``, 20 samples at tt
+     - 2115
+     - 1098
+     - second cut (below): end codes 2 ns from the operating point, reported runs
+       3.25 ns, a window of two LO periods, 1.5 ps steps; same codes on 19 of 20
+       samples, worst trimmed leakage -41.18 to -41.60 dBm (a tenth of the margin
+       to -35 dBm is 0.62 dB), worst untrimmed -24.59 dBm both
+   * - ``stab``, four corners
+     - 1683
+     - 1308
+     - second cut: LO transient 4 ns at 32 samples a period, frozen HBTs at 20 AC
+       points a decade; margins within 0.0030 (least 0.3542 to 0.3572, fast_cold,
+       linearity range, where a tenth of the margin is 0.0154)
+   * - ``conv``, four corners
+     - 577
+     - 425
+     - steps held to 1.5 ps; gains within 0.022 dB, largest V_CE within 0.4 mV
+       (1.4042 to 1.4046 V at fast_cold, a tenth of the margin 0.0096 V), RF return
+       loss within 0.52 dB (least 15.18 to 14.92 dB, slow_hot)
+   * - ``core`` (core configuration), four corners
+     - 169
+     - 112
+     - steps held to 1.5 ps; gain within 0.022 dB (least 11.776 to 11.778 dB)
+   * - ``noise``, tt
+     - 92
+     - 47
+     - steps held to 1.5 ps instead of 0.5 ps; noise figure 7.781 to 7.771 dB
+   * - ``power``, four corners
+     - 376
+     - 342
+     - LO-on runs held to 1.5 ps; every figure within 0.01 (mW, dB, ns)
+   * - model, four corners
+     - 858
+     - 729
+     - the conversion and staircase runs held to 1.5 ps (the LO-only runs keep 1 ps);
+       model agreement within 0.011 dB (worst 0.41 to 0.408 dB, slow_hot), small-signal
+       intercept within 0.067 dB; at slow_cold it reads -5.511 to -5.475 dBm, the
+       missed row listed in ``signoff/pending``
 
 The conversion matrix of a network pumped at fLO, taken at f + fLO, is the one at f
 with its sidebands shifted by one, so its characteristic values repeat with fLO but
@@ -1390,6 +1428,133 @@ sideband.
 Tried first and dropped: the least characteristic value by subspace iteration on
 (Y0^-1 Y)^-1, which had to fall back to the whole eigenvalue solve at 188 of the 227
 frequencies, where the least values crowd together, and took longer in all.
+
+Second cut, towards 90 CPU minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI later took 110 min 38 s of CPU time on this machine, and we want it at 90 minutes at
+most, about 80 so that the circuit can grow. The rows above marked "second cut" and
+the 1.5 ps rows come from ``signoff sim signoff/eismixer.toml BENCH --corner CORNER -j 1``
+(``signoff/mixer_core.toml`` for ``core``) on the extracted core, timed with
+``/usr/bin/time`` (user plus system), with other simulations on the machine. The
+before column is the main branch after the IF buffer's 220 ohm collector resistors,
+run beside the change. Such timings move by 10 to 20 % with the machine's load, and the
+main branch's ``trim`` read 2115 s here against about 1740 s in the CI run. A change
+was kept only where every figure of the bench moved by less than a tenth of its margin
+to its limit at every corner that the bench is judged at.
+
+The trim settles less. One 6 ns run for each of codes 0, 16 and 31 (sample 1, high
+gain) gives the leakage phasor against the end of its window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window end
+     - Code 16, seven LO periods
+     - Code 16, two LO periods
+     - Solved code, two LO periods
+   * - 2.0 ns
+     - -0.58 dB
+     - -0.42 dB
+     - 16.295
+   * - 2.5 ns
+     - -0.31 dB
+     - -0.22 dB
+     - 16.307
+   * - 3.0 ns
+     - -0.15 dB
+     - -0.10 dB
+     - 16.314
+   * - 3.25 ns
+     - -0.10 dB
+     - -0.06 dB
+     - 16.316
+   * - 3.5 ns
+     - -0.06 dB
+     - -0.03 dB
+     - 16.318
+
+The figures are against the 6 ns run (solved code 16.319). The end codes' phasors
+are within 0.1 dB by 1.5 ns, and both settle together, so the solved code hardly
+depends on their settling. The small phasor at midscale settles slowest. The reported
+runs therefore keep 3.25 ns over two LO periods (no RF is applied, so nothing at the IF
+needs a whole IF period), and the end-code runs stop at 2 ns. Steps are held to 1.5 ps,
+because the truncation error already keeps them near 1.2 ps: on one reported run
+the 1 ps limit took 4021 steps and 13914 iterations, 1.5 ps 3310 and 11830, within
+0.004 dB. A 2 ps limit took no fewer iterations, and trapezoidal integration or a third
+order under gear gave nothing either. The earlier 3 ns and 3.5 ns cut (1330 to 1167 s
+at tt) is included in the trim row.
+
+On the 20 samples the solved codes moved by 0.09 at most. Sample 18 in high gain went
+from 17.48 to 17.50 and now rounds to 18, where it leaks -47.41 dBm instead of
+-41.18 dBm at 17. The worst sample is then sample 20 at -41.60 dBm (-41.60 dBm before
+too), and every other sample's trimmed leakage moved by 0.09 dB at most.
+
+The stability check keeps nine sidebands and 50 embedding points a decade. Its rows
+per corner, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin high gain
+     - Margin linearity
+     - CPU s
+   * - tt
+     - 0.3643 / 0.3642
+     - 0.3795 / 0.3795
+     - 439 / 323
+   * - fast_cold
+     - 0.3599 / 0.3597
+     - 0.3542 / 0.3572
+     - 420 / 345
+   * - slow_cold
+     - 0.3676 / 0.3677
+     - 0.3928 / 0.3926
+     - 428 / 349
+   * - slow_hot
+     - 0.4205 / 0.4205
+     - 0.4482 / 0.4482
+     - 397 / 291
+
+No corner turns. The whole-ratio distances of the locked Nyquist rows rose by 3 to
+5 % (5.49e-9 to 5.74e-9 at tt in high gain). The stacked sideband solve committed
+before gave identical figures and 448 to 439 s at tt here. What is left is mostly the
+Python: about 55 s a range for the locus (some 2200 frequencies, each solved twice for
+the phase rate) and 65 to 75 s for the least characteristic value (about 110
+eigenvalue solves of an 846-square matrix).
+
+Tried and dropped:
+
+- Seven sidebands for the least characteristic value only. At tt it moved the margin by
+  0.0004 and halved its time, but at fast_cold in the linearity range the least value
+  at 73 MHz (0.3542) needs the fourth sidebands, and without them the margin read 0.3699
+  at 2.72 GHz.
+- 25 embedding points a decade. The margins moved by 0.0008 at most, but the LO-off
+  cross-check (``python3 benches/stab.py --lo-off``, tt, high gain, schematic) then disagreed with
+  ngspice by 9.7 in log det Y at the top of the grid (10.6 THz), and the locus of
+  ngspice's own AC counted one false turn. With 50 points it reads 3.9 at 5.3 THz and
+  no turn, as the main branch's settings read 3.7 at 5.3 THz. The cross-check no longer
+  agrees within 0.5 % at the top of the grid on either, which is not mended here.
+- Single-precision eigenvalues came within 2e-6 of the double-precision ones and were no faster.
+- The kick at 4 ns instead of 7 ns (0.79 of the kick bench's time). The residuals that
+  sit on the two runs' numerical floor moved over a tenth of their margin: 0.068 to
+  0.077 at fast_cold in high gain and 0.0006 to 0.037 at slow_cold in the linearity
+  range.
+- 1.5 ps steps in ``mode`` took 101.0 s against 101.2 s at tt, with the same figures.
+
+Not run on this cut: ``kick``, ``mode``, ``pairs``, ``ctrl`` and ``flow`` (unchanged),
+the planted faults, the LO-off cross-check in the linearity range, and CI as a whole.
+
+The rows of the table save 1824 CPU s (30.4 min) as timed here, counting the planted
+fault that reruns ``power`` at tt (94 to 79 s). The same benches before the cut add up
+to 120 min here (``kick`` 759 s, ``mode`` about 460 s and ``pairs`` 26 s with its fault
+included), more than the whole CI run, so this machine read them 10 to 20 % high.
+The CI run's folders gave ``trim`` and ``stab`` 0.82 and 0.93 of these figures.
+Scaling the saving by those two ratios gives 25 to 28 min, and CI at 82 to 86 CPU
+minutes. That meets the 90-minute aim with about 5 minutes of room, not the 80 that
+we want, and should be confirmed by the next CI run. The largest benches left are
+``trim`` (18 min as timed here), ``stab`` (22 min) and ``kick`` (13 min).
 
 IF follower V_CE in the range change
 ------------------------------------
