@@ -23,7 +23,7 @@ from eismixer.runs import (RunError, Values, fitted_output, leakage_dbm, leakage
                            read_lodrive, read_margin, row_status, shares)
 
 GENERATOR = "doc/datasheet.py"
-TRIM_WINDOW = 4 / 3 * 1e-9      # the trim bench's two IF periods at the end of each record
+TRIM_WINDOW = 2 / 10.5e9        # the trim bench's two LO periods at the end of each record
 PLOT_SIZE = (6.4, 4.0)
 PLOT_DPI = 100
 

@@ -1779,11 +1779,14 @@ Checks of the measurement
 - Numerical floor: reltol 1e-5 instead of 1e-4 moved two tones at slow_cold by
   0.02 dB (landed design, -6.59 and -6.61 dBm) and 0.02 dB (LO pair Nx=8, quad
   Nx=16, R_E 5.1 ohm).
-- Tone spacing: on the last design the intercept at slow_cold reads -3.09, -2.59
+- Tone spacing: with R_E at 5.1 ohm the intercept at slow_cold reads -3.09, -2.59
   and -2.22 dBm at 250, 100 and 50 MHz, and on the landed design -6.59 and -7.17 dBm
-  at 250 and 50 MHz. The two products differ by up to 19 dB at slow_cold, the mark
-  of a memory effect on the tones' difference frequency. We keep 250 MHz, the worse
-  reading on the new design.
+  at 250 and 50 MHz. We keep 250 MHz.
+- Aliasing: every two-tone figure above was read before the fix of the next section,
+  whose fault lifted the upper product (2 GHz). Read again from the same records
+  after the fix, the chosen design moves by -0.23, +0.01, +0.02 and +1.35 dB (tt,
+  slow_cold, slow_hot, fast_cold). At slow_cold the upper product stays 19 dB over the
+  lower one after the fix, so the asymmetry there belongs to the circuit.
 
 What followed from the change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1801,3 +1804,33 @@ What followed from the change
   buffer's sink reached 1.448 V of V_CE at fast_cold in ``conv``, so RX1 and RX2 are
   210 ohm instead of 200 ohm (1.418 V after). In ``mode`` the follower XQ1 reached
   1.446 V at fast_cold, so RC1 and RC2 are 230 ohm instead of 220 ohm.
+- In the CI run of 81dbc86 the largest V_CE of the range change is 1.4345 V at
+  fast_cold, on the dump cascode of the col5 branch (Q13, ``xdut.xcore.x70`` in the
+  extracted core) at 12.17 ns, 1.16 ns after the clock edge that writes RANGE = 1,
+  while the dump line rises. The other corners read 1.3775 (slow_cold), 1.2931
+  (slow_hot) and 1.3609 V (tt).
+- Two rows are met with little margin in that run. The range change settles in
+  4.917 ns at slow_hot against 5 ns (4.67 ns before the change, cause not run
+  down), and the model's small-signal intercept reads -2.911 dBm at slow_hot, 0.09 dB
+  over the -3 dBm aimed at here (-5 dBm is the limit).
+
+Two-tone product at 2 GHz aliased
+---------------------------------
+
+``make iip3`` at -40 dBm a tone read the upper product (2 GHz) at fast_cold higher
+than at -35 dBm, and with the RF sources at -150 dBm the IF output still showed
+-95.6 dBm at 2 GHz, -73 dBm at 1 GHz and -76 dBm at 0.5 GHz. A finer step (0.25 ps,
+reltol 1e-5), a step fitted to the LO period and a longer settling left those
+figures as they were, and the IF output averaged over each LO period held no such
+tone.
+
+Cause: ``tones.tone_phasor`` resampled the record at 64 points a period of the tone
+it measures, so at 2 GHz it sampled at 128 GHz, and the LO's 12th harmonic (126 GHz)
+at the IF nodes aliased onto 2 GHz (the 6th onto 1 GHz, the 3rd onto 0.5 GHz). The
+fundamentals (1.5 and 1.75 GHz) and the lower product (1.25 GHz) were clear of it.
+
+Fix: the grid is at least as fine as the record's median step. With the LO alone the
+2 GHz bin now reads -122 dBm. A test puts a 126 GHz tone 40 dB over a 2 GHz one and
+asks for the 2 GHz amplitude within 2 %. The other benches take their tones at
+1.5 GHz and 10.5 GHz, where no strong harmonic aliased. Their figures in the CI run
+after the fix are the record.

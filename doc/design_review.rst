@@ -568,3 +568,72 @@ offset across R_B; the differential and LO-mode loops, where the bases and M1, M
 are virtual grounds; the gain step (at most 0.3 dB more spread). Not worked by the
 reviewer: the input capacitance over LO drive, the pumped margin and the trim on the
 matched design, and the pads' capacitance.
+
+Review of the fourth landing
+----------------------------
+
+The fourth landing (the stability margin, the matched RF input and the LO port) was
+run from a clean clone with the corrected lock copied. These rows take in what that
+run and the runs made beside it found, and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The locked limits file gave the Nyquist rows' ``out_of_reach`` records as
+       text, while ``signoff`` reads each entry as the path of a record file. Its
+       spec check stopped at that row, and a stand-in script with four ``tool:``
+       rows judged the rest.
+     - blocker
+     - The lock names six record files, copied with it into ``signoff/``. The
+       stand-in, its tests, its Makefile line and its ``tool:`` rows were removed
+       (``doc/design_notes.rst``, "Spec check stopped at the Nyquist rows").
+     - ``signoff run signoff/eismixer.toml`` in the CI run of 81dbc86 judged
+       every row itself and ended SIGNOFF OPEN with only the two Nyquist rows
+       unmet, each noted as recorded out of reach, and caught the three planted
+       faults.
+   * - T2
+     - The linearity range's IIP3 row read the model's intercept at -25 dBm a tone,
+       1.0 to 3.4 dB above its small-signal intercept. On the small-signal reading
+       the row was missed at slow_cold (-5.48 dBm), and two tones on the extracted
+       core read -6.60 dBm there.
+     - blocker
+     - The lock reads the small-signal intercept. The LO pair went from Nx=4 to 8,
+       the RF quad from Nx=8 to 16 and R_E from 8 to 4 ohm, the RF match was
+       centred on the new core and the dump branches were widened to keep the step
+       (``doc/design_notes.rst``, "Linearity-range intercept at slow_cold").
+     - ``iip3_lin`` in CI: the model's small-signal intercept is -2.911 dBm or
+       more. ``make iip3`` on the extracted core at four corners: -2.38 dBm or more
+       at -35 dBm a tone, with the products' slope beside it (``doc/model.rst``,
+       "Two tones on the extracted core").
+   * - T3
+     - The largest V_CE while RANGE and TRIM change was 1.482 V at fast_cold, 18 mV
+       under the 1.5 V of the row.
+     - minor
+     - The IF buffer's collector resistors went to 220 and then 230 ohm and its
+       sink resistors to 210 ohm (``doc/design_notes.rst``, "IF follower V_CE in
+       the range change").
+     - ``mode`` at every corner: 1.4345 V at most, on the dump cascode Q13, 1.16 ns after the edge that writes RANGE = 1,
+       at fast_cold.
+   * - T4
+     - The datasheet's stability plot cut its title at the left and joined unsorted
+       characteristic values with lines, so the locus read as zig-zags.
+     - minor
+     - The locus and the magnitude are drawn as points, and the title is wrapped to
+       the plot's width in three lines.
+     - ``doc/datasheet/nyquist.png``, regenerated from the CI run of 81dbc86 and
+       looked at: the title fits, and no line joins the points.
+   * - T5
+     - CI took 110 CPU minutes, trim and stab about 29 and 26 of them. Four more
+       drawn blocks would take it past 150.
+     - minor
+     - Steps, settling and windows of trim, stab, conv, core, noise, power and
+       model cut, each with runs that show the figures moved by less than a tenth
+       of their margin (``doc/design_notes.rst``, "Run cost of the sign-off").
+     - ``.ci/run`` prints its CPU time: 98 min 44 s, over the 90 minutes asked; the step to 90 is not yet made on 81dbc86.

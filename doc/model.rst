@@ -305,6 +305,89 @@ slow_cold is their worst, and they miss the stretch at three corners of four. Th
 model can err by 3 dB either way against them, so a model figure within 3 dB of
 either limit must be checked with ``make iip3``.
 
+Two tones on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The subsections above describe the design before the linearity-range intercept was
+mended (R_E 8 ohm, quad Nx=8, LO pair Nx=4), and their two-tone figures were read
+before the aliasing fault of ``tones.tone_phasor`` was fixed, which lifted the upper
+product (``doc/design_notes.rst``, "Two-tone product at 2 GHz aliased"). The
+figures below are on the present design.
+
+``make iip3`` runs two tones 250 MHz apart (12.0 and 12.25 GHz) in the linearity
+range on the extracted core at the four corners, -35 and -30 dBm a tone, a 4 ns
+window after 8 ns, and takes the larger product. The table comes from the run on
+commit 81dbc86. The model's small-signal intercept comes from the model bench of
+the CI run of the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - two tones, -35 dBm a tone
+     - two tones, -30 dBm a tone
+     - products' slope
+     - products at -35 dBm, lower / upper
+     - model, small-signal
+     - model less two tones at -35 dBm
+   * - tt
+     - -1.38 dBm
+     - -1.20 dBm
+     - 2.92 dB/dB
+     - -97.9 / -95.4 dBm
+     - -1.56 dBm
+     - -0.18 dB
+   * - slow_cold
+     - -2.17 dBm
+     - -1.42 dBm
+     - 2.70 dB/dB
+     - -112.9 / -93.5 dBm
+     - +4.45 dBm
+     - +6.62 dB
+   * - slow_hot
+     - -2.38 dBm
+     - -2.46 dBm
+     - 3.03 dB/dB
+     - -97.5 / -96.7 dBm
+     - -2.91 dBm
+     - -0.53 dB
+   * - fast_cold
+     - 2.40 dBm
+     - 3.72 dBm
+     - 2.47 dB/dB
+     - -102.3 / -101.0 dBm
+     - -0.19 dBm
+     - -2.59 dB
+
+The two tones read at least -2.38 dBm at -35 dBm a tone, so the mended design clears
+-3 dBm at every corner and misses the 0 dBm stretch at three corners of four. The
+products rise 2.92 and 3.03 dB/dB at tt and slow_hot. At slow_cold (2.70) and
+fast_cold (2.47) the bench prints its warning, so these two corners do not read a
+clean third-order intercept at these levels. Lower levels do not help. At -40 dBm a
+tone the products at fast_cold (-112.2 and -113.5 dBm) lie within a few dB of the
+floor that the LO alone leaves in those bins (-118 to -122 dBm), and at slow_cold
+the slope from -40 to -35 dBm is again 2.70 (``benches/iip3.py --corners slow_cold
+fast_cold --powers -40 -35``, read after the fix).
+
+The model lies within 1.5 dB of the two tones at tt and slow_hot but not at the
+cold corners:
+
+* At slow_cold the single-tone staircase's a3 nearly vanishes (a3/a1 = -0.60 V^-2,
+  against -2.39 and -3.26 at tt and slow_hot), so its small-signal intercept stands far
+  above the two tones. The two-tone products there differ by 19 dB, the upper one
+  (2 f2 - f1) the larger, which a memoryless circuit cannot do. The circuit has
+  memory at the tones' difference frequency, and a single tone of constant envelope
+  cannot see it. The emitter nodes of the RF pairs, fed from the LO pair's
+  collectors and tuned by the series L-C at 4 GHz, are the likely path, but no run
+  has isolated it.
+* At fast_cold the products rise only 2.47 dB/dB, so a fifth-order term already
+  offsets the third at -35 dBm a tone and the two tones read high. The model's
+  small-signal intercept is the lower figure there.
+
+The row ``iip3_lin`` reads the model. Its worst corner is slow_hot, where the model
+and the two tones agree within 0.6 dB, and the two tones' worst corner is slow_hot
+too.
+
 Noise figure
 ------------
 

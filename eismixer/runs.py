@@ -257,15 +257,20 @@ def read_lodrive(path):
 
 # LEAKAGE AGAINST TRIM CODE
 
-RAW_NAME = re.compile(r"range(\d)_code(\d+)\.raw")
+RAW_NAME = re.compile(r"range(\d)_code(\d+)(_line)?\.raw")
 
 
 def leakage_phasors(folder, rangebit, window):
     """{code: LO phasor at the IF output} of one trim sample's records, over the last WINDOW
-    seconds of each record, as the trim bench measures it."""
+    seconds of each record, as the trim bench measures it. An end code's shorter line
+    record stands in only where the code has no full record."""
     found = {}
-    for path in sorted(Path(folder).glob(f"range{rangebit}_code*.raw")):
-        code = int(RAW_NAME.fullmatch(path.name).group(2))
+    paths = sorted(Path(folder).glob(f"range{rangebit}_code*.raw"), key=lambda path: "_line" not in path.name)
+    for path in paths:
+        name = RAW_NAME.fullmatch(path.name)
+        if name is None:
+            raise RunError(f"{path}: not a trim record name")
+        code = int(name.group(2))
         record = ngspice.read_raw(path)
         time = record["time"]
         signal = mixer.differential(record, "ifp", "ifn")

@@ -229,6 +229,18 @@ def test_leakage_known_line(tmp_path):
         runs.leakage_phasors(tmp_path, 0, WINDOW)
 
 
+def test_leakage_line_records_stand_in_only_for_missing_codes(tmp_path):
+    write_raw(tmp_path / "range0_code0_line.raw", 0.02, 0.3)
+    write_raw(tmp_path / "range0_code0.raw", 0.01, 0.3)
+    write_raw(tmp_path / "range0_code31_line.raw", 0.01, 0.3 + math.pi)
+    phasors = runs.leakage_phasors(tmp_path, 0, WINDOW)
+    assert abs(phasors[0]) == pytest.approx(0.01, rel=1e-2)
+    assert abs(phasors[31]) == pytest.approx(0.01, rel=1e-2)
+    (tmp_path / "range0_code7_extra.raw").write_text("garbled")
+    with pytest.raises(RunError, match="not a trim record name"):
+        runs.leakage_phasors(tmp_path, 0, WINDOW)
+
+
 # GENERATOR PIECES
 
 def test_limit_text():
