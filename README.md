@@ -68,71 +68,72 @@ taken at 1.5 GHz, and one with each band at its own frequency (`doc/model.rst`).
 
 | figure | limit | schematic | extracted core | met |
 |---|---|---|---|---|
-| conversion gain, high-gain range (conv) | >= 6 dB | 14.39, 14.88, 11.27, 16.42 dB | 15.11, 15.33, 11.78, 17.54 dB | yes, stretch 9 dB too |
-| gain step between ranges (conv) | 8 to 12 dB | 9.18, 9.98, 8.41, 10.21 dB | 9.63, 10.70, 9.33, 10.48 dB | yes |
-| conversion gain, linearity range (conv) | >= -6 dB | 5.21, 4.90, 2.86, 6.21 dB | 5.48, 4.63, 2.45, 7.06 dB | yes |
-| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.337, 1.381, 1.286, 1.402 V | 1.337, 1.382, 1.284, 1.409 V | yes |
-| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 15.11, 15.33, 11.78, 17.54 dB | yes |
-| RF input return loss, 12 GHz, LO on, high gain (conv) | >= 10 dB (own row) | 13.87, 18.36, 15.30, 10.63 dB | 23.63, 16.55, 15.18, 19.24 dB | yes |
-| RF input return loss, 12 GHz, LO on, linearity range (conv) | >= 10 dB (own row) | 11.97, 14.88, 13.07, 9.49 dB | 21.55, 16.96, 14.28, 17.58 dB | yes (extracted) |
-| RF input, 12 GHz, LO on, high gain, differential R in parallel with C, negative C inductive (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | | 96.3, 125.6, 122.2, 100.4 ohm with 29.2, -23.2, -35.0, -17.5 fF | |
-| LO input return loss, 10.5 GHz, LO on, worse range (power) | >= 10 dB (own row) | | 25.07, 19.77, 18.95, 13.23 dB | yes |
-| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.86, 20.48, 19.27, 12.03 dB | yes |
-| supply power, high gain / linearity, tt (power) | <= 100 mW | | 58.1 / 82.9 mW | yes |
-| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.18, 7.13 ns | yes |
-| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0003, 0.0328, 0.0016, 0.0003 | yes (see below) |
-| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0004, 0.0006, 0.0011, 0.0460 | yes (see below) |
-| SSB noise figure, high gain, tt, estimate from `.noise`, the larger of the two (noise) | <= 12 dB | | 7.78 dB | yes |
-| SSB noise figure, high gain, tt, the frozen-phase estimate with every band at 1.5 GHz (noise, `nf_ssb_frozen_db`) | printed | | 6.04 dB | |
-| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -59.1 to -41.2 dBm | yes |
-| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -46.8 to -24.6 dBm | |
-| model gain against the transistors, worse range (model) | <= 1 dB | | 0.17, 0.26, 0.41, 0.03 dB | yes |
-| SSB noise figure, high gain, the model's own estimate, each band at its own frequency (model, `nf_ssb_db`) | printed | | 6.51, 6.79, 7.61, 5.94 dB | |
-| IIP3, linearity range, two tones at -25 dBm each read on the model fitted to a compression run on the transistors (model) | >= -5 dBm | | 0.02, -4.18, 1.36, -0.83 dBm | yes, stretch 0 dBm no |
+| conversion gain, high-gain range (conv) | >= 6 dB | 16.15, 16.98, 12.63, 18.98 dB | 16.56, 17.15, 12.95, 19.48 dB | yes, stretch 9 dB too |
+| gain step between ranges (conv) | 8 to 12 dB | 9.20, 9.59, 8.34, 10.56 dB | 9.60, 9.90, 9.24, 10.69 dB | yes |
+| conversion gain, linearity range (conv) | >= -6 dB | 6.96, 7.39, 4.29, 8.42 dB | 6.96, 7.25, 3.70, 8.79 dB | yes |
+| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.344, 1.391, 1.291, 1.415 V | 1.344, 1.391, 1.289, 1.418 V | yes |
+| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 16.56, 17.15, 12.95, 19.48 dB | yes |
+| RF input return loss, 12 GHz, LO on, high gain (conv) | >= 10 dB (own row) | 18.60, 24.14, 19.93, 13.55 dB | 25.42, 16.04, 16.88, 20.77 dB | yes |
+| RF input return loss, 12 GHz, LO on, linearity range (conv) | >= 10 dB (own row) | 14.64, 18.80, 15.88, 11.16 dB | 22.09, 17.47, 14.99, 17.81 dB | yes |
+| RF input, 12 GHz, LO on, high gain, differential R in parallel with C, negative C inductive (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | | 105.1, 136.4, 125.7, 94.7 ohm with -12.3, -7.9, -21.0, 23.9 fF | |
+| LO input return loss, 10.5 GHz, LO on, worse range (power) | >= 10 dB (own row) | | 25.22, 19.82, 18.93, 13.22 dB | yes |
+| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.93, 20.53, 19.23, 12.07 dB | yes |
+| supply power, high gain / linearity, tt (power) | <= 100 mW | | 58.2 / 83.3 mW | yes |
+| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.18, 7.23 ns | yes |
+| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0002, 0.0284, 0.0010, 0.0436 | yes |
+| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0006, 0.0320, 0.0007, 0.0323 | yes |
+| SSB noise figure, high gain, tt, estimate from `.noise`, the larger of the two (noise) | <= 12 dB | | 7.15 dB | yes |
+| SSB noise figure, high gain, tt, the frozen-phase estimate with every band at 1.5 GHz (noise, `nf_ssb_frozen_db`) | printed | | 5.09 dB | |
+| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -53.2 to -36.9 dBm | yes |
+| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -45.4 to -26.8 dBm | |
+| model gain against the transistors, worse range (model) | <= 1 dB | | 0.25, 0.14, 0.52, 0.17 dB | yes |
+| SSB noise figure, high gain, the model's own estimate, each band at its own frequency (model, `nf_ssb_db`) | printed | | 5.95, 6.23, 7.09, 5.26 dB | |
+| IIP3, linearity range, small-signal intercept of the model fitted to a compression run on the transistors (model) | >= -5 dBm | | -1.56, 4.45, -2.91, -0.19 dBm | yes, stretch 0 dBm no |
+| IIP3, linearity range, two tones 250 MHz apart at -35 dBm a tone (`make iip3`, products' slope 2.92, 2.70, 3.03, 2.47 dB/dB) | printed | | -1.38, -2.17, -2.38, 2.40 dBm | |
 | RF pairs' transconductance difference, LO off (pairs) | <= 2 % | | 0 % at every corner | yes |
-| range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 3.58, 3.25, 4.67, 2.33 ns | yes |
-| range change: largest V_CE while RANGE and TRIM change (mode) | <= 1.5 V (own row) | | 1.389, 1.376, 1.293, 1.482 V | yes |
+| range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 3.83, 3.58, 4.92, 2.58 ns | yes |
+| range change: largest V_CE while RANGE and TRIM change (mode) | <= 1.5 V (own row) | | 1.361, 1.378, 1.293, 1.435 V | yes |
 | control register: testbench failures, unknown outputs after reset (ctrl) | 0, 0 | | 0, 0 | yes |
 | control register routed: setup slack slow, hold slack fast (5 % derate), violations (flow) | >= 0, >= 0, 0 | | 13.35 ns, 0.201 ns, 0 | yes |
-| stability margin, least characteristic value of the pumped check, high gain (stab) | >= 0.2 (own row) | | 0.364, 0.368, 0.421, 0.360 | yes |
-| stability margin, linearity (stab) | >= 0.2 (own row) | | 0.380, 0.393, 0.448, 0.354 | yes |
-| Nyquist distance of the whole determinant ratio, both ranges, LO 0 dBm (stab) | >= 0.2 | | 6e-11 to 6.8e-8, no turn at any corner | no, out of reach as defined (see below) |
+| stability margin, least characteristic value of the pumped check, high gain (stab) | >= 0.2 (own row) | | 0.364, 0.368, 0.420, 0.359 | yes |
+| stability margin, linearity (stab) | >= 0.2 (own row) | | 0.377, 0.389, 0.444, 0.368 | yes |
+| Nyquist distance of the whole determinant ratio, both ranges, LO 0 dBm (stab) | >= 0.2 | | 6e-11 to 1.1e-7, no turn at any corner | no, out of reach as defined (see below) |
 
-The extracted and model figures come from the CI run of commit c3ea8d4 (`.ci/run` on a
-clean clone with an empty HOME), and the schematic column from the `conv` runs that
-`make datasheet` made from that run, which also generated the datasheet. The tool
-judged the first four rows, and the stand-in read every row's status from the tool's
-own spec table (see "Setting up and running"). The RF input is matched at the top
-level by a series cmim in each line, a centre-tapped shunt inductor whose tap goes to
-ground through rsil, and rsil padding from each core pin to ground
+The extracted and model figures come from the CI run of commit 81dbc86 (`.ci/run` on a
+clean clone with an empty HOME), the schematic column from the `conv` runs that `make
+datasheet` made from that run, which also generated the datasheet, and the two-tone row
+from `make iip3` on the same commit. The tool judged every row. The RF input is matched
+at the top level by a series cmim in each line, a centre-tapped shunt inductor whose tap
+goes to ground through rsil, and rsil padding from each core pin to ground
 (`doc/design_notes.rst`, "Matched RF input"). The match is centred on the extracted
-core, whose input carries its wiring capacitance. On the schematic netlists the
-linearity range's return loss reads 9.49 dB at fast_cold, under the row's 10 dB,
-which is judged on the extracted core only.
+core, whose input carries its wiring capacitance. The linearity range's intercept was
+mended by halving the current density of the LO pair and the RF quad and by R_E of
+4 ohm (`doc/design_notes.rst`, "Linearity-range intercept at slow_cold"). Two rows
+hold little margin: the range change settles in 4.92 ns at slow_hot against 5 ns, and
+the model's small-signal intercept reads -2.91 dBm at slow_hot.
 
-The match raises the high-gain gain by 0.8 to 1.8 dB over the voltage-driven input. At
-12 GHz the return loss stays above 11.8 dB with LO drive from -6 to +6 dBm and the
-matching inductor at ±5 %, but at 12.75 GHz the slow corners fall to 7.9 to 9.8 dB
-(`make rfport`); only 12 GHz is a row. The two-tone IIP3 at fast_cold in the linearity
-range is -3.27 dBm at -25 dBm a tone with the match (`make iip3`, schematic), and the
-model lies within 2.8 dB of the two-tone runs either way (`doc/model.rst`, IIP3),
-because the transistors' third-order products follow the tone spacing, which a
-single-tone fit cannot see.
+The match was centred again on the core with the larger quad (`make rfport-bare` and
+`make rfbudget --sweep` on the extracted core). Its lumped budget keeps at least 12.5 dB
+at 12 GHz over corner, range, LO drive and the inductor at ±5 %. `make rfport`, which
+sweeps the band to 12.75 GHz, was not run again on this design. The two tones and the
+model agree within 0.6 dB at tt and slow_hot. At slow_cold the model reads 6.6 dB high,
+because the products there show memory that a single tone cannot see, and at fast_cold
+2.6 dB low, because the products rise only 2.47 dB/dB (`doc/model.rst`, "Two tones on
+the extracted core").
 
-The kick residuals at slow_cold in high gain (0.033) and fast_cold in the linearity
-range (0.046) are the runs' numerical floor rather than a slow mode. The quiet and
-kicked runs part by 0.2 to 0.45 mV once their steps differ, and the tail2 and col5
-nodes peak at only 6 to 10 mV, so the bench cannot show a decay below about 0.05 there
-(`doc/design_notes.rst`, "Kick runs parting at 0.5 ps steps"). The rows are met.
+The kick residuals at slow_cold and fast_cold (0.028 to 0.044) lie at the size that an
+earlier design's runs traced to their numerical floor: the quiet and kicked runs part by
+0.2 to 0.45 mV once their steps differ (`doc/design_notes.rst`, "Kick runs parting at
+0.5 ps steps"). They were not traced again on this design. The rows are met.
 
 The datasheet, `doc/datasheet.rst` with its plots in `doc/datasheet/`, is generated by
 `make datasheet` from the last sign-off run. It gives every row at the four corners from
 the schematic, the extracted core and the model side by side, with the ports, the
 register map, the supply current, the leakage trim, the noise shares and the open rows.
 
-The gain does not follow the LO drive: at -6, 0 and +6 dBm it is 14.43, 14.39 and
-14.35 dB at tt and 11.25, 11.27 and 11.27 dB at slow_hot (`make lodrive`, schematic,
-matched input, run by `make datasheet` on c3ea8d4).
+The gain hardly follows the LO drive: at -6, 0 and +6 dBm it is 16.13, 16.15 and
+16.17 dB at tt and 12.51, 12.63 and 12.78 dB at slow_hot (`make lodrive`, schematic,
+run on 81dbc86 for the datasheet).
 The linearity-range tail current is 13.320 mA at tt with vddd at 1.08 V and at 1.32 V
 (`make crossings`, schematic), so RANGE only selects. The crossings beyond the four
 corners are in `doc/crossings.rst`.
@@ -148,8 +149,8 @@ about 0.45 dB and the gain by 1.4 to 1.8 dB. The nine runs took 4 min 36 s of wa
 on 2 cores. Only the noise bench was run on the variants, so their IIP3, V_CE,
 stability and trim were not checked.
 
-On 20 mismatch seeds that the trim bench never uses (101 to 120, `make trim-spread`,
-schematic), the solved trim code spreads with a standard deviation of 0.99 codes in
+On the design before the intercept change, on 20 mismatch seeds that the trim bench
+never uses (101 to 120, `make trim-spread`, schematic), the solved trim code spreads with a standard deviation of 0.99 codes in
 high gain and 3.71 codes in the linearity range (10.1 to 25.9), no null falls outside
 0 to 31, and the worst trimmed leakage is -39.5 dBm.
 
@@ -173,11 +174,11 @@ No corner turns in either range. The four turns that the earlier check counted a
 slow_hot in high gain were aliased: between 47 and 53 GHz the whole ratio's phase
 stepped by more than a turn between two points of its grid (`doc/design_notes.rst`,
 "Encirclement at slow_hot", review row G5). The weakest loop at every corner but one
-is the bias block's beta helper QH on IREF, between 1.1 and 3.3 GHz (seen on the
-sideband that carries it). In the linearity range at fast_cold it is the LO pair,
-near 74 MHz on the second sidebands. The whole ratio's least distance, the locked
+is the bias block's beta helper QH on IREF, between 1.1 and 3.2 GHz (seen on the
+sideband that carries it). Before the LO pair went to Nx=8, the weakest loop in the
+linearity range at fast_cold was the LO pair near 74 MHz. It now lies at 2.7 GHz. The whole ratio's least distance, the locked
 Nyquist figure, is the product of about 850 characteristic values and reads 6e-11 to
-6.8e-8 whatever the margin of each, so the two Nyquist rows stay open as out of reach.
+1.1e-7 whatever the margin of each, so the two Nyquist rows stay open as out of reach.
 A kicked transient at slow_hot in high gain with steps under 10 fs agrees: kicked into
 the core's emitter nodes or into IREF, every node decays in both bands, at 0.8 to
 1.7/ns over 8 ns in 1 ns windows (`make kick-fine`, extracted core and schematic;
@@ -185,13 +186,13 @@ the core's emitter nodes or into IREF, every node decays in both bands, at 0.8 t
 
 | stab, LO 0 dBm, extracted core | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| margin, high gain | 0.364 (1.80 GHz) | 0.368 (1.99 GHz) | 0.421 (1.22 GHz) | 0.360 (3.23 GHz) |
-| margin, linearity | 0.380 (1.60 GHz) | 0.393 (1.80 GHz) | 0.448 (1.09 GHz) | 0.354 (73 MHz) |
+| margin, high gain | 0.364 (1.80 GHz) | 0.368 (2.00 GHz) | 0.420 (1.22 GHz) | 0.359 (3.17 GHz) |
+| margin, linearity | 0.377 (1.60 GHz) | 0.389 (1.81 GHz) | 0.444 (1.09 GHz) | 0.368 (2.73 GHz) |
 | clockwise turns, both ranges | 0 | 0 | 0 | 0 |
-| whole-ratio distance, high gain / linearity | 5.6e-9 / 7.0e-10 | 1.2e-9 / 1.2e-10 | 6.8e-8 / 5.4e-9 | 2.0e-10 / 6.0e-11 |
+| whole-ratio distance, high gain / linearity | 9.1e-9 / 1.1e-9 | 1.9e-9 / 1.9e-10 | 1.1e-7 / 1.0e-8 | 3.2e-10 / 6.4e-11 |
 
 These figures come from the stab bench at the four corners on the extracted core,
-matched RF input, in the CI run of commit c3ea8d4. The margin's grid and refinement
+matched RF input, in the CI run of commit 81dbc86. The margin's grid and refinement
 cover 1 Hz to fLO/2, where the characteristic values repeat with the LO, with a sparse
 check above (`doc/design_notes.rst`, "Run cost of the sign-off"). The LO drive sweeps
 (`make stab`, schematic, before the match and before that change) gave:
@@ -233,16 +234,15 @@ make check        # installs pytest, runs the tests, draws the core, then signof
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
 `signoff/pending`, calls `make check` and prints what the runs leave on disk, its wall
-time and its CPU time (user plus system). The run on commit c3ea8d4 (clean clone,
-empty HOME, 8 cores, nothing else running) ended green: 246 tests passed,
-`signoff/mixer_core.toml` SIGNOFF PASS, `signoff/eismixer.toml` SIGNOFF OPEN (the spec
-check's stop and the three faults on the pending list as `tool:` items, the two Nyquist
-rows open), and the stand-in STAND-IN PASS with every other binding row met and the
-three planted faults caught. It took 23 min 14 s of wall time and 130 min 47 s of CPU
-time, and left 7.3 GB under `build/signoff`. The CPU time moved by about 10 % between
-runs of the same code on this machine in the past. The runs of 7909779 and 8aaf06a
-(172 and 187 CPU minutes) ended with SIGNOFF FAIL, because the stop described below was
-not then on the pending list. The cuts since then are in `doc/design_notes.rst`, "Run
+time and its CPU time (user plus system). The run on commit 81dbc86 (clean clone,
+empty HOME, 8 cores, with `make iip3` and `make lodrive` running beside it on up to four
+cores) ended green: 245 tests passed, `signoff/mixer_core.toml` SIGNOFF PASS,
+`signoff/eismixer.toml` SIGNOFF OPEN with every row judged by the tool, only the two
+Nyquist rows unmet (each noted as recorded out of reach) and the three planted faults
+caught by its faults check. It took 17 min 48 s of wall time and 98 min 44 s of CPU
+time, over the 90 minutes aimed at before more blocks are drawn, and left 3.2 GB under
+`build/signoff`. The CPU time moved by about 10 % between runs of the same code on this
+machine in the past. The cuts are in `doc/design_notes.rst`, "Run
 cost of the sign-off". Of the disk, the `conv` and `mode` decks still keep every node,
 because their V_CE figures read every HBT, and the stability check keeps its frozen-device
 AC records.
