@@ -17,13 +17,13 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eismixer import ngspice, noise, testbench, tones  # noqa: E402
+from eismixer import mixer, ngspice, noise, testbench, tones  # noqa: E402
 from eismixer.runs import (RunError, Values, fitted_output, leakage_dbm, leakage_line, leakage_phasors,  # noqa: E402
                            log_figure, log_figures, mode_settling, pending, read_compression, read_iip3_table, read_locus,
                            read_lodrive, read_margin, row_status, shares)
 
 GENERATOR = "doc/datasheet.py"
-TRIM_WINDOW = 2 / 10.5e9        # the trim bench's two LO periods at the end of each record
+TRIM_WINDOW = 2 / mixer.LO_FREQUENCY   # the trim bench's two LO periods at the end of each record
 PLOT_SIZE = (6.4, 4.0)
 PLOT_DPI = 100
 
@@ -303,7 +303,7 @@ def plot_shares(pyplot, found, path, source):
 
 # THE DOCUMENT
 
-def build(run, schematic, lodrive, two_tones, out, run_name):
+def build(run, schematic, lodrive, two_tones, out, run_name, iip3_name):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -463,8 +463,8 @@ def build(run, schematic, lodrive, two_tones, out, run_name):
     caption("compression.png", f"IF output power and gain against RF power, linearity range, {worst_iip3}, "
             f"transistor points (extracted core) and the model's fit, from {run_name}.")
     title, header, rows = two_tones
-    add("Two tones 250 MHz apart on the transistors (``make iip3``, run on the commit of this datasheet's "
-        f"sign-off run) read the intercept where the products rise about 3 dB/dB. {title}:\n")
+    add(f"Two tones 250 MHz apart on the transistors ({iip3_name}) read the intercept where the products "
+        f"rise about 3 dB/dB. {title}:\n")
     add(list_table(header, rows))
 
     # LO DRIVE
@@ -606,6 +606,7 @@ def main():
     parser.add_argument("--core-run", default="build/signoff/mixer_core", help="sign-off run of the core")
     parser.add_argument("--lodrive", default="build/lodrive/gain.csv", help="make lodrive's table")
     parser.add_argument("--iip3", default="build/iip3/table_extracted.md", help="make iip3's table")
+    parser.add_argument("--iip3-run-name", help="how the text names the make iip3 run (default: its table)")
     parser.add_argument("--cache", default="build/datasheet", help="schematic runs, kept between calls")
     parser.add_argument("--out", default="doc", help="folder of datasheet.rst and datasheet/*.png")
     parser.add_argument("--jobs", type=int, default=2)
@@ -622,7 +623,7 @@ def main():
             schematic = dict(zip(run.corners, pool.map(lambda c: schematic_conv(c, ROOT / args.cache), run.corners)))
         out = (ROOT / args.out).resolve()
         run_name = args.run_name or os.path.relpath(run_folder, ROOT)
-        build(run, schematic, lodrive, two_tones, out, run_name)
+        build(run, schematic, lodrive, two_tones, out, run_name, args.iip3_run_name or f"``make iip3``, {args.iip3}")
     except (RunError, ngspice.SimulationError, tones.MeasurementError) as error:
         sys.exit(f"datasheet: {error}")
     print(f"datasheet: {out / 'datasheet.rst'} from {run_name}")

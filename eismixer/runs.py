@@ -306,6 +306,7 @@ def mode_settling(path):
         raise RunError(f"{path} gives the settling of {sorted(found) or 'no'} direction, not both")
     return found
 
+
 def read_iip3_table(path):
     """(title, header, rows) of the table that make iip3 writes (benches/iip3.py)."""
     path = _existing(path)
