@@ -9,17 +9,23 @@
 * both states, and the DAC's devices do not depend on the range. These two runs only give
 * V_CE, so they keep 6 to 8.7 ns. Steps are held to 1.5 ps, 63 an LO period, where the truncation
 * error already holds most of them; the design notes compare 1 ps at every corner.
+* Each case also writes its operating point, where the sine sources stand at 0 V: V_CE with the
+* LO off.
 .control
 set num_threads=1
 save all
 
 alterparam rangebit=0
 reset
+op
+write op_r0_c16.raw
 tran 1p 12.7n 10n 1.5p
 write conv_r0_c16.raw
 
 alterparam rangebit=1
 reset
+op
+write op_r1_c16.raw
 tran 1p 12.7n 10n 1.5p
 write conv_r1_c16.raw
 
@@ -29,6 +35,8 @@ alterparam trim2=1
 alterparam trim3=1
 alterparam trim4=1
 reset
+op
+write op_r1_c31.raw
 tran 1p 8.7n 6n 1.5p
 write conv_r1_c31.raw
 
@@ -39,6 +47,8 @@ alterparam trim2=0
 alterparam trim3=0
 alterparam trim4=0
 reset
+op
+write op_r0_c0.raw
 tran 1p 8.7n 6n 1.5p
 write conv_r0_c0.raw
 .endc

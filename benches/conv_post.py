@@ -14,6 +14,9 @@ devices = mixer.deck_devices(run_dir)
 cases = sorted(run_dir.glob("conv_r*_c*.raw"))
 if len(cases) != 4:
     sys.exit(f"conv: expected 4 records, found {len(cases)}")
+points = sorted(run_dir.glob("op_r*_c*.raw"))
+if len(points) != 4:
+    sys.exit(f"conv: expected 4 operating points, found {len(points)}")
 
 
 def rf_port(record):
@@ -41,12 +44,21 @@ for path in cases:
     if low < least[0]:
         least = (low, low_device, case)
 
+# LO off: the operating point of each case
+idle = (-1.0, "", "")
+for path in points:
+    high, high_device, _, _ = mixer.vce_extremes(ngspice.read_raw(path), devices)
+    if high > idle[0]:
+        idle = (high, high_device, path.stem)
+
 print(f"largest V_CE {worst[0]:.3f} V at {worst[1]} in {worst[2]}")
+print(f"largest V_CE with the LO off {idle[0]:.3f} V at {idle[1]} in {idle[2]}")
 print(f"least V_CE {least[0]:.3f} V at {least[1]} in {least[2]}")
 print(f"gain_hg_db = {gains['conv_r0_c16']:.3f}")
 print(f"gain_lin_db = {gains['conv_r1_c16']:.3f}")
 print(f"gain_step_db = {gains['conv_r0_c16'] - gains['conv_r1_c16']:.3f}")
 print(f"vce_max_v = {worst[0]:.4f}")
+print(f"vce_lo_off_v = {idle[0]:.4f}")
 for case, suffix in (("conv_r0_c16", ""), ("conv_r1_c16", "_lin")):
     return_loss, resistance, capacitance = rf[case]
     print(f"rl_rf{suffix}_db = {return_loss:.2f}")

@@ -45,8 +45,9 @@ def output_power_dbm(record, frequency, positive="ifp", negative="ifn"):
 
 
 def node_voltage(record, node):
+    """A node's voltage over the record; an operating point is a record of one point with no time."""
     if node in ("0", "gnd"):
-        return np.zeros_like(record["time"])
+        return np.zeros_like(record["time"] if "time" in record else next(iter(record.values())))
     try:
         return record[f"v({node})"]
     except KeyError:

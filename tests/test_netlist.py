@@ -49,6 +49,15 @@ def test_largest_vce_is_picked_in_either_order(out1, out2, worst):
     assert low == pytest.approx(0.3)
 
 
+@pytest.mark.parametrize("out1, out2, worst", [(2.6, 2.1, "xdut.xp.xqa"), (2.1, 2.6, "xdut.xp.xqb")])
+def test_largest_vce_of_an_operating_point(out1, out2, worst):
+    point = {name: values[:1] for name, values in record(0.4, out1, out2).items() if name != "time"}
+    high, device, low, low_device = mixer.vce_extremes(point, devices())
+    assert device == worst
+    assert high == pytest.approx(max(out1, out2) - 0.4)
+    assert (low_device, low) == ("xdut.xsink", pytest.approx(0.4))
+
+
 def test_missing_node_in_the_record_fails():
     data = record(0.3, 2.5, 2.0)
     del data["v(xdut.mid)"]
