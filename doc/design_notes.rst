@@ -1834,3 +1834,96 @@ Fix: the grid is at least as fine as the record's median step. With the LO alone
 asks for the 2 GHz amplitude within 2 %. The other benches take their tones at
 1.5 GHz and 10.5 GHz, where no strong harmonic aliased. Their figures in the CI run
 after the fix are the record.
+
+Buffer sinks and DAC units over 1.5 V at 3.6 V and 85 C
+--------------------------------------------------------
+
+None of the four sign-off corners joins 3.6 V with 85 C. There the IF buffer's sinks
+(XQ3, XQ4) and the trim DAC's unit sinks (XQU0_0 and the rest) went over 1.5 V
+(``conv`` and ``mode`` with ``--at vdd=3.6 --at temp=85`` at tt, slow_hot and
+fast_cold, extracted core, on 5c0872a with the new rows):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Typical
+     - Slow
+     - Fast
+   * - largest V_CE, LO on (``conv``)
+     - 1.584 V, XQU0_0
+     - 1.5807 V, XQ4
+     - 1.5881 V, XQU0_0
+   * - largest V_CE, LO off (``conv``, operating points)
+     - 1.584 V
+     - 1.5755 V
+     - 1.5881 V
+   * - largest V_CE in the range change (``mode``)
+     - 1.6526 V, XQ4
+     - 1.6438 V, XQ3
+     - 1.6721 V, XQ4
+
+Cause: each buffer sink's collector sat one 210 ohm drop under its follower's
+emitter, so the sink alone held the IF output's DC level. That level runs from
+1.34 V (slow_cold, high gain) to 2.39 V (3.6 V, 85 C, linearity range), because it
+follows VCC, rises as the followers' V_BE falls when hot, and stands 0.33 to 0.76 V
+higher in the linearity range. A range change adds its dip and overshoot. In the DAC
+each bit's unit sinks sit under the steering pair's emitters, which follow
+0.75 VCC - 1.5 V_BE and rise 0.27 V from -40 to 85 C, while the RF bias nodes above
+the pairs hardly move with temperature. So the units took the rise and the steering
+pairs kept 0.5 V.
+
+Fix: each buffer sink has a cascode (Q5, Q6, Nx=4), and the 210 ohm resistors are
+gone. The cascode bases sit on a rsil string at 0.56 VCC (RA 4.4 kohm, RB 5.6 kohm,
+0.33 mA, 0.6 pF to ground), so the sink's headroom follows VCC instead of the IF level,
+and the cascode takes what the IF level adds. Each DAC bit and the fixed unit have one
+cascode (QK0 to QK4, QKF, Nx=1) on the units' joined collectors, their bases on VCK,
+a tap 0.4 of the way from VTH to VREF on the former RMID2 (RMID2A, RMID2B). The
+cascodes lose about a fifth of a percent of each bit's current to their bases, the
+same share in every bit.
+
+At the operating point (schematic, LO off, the op scan below) the buffer's sinks keep
+0.55 V (ss, 3.0 V, -40 C, high gain) to 1.03 V (ff, 3.6 V, 85 C), and its cascodes
+0.64 to 1.21 V. The DAC's units keep 0.35 V (bit 4, ss, 3.0 V, -40 C, code 00000) to
+0.78 V, and its cascodes 0.30 to 0.81 V. The first tap, half way, left the bit-4
+cascode 0.25 V at ss, 3.0 V, -40 C. A diode in series with each buffer sink, or a
+larger RX, was not taken: the sink's V_CE already ran from 0.45 V to 1.41 V over the
+four corners, so no fixed drop fits 3.6 V at 85 C as well.
+
+After the change (extracted core, the same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Typical
+     - Slow
+     - Fast
+   * - largest V_CE at 3.6 V, 85 C, LO on (``conv``)
+     - 1.4128 V
+     - 1.3698 V
+     - 1.4567 V
+   * - largest V_CE at 3.6 V, 85 C, LO off (``conv``)
+     - 1.3334 V
+     - 1.2988 V
+     - 1.3608 V
+   * - largest V_CE at 3.6 V, 85 C, range change (``mode``)
+     - 1.4077 V
+     - 1.4054 V
+     - 1.4493 V
+
+With the LO on and in the range change the largest V_CE is now on the core's dump
+cascodes (Q11 to Q14), with the LO off on the bias block's bleed device QBL. At the
+four sign-off corners ``conv`` gives the same gains (within 0.005 dB) and the same
+largest V_CE as before (1.344, 1.391, 1.289, 1.418 V), and ``mode`` the same settling
+and V_CE. The supply power at tt rose by the string's 1.1 mW to 59.27 mW in high gain
+and 84.10 mW in the linearity range (``power``), and the IF return loss is 24.99 dB.
+
+The op scan (``op`` of the whole mixer, schematic netlists, LO off, tt, ss and ff
+each with its own passives, 3.0 and 3.6 V, -40 and 85 C, both ranges, TRIM 00000,
+10000 and 11111) was a script outside the project. The grid of ``make
+crossings-grid`` in ``doc/crossings.rst`` covers 3.3 V and 27 C too, with the LO on.
+
+The ``mode`` runs at 3.6 V and 85 C also gave a settling time of 5.25 ns back to high
+gain with fast transistors, against 5 ns, before and after the change. That row is
+judged at the four sign-off corners only, where it reads 4.917 ns at most.

@@ -637,3 +637,22 @@ run and the runs made beside it found, and what became of each.
        model cut, each with runs that show the figures moved by less than a tenth
        of their margin (``doc/design_notes.rst``, "Run cost of the sign-off").
      - ``.ci/run`` prints its CPU time: 98 min 44 s, over the 90 minutes asked; the step to 90 is not yet made on 81dbc86.
+
+Findings after the fifth landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At 3.6 V and 85 C the IF buffer's sinks reached 1.67 V in a range change and
+       the DAC's units 1.59 V.
+     - blocker
+     - A cascode over each sink and DAC bit, bases following VCC.
+     - Rows ``vce_*_hot_high_supply``, ``range_change_vce_hot_high_supply``.

@@ -50,13 +50,17 @@ C {lab_pin.sym} 600 -610 0 0 {name=l19 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 600 -550 0 0 {name=l20 sig_type=std_logic lab=OUTN}
 
 T {CURRENT SINKS, mirrored from IREF} 0 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 -420 0 0 {name=RX1 w=2e-06 l=59.0e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -450 0 0 {name=l21 sig_type=std_logic lab=emp}
-C {lab_pin.sym} 0 -390 0 0 {name=l22 sig_type=std_logic lab=dsp}
-T {210 ohm: 0.71 V off the sink, whose V_CE rises with the linearity range IF level} 20 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 -420 0 0 {name=RX2 w=2e-06 l=59.0e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -450 0 0 {name=l23 sig_type=std_logic lab=emn}
-C {lab_pin.sym} 200 -390 0 0 {name=l24 sig_type=std_logic lab=dsn}
+C {sg13g2_pr/npn13G2.sym} 0 -420 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 20 -450 0 0 {name=l21 sig_type=std_logic lab=emp}
+C {lab_pin.sym} -20 -420 0 0 {name=l22 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 20 -390 0 0 {name=l37 sig_type=std_logic lab=dsp}
+C {lab_pin.sym} 20 -420 0 0 {name=l38 sig_type=std_logic lab=GND}
+T {cascodes split the IF level's swing over VCC, temperature and range with the sinks} 20 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -420 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 220 -450 0 0 {name=l23 sig_type=std_logic lab=emn}
+C {lab_pin.sym} 180 -420 0 0 {name=l39 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 220 -390 0 0 {name=l24 sig_type=std_logic lab=dsn}
+C {lab_pin.sym} 220 -420 0 0 {name=l40 sig_type=std_logic lab=GND}
 C {sg13g2_pr/npn13G2.sym} 400 -420 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 420 -450 0 0 {name=l25 sig_type=std_logic lab=dsp}
 C {lab_pin.sym} 380 -420 0 0 {name=l26 sig_type=std_logic lab=VB}
@@ -74,3 +78,16 @@ T {52 ohm: 3.4 mA at tt} 820 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1000 -420 0 0 {name=RS2 w=2e-06 l=13.57e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -450 0 0 {name=l35 sig_type=std_logic lab=srcn}
 C {lab_pin.sym} 1000 -390 0 0 {name=l36 sig_type=std_logic lab=GND}
+
+T {CASCODE BASE} 0 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 0 -240 0 0 {name=RA w=5e-07 l=314e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -270 0 0 {name=l41 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 0 -210 0 0 {name=l42 sig_type=std_logic lab=vbc}
+T {0.56 VCC: the sinks keep 0.55 V at 3.0 V and -40 C, the cascodes under 1.25 V at 3.6 V in the linearity range} 20 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 -240 0 0 {name=RB w=5e-07 l=400e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -270 0 0 {name=l43 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 200 -210 0 0 {name=l44 sig_type=std_logic lab=GND}
+T {10 kohm string, 0.33 mA: stiff against both cascodes' base current} 220 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -240 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 400 -270 0 0 {name=l45 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 400 -210 0 0 {name=l46 sig_type=std_logic lab=GND}
