@@ -15,7 +15,7 @@ ATTEMPT ?= baseline
 KICK_CORE ?= extracted
 POWERS ?=
 
-.PHONY: all deps netlist layout typ stab kick-fine trim trim-spread iip3 model lodrive noise-sweep datasheet crossings ctrl flow rfmatch rfport rfport-bare rfbudget check test signoff clean
+.PHONY: all deps netlist layout typ stab kick-fine trim trim-spread iip3 model lodrive noise-sweep datasheet crossings crossings-grid ctrl flow rfmatch rfport rfport-bare rfbudget check test signoff clean
 
 all: netlist
 
@@ -83,6 +83,10 @@ $(BUILD)/iip3/table_extracted.md:
 
 crossings: netlist
 	$(PYTHON) benches/crossings.py
+
+# conv on the schematics at 3.0, 3.3 and 3.6 V and -40, 27 and 85 C with tt, ss and ff devices
+crossings-grid: netlist
+	$(PYTHON) benches/crossings.py --grid --jobs $(JOBS)
 
 # the noise bench over R_E and the quad's Nx at tt, writes doc/noise_sweep.rst
 noise-sweep: netlist

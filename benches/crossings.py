@@ -19,9 +19,15 @@ CROSSINGS = {
 }
 TAIL = ("xqt1", "xqt2")
 
+# every supply and temperature end with typical, slow and fast transistors, each with its own passives
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+VDDD = {3.0: 1.08, 3.3: 1.2, 3.6: 1.32}
+GRID = {f"{process}_{vdd:.1f}V_{temp}C": (process, temp, vdd, VDDD[vdd]) + (PASSIVES[process],) * 3
+        for process in PASSIVES for vdd in VDDD for temp in (-40, 27, 85)}
+
 
 def header(name):
-    process, temp, vdd, vddd, res, cap, hbt = CROSSINGS[name]
+    process, temp, vdd, vddd, res, cap, hbt = {**CROSSINGS, **GRID}[name]
     return ngspice.corner_header(process=process, temp=temp, vdd=vdd, vddd=vddd, res=res, cap=cap, hbt=hbt)
 
 
@@ -50,11 +56,37 @@ write tail.raw
     return sum(record[f"i(@q.xdut.xcore.{device}.qnpn13g2[ic])"].mean() for device in TAIL)
 
 
+def figures(report):
+    return dict(line.split(" = ") for line in report.splitlines() if " = " in line)
+
+
+def grid(folder, jobs):
+    """conv over the supply and temperature grid: gains, step and the largest V_CE, LO on and off."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        reports = dict(zip(GRID, pool.map(lambda name: conv(name, folder), GRID)))
+    print("| transistors and passives | VCC | temperature | high gain | linearity | step "
+          "| largest V_CE, LO on | largest V_CE, LO off | device, LO on |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for name, report in reports.items():
+        process, temp, vdd = GRID[name][:3]
+        found = figures(report)
+        device = next(line.split(" at ")[1].split(" in ")[0] for line in report.splitlines()
+                      if line.startswith("largest V_CE ") and "LO off" not in line)
+        print(f"| {process} | {vdd} V | {temp} C | {float(found['gain_hg_db']):.2f} dB "
+              f"| {float(found['gain_lin_db']):.2f} dB | {float(found['gain_step_db']):.2f} dB "
+              f"| {float(found['vce_max_v']):.3f} V | {float(found['vce_lo_off_v']):.3f} V | {device} |")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--grid", action="store_true",
+                        help="conv at every supply and temperature end, tt, ss and ff, in place of the crossings")
     args = parser.parse_args()
     folder = ROOT / "build" / "crossings"
+    if args.grid:
+        grid(folder / "grid", args.jobs)
+        return
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         reports = dict(zip(CROSSINGS, pool.map(lambda name: conv(name, folder), CROSSINGS)))

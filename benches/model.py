@@ -447,8 +447,11 @@ def noise_parts(deck):
     for follower, pin in zip(followers, ("ifp", "ifn")):
         emitter = follower.flat["e"]
         output_resistors.append(_one(rsil_between(emitter, pin), f"output resistors from {emitter} to {pin}"))
-        feeds = {n for d in resistors if emitter in d.nodes[:2] for n in d.nodes[:2]} - {emitter, pin}
+        feeds = {n for d in resistors if emitter in d.nodes[:2] for n in d.nodes[:2]} - {pin}
         sink = _one([h for h in hbts if h.flat["c"] in feeds], f"current sinks under {emitter}")
+        # a cascode passes the sink's noise current on; its own base current's, 1/beta of it, is left out
+        while not rsil_between(sink.flat["e"], "0"):
+            sink = _one([h for h in hbts if h.flat["c"] == sink.flat["e"]], f"current sinks under {sink.path}")
         sinks.append(sink)
         sink_resistors.append(_one(rsil_between(sink.flat["e"], "0"), f"resistors under {sink.path}"))
     dac = {}
