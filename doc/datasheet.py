@@ -52,7 +52,8 @@ CORNER_ROWS = [
     ("function", "conversion gain, linearity range", "gain_lin_db", "gain_lin_db"),
     ("iip3_lin", "IIP3, linearity range, small-signal", None, "iip3_lin_small_signal_dbm"),
     ("model_agreement", "model gain against the transistors, worse range", None, "gain_error_db"),
-    ("vce_max", "largest V_CE of any HBT, both ranges", "vce_max_v", None),
+    ("vce_max", "largest V_CE of any HBT, LO on, both ranges", "vce_max_v", None),
+    ("vce_lo_off", "largest V_CE of any HBT, LO off, both ranges", "vce_lo_off_v", None),
     ("rl_rf", "RF input return loss, 12 GHz, LO on", "rl_rf_db", None),
     ("rl_rf_lin", "RF input return loss, 12 GHz, LO on, linearity range", "rl_rf_lin_db", None),
     ("rl_if", "IF output return loss, 1.5 GHz, LO off", None, None),
@@ -67,6 +68,14 @@ CORNER_ROWS = [
     ("range_change_vce", "largest V_CE while RANGE and TRIM change", None, None),
     ("pair_balance", "RF pairs' transconductance difference", None, None),
 ]
+
+# rows judged at 3.6 V and 85 C, which no sign-off corner joins: (row, label)
+HOT_HIGH_SUPPLY_ROWS = [
+    ("vce_max_hot_high_supply", "largest V_CE of any HBT, LO on, both ranges (conv)"),
+    ("vce_lo_off_hot_high_supply", "largest V_CE of any HBT, LO off, both ranges (conv)"),
+    ("range_change_vce_hot_high_supply", "largest V_CE while RANGE and TRIM change (mode)"),
+]
+HOT_HIGH_SUPPLY = "temp=85.0 vdd=3.6"
 
 TYPICAL_ROWS = [
     ("function_typ", "conversion gain, high-gain range, every block as transistors"),
@@ -432,6 +441,16 @@ def build(run, schematic, lodrive, two_tones, out, run_name, iip3_name):
     add("The high-gain gain of the core's own configuration (``core`` bench, extracted core with the other "
         "blocks as schematics) is " + ", ".join(f"{core_gain[c]:.2f}" for c in corners)
         + f" dB at {', '.join(corners)}.\n")
+    hot_corners = [c for c in corners if c in run.specs["vce_max_hot_high_supply"]["corners"]]
+    add("No sign-off corner joins 3.6 V with 85 C, where the IF level stands highest, so these rows are also "
+        "judged there, at each corner's transistors and passives (extracted core):\n")
+    rows = []
+    for row, label in HOT_HIGH_SUPPLY_ROWS:
+        unit = values.unit(row)
+        rows.append([label, limit_text(run.specs[row])]
+                    + [number(values.get(row, f"{c} {HOT_HIGH_SUPPLY}"), unit) for c in hot_corners]
+                    + [run.status_text(row)])
+    add(list_table(["Row", "Limit"] + [f"{c} at 3.6 V, 85 C" for c in hot_corners] + ["Status"], rows))
     add("Rows judged at tt only (extracted core unless the row says otherwise):\n")
     rows = []
     for row, label in TYPICAL_ROWS:

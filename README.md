@@ -16,10 +16,14 @@ is a limiting differential pair on a tail current mirrored from IREF, so each RF
 carries the whole tail for half of every LO period and the pumping depth follows IREF,
 not the LO swing or VBE. A series L-C on each of the RF pairs' emitter nodes, resonant
 at 4 GHz between the IF and the RF, keeps the pumped cell stable (same thesis, chapter 2
-§III.4). A cascode row over the RF quad holds every HBT under 1.5 V collector to emitter
-and splits each collector current between a load device and a dump device, which is the
-range switch: in the linearity range a second tail device raises the tail 2.5 times and
-the dump cascodes take eleven fourteenths of each quad current to VCC.
+§III.4). A cascode row over the RF quad splits each collector current between a load
+device and a dump device, which is the range switch: in the linearity range a second
+tail device raises the tail 2.5 times and the dump cascodes take eleven fourteenths of
+each quad current to VCC. That row, and a cascode over each current sink of the IF
+buffer and each bit of the trim DAC, hold every HBT under 1.5 V collector to emitter
+at 3.0 to 3.6 V and -40 to 85 C, LO on and off and through a range change (the four
+sign-off corners, 3.6 V at 85 C with typical, slow and fast transistors, and the
+supply and temperature grid of `doc/crossings.rst`).
 
 The RF pins reach the core through a reactive match at the top level, outside the drawn
 core: a 218 fF cmim in each line, a centre-tapped shunt inductor of 0.98 nH (Q = 10)
@@ -259,6 +263,7 @@ Other targets:
 | `make kick-fine` | kicked transients at slow_hot, high gain, steps under 10 fs for 1.2 ns, into the core's emitter nodes and into IREF (the weakest loop); the decay in 1-100 GHz and 200-1000 GHz (`KICK_CORE=schematic` for the schematic core; about 56 CPU min) |
 | `make datasheet` | `doc/datasheet.rst` and its plots from `build/signoff/eismixer` and `build/signoff/mixer_core`, after `signoff run` on both (`make signoff` is run first when there is no report); runs `conv` on the schematics at the four corners (kept in `build/datasheet/`) and `make lodrive` when its table is missing |
 | `make crossings` | `conv` at the crossings beyond the sign-off corners, and the linearity-range tail current at both ends of vddd |
+| `make crossings-grid JOBS=4` | `conv` on the schematics at 3.0, 3.3 and 3.6 V and -40, 27 and 85 C with tt, ss and ff transistors (each with its own passives): gains, step and the largest V_CE with the LO on and off (27 runs, about 50 CPU min) |
 | `make noise-sweep` | the noise bench at tt on the schematic over R_E of 4, 8 and 12 ohm and quad Nx of 4, 8 and 12, and its table `doc/noise_sweep.rst` |
 | `make trim SEED=7` | trims one mismatch sample in both ranges |
 | `make trim-spread SEEDS=101-120` | each range's solved-code spread over a set of seeds the trim bench never uses |
