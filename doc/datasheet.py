@@ -52,8 +52,10 @@ CORNER_ROWS = [
     ("function", "conversion gain, linearity range", "gain_lin_db", "gain_lin_db"),
     ("iip3_lin", "IIP3, linearity range, small-signal", None, "iip3_lin_small_signal_dbm"),
     ("model_agreement", "model gain against the transistors, worse range", None, "gain_error_db"),
-    ("vce_max", "largest V_CE of any HBT, LO on, both ranges", "vce_max_v", None),
-    ("vce_lo_off", "largest V_CE of any HBT, LO off, both ranges", "vce_lo_off_v", None),
+    ("vce_max", "largest V_CE of any HBT, LO on, both ranges, at the corner's supply and temperature", "vce_max_v",
+     None),
+    ("vce_lo_off", "largest V_CE of any HBT, LO off, both ranges, at the corner's supply and temperature",
+     "vce_lo_off_v", None),
     ("rl_rf", "RF input return loss, 12 GHz, LO on", "rl_rf_db", None),
     ("rl_rf_lin", "RF input return loss, 12 GHz, LO on, linearity range", "rl_rf_lin_db", None),
     ("rl_if", "IF output return loss, 1.5 GHz, LO off", None, None),
@@ -65,7 +67,8 @@ CORNER_ROWS = [
     ("nyquist_hg", "Nyquist distance, high gain", None, None),
     ("nyquist_lin", "Nyquist distance, linearity", None, None),
     ("range_change_settle", "range change, IF within 1 dB after the clock edge", None, None),
-    ("range_change_vce", "largest V_CE while RANGE and TRIM change", None, None),
+    ("range_change_vce", "largest V_CE while RANGE and TRIM change, at the corner's supply and temperature", None,
+     None),
     ("pair_balance", "RF pairs' transconductance difference", None, None),
 ]
 
@@ -75,7 +78,6 @@ HOT_HIGH_SUPPLY_ROWS = [
     ("vce_lo_off_hot_high_supply", "largest V_CE of any HBT, LO off, both ranges (conv)"),
     ("range_change_vce_hot_high_supply", "largest V_CE while RANGE and TRIM change (mode)"),
 ]
-HOT_HIGH_SUPPLY = "temp=85.0 vdd=3.6"
 
 TYPICAL_ROWS = [
     ("function_typ", "conversion gain, high-gain range, every block as transistors"),
@@ -448,9 +450,11 @@ def build(run, schematic, lodrive, two_tones, out, run_name, iip3_name):
     for row, label in HOT_HIGH_SUPPLY_ROWS:
         unit = values.unit(row)
         rows.append([label, limit_text(run.specs[row])]
-                    + [number(values.get(row, f"{c} {HOT_HIGH_SUPPLY}"), unit) for c in hot_corners]
+                    + [number(values.get_at(row, c, run.specs[row]["at"]), unit) for c in hot_corners]
                     + [run.status_text(row)])
-    add(list_table(["Row", "Limit"] + [f"{c} at 3.6 V, 85 C" for c in hot_corners] + ["Status"], rows))
+    at = run.specs["vce_max_hot_high_supply"]["at"]
+    add(list_table(["Row", "Limit"] + [f"{run.corners[c]['process']} at {at['vdd']} V, {at['temp']} C" for c in hot_corners] + ["Status"],
+                   rows))
     add("Rows judged at tt only (extracted core unless the row says otherwise):\n")
     rows = []
     for row, label in TYPICAL_ROWS:

@@ -74,6 +74,22 @@ class Values:
         except KeyError:
             raise RunError(f"{self.path} has no row {row} at {where}") from None
 
+    def get_at(self, row, corner, settings):
+        """A row's value at CORNER with its `at` SETTINGS (name: number), as the tool writes the
+        place ("tt temp=85 vdd=3.6"), whatever the numbers' format."""
+        wanted = {name: float(value) for name, value in settings.items()}
+        for (name, where), entry in self.entries.items():
+            head, *parts = where.split()
+            if name != row or head != corner or not parts:
+                continue
+            try:
+                found = {key: float(value) for key, value in (part.split("=") for part in parts)}
+            except ValueError:
+                raise RunError(f"{self.path}: garbled place '{where}' of {row}") from None
+            if found == wanted:
+                return entry.value
+        raise RunError(f"{self.path} has no row {row} at {corner} with {settings}")
+
     def unit(self, row):
         units = {entry.unit for (name, _), entry in self.entries.items() if name == row}
         if len(units) != 1:

@@ -38,6 +38,23 @@ def test_values_missing_row_or_file_fails(tmp_path):
         runs.Values(tmp_path / "values.csv")
 
 
+def test_values_at_a_setting_in_any_number_format(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "vce_hot,tt temp=85 vdd=3.6,1.41,V,configured\n"
+                    "vce_hot,fast_cold temp=85 vdd=3.6,1.46,V,configured\n"
+                    "vce_hot,fast_cold,1.42,V,configured\n"
+                    "vce_hot,slow_hot temp=85.0 vdd=3.0,1.30,V,configured\n")
+    values = runs.Values(path)
+    assert values.get_at("vce_hot", "fast_cold", {"vdd": 3.6, "temp": 85.0}) == 1.46
+    assert values.get_at("vce_hot", "tt", {"temp": 85, "vdd": 3.6}) == 1.41
+    with pytest.raises(RunError, match="no row vce_hot at slow_hot"):
+        values.get_at("vce_hot", "slow_hot", {"vdd": 3.6, "temp": 85})
+    path.write_text(path.read_text() + "vce_hot,tt temp=hot,1.5,V,configured\n")
+    with pytest.raises(RunError, match="garbled place"):
+        runs.Values(path).get_at("vce_hot", "tt", {"vdd": 3.0})
+
+
 @pytest.mark.parametrize("line", [
     "gain_hg,tt,13.5,dB",                   # a column short
     "gain_hg,tt,,dB,configured",            # no value
