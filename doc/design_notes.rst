@@ -1919,6 +1919,18 @@ largest V_CE as before (1.344, 1.391, 1.289, 1.418 V), and ``mode`` the same set
 and V_CE. The supply power at tt rose by the string's 1.1 mW to 59.27 mW in high gain
 and 84.10 mW in the linearity range (``power``), and the IF return loss is 24.99 dB.
 
+In the CI run of 3d97af3 (clean clone, empty HOME) every other row held. The moved
+figures against the CI run of 81dbc86 are these. The worst trimmed leakage of the 20
+samples is -36.04 dBm (sample 4) against -36.9 dBm; the new devices take mismatch
+draws of their own, so the samples are not the same draws as before. The least
+stability margin is 0.3505 in high gain (slow_cold) and 0.3591 in the linearity
+range (fast_cold), against 0.359 and 0.368. The model's small-signal intercept at
+fast_cold rose from -0.19 to 1.57 dBm, the other corners moved by 0.15 dB or less.
+The kick residual at tt in the linearity range is 0.0076 against 0.0006, the others
+within 0.004 of their earlier figures. CI took 127 min 53 s of CPU time against 95
+to 102 minutes before: the new rows add three ``conv`` and three ``mode`` runs, and
+every run carries eight more HBTs (the stability check's network too).
+
 The op scan (``op`` of the whole mixer, schematic netlists, LO off, tt, ss and ff
 each with its own passives, 3.0 and 3.6 V, -40 and 85 C, both ranges, TRIM 00000,
 10000 and 11111) was a script outside the project. The grid of ``make

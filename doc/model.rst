@@ -317,8 +317,8 @@ figures below are on the present design.
 ``make iip3`` runs two tones 250 MHz apart (12.0 and 12.25 GHz) in the linearity
 range on the extracted core at the four corners, -35 and -30 dBm a tone, a 4 ns
 window after 8 ns, and takes the larger product. The table comes from the run on
-commit 81dbc86. The model's small-signal intercept comes from the model bench of
-the CI run of the same commit.
+commit 3d97af3, the IF buffer's and the DAC's sinks cascoded. The model's small-signal
+intercept comes from the model bench of the CI run of the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -331,46 +331,49 @@ the CI run of the same commit.
      - model, small-signal
      - model less two tones at -35 dBm
    * - tt
-     - -1.38 dBm
-     - -1.20 dBm
-     - 2.92 dB/dB
+     - -1.39 dBm
+     - -1.22 dBm
+     - 2.93 dB/dB
      - -97.9 / -95.4 dBm
-     - -1.56 dBm
-     - -0.18 dB
-   * - slow_cold
-     - -2.17 dBm
      - -1.42 dBm
+     - -0.03 dB
+   * - slow_cold
+     - -2.16 dBm
+     - -1.41 dBm
      - 2.70 dB/dB
-     - -112.9 / -93.5 dBm
-     - +4.45 dBm
-     - +6.62 dB
+     - -112.8 / -93.6 dBm
+     - +4.55 dBm
+     - +6.71 dB
    * - slow_hot
      - -2.38 dBm
-     - -2.46 dBm
+     - -2.48 dBm
      - 3.03 dB/dB
      - -97.5 / -96.7 dBm
-     - -2.91 dBm
-     - -0.53 dB
+     - -2.93 dBm
+     - -0.55 dB
    * - fast_cold
-     - 2.40 dBm
-     - 3.72 dBm
-     - 2.47 dB/dB
-     - -102.3 / -101.0 dBm
-     - -0.19 dBm
-     - -2.59 dB
+     - 2.43 dBm
+     - 3.70 dBm
+     - 2.49 dB/dB
+     - -102.3 / -101.1 dBm
+     - +1.57 dBm
+     - -0.86 dB
+
+On commit 81dbc86, before the cascodes, the two tones read within 0.03 dB of these at
+every corner, while the model's small-signal intercept at fast_cold read -0.19 dBm.
 
 The two tones read at least -2.38 dBm at -35 dBm a tone, so the mended design clears
 -3 dBm at every corner and misses the 0 dBm stretch at three corners of four. The
-products rise 2.92 and 3.03 dB/dB at tt and slow_hot. At slow_cold (2.70) and
-fast_cold (2.47) the bench prints its warning, so these two corners do not read a
+products rise 2.93 and 3.03 dB/dB at tt and slow_hot. At slow_cold (2.70) and
+fast_cold (2.49) the bench prints its warning, so these two corners do not read a
 clean third-order intercept at these levels. Lower levels do not help. At -40 dBm a
 tone the products at fast_cold (-112.2 and -113.5 dBm) lie within a few dB of the
 floor that the LO alone leaves in those bins (-118 to -122 dBm), and at slow_cold
 the slope from -40 to -35 dBm is again 2.70 (``benches/iip3.py --corners slow_cold
-fast_cold --powers -40 -35``, read after the fix).
+fast_cold --powers -40 -35``, read after the fix, on 81dbc86).
 
-The model lies within 1.5 dB of the two tones at tt and slow_hot but not at the
-cold corners:
+The model lies within 1 dB of the two tones at tt, slow_hot and fast_cold but not at
+slow_cold:
 
 * At slow_cold the single-tone staircase's a3 nearly vanishes (a3/a1 = -0.60 V^-2,
   against -2.39 and -3.26 at tt and slow_hot), so its small-signal intercept stands far
@@ -380,7 +383,7 @@ cold corners:
   cannot see it. The emitter nodes of the RF pairs, fed from the LO pair's
   collectors and tuned by the series L-C at 4 GHz, are the likely path, but no run
   has isolated it.
-* At fast_cold the products rise only 2.47 dB/dB, so a fifth-order term already
+* At fast_cold the products rise only 2.49 dB/dB, so a fifth-order term already
   offsets the third at -35 dBm a tone and the two tones read high. The model's
   small-signal intercept is the lower figure there.
 

@@ -51,7 +51,7 @@ intercept at slow_cold").
 |---|---|---|---|
 | RFP, RFN | in | matched to 100 ohm differential, AC-coupled by the match's cmims | RF input, 12 GHz, 100 ohm differential source |
 | LOP, LON | in | AC-coupled, 100 ohm terminated | LO input, 10.5 GHz, 0 dBm |
-| IFP, IFN | out | DC 1.35 to 1.95 V in high gain, 0.3 V higher in the linearity range | IF output, 1.5 GHz, into 100 ohm differential |
+| IFP, IFN | out | DC 1.34 to 1.82 V in high gain and 1.68 to 2.39 V in the linearity range (the four corners and 3.6 V at 85 C) | IF output, 1.5 GHz, into 100 ohm differential |
 | IREF | in | pin near 1.85 V at tt (a cascoded master under a beta helper) | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm; every block current is a copy of it |
 | RANGE | in | 1.2 V CMOS (vddd 1.08 to 1.32 V) | 0: high gain, 1: linearity range |
 | TRIM0..TRIM4 | in | 1.2 V CMOS | LO-leakage trim code, TRIM4 the MSB, 10000b balanced |
@@ -72,41 +72,49 @@ taken at 1.5 GHz, and one with each band at its own frequency (`doc/model.rst`).
 
 | figure | limit | schematic | extracted core | met |
 |---|---|---|---|---|
-| conversion gain, high-gain range (conv) | >= 6 dB | 16.15, 16.98, 12.63, 18.98 dB | 16.56, 17.15, 12.95, 19.48 dB | yes, stretch 9 dB too |
-| gain step between ranges (conv) | 8 to 12 dB | 9.20, 9.59, 8.34, 10.56 dB | 9.60, 9.90, 9.24, 10.69 dB | yes |
-| conversion gain, linearity range (conv) | >= -6 dB | 6.96, 7.39, 4.29, 8.42 dB | 6.96, 7.25, 3.70, 8.79 dB | yes |
-| largest V_CE of any HBT, both ranges, TRIM 00000/10000/11111 (conv) | <= 1.5 V | 1.344, 1.391, 1.291, 1.415 V | 1.344, 1.391, 1.289, 1.418 V | yes |
-| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 16.56, 17.15, 12.95, 19.48 dB | yes |
-| RF input return loss, 12 GHz, LO on, high gain (conv) | >= 10 dB (own row) | 18.60, 24.14, 19.93, 13.55 dB | 25.42, 16.04, 16.88, 20.77 dB | yes |
+| conversion gain, high-gain range (conv) | >= 6 dB | 16.15, 16.98, 12.63, 18.98 dB | 16.57, 17.16, 12.95, 19.48 dB | yes, stretch 9 dB too |
+| gain step between ranges (conv) | 8 to 12 dB | 9.21, 9.60, 8.35, 10.57 dB | 9.61, 9.91, 9.25, 10.71 dB | yes |
+| conversion gain, linearity range (conv) | >= -6 dB | 6.95, 7.38, 4.28, 8.40 dB | 6.95, 7.25, 3.69, 8.78 dB | yes |
+| largest V_CE of any HBT, LO on, both ranges, TRIM 00000/10000/11111, at the corner's supply and temperature (conv) | <= 1.5 V | 1.344, 1.391, 1.291, 1.411 V | 1.344, 1.391, 1.289, 1.418 V | yes |
+| largest V_CE of any HBT, LO off, the same four operating points, at the corner's supply and temperature (conv) | <= 1.5 V (own row) | 1.276, 1.317, 1.224, 1.344 V | 1.276, 1.317, 1.224, 1.344 V | yes |
+| largest V_CE of any HBT at 3.6 V and 85 C, LO on, tt, ss and ff transistors with their own passives (conv) | <= 1.5 V (own row) | | 1.413, 1.370, 1.457 V | yes |
+| largest V_CE of any HBT at 3.6 V and 85 C, LO off, tt, ss and ff (conv) | <= 1.5 V (own row) | | 1.333, 1.299, 1.361 V | yes |
+| high-gain gain of the core bench (core, `signoff run signoff/mixer_core.toml`) | >= 6 dB | | 16.57, 17.16, 12.95, 19.48 dB | yes |
+| RF input return loss, 12 GHz, LO on, high gain (conv) | >= 10 dB (own row) | 18.60, 24.14, 19.93, 13.55 dB | 25.42, 16.04, 16.87, 20.77 dB | yes |
 | RF input return loss, 12 GHz, LO on, linearity range (conv) | >= 10 dB (own row) | 14.64, 18.80, 15.88, 11.16 dB | 22.09, 17.47, 14.99, 17.81 dB | yes |
 | RF input, 12 GHz, LO on, high gain, differential R in parallel with C, negative C inductive (conv, `rin_rf_ohm`, `cin_rf_ff`) | printed | | 105.1, 136.4, 125.7, 94.7 ohm with -12.3, -7.9, -21.0, 23.9 fF | |
 | LO input return loss, 10.5 GHz, LO on, worse range (power) | >= 10 dB (own row) | | 25.22, 19.82, 18.93, 13.22 dB | yes |
-| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.93, 20.53, 19.23, 12.07 dB | yes |
-| supply power, high gain / linearity, tt (power) | <= 100 mW | | 58.2 / 83.3 mW | yes |
-| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.18, 7.23 ns | yes |
-| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0002, 0.0284, 0.0010, 0.0436 | yes |
-| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0006, 0.0320, 0.0007, 0.0323 | yes |
+| IF output return loss, 1.5 GHz, LO off (power) | >= 10 dB (own row) | | 24.99, 20.53, 19.20, 12.07 dB | yes |
+| supply power, high gain / linearity, tt (power) | <= 100 mW | | 59.27 / 84.10 mW | yes |
+| start-up after a 100 ns supply ramp (power) | <= 1000 ns | | 0, 0, 0.18, 7.58 ns | yes |
+| kicked transient residual, high gain (kick) | <= 0.1 | | 0.0002, 0.0305, 0.0010, 0.0440 | yes |
+| kicked transient residual, linearity (kick) | <= 0.1 | | 0.0076, 0.0302, 0.0007, 0.0320 | yes |
 | SSB noise figure, high gain, tt, estimate from `.noise`, the larger of the two (noise) | <= 12 dB | | 7.15 dB | yes |
 | SSB noise figure, high gain, tt, the frozen-phase estimate with every band at 1.5 GHz (noise, `nf_ssb_frozen_db`) | printed | | 5.09 dB | |
-| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -53.2 to -36.9 dBm | yes |
-| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -45.4 to -26.8 dBm | |
-| model gain against the transistors, worse range (model) | <= 1 dB | | 0.25, 0.14, 0.52, 0.17 dB | yes |
+| LO leakage after trim, 20 seeds at tt, worse range (trim) | <= -35 dBm | | -52.4 to -36.0 dBm | yes |
+| LO leakage untrimmed (code 10000b), 20 seeds, worse range (trim) | printed | | -47.9 to -26.8 dBm | |
+| model gain against the transistors, worse range (model) | <= 1 dB | | 0.25, 0.14, 0.51, 0.17 dB | yes |
 | SSB noise figure, high gain, the model's own estimate, each band at its own frequency (model, `nf_ssb_db`) | printed | | 5.95, 6.23, 7.09, 5.26 dB | |
-| IIP3, linearity range, small-signal intercept of the model fitted to a compression run on the transistors (model) | >= -5 dBm | | -1.56, 4.45, -2.91, -0.19 dBm | yes, stretch 0 dBm no |
-| IIP3, linearity range, two tones 250 MHz apart at -35 dBm a tone (`make iip3`, products' slope 2.92, 2.70, 3.03, 2.47 dB/dB) | printed | | -1.38, -2.17, -2.38, 2.40 dBm | |
+| IIP3, linearity range, small-signal intercept of the model fitted to a compression run on the transistors (model) | >= -5 dBm | | -1.42, 4.55, -2.93, 1.57 dBm | yes, stretch 0 dBm no |
+| IIP3, linearity range, two tones 250 MHz apart at -35 dBm a tone (`make iip3`, products' slope 2.93, 2.70, 3.03, 2.49 dB/dB) | printed | | -1.39, -2.16, -2.38, 2.43 dBm | |
 | RF pairs' transconductance difference, LO off (pairs) | <= 2 % | | 0 % at every corner | yes |
 | range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 3.83, 3.58, 4.92, 2.58 ns | yes |
-| range change: largest V_CE while RANGE and TRIM change (mode) | <= 1.5 V (own row) | | 1.361, 1.378, 1.293, 1.435 V | yes |
+| range change: largest V_CE while RANGE and TRIM change, at the corner's supply and temperature (mode) | <= 1.5 V (own row) | | 1.361, 1.378, 1.293, 1.434 V | yes |
+| range change: largest V_CE at 3.6 V and 85 C, tt, ss and ff (mode) | <= 1.5 V (own row) | | 1.408, 1.405, 1.449 V | yes |
 | control register: testbench failures, unknown outputs after reset (ctrl) | 0, 0 | | 0, 0 | yes |
 | control register routed: setup slack slow, hold slack fast (5 % derate), violations (flow) | >= 0, >= 0, 0 | | 13.35 ns, 0.201 ns, 0 | yes |
-| stability margin, least characteristic value of the pumped check, high gain (stab) | >= 0.2 (own row) | | 0.364, 0.368, 0.420, 0.359 | yes |
-| stability margin, linearity (stab) | >= 0.2 (own row) | | 0.377, 0.389, 0.444, 0.368 | yes |
-| Nyquist distance of the whole determinant ratio, both ranges, LO 0 dBm (stab) | >= 0.2 | | 6e-11 to 1.1e-7, no turn at any corner | no, out of reach as defined (see below) |
+| stability margin, least characteristic value of the pumped check, high gain (stab) | >= 0.2 (own row) | | 0.351, 0.351, 0.403, 0.351 | yes |
+| stability margin, linearity (stab) | >= 0.2 (own row) | | 0.368, 0.378, 0.432, 0.359 | yes |
+| Nyquist distance of the whole determinant ratio, both ranges, LO 0 dBm (stab) | >= 0.2 | | 9e-13 to 2.8e-9, no turn at any corner | no, out of reach as defined (see below) |
 
-The extracted and model figures come from the CI run of commit 81dbc86 (`.ci/run` on a
+The extracted and model figures come from the CI run of commit 3d97af3 (`.ci/run` on a
 clean clone with an empty HOME), the schematic column from the `conv` runs that `make
 datasheet` made from that run, which also generated the datasheet, and the two-tone row
-from `make iip3` on the same commit. The tool judged every row. The RF input is matched
+from `make iip3` on the same commit. The tool judged every row. No sign-off corner
+joins 3.6 V with 85 C, where the IF level and the DAC's steering nodes stand highest,
+so the project's own configuration also judges the largest V_CE there, with the LO on
+and off and through a range change (rows `vce_max_hot_high_supply`,
+`vce_lo_off_hot_high_supply`, `range_change_vce_hot_high_supply`). The RF input is matched
 at the top level by a series cmim in each line, a centre-tapped shunt inductor whose tap
 goes to ground through rsil, and rsil padding from each core pin to ground
 (`doc/design_notes.rst`, "Matched RF input"). The match is centred on the extracted
@@ -114,18 +122,18 @@ core, whose input carries its wiring capacitance. The linearity range's intercep
 mended by halving the current density of the LO pair and the RF quad and by R_E of
 4 ohm (`doc/design_notes.rst`, "Linearity-range intercept at slow_cold"). Two rows
 hold little margin: the range change settles in 4.92 ns at slow_hot against 5 ns, and
-the model's small-signal intercept reads -2.91 dBm at slow_hot.
+the model's small-signal intercept reads -2.93 dBm at slow_hot.
 
 The match was centred again on the core with the larger quad (`make rfport-bare` and
 `make rfbudget --sweep` on the extracted core). Its lumped budget keeps at least 12.5 dB
 at 12 GHz over corner, range, LO drive and the inductor at ±5 %. `make rfport`, which
 sweeps the band to 12.75 GHz, was not run again on this design. The two tones and the
-model agree within 0.6 dB at tt and slow_hot. At slow_cold the model reads 6.6 dB high,
-because the products there show memory that a single tone cannot see, and at fast_cold
-2.6 dB low, because the products rise only 2.47 dB/dB (`doc/model.rst`, "Two tones on
-the extracted core").
+model agree within 0.6 dB at tt and slow_hot and within 0.9 dB at fast_cold, where the
+model reads low because the products rise only 2.49 dB/dB. At slow_cold the model reads
+6.7 dB high, because the products there show memory that a single tone cannot see
+(`doc/model.rst`, "Two tones on the extracted core").
 
-The kick residuals at slow_cold and fast_cold (0.028 to 0.044) lie at the size that an
+The kick residuals at slow_cold and fast_cold (0.030 to 0.044) lie at the size that an
 earlier design's runs traced to their numerical floor: the quiet and kicked runs part by
 0.2 to 0.45 mV once their steps differ (`doc/design_notes.rst`, "Kick runs parting at
 0.5 ps steps"). They were not traced again on this design. The rows are met.
@@ -135,9 +143,9 @@ The datasheet, `doc/datasheet.rst` with its plots in `doc/datasheet/`, is genera
 the schematic, the extracted core and the model side by side, with the ports, the
 register map, the supply current, the leakage trim, the noise shares and the open rows.
 
-The gain hardly follows the LO drive: at -6, 0 and +6 dBm it is 16.13, 16.15 and
+The gain hardly follows the LO drive: at -6, 0 and +6 dBm it is 16.14, 16.15 and
 16.17 dB at tt and 12.51, 12.63 and 12.78 dB at slow_hot (`make lodrive`, schematic,
-run on 81dbc86 for the datasheet).
+run on 3d97af3 for the datasheet).
 The linearity-range tail current is 13.320 mA at tt with vddd at 1.08 V and at 1.32 V
 (`make crossings`, schematic), so RANGE only selects. The crossings beyond the four
 corners are in `doc/crossings.rst`.
@@ -177,12 +185,15 @@ merged into one source.
 No corner turns in either range. The four turns that the earlier check counted at
 slow_hot in high gain were aliased: between 47 and 53 GHz the whole ratio's phase
 stepped by more than a turn between two points of its grid (`doc/design_notes.rst`,
-"Encirclement at slow_hot", review row G5). The weakest loop at every corner but one
-is the bias block's beta helper QH on IREF, between 1.1 and 3.2 GHz (seen on the
-sideband that carries it). Before the LO pair went to Nx=8, the weakest loop in the
-linearity range at fast_cold was the LO pair near 74 MHz. It now lies at 2.7 GHz. The whole ratio's least distance, the locked
-Nyquist figure, is the product of about 850 characteristic values and reads 6e-11 to
-1.1e-7 whatever the margin of each, so the two Nyquist rows stay open as out of reach.
+"Encirclement at slow_hot", review row G5). The weakest source at every corner in
+both ranges is the bias block's beta helper QH on IREF. Its loop lies between 1.1 and
+3.3 GHz (seen on the sideband that carries it), but at fast_cold in the linearity range
+the least value falls at 23.8 GHz, a check point above fLO/2. Before the LO pair went
+to Nx=8, the weakest loop in the linearity range at fast_cold was the LO pair near
+74 MHz. The whole ratio's least distance, the locked Nyquist figure, is the product of
+about 850 characteristic values and reads 9e-13 to 2.8e-9 whatever the margin of each,
+so the two Nyquist rows stay open as out of reach. On 81dbc86, before the cascodes
+added eight HBTs, it read 6e-11 to 1.1e-7, and the margins were within 0.02 of these.
 A kicked transient at slow_hot in high gain with steps under 10 fs agrees: kicked into
 the core's emitter nodes or into IREF, every node decays in both bands, at 0.8 to
 1.7/ns over 8 ns in 1 ns windows (`make kick-fine`, extracted core and schematic;
@@ -190,13 +201,13 @@ the core's emitter nodes or into IREF, every node decays in both bands, at 0.8 t
 
 | stab, LO 0 dBm, extracted core | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| margin, high gain | 0.364 (1.80 GHz) | 0.368 (2.00 GHz) | 0.420 (1.22 GHz) | 0.359 (3.17 GHz) |
-| margin, linearity | 0.377 (1.60 GHz) | 0.389 (1.81 GHz) | 0.444 (1.09 GHz) | 0.368 (2.73 GHz) |
+| margin, high gain | 0.351 (1.87 GHz) | 0.351 (2.01 GHz) | 0.403 (1.24 GHz) | 0.351 (3.32 GHz) |
+| margin, linearity | 0.368 (1.61 GHz) | 0.378 (1.85 GHz) | 0.432 (1.10 GHz) | 0.359 (23.8 GHz) |
 | clockwise turns, both ranges | 0 | 0 | 0 | 0 |
-| whole-ratio distance, high gain / linearity | 9.1e-9 / 1.1e-9 | 1.9e-9 / 1.9e-10 | 1.1e-7 / 1.0e-8 | 3.2e-10 / 6.4e-11 |
+| whole-ratio distance, high gain / linearity | 1.6e-10 / 2.2e-11 | 3.2e-11 / 3.1e-12 | 2.8e-9 / 2.6e-10 | 4.5e-12 / 9.3e-13 |
 
 These figures come from the stab bench at the four corners on the extracted core,
-matched RF input, in the CI run of commit 81dbc86. The margin's grid and refinement
+matched RF input, in the CI run of commit 3d97af3. The margin's grid and refinement
 cover 1 Hz to fLO/2, where the characteristic values repeat with the LO, with a sparse
 check above (`doc/design_notes.rst`, "Run cost of the sign-off"). The LO drive sweeps
 (`make stab`, schematic, before the match and before that change) gave:
@@ -238,15 +249,16 @@ make check        # installs pytest, runs the tests, draws the core, then signof
 
 CI runs `.ci/run`, which checks the machine's tools and the kit, prints
 `signoff/pending`, calls `make check` and prints what the runs leave on disk, its wall
-time and its CPU time (user plus system). The run on commit 81dbc86 (clean clone,
-empty HOME, 8 cores, with `make iip3` and `make lodrive` running beside it on up to four
-cores) ended green: 245 tests passed, `signoff/mixer_core.toml` SIGNOFF PASS,
-`signoff/eismixer.toml` SIGNOFF OPEN with every row judged by the tool, only the two
-Nyquist rows unmet (each noted as recorded out of reach) and the three planted faults
-caught by its faults check. It took 17 min 48 s of wall time and 98 min 44 s of CPU
-time, over the 90 minutes aimed at before more blocks are drawn, and left 3.2 GB under
-`build/signoff`. A second clean-clone run on 5b4b4a2, with nothing else running, gave the
-same figures, 246 tests passed, 17 min 24 s of wall time and 102 min 13 s of CPU time.
+time and its CPU time (user plus system). The run on commit 3d97af3 (clean clone,
+empty HOME, 8 cores, nothing else running) ended green: 248 tests passed,
+`signoff/mixer_core.toml` SIGNOFF PASS, `signoff/eismixer.toml` SIGNOFF OPEN with every
+row judged by the tool, only the two Nyquist rows unmet (each noted as recorded out of
+reach) and the three planted faults caught by its faults check. It took 21 min 15 s of
+wall time and 127 min 53 s of CPU time, and left 4.2 GB under `build/signoff`. That is
+under the 150 minutes of the CI limit aimed at, but over the 90 minutes aimed at before
+more blocks are drawn: the rows at 3.6 V and 85 C add three `conv` and three `mode` runs,
+and the cascodes add eight HBTs to every run. Before them, clean-clone runs on 81dbc86
+and 5b4b4a2 took 98 min 44 s and 102 min 13 s.
 The CPU time moved by about 10 % between runs of the same code on this machine in the
 past. The cuts are in `doc/design_notes.rst`, "Run
 cost of the sign-off". Of the disk, the `conv` and `mode` decks still keep every node,
