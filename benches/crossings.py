@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eismixer import ngspice, testbench  # noqa: E402
+from eismixer import ngspice, runs, testbench  # noqa: E402
 
 # name: process, temperature, VCC, vddd, res, cap, hbt
 CROSSINGS = {
@@ -56,10 +56,6 @@ write tail.raw
     return sum(record[f"i(@q.xdut.xcore.{device}.qnpn13g2[ic])"].mean() for device in TAIL)
 
 
-def figures(report):
-    return dict(line.split(" = ") for line in report.splitlines() if " = " in line)
-
-
 def grid(folder, jobs):
     """conv over the supply and temperature grid: gains, step and the largest V_CE, LO on and off."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -69,12 +65,12 @@ def grid(folder, jobs):
     print("|---|---|---|---|---|---|---|---|---|")
     for name, report in reports.items():
         process, temp, vdd = GRID[name][:3]
-        found = figures(report)
+        found = runs.text_figures(report, f"conv at {name}")
         device = next(line.split(" at ")[1].split(" in ")[0] for line in report.splitlines()
                       if line.startswith("largest V_CE ") and "LO off" not in line)
-        print(f"| {process} | {vdd} V | {temp} C | {float(found['gain_hg_db']):.2f} dB "
-              f"| {float(found['gain_lin_db']):.2f} dB | {float(found['gain_step_db']):.2f} dB "
-              f"| {float(found['vce_max_v']):.3f} V | {float(found['vce_lo_off_v']):.3f} V | {device} |")
+        print(f"| {process} | {vdd} V | {temp} C | {found['gain_hg_db']:.2f} dB | {found['gain_lin_db']:.2f} dB "
+              f"| {found['gain_step_db']:.2f} dB | {found['vce_max_v']:.3f} V | {found['vce_lo_off_v']:.3f} V "
+              f"| {device} |")
 
 
 def main():

@@ -453,8 +453,8 @@ def build(run, schematic, lodrive, two_tones, out, run_name, iip3_name):
                     + [number(values.get_at(row, c, run.specs[row]["at"]), unit) for c in hot_corners]
                     + [run.status_text(row)])
     at = run.specs["vce_max_hot_high_supply"]["at"]
-    add(list_table(["Row", "Limit"] + [f"{run.corners[c]['process']} at {at['vdd']} V, {at['temp']} C" for c in hot_corners] + ["Status"],
-                   rows))
+    columns = [f"{run.corners[c]['process']} at {at['vdd']} V, {at['temp']} C" for c in hot_corners]
+    add(list_table(["Row", "Limit"] + columns + ["Status"], rows))
     add("Rows judged at tt only (extracted core unless the row says otherwise):\n")
     rows = []
     for row, label in TYPICAL_ROWS:

@@ -113,15 +113,20 @@ class Values:
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
+def text_figures(text, where):
+    """Every 'name = number' line of a bench's output; WHERE names it in errors."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = _number(match.group(2), f"{where}: {match.group(1)}")
+    return figures
+
+
 def log_figures(path):
     """Every 'name = number' line of a bench's log (post.log or command.log)."""
     path = _existing(path)
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = _number(match.group(2), f"{path}: {match.group(1)}")
-    return figures
+    return text_figures(path.read_text(errors="replace"), path)
 
 
 def log_figure(path, name):
