@@ -1879,8 +1879,8 @@ gone. The cascode bases sit on a rsil string at 0.56 VCC (RA 4.4 kohm, RB 5.6 ko
 and the cascode takes what the IF level adds. Each DAC bit and the fixed unit have one
 cascode (QK0 to QK4, QKF, Nx=1) on the units' joined collectors, their bases on VCK,
 a tap 0.4 of the way from VTH to VREF on the former RMID2 (RMID2A, RMID2B). The
-cascodes lose about a fifth of a percent of each bit's current to their bases, the
-same share in every bit.
+cascodes lose 0.13 to 0.15 % of each bit's current to their bases (operating points at
+tt and slow_cold, TRIM 11111), so the bits' ratios move by under 0.02 %.
 
 At the operating point (schematic, LO off, the op scan below) the buffer's sinks keep
 0.55 V (ss, 3.0 V, -40 C, high gain) to 1.03 V (ff, 3.6 V, 85 C), and its cascodes
@@ -1929,7 +1929,9 @@ fast_cold rose from -0.19 to 1.57 dBm, the other corners moved by 0.15 dB or les
 The kick residual at tt in the linearity range is 0.0076 against 0.0006, the others
 within 0.004 of their earlier figures. CI took 127 min 53 s of CPU time against 95
 to 102 minutes before: the new rows add three ``conv`` and three ``mode`` runs, and
-every run carries eight more HBTs (the stability check's network too).
+every run carries eight more HBTs (the stability check's network too). A second
+clean-clone run of the same circuit, on 0a7e359, gave the same values and took
+105 min 11 s, so two runs of one circuit on this machine differed by 23 minutes.
 
 The op scan (``op`` of the whole mixer, schematic netlists, LO off, tt, ss and ff
 each with its own passives, 3.0 and 3.6 V, -40 and 85 C, both ranges, TRIM 00000,

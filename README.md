@@ -257,8 +257,11 @@ reach) and the three planted faults caught by its faults check. It took 21 min 1
 wall time and 127 min 53 s of CPU time, and left 4.2 GB under `build/signoff`. That is
 under the 150 minutes of the CI limit aimed at, but over the 90 minutes aimed at before
 more blocks are drawn: the rows at 3.6 V and 85 C add three `conv` and three `mode` runs,
-and the cascodes add eight HBTs to every run. Before them, clean-clone runs on 81dbc86
-and 5b4b4a2 took 98 min 44 s and 102 min 13 s.
+and the cascodes add eight HBTs to every run. A second clean-clone run on 0a7e359,
+whose changes after 3d97af3 touch only the datasheet generator and its reader of the
+run (`eismixer/runs.py`), the crossings script, a test and the documents, gave the same values row for row, 249 tests passed, 17 min 51 s of
+wall time and 105 min 11 s of CPU time, also with nothing else running. Before the
+cascodes, clean-clone runs on 81dbc86 and 5b4b4a2 took 98 min 44 s and 102 min 13 s.
 The CPU time moved by about 10 % between runs of the same code on this machine in the
 past. The cuts are in `doc/design_notes.rst`, "Run
 cost of the sign-off". Of the disk, the `conv` and `mode` decks still keep every node,
