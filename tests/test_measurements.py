@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from eismixer import kick, noise, supply, trim
+from eismixer import kick, noise, pins, supply, trim
 from eismixer.tones import MeasurementError
 
 
@@ -210,3 +210,41 @@ def test_parallel_rc_of_a_missing_port_fails():
             ports.parallel_rc(voltage, current, 12e9)
     with pytest.raises(MeasurementError):
         ports.parallel_rc(1j, 1.0 + 0j, 12e9)
+
+
+# LOGIC PIN LEVELS
+
+def _switch(levels, threshold, width):
+    """A quantity that steps from 0 to 1 as a logistic of the level."""
+    return 1 / (1 + np.exp(-(levels - threshold) / width))
+
+
+def test_accepted_levels_of_a_known_switch():
+    levels = np.arange(0, 1.3201, 0.001)
+    # within 1 % of the swing: 4.6 widths either side of the threshold
+    low, high = pins.accepted_levels(levels, [_switch(levels, 0.5, 0.02)], 0.01)
+    assert low == pytest.approx(0.5 - 0.02 * math.log(99), abs=0.002)
+    assert high == pytest.approx(0.5 + 0.02 * math.log(99), abs=0.002)
+
+
+def test_accepted_levels_take_the_worst_quantity_in_either_order():
+    levels = np.arange(0, 1.3201, 0.001)
+    early, late = _switch(levels, 0.4, 0.02), 0.3 - 0.28 * _switch(levels, 0.7, 0.02)
+    for quantities in ([early, late], [late, early]):
+        low, high = pins.accepted_levels(levels, quantities, 0.01)
+        assert low == pytest.approx(0.4 - 0.02 * math.log(99), abs=0.002)
+        assert high == pytest.approx(0.7 + 0.02 * math.log(99), abs=0.002)
+
+
+def test_accepted_levels_of_missing_or_garbled_sweeps_fail():
+    levels = np.linspace(0, 1.32, 133)
+    with pytest.raises(MeasurementError):
+        pins.accepted_levels(levels, [])
+    with pytest.raises(MeasurementError):
+        pins.accepted_levels(levels[::-1], [_switch(levels, 0.5, 0.02)])
+    with pytest.raises(MeasurementError):
+        pins.accepted_levels(levels, [np.ones_like(levels)])
+    with pytest.raises(MeasurementError):
+        pins.accepted_levels(levels, [_switch(levels, 0.5, 0.02)[:-1]])
+    with pytest.raises(MeasurementError):
+        pins.accepted_levels(levels, [np.where(levels > 0.5, np.nan, 0.0)])
