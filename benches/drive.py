@@ -2,8 +2,8 @@
 
 The control register's outputs are sg13g2_buf_1 cells on vddd, with 20 fF on each pin.
 Two pumped transients, high gain and the linearity range at TRIM 10000b, give the gain
-step. With --levels (bench rangepin), a DC sweep of RANGE from an ideal source, LO off,
-gives the pin's current and the levels that select each range fully."""
+step; a DC sweep of RANGE from an ideal source, LO off, gives the pin's current and the
+levels that select each range fully."""
 
 import argparse
 import sys
@@ -91,18 +91,9 @@ write sweep.raw
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=tuple(ngspice.CORNERS), default="tt", help="outside the sign-off tool")
-    parser.add_argument("--levels", action="store_true",
-                        help="only the DC sweep of RANGE: its current and the levels that it accepts")
     args = parser.parse_args()
     header, cells, folder = testbench.setting(ngspice.corner_header(**ngspice.CORNERS[args.corner]),
-                                              ROOT / "build" / ("rangepin" if args.levels else "drive") / args.corner)
-    if args.levels:
-        low, high, current_low, current_high = level_sweep(header, cells, folder)
-        print(f"range_accept_low_v = {low:.3f}")
-        print(f"range_accept_high_v = {high:.3f}")
-        print(f"range_out_low_ua = {current_low * 1e6:.2f}")
-        print(f"range_out_high_ua = {round(current_high * 1e6, 3) + 0.0:.3f}")
-        return
+                                              ROOT / "build" / "drive" / args.corner)
     gains = {}
     for rangebit in (0, 1):
         gain, level, current = gain_case(header, cells, folder, rangebit)
@@ -110,9 +101,14 @@ def main():
         state = "high" if rangebit else "low"
         print(f"RANGE {state}: pin at {level:.4f} V, {current * 1e6:.2f} uA out of the pin")
         print(f"range_{state}_v = {level:.4f}")
+    low, high, current_low, current_high = level_sweep(header, cells, folder)
     print(f"gain_hg_db = {gains[0]:.3f}")
     print(f"gain_lin_db = {gains[1]:.3f}")
     print(f"gain_step_db = {gains[0] - gains[1]:.3f}")
+    print(f"range_accept_low_v = {low:.3f}")
+    print(f"range_accept_high_v = {high:.3f}")
+    print(f"range_out_low_ua = {current_low * 1e6:.2f}")
+    print(f"range_out_high_ua = {current_high * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -77,6 +77,9 @@ T {VB_RF splits the quad and LO pair V_CE} 220 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 400 -420 0 0 {name=R3 w=5e-07 l=34.43e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -450 0 0 {name=l33 sig_type=std_logic lab=VB_RF}
 C {lab_pin.sym} 400 -390 0 0 {name=l34 sig_type=std_logic lab=VB_BAL}
+C {sg13g2_pr/rsil.sym} 600 -420 0 0 {name=R4 w=5e-07 l=57.64e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -450 0 0 {name=l35 sig_type=std_logic lab=VB_BAL}
+C {lab_pin.sym} 600 -390 0 0 {name=l36 sig_type=std_logic lab=tapmid}
 C {sg13g2_pr/rsil.sym} 800 -420 0 0 {name=R4B w=5e-07 l=57.64e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -450 0 0 {name=l37 sig_type=std_logic lab=tapmid}
 C {lab_pin.sym} 800 -390 0 0 {name=l38 sig_type=std_logic lab=VB_LO}
@@ -86,6 +89,10 @@ C {lab_pin.sym} 980 -420 0 0 {name=l40 sig_type=std_logic lab=VB_LO}
 C {lab_pin.sym} 1020 -390 0 0 {name=l41 sig_type=std_logic lab=dl1}
 C {lab_pin.sym} 1020 -420 0 0 {name=l42 sig_type=std_logic lab=GND}
 T {foot diode: VB_LO tracks the LO pair's VBE} 1040 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1200 -420 0 0 {name=RD w=5e-07 l=180.9e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -450 0 0 {name=l43 sig_type=std_logic lab=dl1}
+C {lab_pin.sym} 1200 -390 0 0 {name=l44 sig_type=std_logic lab=GND}
+T {0.6 V: the tail's emitter drop and V_CE} 1220 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -420 0 0 {name=CRF model=cap_cmim w=30e-6 l=30e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1400 -450 0 0 {name=l45 sig_type=std_logic lab=VB_RF}
 C {lab_pin.sym} 1400 -390 0 0 {name=l46 sig_type=std_logic lab=GND}
@@ -117,12 +124,43 @@ C {lab_pin.sym} 580 -260 0 0 {name=l62 sig_type=std_logic lab=ux}
 C {lab_pin.sym} 620 -230 0 0 {name=l63 sig_type=std_logic lab=VB_TAILX}
 C {lab_pin.sym} 620 -260 0 0 {name=l64 sig_type=std_logic lab=GND}
 T {follower: VB_TAILX copies VB_MIRROR} 640 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 800 -260 0 0 {name=RF3 w=5e-07 l=284.4e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -290 0 0 {name=l65 sig_type=std_logic lab=VB_TAILX}
+C {lab_pin.sym} 800 -230 0 0 {name=l66 sig_type=std_logic lab=dl1}
+T {RF3 into RD lifts VB_LO for the larger tail VBE in the linearity range; in high gain holds QT2 base near 0.6 V and the follower under 1.4 V; 4 kohm so that the tail line falls with the dump line} 820 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 -260 0 0 {name=QTU model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 -290 0 0 {name=l69 sig_type=std_logic lab=ux}
+C {lab_pin.sym} 1180 -260 0 0 {name=l70 sig_type=std_logic lab=VB_LO}
+C {lab_pin.sym} 1220 -230 0 0 {name=l71 sig_type=std_logic lab=tuemit}
+C {lab_pin.sym} 1220 -260 0 0 {name=l72 sig_type=std_logic lab=GND}
+T {common base: pulls ux down while RANGE is low} 1240 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 -260 0 0 {name=RINU w=5e-07 l=355.9e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -290 0 0 {name=l73 sig_type=std_logic lab=tuemit}
+C {lab_pin.sym} 1400 -230 0 0 {name=l74 sig_type=std_logic lab=RANGE}
+C {sg13g2_pr/npn13G2.sym} 1600 -260 0 0 {name=QCU model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 -290 0 0 {name=l75 sig_type=std_logic lab=tapmid}
+C {lab_pin.sym} 1580 -260 0 0 {name=l76 sig_type=std_logic lab=tapmid}
+C {lab_pin.sym} 1620 -230 0 0 {name=l77 sig_type=std_logic lab=ux}
+C {lab_pin.sym} 1620 -260 0 0 {name=l78 sig_type=std_logic lab=GND}
+T {clamp: ux stays near 1 V, QTU out of saturation} 1640 -320 0 0 0.2 0.2 {}
 
+T {RANGE TRANSLATOR, common-base input under two cascodes} 0 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=RIN w=5e-07 l=355.9e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l79 sig_type=std_logic lab=transemit}
+C {lab_pin.sym} 0 -70 0 0 {name=l80 sig_type=std_logic lab=RANGE}
+T {5 kohm: about 120 uA out of the pin when it is low} 20 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 -130 0 0 {name=l81 sig_type=std_logic lab=translow}
+C {lab_pin.sym} 180 -100 0 0 {name=l82 sig_type=std_logic lab=VB_LO}
+C {lab_pin.sym} 220 -70 0 0 {name=l83 sig_type=std_logic lab=transemit}
+C {lab_pin.sym} 220 -100 0 0 {name=l84 sig_type=std_logic lab=GND}
+T {emitter near 0.7 V: off for a pin above 1 V} 240 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=QBL model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -130 0 0 {name=l85 sig_type=std_logic lab=translow}
 C {lab_pin.sym} 380 -100 0 0 {name=l86 sig_type=std_logic lab=VB_MIRROR}
 C {lab_pin.sym} 420 -70 0 0 {name=l87 sig_type=std_logic lab=ebleed}
 C {lab_pin.sym} 420 -100 0 0 {name=l88 sig_type=std_logic lab=GND}
+T {20 uA bleed keeps both cascodes conducting} 440 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 -100 0 0 {name=RBL w=5e-07 l=891.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -130 0 0 {name=l89 sig_type=std_logic lab=ebleed}
 C {lab_pin.sym} 600 -70 0 0 {name=l90 sig_type=std_logic lab=GND}
@@ -136,6 +174,10 @@ C {lab_pin.sym} 1020 -130 0 0 {name=l95 sig_type=std_logic lab=select}
 C {lab_pin.sym} 980 -100 0 0 {name=l96 sig_type=std_logic lab=tapcas}
 C {lab_pin.sym} 1020 -70 0 0 {name=l97 sig_type=std_logic lab=transmid}
 C {lab_pin.sym} 1020 -100 0 0 {name=l98 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rsil.sym} 1200 -100 0 0 {name=RSEL w=5e-07 l=427.3e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -130 0 0 {name=l99 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1200 -70 0 0 {name=l100 sig_type=std_logic lab=select}
+T {6 kohm: select falls 0.7 V in high gain} 1220 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 -100 0 0 {name=QCL model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 -130 0 0 {name=l101 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1380 -100 0 0 {name=l102 sig_type=std_logic lab=tapcas}
@@ -144,6 +186,18 @@ C {lab_pin.sym} 1420 -100 0 0 {name=l104 sig_type=std_logic lab=GND}
 T {clamp: select no lower than tapcas - VBE} 1440 -160 0 0 0.2 0.2 {}
 
 T {DUMP SELECTOR, VCC-referenced pair} 0 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 60 0 0 {name=QDA model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 20 30 0 0 {name=l105 sig_type=std_logic lab=VB_DUMP}
+C {lab_pin.sym} -20 60 0 0 {name=l106 sig_type=std_logic lab=tapcas}
+C {lab_pin.sym} 20 90 0 0 {name=l107 sig_type=std_logic lab=seltail}
+C {lab_pin.sym} 20 60 0 0 {name=l108 sig_type=std_logic lab=GND}
+T {high gain: pulls VB_DUMP 0.3 V under the load row} 40 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 60 0 0 {name=QDB model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 220 30 0 0 {name=l109 sig_type=std_logic lab=tapcas}
+C {lab_pin.sym} 180 60 0 0 {name=l110 sig_type=std_logic lab=select}
+C {lab_pin.sym} 220 90 0 0 {name=l111 sig_type=std_logic lab=seltail}
+C {lab_pin.sym} 220 60 0 0 {name=l112 sig_type=std_logic lab=GND}
+T {linearity range: the same current from tapcas, so R1 drops alike} 240 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 60 0 0 {name=QSC model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 420 30 0 0 {name=l113 sig_type=std_logic lab=sinktop}
 C {lab_pin.sym} 380 60 0 0 {name=l114 sig_type=std_logic lab=VB_BAL}
@@ -176,105 +230,3 @@ C {lab_pin.sym} 220 220 0 0 {name=l130 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rsil.sym} 400 220 0 0 {name=RDDE w=5e-07 l=177.3e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 190 0 0 {name=l131 sig_type=std_logic lab=edd}
 C {lab_pin.sym} 400 250 0 0 {name=l132 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rsil.sym} 600 -420 0 0 {name=R4U w=5e-07 l=23.06e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -450 0 0 {name=l133 sig_type=std_logic lab=VB_BAL}
-C {lab_pin.sym} 600 -390 0 0 {name=l134 sig_type=std_logic lab=tapsel}
-T {R4U, R4L: tapsel, the range pair's high level, 0.35 to 0.5 V over VB_LO} 620 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 700 -420 0 0 {name=R4L w=5e-07 l=34.58e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -450 0 0 {name=l135 sig_type=std_logic lab=tapsel}
-C {lab_pin.sym} 700 -390 0 0 {name=l136 sig_type=std_logic lab=tapmid}
-C {sg13g2_pr/rsil.sym} 1200 -420 0 0 {name=RDA w=5e-07 l=81.41e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -450 0 0 {name=l137 sig_type=std_logic lab=dl1}
-C {lab_pin.sym} 1200 -390 0 0 {name=l138 sig_type=std_logic lab=dlx}
-T {RDA, RDB: 2.5 kohm, dl1 near 0.6 V for the tail's emitter drop and V_CE; dlx at 0.55 of dl1 holds QT2's base near 0.4 V in high gain} 1220 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1300 -420 0 0 {name=RDB w=5e-07 l=99.5e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -450 0 0 {name=l139 sig_type=std_logic lab=dlx}
-C {lab_pin.sym} 1300 -390 0 0 {name=l140 sig_type=std_logic lab=GND}
-C {sg13g2_pr/rsil.sym} 800 -260 0 0 {name=RF3 w=5e-07 l=428.4e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -290 0 0 {name=l141 sig_type=std_logic lab=VB_TAILX}
-C {lab_pin.sym} 800 -230 0 0 {name=l142 sig_type=std_logic lab=dlx}
-T {RF3 into RDB lifts VB_LO for the larger tail VBE in the linearity range as 4 kohm into RD did; in high gain it holds QT2's base at dlx} 820 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1600 -260 0 0 {name=QCU model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 -290 0 0 {name=l143 sig_type=std_logic lab=hc}
-C {lab_pin.sym} 1580 -260 0 0 {name=l144 sig_type=std_logic lab=tapmid}
-C {lab_pin.sym} 1620 -230 0 0 {name=l145 sig_type=std_logic lab=ux}
-C {lab_pin.sym} 1620 -260 0 0 {name=l146 sig_type=std_logic lab=GND}
-T {clamp: ux no lower than tapmid - VBE, so QTU keeps 0.2 V of V_CE; its current comes from hc, not the ladder} 1640 -320 0 0 0.2 0.2 {}
-T {SELECT LINE, QTB's current under two cascodes} 0 -180 0 0 0.3 0.3 {}
-T {20 uA bleed keeps both cascodes conducting in high gain} 440 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=RSEL w=1e-06 l=23.29e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -130 0 0 {name=l183 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1200 -70 0 0 {name=l184 sig_type=std_logic lab=select}
-T {6 kohm: select clamps at tapcas - VBE in the linearity range and sits 0.12 V under VCC in high gain} 1220 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 60 0 0 {name=QDA model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 20 30 0 0 {name=l185 sig_type=std_logic lab=tapcas}
-C {lab_pin.sym} -20 60 0 0 {name=l186 sig_type=std_logic lab=tapcas}
-C {lab_pin.sym} 20 90 0 0 {name=l187 sig_type=std_logic lab=seltail}
-C {lab_pin.sym} 20 60 0 0 {name=l188 sig_type=std_logic lab=GND}
-T {linearity range: the current from tapcas, VB_DUMP at tapcas} 40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 60 0 0 {name=QDB model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 220 30 0 0 {name=l189 sig_type=std_logic lab=VB_DUMP}
-C {lab_pin.sym} 180 60 0 0 {name=l190 sig_type=std_logic lab=select}
-C {lab_pin.sym} 220 90 0 0 {name=l191 sig_type=std_logic lab=seltail}
-C {lab_pin.sym} 220 60 0 0 {name=l192 sig_type=std_logic lab=GND}
-T {high gain: pulls VB_DUMP 0.3 V under the load row, and R1 drops alike} 240 0 0 0 0.2 0.2 {}
-T {RANGE INPUT, common-base translator from 1.2 V CMOS} 0 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 380 0 0 {name=RTT w=1e-06 l=142.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 350 0 0 {name=l147 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 0 410 0 0 {name=l148 sig_type=std_logic lab=vrt}
-T {RTT, RTH, QDT: vrt sits 0.5 to 0.7 V over a VBE, more at 3.6 V: the pin's threshold. rppd here and in RINR, RLS, RTL and RSEL for their small capacitance} 20 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 380 0 0 {name=RTH w=1e-06 l=50.47e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 350 0 0 {name=l149 sig_type=std_logic lab=vrt}
-C {lab_pin.sym} 200 410 0 0 {name=l150 sig_type=std_logic lab=dth}
-C {sg13g2_pr/npn13G2.sym} 400 380 0 0 {name=QDT model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 350 0 0 {name=l151 sig_type=std_logic lab=dth}
-C {lab_pin.sym} 380 380 0 0 {name=l152 sig_type=std_logic lab=dth}
-C {lab_pin.sym} 420 410 0 0 {name=l153 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 420 380 0 0 {name=l154 sig_type=std_logic lab=GND}
-C {sg13g2_pr/npn13G2.sym} 600 380 0 0 {name=QRT model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 350 0 0 {name=l155 sig_type=std_logic lab=qc}
-C {lab_pin.sym} 580 380 0 0 {name=l156 sig_type=std_logic lab=vrt}
-C {lab_pin.sym} 620 410 0 0 {name=l157 sig_type=std_logic lab=tr}
-C {lab_pin.sym} 620 380 0 0 {name=l158 sig_type=std_logic lab=GND}
-T {QRT: sinks up to 70 uA out of a low pin, nothing above 0.7 V} 620 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 380 0 0 {name=RINR w=1e-06 l=46.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 350 0 0 {name=l159 sig_type=std_logic lab=tr}
-C {lab_pin.sym} 800 410 0 0 {name=l160 sig_type=std_logic lab=RANGE}
-T {RINR: 12 kohm, the pin's current} 820 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1000 380 0 0 {name=QRTC model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 350 0 0 {name=l161 sig_type=std_logic lab=vs}
-C {lab_pin.sym} 980 380 0 0 {name=l162 sig_type=std_logic lab=VB_LO}
-C {lab_pin.sym} 1020 410 0 0 {name=l163 sig_type=std_logic lab=qc}
-C {lab_pin.sym} 1020 380 0 0 {name=l164 sig_type=std_logic lab=GND}
-T {QRTC: holds QRT's collector at VB_LO - VBE, under 1.5 V of V_CE through a falling edge} 1020 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 380 0 0 {name=RLS w=1e-06 l=93.17e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 350 0 0 {name=l165 sig_type=std_logic lab=tapsel}
-C {lab_pin.sym} 1200 410 0 0 {name=l166 sig_type=std_logic lab=vs}
-T {RLS: twice RINR, vs falls 2 V per volt that the pin sits under the threshold} 1220 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 380 0 0 {name=QCS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 350 0 0 {name=l167 sig_type=std_logic lab=hc}
-C {lab_pin.sym} 1380 380 0 0 {name=l168 sig_type=std_logic lab=tapmid}
-C {lab_pin.sym} 1420 410 0 0 {name=l169 sig_type=std_logic lab=vs}
-C {lab_pin.sym} 1420 380 0 0 {name=l170 sig_type=std_logic lab=GND}
-T {QCS: vs no lower than tapmid - VBE, so QRTC stays out of saturation; its current from hc} 1420 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 380 0 0 {name=CFF model=cap_cmim w=5.1e-6 l=5.1e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 1600 350 0 0 {name=l171 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 1600 410 0 0 {name=l172 sig_type=std_logic lab=vs}
-T {CFF: 40 fF carries the pin's edge onto vs ahead of RLS; the range change at slow_hot settles 0.5 ns sooner} 1620 320 0 0 0.2 0.2 {}
-T {RANGE PAIR, vs against VB_LO steers a tail that the pin does not set} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 540 0 0 {name=QTB model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 510 0 0 {name=l173 sig_type=std_logic lab=translow}
-C {lab_pin.sym} -20 540 0 0 {name=l174 sig_type=std_logic lab=vs}
-C {lab_pin.sym} 20 570 0 0 {name=l175 sig_type=std_logic lab=ehg}
-C {lab_pin.sym} 20 540 0 0 {name=l176 sig_type=std_logic lab=GND}
-T {QTB: linearity range, pulls select down through QK and QJ} 20 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 540 0 0 {name=QTU model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 510 0 0 {name=l177 sig_type=std_logic lab=ux}
-C {lab_pin.sym} 180 540 0 0 {name=l178 sig_type=std_logic lab=VB_LO}
-C {lab_pin.sym} 220 570 0 0 {name=l179 sig_type=std_logic lab=ehg}
-C {lab_pin.sym} 220 540 0 0 {name=l180 sig_type=std_logic lab=GND}
-T {QTU: high gain, pulls ux to its clamp, the follower QF2 off} 220 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 540 0 0 {name=RTL w=1e-06 l=20.19e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 510 0 0 {name=l181 sig_type=std_logic lab=ehg}
-C {lab_pin.sym} 400 570 0 0 {name=l182 sig_type=std_logic lab=GND}
-T {RTL: 0.12 to 0.2 mA, above RU's 0.08 mA at every corner} 420 480 0 0 0.2 0.2 {}
