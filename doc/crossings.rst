@@ -53,8 +53,11 @@ transconductance. No case was kept as a row of the project's own configuration,
 because none stopped working or missed a row.
 
 The same run printed the linearity-range tail current at tt with vddd at both ends
-of its range: 13.320 mA at 1.08 V and 13.320 mA at 1.32 V. RANGE only selects, and
-its level does not set any current.
+of its range: 13.320 mA at 1.08 V and 13.320 mA at 1.32 V. It varied RANGE's high
+level only. RANGE's low level does set a current: the bias block's translators source
+0.16 to 0.34 mA out of the pin held at 0 V through the benches' 1 kohm (an op scan
+outside the project), and with an sg13g2_buf_1 driver the pin sits at 0.36 to 0.45 V
+(``doc/design_notes.rst``, "RANGE driven by a standard cell").
 
 Not run at the crossings: the stability check, the kick, power, noise and trim
 benches, and the extracted core.

@@ -1941,3 +1941,71 @@ crossings-grid`` in ``doc/crossings.rst`` covers 3.3 V and 27 C too, with the LO
 The ``mode`` runs at 3.6 V and 85 C also gave a settling time of 5.25 ns back to high
 gain with fast transistors, against 5 ns, before and after the change. That row is
 judged at the four sign-off corners only, where it reads 4.917 ns at most.
+
+RANGE driven by a standard cell
+-------------------------------
+
+Open. The control register drives RANGE and TRIM through ``sg13g2_buf_1`` cells on
+vddd. With those cells, 20 fF on each pin, fast transistors and bcs passives at 3.6 V
+and 85 C, the gain step reads 6.044 dB at vddd 1.08 V and 7.434 dB at 1.2 V against
+8 to 12 dB (``drive``, ``signoff sim`` on 8c9ec82, extracted core). The other benches
+drive the pins from an ideal level through 1 kohm.
+
+Cause: RANGE is the emitter input of two common-base translators, QT (the dump
+selector's line) and QTU (the linearity tail's line), each through 5 kohm of rsil to
+the pin, their bases on VB_LO. A low pin sources their whole current into its driver:
+346.85 uA at that crossing, where the cell sits at 0.446 V (vddd 1.08 V) and 0.361 V
+(1.2 V), and the bench's DC sweep finds the high-gain state already moved by more than
+1 % of its swing at 0.02 V. In high gain the linearity tail's base is held only at dl1,
+which follows VCC. An op scan (a script outside the project: ``op`` of the whole mixer
+on the schematic netlists, LO off, the pin through 1 kohm from 0 V as in the benches)
+put 0.16 to 0.34 mA out of the pin and QT2's emitter at 8.7 mV at tt, 23 mV at
+fast_cold and 96 mV with fast transistors at 3.6 V and 85 C: 0.38, 1.0 and 4.2 mA of
+the linearity tail flowing in high gain. The signed-off high-gain figures carry that
+current.
+
+Attempts, each run with ``signoff sim`` on a working tree (extracted core) unless said
+otherwise. All keep QT2 and the dump cascodes. A common-base translator QRT with its
+base on a string of its own (a VBE and 0.5 to 0.7 V) takes at most 69 uA out of a low
+pin through 12 kohm; its collector pulls a node vs from a ladder tap through twice that
+resistance, and vs against VB_LO steers a tail set by a resistor, not by the pin.
+RF3 goes to a tap of RD at 0.55 of dl1, so that QT2's base sits near 0.4 V in high
+gain.
+
+* vs's pair sent its linearity-range current to VCC through 2.5 kohm: the device, off
+  in high gain, saw 2.62 V (``mode``, tt).
+* The pair's linearity side drove the select line, the dump selector's collectors
+  swapped: the translator's rsil (18 and 22 kohm, 1.3 and 1.6 mm) made vs too slow,
+  and ``mode`` found the IF still moving at the end of its record at slow_hot. In
+  rppd with RU too, the tail rose ahead of the dump line: the IF dipped 0.48 V and
+  the buffer's Q1 reached 1.5116 V (tt), and QRT 1.5417 V (fast_cold) on a falling
+  edge. RU back in rsil, a cascode QRTC (base VB_LO) over QRT, a clamp QCS (vs no
+  lower than tapmid - VBE), vs pulled from a tap between VB_BAL and tapmid and 40 fF
+  from the pin onto vs: the drive row read 8.835 dB at both vddd, the accepted low
+  level 0.38 to 0.52 V and the high 0.48 to 0.66 V, the range change 4.667 ns at
+  slow_hot, every V_CE 1.424 V at most. But the linearity side then held QTB and the
+  select line's cascode QJ in saturation (V_BC within 0.12 V of V_BE), the IF drifted
+  2.4 mV for nanoseconds after each operating point (a transient from ``op``, LO off,
+  tt), and ``make iip3`` on it read 0.9 to 2.3 dB lower with the products rising 2.2
+  to 2.6 dB/dB. The swapped dump selector saturated QDB in high gain (V_BC 0.59 V against
+  V_BE 0.73 V, fast transistors at 3.6 V and 85 C).
+* Both high-gain devices (QTS to the select line, QTU to ux) against QTB, QTB's current
+  to VCC under two cascodes, select clamped at VCC - VBE, the dump selector as before:
+  no drift; V_BC at least 0.19 V under V_BE in every conducting device but QRT at
+  slow_cold and QCS with fast transistors at 3.6 V and 85 C (0.13 and 0.14 V, an op
+  scan outside the project); the range change 4.833 ns at slow_hot. The bleed under
+  QTB's cascodes, a transistor, saw 1.5565 V (fast transistors, 3.6 V, 85 C); a
+  resistor in its place held 1.4365 V at most in five of the six ``mode`` runs (the
+  sixth, slow transistors at 3.6 V and 85 C, ran out of its 20 minutes on a loaded
+  machine). But the
+  model bench's block runs of the linearity range then found no operating point at
+  tt and slow_hot, not even from nodesets at every node. Each of these let them
+  converge at one of the two corners and not the other: the clamp QCS's collector on
+  hc, on QTB's collector or on its base, a resistor in its base or emitter, a keep-alive
+  resistor under QRTC, rshunt 1e12. Without QCS they converge, but at pin 0 V QRT and
+  QRTC saturate (vs 13 mV over QRTC's emitter) and the pin's level moves VB_LO by
+  37 mV from 0 to 0.3 V.
+
+The circuit stays as before until an input is found that holds every device out of
+saturation and lets the model bench solve, and the row stays in ``signoff/pending``.
+The datasheet was not regenerated for the new row.

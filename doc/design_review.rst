@@ -656,3 +656,9 @@ Findings after the fifth landing
      - blocker
      - A cascode over each sink and DAC bit, bases following VCC.
      - Rows ``vce_*_hot_high_supply``, ``range_change_vce_hot_high_supply``.
+   * - U2
+     - RANGE sourced 0.35 mA into its sg13g2_buf_1 driver, low at 0.36 to 0.45 V:
+       step 6.0 dB at ff, 3.6 V, 85 C.
+     - blocker
+     - None yet: the rebuilt input is open (design notes).
+     - Row ``gain_step_cell_drive_hot_high_supply``, in ``signoff/pending``.

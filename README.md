@@ -53,7 +53,7 @@ intercept at slow_cold").
 | LOP, LON | in | AC-coupled, 100 ohm terminated | LO input, 10.5 GHz, 0 dBm |
 | IFP, IFN | out | DC 1.34 to 1.82 V in high gain and 1.68 to 2.39 V in the linearity range (the four corners and 3.6 V at 85 C) | IF output, 1.5 GHz, into 100 ohm differential |
 | IREF | in | pin near 1.85 V at tt (a cascoded master under a beta helper) | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm; every block current is a copy of it |
-| RANGE | in | 1.2 V CMOS (vddd 1.08 to 1.32 V) | 0: high gain, 1: linearity range |
+| RANGE | in | 1.2 V levels (vddd 1.08 to 1.32 V); low sources 0.16 to 0.34 mA out of the pin (held at 0 V through 1 kohm), so the gain step holds only with a driver that keeps it near 0 V, as the benches' ideal 0 V through 1 kohm does; an sg13g2_buf_1 sits at 0.36 to 0.45 V and the step misses its row (open, see below) | 0: high gain, 1: linearity range |
 | TRIM0..TRIM4 | in | 1.2 V CMOS | LO-leakage trim code, TRIM4 the MSB, 10000b balanced |
 | VCC | supply | 3.0 to 3.6 V | |
 | GND | supply | | |
@@ -98,6 +98,7 @@ taken at 1.5 GHz, and one with each band at its own frequency (`doc/model.rst`).
 | IIP3, linearity range, small-signal intercept of the model fitted to a compression run on the transistors (model) | >= -5 dBm | | -1.42, 4.55, -2.93, 1.57 dBm | yes, stretch 0 dBm no |
 | IIP3, linearity range, two tones 250 MHz apart at -35 dBm a tone (`make iip3`, products' slope 2.93, 2.70, 3.03, 2.49 dB/dB) | printed | | -1.39, -2.16, -2.38, 2.43 dBm | |
 | RF pairs' transconductance difference, LO off (pairs) | <= 2 % | | 0 % at every corner | yes |
+| gain step with RANGE and TRIM from sg13g2_buf_1 cells on vddd (20 fF a pin), fast transistors at 3.6 V and 85 C, vddd 1.08 and 1.2 V (drive, `signoff sim` on 8c9ec82) | 8 to 12 dB (own row) | | 6.04, 7.43 dB | no, open in `signoff/pending` |
 | range change: IF within 1 dB of the new gain after the clock edge (mode, register through d_cosim) | <= 5 ns (own row) | | 3.83, 3.58, 4.92, 2.58 ns | yes |
 | range change: largest V_CE while RANGE and TRIM change, at the corner's supply and temperature (mode) | <= 1.5 V (own row) | | 1.361, 1.378, 1.293, 1.434 V | yes |
 | range change: largest V_CE at 3.6 V and 85 C, tt, ss and ff (mode) | <= 1.5 V (own row) | | 1.408, 1.405, 1.449 V | yes |
@@ -147,7 +148,12 @@ The gain hardly follows the LO drive: at -6, 0 and +6 dBm it is 16.14, 16.15 and
 16.17 dB at tt and 12.51, 12.63 and 12.78 dB at slow_hot (`make lodrive`, schematic,
 run on 3d97af3 for the datasheet).
 The linearity-range tail current is 13.320 mA at tt with vddd at 1.08 V and at 1.32 V
-(`make crossings`, schematic), so RANGE only selects. The crossings beyond the four
+(`make crossings`, schematic). RANGE's low level is not a CMOS input: it sets the current
+of the bias block's translators, and with the register's output cells (`sg13g2_buf_1` on
+vddd, 20 fF a pin) the gain step with fast transistors at 3.6 V and 85 C reads 6.04 and
+7.43 dB at vddd 1.08 and 1.2 V against 8 to 12 dB (bench `drive`, `signoff sim` on
+8c9ec82, extracted core). That row is open in `signoff/pending`, and the attempts at a
+CMOS input are in `doc/design_notes.rst`, "RANGE driven by a standard cell". The crossings beyond the four
 corners are in `doc/crossings.rst`.
 
 Before the match, the noise bench was run on the schematic at tt with R_E of 4, 8 and 12 ohm and the
@@ -325,7 +331,7 @@ inductors stay lumped outside the cell, at LS1 and LS2.
 | `spice/eismixer.spice` | the hand-written top level, with `ind_q10.spice` (the stabilising inductors) and `wire_loads.spice` (estimated wire loads between the blocks) |
 | `layout/mixer_core.py` | the core's layout script |
 | `rtl/eismixer_ctrl.sv` | the control register |
-| `benches/` | ngspice decks `conv`, `core`, `power`, `kick`, `noise` with their post scripts and their shared fixture, the command benches `stab.py`, `trim.py`, `model.py`, `pairs.py`, `mode.py` (the register in Icarus through d_cosim, `mode_ctrl.sv`), `ctrl.py` and `flow.py` (with `ctrl/` and `flow/`), and the scripts behind the make targets |
+| `benches/` | ngspice decks `conv`, `core`, `power`, `kick`, `noise` with their post scripts and their shared fixture, the command benches `stab.py`, `trim.py`, `model.py`, `pairs.py`, `drive.py` (the ranges with the register's output cells on the logic pins), `mode.py` (the register in Icarus through d_cosim, `mode_ctrl.sv`), `ctrl.py` and `flow.py` (with `ctrl/` and `flow/`), and the scripts behind the make targets |
 | `eismixer/` | measurement code: tone phasors, supply figures, kick decay, noise figure and its source shares, settling after a clock edge, trim solve, the netlist reader, the pumped-stability check, the model, and the readers of the flow's and the sign-off run's reports |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits copies and the pending list |
