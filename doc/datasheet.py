@@ -35,7 +35,10 @@ PORTS = {
     "IFP": ("out", "IF output, 1.5 GHz, into 100 ohm differential, DC-coupled emitter follower"),
     "IFN": ("out", "IF output, complement of IFP"),
     "IREF": ("in", "reference current into the pin, 100 uA at tt (pin near 1.85 V), copied to every block"),
-    "RANGE": ("in", "1.2 V CMOS, 0 selects the high-gain range, 1 the linearity range"),
+    "RANGE": ("in", "1.2 V levels, 0 selects the high-gain range, 1 the linearity range; a low pin sources "
+                     "current, so the gain step holds only with a driver that keeps the pin near 0 V; with the "
+                     "control register's sg13g2_buf_1 on vddd from 1.08 to 1.32 V it misses its row with fast "
+                     "transistors at 3.6 V and 85 C (open)"),
     "TRIM0": ("in", "1.2 V CMOS, LO-leakage trim word, LSB"),
     "TRIM1": ("in", "1.2 V CMOS, trim word"),
     "TRIM2": ("in", "1.2 V CMOS, trim word"),

@@ -53,7 +53,7 @@ intercept at slow_cold").
 | LOP, LON | in | AC-coupled, 100 ohm terminated | LO input, 10.5 GHz, 0 dBm |
 | IFP, IFN | out | DC 1.34 to 1.82 V in high gain and 1.68 to 2.39 V in the linearity range (the four corners and 3.6 V at 85 C) | IF output, 1.5 GHz, into 100 ohm differential |
 | IREF | in | pin near 1.85 V at tt (a cascoded master under a beta helper) | 100 uA at tt, a 1.2 V reference across a kit rsil of 12 kohm; every block current is a copy of it |
-| RANGE | in | 1.2 V levels (vddd 1.08 to 1.32 V); low sources 0.16 to 0.34 mA out of the pin (held at 0 V through 1 kohm), so the gain step holds only with a driver that keeps it near 0 V, as the benches' ideal 0 V through 1 kohm does; an sg13g2_buf_1 sits at 0.36 to 0.45 V and the step misses its row (open, see below) | 0: high gain, 1: linearity range |
+| RANGE | in | 1.2 V levels (vddd 1.08 to 1.32 V); low sources 0.16 to 0.34 mA out of the pin (held at 0 V through 1 kohm), so the gain step holds only with a driver that keeps it near 0 V, as the benches' ideal 0 V through 1 kohm does; with the register's sg13g2_buf_1 on vddd anywhere from 1.08 to 1.32 V the pin sits well above 0 V and the step misses its row with fast transistors at 3.6 V and 85 C (open, see below) | 0: high gain, 1: linearity range |
 | TRIM0..TRIM4 | in | 1.2 V CMOS | LO-leakage trim code, TRIM4 the MSB, 10000b balanced |
 | VCC | supply | 3.0 to 3.6 V | |
 | GND | supply | | |
