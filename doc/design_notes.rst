@@ -2008,4 +2008,5 @@ gain.
 
 The circuit stays as before until an input is found that holds every device out of
 saturation and lets the model bench solve, and the row stays in ``signoff/pending``.
-The datasheet was not regenerated for the new row.
+The datasheet lists the row among its open rows and states RANGE's level; both were
+edited by hand in the generated file and in its generator, which was not run again.
